@@ -1,0 +1,75 @@
+# jouleslice flow: build every view from source, then sign off.
+
+SHELL := /bin/bash
+.SHELLFLAGS := -eu -o pipefail -c
+.DEFAULT_GOAL := all
+
+export PDK := ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+
+CELLS := js_ecrl_xor2
+KIT_CELLS := sg13g2_xor2_1
+CONFIG := signoff/jouleslice.toml
+
+# the flow's Python 3.11 and the layout environment's Python 3.12
+PY := build/py311/bin/python
+VENV_PY := build/venv/bin/python
+PYTHON311 ?= $(shell command -v python3.11 || command -v python3)
+PYTHON312 ?= $(firstword $(shell for v in $$(pyenv versions --bare 2>/dev/null | grep '^3\.12'); do PYENV_VERSION=$$v pyenv which python3.12 && break; done; command -v python3.12 2>/dev/null || true))
+UV := $(PYTHON311) -m uv
+
+.PHONY: all setup gds netlists lef views extract lib signoff test unit clean
+
+all: extract lib signoff
+
+# environments
+setup: build/py311/.done build/venv/.done
+
+build/py311/.done: pyproject.toml
+	$(PYTHON311) -m uv --version >/dev/null 2>&1 || $(PYTHON311) -m pip install --quiet uv
+	$(UV) venv --quiet --allow-existing --python $(PYTHON311) build/py311
+	$(UV) pip install --python build/py311/bin/python --quiet -e '.[test]'
+	touch $@
+
+build/venv/.done:
+	$(PYTHON311) -m uv --version >/dev/null 2>&1 || $(PYTHON311) -m pip install --quiet uv
+	@test -n "$(PYTHON312)" || { echo "setup: no Python 3.12 found (set PYTHON312=...)" >&2; exit 1; }
+	$(UV) venv --quiet --allow-existing --python $(PYTHON312) build/venv
+	$(UV) pip install --python build/venv/bin/python --quiet 'gdsfactory~=9.51.0' 'gplugins[sax]~=2.1.0' pdk-schema scikit-rf
+	$(UV) pip install --python build/venv/bin/python --quiet --no-deps ihp-gdsfactory==2.0.1
+	touch $@
+
+# views
+gds: setup
+	$(VENV_PY) layout/build.py --out build/gds $(CELLS)
+
+netlists: setup
+	$(PY) -m jouleslice.netlist --out build/netlist $(CELLS)
+
+lef: gds
+	mkdir -p build/lef
+	for cell in $(CELLS); do \
+	  $(VENV_PY) layout/lef.py --gds build/gds/$$cell.gds --cell $$cell --out build/lef/$$cell.lef; \
+	done
+
+# copies the rebuilt LEF over the committed views, which [[rebuilt]] then holds equal
+views: lef
+	cp build/lef/*.lef lef/
+
+extract: gds netlists
+	signoff extract $(CONFIG) $(CELLS) $(KIT_CELLS)
+
+lib:
+	@echo "lib: no characterisation yet; signoff/pending lists it"
+
+signoff: gds netlists lef
+	signoff run $(CONFIG)
+
+# tests
+unit: setup
+	$(PY) -m pytest -q tests
+
+test: unit signoff
+
+clean:
+	rm -rf build

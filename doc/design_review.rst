@@ -1,0 +1,119 @@
+Design review
+=============
+
+This table follows each finding of the design review of the first plan (R1 to R10) and each case of the
+second review of the plan (S1 to S3) into the project. For every one it gives the failing case, its
+severity, the fix or the reason there is none, and the test or run that covers it. Where that test or run
+does not exist yet, the row of signoff/pending that stands for it is named instead.
+
+Severity is high where a shipped view or figure would be wrong, medium where a check would fail or pass
+for the wrong reason, and low where only the budget or the report is affected.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test, run or pending row
+   * - R1
+     - With PC held high a PFAL slice is a latch. When A flips, the tree from PC cannot overturn the latch
+       NMOS, so a logic check that changes inputs with PC high fails on a working slice.
+     - medium
+     - The logic check uses our own vectors. Inputs are set in a PC-low step marked ``?``, which is not
+       judged, and the next step raises PC and is judged. No data arc is characterised with PC high.
+     - The vectors of js_ecrl_xor2 are in signoff/jouleslice.toml. The logic items of the PFAL slices stand
+       as ``unbuilt:cell:js_pfal_xor2`` and ``jouleslice:logic``.
+   * - R2
+     - An ECRL output discharges only through its PMOS when PC falls, which turns off near abs(Vtp). No 10%
+       or 20% slew threshold is reached, and the output keeps 35 to 45% of the supply.
+     - high
+     - Y and Y_N are three-state with ``three_state : "!PC"``. The Verilog model gives z while PC is low,
+       the PC fall is a disable arc measured to 50%, and the output capacitance is measured with the driver
+       off. The leftover level is a bench figure.
+     - tests/test_verilog.py checks z with PC low. The arcs stand as ``jouleslice:arcs`` and the bench as
+       ``unbuilt:bench:pipe``.
+   * - R3
+     - A sinusoidal PC is at 85% of its peak at the edges of the hold quarter, so a 90% true-rail bound over
+       the whole quarter cannot be met.
+     - medium
+     - The true rail is judged at the PC crest and the false rail over the whole hold quarter.
+     - The spec rows ``*_true_rail_*`` and ``*_false_rail_*`` in signoff/jouleslice.limits.toml. Their
+       benches stand as ``jouleslice:spec:*`` rows.
+   * - R4
+     - The pipe bench drove B from the phase after the slice's own, so no tree conducted during evaluation
+       and both outputs rose.
+     - high
+     - Every operand pair comes from a source on the phase before its slice's own.
+     - ``unbuilt:bench:r4_late_source`` (a bench test that moves one source a quarter late and must fail).
+   * - R5
+     - A and A_N of an inner stage meet Y and Y_N of the stage below by abutment in Metal2, so a swap of
+       those rails cannot be drawn without shorting Y to Y_N.
+     - medium
+     - The swapped_rails fault swaps B and B_N of one inner slice, whose operand drops cross on Metal4 and
+       Metal5.
+     - ``unbuilt:fault:swapped_rails``.
+   * - R6
+     - Four arrays at twelve corner points and thousands of single-point characterisation runs would take
+       CI past 60 minutes.
+     - low
+     - One demonstrator array at VBN = 0, VBN swept only in pipe benches, both frequencies in one deck, one
+       ngspice process per cell and corner, and a fixed subset of the study in CI.
+     - doc/ci_budget.rst holds the CPU-minutes of each make target from this landing.
+   * - R7
+     - PC charges every NWell, and in an _iso slice the nBuLay and isolated PWell junctions too, through
+       well resistance of the order of kilohms. Magic's extraction carries neither.
+     - high
+     - Benches add the kit's junction models sized from the drawn wells, behind a resistance from the
+       drawn ties and the well sheet resistance.
+     - ``unbuilt:bench:well_junctions`` and ``unbuilt:check:pc_load``.
+   * - R8
+     - nBuLay that reaches a side edge is 0.30 um from a neighbour's N+Activ where NBL.e needs 1.00 um.
+     - medium
+     - nBuLay stays 0.75 um and N+Activ 0.25 um inside the left and right edges of every slice.
+     - tests/test_template.py checks both margins, with a case just past each limit. DRC of the abutment
+       array stands as ``unbuilt:cell:array_abut``.
+   * - R9
+     - signoff's arcs check counts energy from the supplies, while a slice draws its energy through PC, an
+       input.
+     - medium
+     - Our own energy cross-check against a hand calculation stands in, and a 'tool:' row records what
+       signoff does with the energy of a slice once Liberty exists.
+     - ``unbuilt:check:energy``.
+   * - R10
+     - An ECRL stage moved a quarter early can still latch correct data at some corners, so a check of the
+       final checksum alone misses wrong_phase.
+     - medium
+     - The array bench judges the outputs of every stage at that stage's own PC crest.
+     - ``unbuilt:fault:wrong_phase``.
+   * - S1
+     - A model of the form ``Y = PC ? A^B : z`` goes to z when its own PC falls, while the next stage is
+       still evaluating on the phase after. The next stage then reads z and gives x, and the x runs down the
+       pipeline. Vectors that change inputs only with PC low pass all the same.
+     - high
+     - The model captures its inputs as PC rises and holds them while PC is high, through input withdrawal
+       to (0, 0) and through any later change, and gives z when PC falls. An illegal pair at the rising edge
+       gives x until PC falls.
+     - tests/test_verilog.py runs a four-phase pipeline of the model and checks every stage at its own PC
+       crest, and shows that the plain model fails the same check. The generated array Verilog against the
+       checksum stands as ``unbuilt:cell:array_demo``.
+   * - S2
+     - The characteriser runs on the extracted netlist, which carries no well junction. Liberty's PC
+       capacitance and energy per PC cycle then leave out the wells that PC charges, and signoff's
+       re-simulation of the same netlist agrees with them.
+     - high
+     - PC capacitance and energy per PC cycle are characterised with the benches' well network, and one
+       point is compared with the pipe bench. If signoff cannot include that network, a 'tool:' row says so.
+     - ``unbuilt:lib:pc_wells``.
+   * - S3
+     - Twelve random cycles hold at most eleven of the sixteen ordered input transitions of a two-input
+       slice. The output of a chain of three AND2 slices is 1 with probability 1/16, so it never rises in
+       (15/16)^12, or 46%, of the seeds. Energy of the static cell follows the number of output toggles and
+       so depends on the seed.
+     - medium
+     - The pipe and kit benches drive the middle slice with a fixed closed sequence holding each of the
+       sixteen ordered transitions once, after a warm-up cycle, and energy is averaged over those sixteen
+       cycles.
+     - ``unbuilt:bench:transition_sequence``.

@@ -1,0 +1,161 @@
+Sizing of js_ecrl_xor2
+======================
+
+js_ecrl_xor2 has eight devices: two cross-coupled PMOS from PC to Y and Y_N, and two NMOS trees from the
+outputs to VSS that share their bottom devices. Every device has a channel length of 0.13 um, one gate and
+a multiplier of one. The widths below come from a short ngspice study on the schematic netlist, and they
+replace the first proposal of 0.50 um for every NMOS and 0.30 um for every PMOS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 10 64
+
+   * - Device
+     - Model
+     - W (um)
+     - Reason
+   * - MP1, MP2
+     - sg13_lv_pmos
+     - 0.15
+     - The smallest width of the model. Energy per cycle fell with the PMOS width at every point of the
+       sweep. From 0.30 to 0.15 um at tt and 13.56 MHz it fell by 25% with 0.50-um NMOS and by 32% with
+       0.30-um NMOS, and the true rail still reached the PC crest at 100 MHz, at ss and with an estimate
+       of the output wiring.
+   * - MN1 to MN6
+     - sg13_lv_nmos
+     - 0.30
+     - The narrowest active that holds one contact (Cnt.a and Cnt.c of the SG13G2 Layout Rules), so the
+       trees keep a straight active strip. Energy fell with the NMOS width at every point. With 0.30-um
+       NMOS the false rail stayed at or below 1.74% of the supply. Narrower NMOS were not simulated.
+
+With these widths the slice draws 0.686 fJ per cycle from PC at tt, 27 C and 13.56 MHz, against 1.280 fJ
+with the first proposal. The figures are from the schematic and from ideal inputs, so the extracted slice
+in the pipe bench will draw more (see the wiring check below).
+
+Below 0.30 um the kit's PCell widens the active at the source and drain contacts to 0.30 um. The model's
+default junction areas scale with the width, so part of the gain from the narrower PMOS that the schematic
+shows may not appear in the extracted netlist. The gain in gate capacitance on the opposite output remains.
+
+Bench
+-----
+
+The bench (benches/sizing_ecrl_xor2.sp) places two slices in a chain. The first one runs on PC1 and is the
+slice under test. The second runs on PC2, takes the outputs of the first as its A and A_N, and so loads it
+as a pipeline would. PC0, PC1 and PC2 are sinusoids from 0 V to the corner's supply, each lagging the one
+before by 90 degrees.
+
+The operands of the first slice come from ideal sources on PC0. In each cycle of PC0 one rail of a pair
+follows PC0 and the other stays at 0 V, and the choice changes at the PC0 troughs, where both rails are at
+0 V. The operands therefore rise during the wait quarter of PC1, hold while PC1 evaluates and fall back
+during its hold quarter, as in the four-phase pipeline. The B operand of the second slice comes from ideal
+sources on PC1 in the same way. The data visit every input state and flip Y in every cycle. The energy is
+therefore a figure for comparing widths on this sequence. The published energy comes from the pipe bench,
+with its own sequence and the well junctions on PC, which the schematic does not have.
+
+The bench runs 10.25 cycles of PC1 with a time step of at most 1/1000 of a period and prints three
+figures of the slice under test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Figure
+     - Definition
+   * - Energy
+     - Net energy delivered by the PC1 source from the trough of cycle 2 to the trough of cycle 10, divided
+       by 8. Charge that flows back into the source counts against it.
+   * - True rail
+     - Lowest value of the true output at the PC1 crest over cycles 1 to 9, in percent of the supply.
+   * - False rail
+     - Highest value of the false output over the hold quarter (the middle quarter of the PC1 high half)
+       over cycles 1 to 9, in percent of the supply.
+
+The true rail can read slightly above 100% at 100 MHz. At the PC1 crest the second slice is evaluating,
+and its rising output couples back into its A input, which is the output of the first slice.
+
+Sweep
+-----
+
+The sweep covers NMOS widths of 0.30, 0.50 and 0.80 um and PMOS widths of 0.15, 0.30 and 0.50 um, each at
+tt (1.20 V, 27 C) and ss (1.08 V, 125 C) and at 13.56 MHz and 100 MHz, which makes 36 ngspice runs. The
+table is the output of ``python3 -m jouleslice.sizing --out build/sizing`` from the project's root, with
+PDK_ROOT set, on the netlist made by ``python3 -m jouleslice.netlist --out build/netlist js_ecrl_xor2``.
+The module writes one run folder for each point under build/sizing (the deck with the point's corner,
+temperature and parameters, the netlist with the widths as parameters, the kit's .spiceinit and
+ngspice.log) and runs two ngspice processes at a time, each on one thread. ngspice-45 and the kit's
+PSP103 models were used.
+
+======  ========  ========  =========  =========  =========  ===========  =============  ==============
+Corner  Temp (C)  PC (MHz)  NMOS (um)  PMOS (um)  Wire (fF)  Energy (fJ)  True rail (%)  False rail (%)
+======  ========  ========  =========  =========  =========  ===========  =============  ==============
+tt      27        13.56     0.30       0.15       0          0.686        100.0          0.05
+tt      27        13.56     0.30       0.30       0          1.003        100.0          0.04
+tt      27        13.56     0.30       0.50       0          1.447        100.0          0.04
+tt      27        13.56     0.50       0.15       0          0.956        100.0          0.03
+tt      27        13.56     0.50       0.30       0          1.280        100.0          0.04
+tt      27        13.56     0.50       0.50       0          1.638        100.0          0.04
+tt      27        13.56     0.80       0.15       0          1.449        100.0          0.03
+tt      27        13.56     0.80       0.30       0          1.708        100.0          0.03
+tt      27        13.56     0.80       0.50       0          2.032        100.0          0.03
+tt      27        100       0.30       0.15       0          1.002        100.2          0.54
+tt      27        100       0.30       0.30       0          1.594        100.2          0.44
+tt      27        100       0.30       0.50       0          2.355        100.1          0.37
+tt      27        100       0.50       0.15       0          1.441        100.2          0.58
+tt      27        100       0.50       0.30       0          1.943        100.2          0.59
+tt      27        100       0.50       0.50       0          2.615        100.2          0.39
+tt      27        100       0.80       0.15       0          2.263        100.2          0.78
+tt      27        100       0.80       0.30       0          2.645        100.2          0.73
+tt      27        100       0.80       0.50       0          3.119        100.2          0.47
+ss      125       13.56     0.30       0.15       0          0.643        100.0          0.17
+ss      125       13.56     0.30       0.30       0          0.835        100.0          0.11
+ss      125       13.56     0.30       0.50       0          1.116        100.0          0.09
+ss      125       13.56     0.50       0.15       0          0.958        100.1          0.18
+ss      125       13.56     0.50       0.30       0          1.112        100.0          0.12
+ss      125       13.56     0.50       0.50       0          1.330        100.0          0.09
+ss      125       13.56     0.80       0.15       0          1.504        100.1          0.20
+ss      125       13.56     0.80       0.30       0          1.574        100.0          0.11
+ss      125       13.56     0.80       0.50       0          1.724        100.0          0.08
+ss      125       100       0.30       0.15       0          0.945        100.1          1.74
+ss      125       100       0.30       0.30       0          1.376        100.1          1.13
+ss      125       100       0.30       0.50       0          2.024        100.2          0.87
+ss      125       100       0.50       0.15       0          1.440        100.0          2.08
+ss      125       100       0.50       0.30       0          1.730        100.1          1.52
+ss      125       100       0.50       0.50       0          2.234        100.2          1.02
+ss      125       100       0.80       0.15       0          2.332        99.9           2.51
+ss      125       100       0.80       0.30       0          2.467        100.1          1.85
+ss      125       100       0.80       0.50       0          2.742        100.2          1.34
+======  ========  ========  =========  =========  =========  ===========  =============  ==============
+
+Energy falls with both widths at every corner and frequency, and the smallest pair draws 42 to 48% less
+than the first proposal. The rails do not limit the choice anywhere in the sweep. The lowest true rail is
+99.9% of the supply and the highest false rail is 2.51%, both at ss and 100 MHz with the widest NMOS.
+
+Wiring check
+------------
+
+The schematic has no wiring, and the drawn outputs of a slice run on Metal2 to its top edge and on into the
+slice above. To see whether the choice holds with that load, the first proposal and the chosen widths were
+run again with 2 fF on each output of the slice under test. The chosen widths were also run at ss and
+-40 C, where the thresholds are highest. These five runs come from the following commands.
+
+.. code-block:: none
+
+   python3 -m jouleslice.sizing --out build/sizing_wire_tt --jobs 1 --corners tt --frequencies-mhz 13.56 \
+       --sizes 0.5:0.3 0.3:0.15 --wire-ff 2
+   python3 -m jouleslice.sizing --out build/sizing_wire_ss --jobs 1 --corners ss --frequencies-mhz 100 \
+       --sizes 0.5:0.3 0.3:0.15 --wire-ff 2
+   python3 -m jouleslice.sizing --out build/sizing_cold --jobs 1 --corners ss --temperature-c -40 \
+       --frequencies-mhz 100 --sizes 0.3:0.15 --wire-ff 2
+
+======  ========  ========  =========  =========  =========  ===========  =============  ==============
+Corner  Temp (C)  PC (MHz)  NMOS (um)  PMOS (um)  Wire (fF)  Energy (fJ)  True rail (%)  False rail (%)
+======  ========  ========  =========  =========  =========  ===========  =============  ==============
+tt      27        13.56     0.50       0.30       2          1.783        100.0          0.04
+tt      27        13.56     0.30       0.15       2          1.146        100.0          0.05
+ss      125       100       0.50       0.30       2          2.724        100.1          0.93
+ss      125       100       0.30       0.15       2          1.964        100.0          0.81
+ss      -40       100       0.30       0.15       2          2.286        99.9           0.65
+======  ========  ========  =========  =========  =========  ===========  =============  ==============
+
+With the wiring load the chosen widths still draw 36% less energy than the first proposal at tt and
+13.56 MHz, and 28% less at ss and 100 MHz. The true rail reaches the crest in every case.

@@ -1,0 +1,1 @@
+"""Charge-recovery datapath slices for IHP SG13G2: flow, characterisation and study."""

@@ -1,0 +1,248 @@
+"""Sizing sweep of js_ecrl_xor2 on its schematic netlist.
+
+Each point gets its own run folder holding the sizing deck with the point's corner, temperature and
+parameters, the kit's .spiceinit, and a copy of the xschem netlist whose widths are {wn} and {wp}. The deck
+measures every cycle and prints its own summary on a 'sizing:' line. This module takes the lowest true and
+highest false rail again from the cycle measurements, checks the deck's summary against them, and collects
+the figures into a table.
+"""
+
+import argparse
+import csv
+import os
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+NETLIST_NAME = "js_ecrl_xor2_sized.spice"
+NGSPICE_TIMEOUT_S = 600
+
+# corner: model section, supply (V), temperature (C)
+CORNERS = {"tt": ("mos_tt", 1.20, 27), "ss": ("mos_ss", 1.08, 125)}
+FREQUENCIES_HZ = (13.56e6, 100e6)
+NMOS_WIDTHS_UM = (0.3, 0.5, 0.8)
+PMOS_WIDTHS_UM = (0.15, 0.3, 0.5)
+FIGURES = ("energy_fJ", "true_min_V", "false_max_V", "vpc_V")
+CYCLES = 9
+
+
+class SizingError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Point:
+    corner: str
+    frequency_hz: float
+    nmos_um: float
+    pmos_um: float
+    wire_ff: float = 0.0
+    temperature_c: float | None = None
+
+    @property
+    def temperature(self):
+        return CORNERS[self.corner][2] if self.temperature_c is None else self.temperature_c
+
+    @property
+    def name(self):
+        name = f"{self.corner}_{self.temperature:g}C_{self.frequency_hz / 1e6:g}MHz"
+        name += f"_wn{self.nmos_um:g}_wp{self.pmos_um:g}"
+        return name + (f"_wire{self.wire_ff:g}fF" if self.wire_ff else "")
+
+
+def sized_netlist(text):
+    """The netlist with every sg13_lv_nmos width set to {wn} and every sg13_lv_pmos width to {wp}."""
+    counts = {"sg13_lv_nmos": 0, "sg13_lv_pmos": 0}
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        model = next((word for word in words if word in counts), None)
+        if model and line[:1].upper() == "X":
+            line, replaced = re.subn(r"(?<=\s)w=\S+", "w={wn}" if model == "sg13_lv_nmos" else "w={wp}", line)
+            if replaced != 1:
+                raise SizingError(f"no single width on the line: {line}")
+            counts[model] += 1
+        lines.append(line)
+    missing = [model for model, count in counts.items() if count == 0]
+    if missing:
+        raise SizingError(f"the netlist holds no {' and no '.join(missing)} device")
+    return "\n".join(lines) + "\n"
+
+
+def point_deck(deck, point):
+    """The deck with the corner, temperature and parameter lines of one point."""
+    section, supply, _ = CORNERS[point.corner]
+    replacements = [
+        (r"^\.lib cornerMOSlv\.lib \S+$", f".lib cornerMOSlv.lib {section}"),
+        (r"^\.temp \S+$", f".temp {point.temperature:g}"),
+        (r"^\.param vpc=.*$",
+         f".param vpc={supply} fpc={point.frequency_hz:g} wn={point.nmos_um:g}u wp={point.pmos_um:g}u"
+         f" cwire={point.wire_ff:g}f"),
+        (r"^\.include \S+$", f".include {NETLIST_NAME}"),
+    ]
+    for pattern, line in replacements:
+        deck, count = re.subn(pattern, line, deck, flags=re.MULTILINE)
+        if count != 1:
+            raise SizingError(f"the deck has {count} lines like {pattern!r}, not one")
+    return deck
+
+
+def cycle_values(log, name):
+    values = []
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) >= 3 and words[0] == name and words[1] == "=":
+            try:
+                values.append(float(words[2]))
+            except ValueError:
+                raise SizingError(f"{name} is not a number: {words[2]!r}") from None
+    if len(values) != CYCLES:
+        raise SizingError(f"{len(values)} measurements of {name} in the ngspice output, not {CYCLES}")
+    return values
+
+
+def read_figures(log):
+    """Figures of one run; a missing, garbled or failed measurement is an error.
+
+    The lowest true rail and the highest false rail are taken here from the deck's measurement of every
+    cycle, and the deck's own pick on its 'sizing:' line must agree with them.
+    """
+    failed = [line.strip() for line in log.splitlines() if "failed!" in line or line.startswith("Error")]
+    if failed:
+        raise SizingError("ngspice: " + "; ".join(failed[:4]))
+    lines = [line for line in log.splitlines() if line.startswith("sizing:")]
+    if len(lines) != 1:
+        raise SizingError(f"{len(lines)} 'sizing:' lines in the ngspice output, not one")
+
+    figures = {}
+    for word in lines[0].split()[1:]:
+        key, _, value = word.partition("=")
+        try:
+            figures[key] = float(value)
+        except ValueError:
+            raise SizingError(f"{key} is not a number: {value!r}") from None
+    missing = [key for key in FIGURES if key not in figures]
+    if missing:
+        raise SizingError(f"the 'sizing:' line lacks {', '.join(missing)}")
+
+    for key, value in (("true_min_V", min(cycle_values(log, "vtrue"))),
+                       ("false_max_V", max(cycle_values(log, "vfalse")))):
+        # the 'sizing:' line carries six significant digits
+        if abs(figures[key] - value) > 1e-5 * max(abs(value), 1e-3):
+            raise SizingError(f"{key} is {figures[key]:g} on the 'sizing:' line but {value:g} over the cycles")
+        figures[key] = value
+    return figures
+
+
+def run_point(point, deck, netlist, out_dir):
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise SizingError("PDK_ROOT is not set")
+
+    run_dir = out_dir / point.name
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    (run_dir / "sizing.sp").write_text(point_deck(deck, point))
+    (run_dir / NETLIST_NAME).write_text(netlist)
+    shutil.copy(Path(pdk_root) / KIT / "libs.tech" / "ngspice" / ".spiceinit", run_dir)
+
+    env = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(["ngspice", "-b", "sizing.sp"], cwd=run_dir, env=env, capture_output=True,
+                                text=True, timeout=NGSPICE_TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise SizingError(f"{point.name}: ngspice took more than {NGSPICE_TIMEOUT_S} s") from None
+    log = result.stdout + result.stderr
+    (run_dir / "ngspice.log").write_text(log)
+    try:
+        return read_figures(log)
+    except SizingError as error:
+        raise SizingError(f"{point.name}: {error}") from None
+
+
+def size_pair(text):
+    nmos, _, pmos = text.partition(":")
+    try:
+        return float(nmos), float(pmos)
+    except ValueError:
+        raise SizingError(f"a size is NMOS:PMOS in um, not {text!r}") from None
+
+
+def table(rows):
+    header = ("Corner", "Temp (C)", "PC (MHz)", "NMOS (um)", "PMOS (um)", "Wire (fF)", "Energy (fJ)", "True rail (%)",
+              "False rail (%)")
+    cells = [header] + [
+        (point.corner, f"{point.temperature:g}", f"{point.frequency_hz / 1e6:g}", f"{point.nmos_um:.2f}", f"{point.pmos_um:.2f}",
+         f"{point.wire_ff:g}",
+         f"{figures['energy_fJ']:.3f}", f"{100 * figures['true_min_V'] / figures['vpc_V']:.1f}",
+         f"{100 * figures['false_max_V'] / figures['vpc_V']:.2f}")
+        for point, figures in rows
+    ]
+    widths = [max(len(row[column]) for row in cells) for column in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    text = [rule, "  ".join(f"{cell:<{width}}" for cell, width in zip(header, widths)).rstrip(), rule]
+    for row in cells[1:]:
+        text.append("  ".join(f"{cell:<{width}}" for cell, width in zip(row, widths)).rstrip())
+    text.append(rule)
+    return "\n".join(text)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m jouleslice.sizing",
+                                     description="Sizing sweep of js_ecrl_xor2 on its schematic netlist.")
+    parser.add_argument("--netlist", type=Path, default=Path("build/netlist/js_ecrl_xor2.spice"))
+    parser.add_argument("--deck", type=Path, default=Path("benches/sizing_ecrl_xor2.sp"))
+    parser.add_argument("--out", type=Path, default=Path("build/sizing"))
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--corners", nargs="+", choices=sorted(CORNERS), default=list(CORNERS))
+    parser.add_argument("--frequencies-mhz", nargs="+", type=float,
+                        default=[frequency / 1e6 for frequency in FREQUENCIES_HZ])
+    parser.add_argument("--nmos-um", nargs="+", type=float, default=list(NMOS_WIDTHS_UM))
+    parser.add_argument("--pmos-um", nargs="+", type=float, default=list(PMOS_WIDTHS_UM))
+    parser.add_argument("--sizes", nargs="+", metavar="NMOS:PMOS",
+                        help="width pairs in um, in place of every pair of --nmos-um and --pmos-um")
+    parser.add_argument("--wire-ff", type=float, default=0.0,
+                        help="capacitance added on each output of the slice under test")
+    parser.add_argument("--temperature-c", type=float, help="in place of the corner's own temperature")
+    arguments = parser.parse_args(argv)
+
+    try:
+        for path in (arguments.netlist, arguments.deck):
+            if not path.is_file():
+                raise SizingError(f"no file {path}")
+        deck = arguments.deck.read_text()
+        netlist = sized_netlist(arguments.netlist.read_text())
+        sizes = ([size_pair(text) for text in arguments.sizes] if arguments.sizes else
+                 [(nmos, pmos) for nmos in arguments.nmos_um for pmos in arguments.pmos_um])
+        points = [Point(corner, frequency_mhz * 1e6, nmos, pmos, arguments.wire_ff, arguments.temperature_c)
+                  for corner in arguments.corners for frequency_mhz in arguments.frequencies_mhz
+                  for nmos, pmos in sizes]
+        for point in points:
+            point_deck(deck, point)
+
+        with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+            results = list(pool.map(lambda point: run_point(point, deck, netlist, arguments.out), points))
+    except SizingError as error:
+        print(f"sizing: {error}", file=sys.stderr)
+        return 1
+
+    rows = list(zip(points, results))
+    with open(arguments.out / "sizing.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(("corner", "temperature_c", "frequency_hz", "nmos_um", "pmos_um", "wire_ff") + FIGURES)
+        for point, figures in rows:
+            writer.writerow((point.corner, point.temperature, point.frequency_hz, point.nmos_um, point.pmos_um,
+                             point.wire_ff)
+                            + tuple(figures[key] for key in FIGURES))
+    print(table(rows))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

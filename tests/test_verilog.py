@@ -1,0 +1,303 @@
+"""The Verilog model of js_ecrl_xor2 in its testbenches, under Icarus Verilog and Verilator."""
+
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+MODEL = ROOT / "cells" / "js_ecrl_xor2" / "js_ecrl_xor2.v"
+CASES = ROOT / "tests" / "cases" / "verilog"
+NAIVE = CASES / "naive_ecrl_xor2.v"
+WORDS = CASES / "pipeline_words.hex"
+OPERANDS = CASES / "pipeline_operands.hex"
+LEGAL = [(a, b) for a in "01" for b in "01"]
+
+
+class VerilogError(RuntimeError):
+    """A testbench that does not compile, stops early or prints nothing to judge."""
+
+
+def _run(argv, what, folder):
+    try:
+        return subprocess.run(argv, capture_output=True, text=True, timeout=120, cwd=folder)
+    except FileNotFoundError:
+        raise VerilogError(f"{argv[0]} is not on PATH, so {what} cannot run") from None
+    except subprocess.TimeoutExpired:
+        raise VerilogError(f"{what} ran for more than 120 s") from None
+
+
+def simulate(bench, folder, model=MODEL, cell=None, plusargs=()):
+    """Compiles a testbench with a model under iverilog -Wall, runs it in vvp and returns what it printed."""
+    bench, model = Path(bench), Path(model)
+    for source in (model, bench):
+        if not source.is_file():
+            raise VerilogError(f"{source} does not exist")
+    image = Path(folder) / f"{bench.stem}.vvp"
+    argv = ["iverilog", "-g2012", "-Wall", "-s", bench.stem, "-o", str(image)]
+    if cell:
+        argv.append(f"-DCELL={cell}")
+    compiled = _run([*argv, str(model), str(bench)], f"iverilog on {bench.name}", folder)
+    said = (compiled.stdout + compiled.stderr).strip()
+    if compiled.returncode or said:
+        raise VerilogError(f"{bench.name} with {model.name} does not compile cleanly under iverilog -Wall "
+                           f"(exit status {compiled.returncode}):\n{said}")
+
+    ran = _run(["vvp", "-n", str(image), *plusargs], f"vvp on {bench.name}", folder)
+    if ran.returncode:
+        raise VerilogError(f"{bench.name} with {model.name} stopped with exit status {ran.returncode}:\n"
+                           f"{ran.stdout}{ran.stderr}")
+    return ran.stdout
+
+
+def rows(text, pattern, bench):
+    """The named groups of every printed line that matches; a run with none is an error."""
+    found = [match.groupdict() for match in re.finditer(pattern, text, re.M)]
+    if not found:
+        raise VerilogError(f"{bench} printed no line to judge:\n{text}")
+    return found
+
+
+def read_hex(path):
+    """Whitespace-separated hexadecimal words, with // comments, as $readmemh reads them."""
+    values = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        for word in line.split("//")[0].split():
+            try:
+                values.append(int(word, 16))
+            except ValueError:
+                raise VerilogError(f"{Path(path).name}, line {number}: {word!r} is not a hexadecimal word") from None
+    if not values:
+        raise VerilogError(f"{Path(path).name} holds no words")
+    return values
+
+
+def pipeline_errors(text, words, operands):
+    """Every stage's outputs at its own crest against the running XOR of the input word and the operands."""
+    header = re.search(r"^PIPELINE stages=(\d+) bits=(\d+) words=(\d+)$", text, re.M)
+    if not header:
+        raise VerilogError(f"the pipeline bench printed no PIPELINE line:\n{text}")
+    stages, bits, count = map(int, header.groups())
+    if count != len(words) or stages * count != len(operands):
+        raise VerilogError(f"the bench runs {count} words through {stages} stages, but the files hold "
+                           f"{len(words)} words and {len(operands)} operands")
+    mask = (1 << bits) - 1
+
+    expected = {}
+    for index, word in enumerate(words):
+        running = word
+        for stage in range(stages):
+            running ^= operands[stage * count + index]
+            expected[stage, index] = running
+
+    errors, seen = [], set()
+    for match in re.finditer(r"^CREST stage=(\d+) word=(\d+) Y=(\S+) Y_N=(\S+)$", text, re.M):
+        key, y, y_n = (int(match[1]), int(match[2])), match[3], match[4]
+        where = f"stage {key[0]}, word {key[1]}"
+        if key not in expected:
+            errors.append(f"{where} is not in the sequence")
+            continue
+        if key in seen:
+            errors.append(f"{where} was printed twice")
+            continue
+        seen.add(key)
+        if len(y) != bits or len(y_n) != bits or set(y + y_n) - set("01"):
+            errors.append(f"{where}: Y={y} Y_N={y_n} is not a logic level")
+        elif int(y, 2) != expected[key] or int(y_n, 2) != expected[key] ^ mask:
+            errors.append(f"{where}: Y={y} Y_N={y_n}, expected Y={expected[key]:0{bits}b} "
+                          f"Y_N={expected[key] ^ mask:0{bits}b}")
+    errors += [f"stage {stage}, word {index} was never judged" for stage, index in sorted(expected.keys() - seen)]
+    return errors
+
+
+def run_pipeline(folder, model=MODEL, cell=None):
+    plusargs = (f"+words={WORDS}", f"+operands={OPERANDS}")
+    text = simulate(CASES / "tb_pipeline.v", folder, model, cell, plusargs)
+    return text, pipeline_errors(text, read_hex(WORDS), read_hex(OPERANDS))
+
+
+# evaluation
+
+def test_evaluate(tmp_path):
+    found = rows(simulate(CASES / "tb_evaluate.v", tmp_path),
+                 r"^EVALUATE A=(?P<a>\S) B=(?P<b>\S) Y=(?P<y>\S) Y_N=(?P<y_n>\S)$", "tb_evaluate")
+    assert sorted((row["a"], row["b"]) for row in found) == LEGAL
+    for row in found:
+        y = int(row["a"]) ^ int(row["b"])
+        assert (row["y"], row["y_n"]) == (str(y), str(1 - y)), row
+
+
+# hold while PC is high
+
+def test_hold(tmp_path):
+    found = rows(simulate(CASES / "tb_hold.v", tmp_path),
+                 r"^HOLD A=(?P<a>\S) B=(?P<b>\S) step=(?P<step>\w+) Y=(?P<y>\S) Y_N=(?P<y_n>\S)$", "tb_hold")
+    steps = ["evaluated", "withdrawn", "released", "opposite", "same", "fallen"]
+    for a, b in LEGAL:
+        mine = [row for row in found if (row["a"], row["b"]) == (a, b)]
+        assert [row["step"] for row in mine] == steps, (a, b)
+        y = int(a) ^ int(b)
+        for row in mine:
+            want = ("z", "z") if row["step"] == "fallen" else (str(y), str(1 - y))
+            assert (row["y"], row["y_n"]) == want, row
+
+
+# z while PC is low
+
+def test_pc_low(tmp_path):
+    found = rows(simulate(CASES / "tb_pc_low.v", tmp_path),
+                 r"^PC_LOW when=(?P<when>\w+) Y=(?P<y>\S) Y_N=(?P<y_n>\S)$", "tb_pc_low")
+    whens = [row["when"] for row in found]
+    assert whens.count("inputs") == 4 and whens.count("fallen") == 4 and whens.count("withdrawn") == 4
+    assert {"start", "illegal"} <= set(whens)
+    for row in found:
+        assert (row["y"], row["y_n"]) == ("z", "z"), row
+
+
+# illegal pairs at the rising edge
+
+def test_illegal_pair_gives_x(tmp_path):
+    found = rows(simulate(CASES / "tb_illegal.v", tmp_path),
+                 r"^ILLEGAL pair=(?P<pair>\S{4}) phase=(?P<phase>\w+) Y=(?P<y>\S) Y_N=(?P<y_n>\S)$", "tb_illegal")
+    pairs = {row["pair"] for row in found}
+    assert {"0000", "1111", "0001", "1101", "0100", "0111", "x001", "zz01", "10x1", "01z0"} == pairs
+    want = {"high": ("x", "x"), "low": ("z", "z"), "next": ("1", "0")}
+    for pair in pairs:
+        mine = [row for row in found if row["pair"] == pair]
+        assert [row["phase"] for row in mine] == ["high", "low", "next"], pair
+        for row in mine:
+            assert (row["y"], row["y_n"]) == want[row["phase"]], row
+
+
+# four-phase pipeline
+
+def test_pipeline(tmp_path):
+    text, errors = run_pipeline(tmp_path)
+    assert errors == []
+    assert text.count("CREST ") == len(read_hex(OPERANDS))
+
+
+def test_pipeline_catches_naive_model(tmp_path):
+    evaluated = rows(simulate(CASES / "tb_evaluate.v", tmp_path, NAIVE, "naive_ecrl_xor2"),
+                     r"^EVALUATE A=(?P<a>\S) B=(?P<b>\S) Y=(?P<y>\S) Y_N=(?P<y_n>\S)$", "tb_evaluate")
+    assert all(int(row["y"]) == int(row["a"]) ^ int(row["b"]) for row in evaluated)
+
+    _, errors = run_pipeline(tmp_path, NAIVE, "naive_ecrl_xor2")
+    assert errors
+    assert any("not a logic level" in error for error in errors)
+
+
+# the pipeline check
+
+def crest_text(words, operands, stages, bits=2):
+    mask, lines = (1 << bits) - 1, [f"PIPELINE stages={stages} bits={bits} words={len(words)}"]
+    for index, running in enumerate(words):
+        for stage in range(stages):
+            running ^= operands[stage * len(words) + index]
+            lines.append(f"CREST stage={stage} word={index} Y={running:0{bits}b} Y_N={running ^ mask:0{bits}b}")
+    return "\n".join(lines) + "\n"
+
+
+def alter(text, old, new):
+    assert old in text, old
+    return text.replace(old, new)
+
+
+SMALL = ([1, 2], [3, 0, 2, 1])
+
+
+def test_check_passes_right_chain():
+    assert pipeline_errors(crest_text(*SMALL, stages=2), *SMALL) == []
+
+
+def test_check_finds_one_wrong_bit():
+    text = alter(crest_text(*SMALL, stages=2), "stage=1 word=1 Y=11 Y_N=00", "stage=1 word=1 Y=10 Y_N=01")
+    assert pipeline_errors(text, *SMALL) == ["stage 1, word 1: Y=10 Y_N=01, expected Y=11 Y_N=00"]
+
+
+def test_check_finds_rails_that_agree():
+    text = alter(crest_text(*SMALL, stages=2), "stage=0 word=0 Y=10 Y_N=01", "stage=0 word=0 Y=10 Y_N=11")
+    assert pipeline_errors(text, *SMALL) == ["stage 0, word 0: Y=10 Y_N=11, expected Y=10 Y_N=01"]
+
+
+def test_check_finds_x_and_z():
+    text = crest_text(*SMALL, stages=2)
+    text = alter(text, "stage=0 word=1 Y=10 Y_N=01", "stage=0 word=1 Y=1x Y_N=01")
+    text = alter(text, "stage=1 word=0 Y=00 Y_N=11", "stage=1 word=0 Y=00 Y_N=z1")
+    errors = pipeline_errors(text, *SMALL)
+    assert len(errors) == 2 and all("not a logic level" in error for error in errors)
+
+
+def test_check_finds_missing_and_doubled_rows():
+    lines = crest_text(*SMALL, stages=2).splitlines()
+    assert pipeline_errors("\n".join(lines[:-1]), *SMALL) == ["stage 1, word 1 was never judged"]
+    assert pipeline_errors("\n".join(lines + lines[-1:]), *SMALL) == ["stage 1, word 1 was printed twice"]
+    assert pipeline_errors("\n".join(lines + ["CREST stage=2 word=0 Y=00 Y_N=11"]), *SMALL) == [
+        "stage 2, word 0 is not in the sequence"]
+
+
+def test_check_needs_a_header():
+    with pytest.raises(VerilogError, match="no PIPELINE line"):
+        pipeline_errors("", *SMALL)
+    with pytest.raises(VerilogError, match="files hold"):
+        pipeline_errors(crest_text(*SMALL, stages=2), [1], [3, 0])
+
+
+def test_garbled_hex_file(tmp_path):
+    garbled = tmp_path / "garbled.hex"
+    garbled.write_text("// words\n1 2 q3\n")
+    with pytest.raises(VerilogError, match=r"line 2: 'q3' is not a hexadecimal word"):
+        read_hex(garbled)
+    empty = tmp_path / "empty.hex"
+    empty.write_text("// nothing\n")
+    with pytest.raises(VerilogError, match="holds no words"):
+        read_hex(empty)
+
+
+# broken inputs
+
+def test_garbled_model_does_not_compile(tmp_path):
+    with pytest.raises(VerilogError, match=r"tb_evaluate\.v with garbled_ecrl_xor2\.v does not compile"):
+        simulate(CASES / "tb_evaluate.v", tmp_path, CASES / "garbled_ecrl_xor2.v")
+
+
+def test_garbled_bench_does_not_compile(tmp_path):
+    with pytest.raises(VerilogError, match=r"tb_garbled\.v with js_ecrl_xor2\.v does not compile"):
+        simulate(CASES / "tb_garbled.v", tmp_path)
+
+
+def test_missing_model(tmp_path):
+    with pytest.raises(VerilogError, match="does not exist"):
+        simulate(CASES / "tb_evaluate.v", tmp_path, tmp_path / "nokit_xor2.v")
+
+
+def test_silent_run_fails():
+    with pytest.raises(VerilogError, match="printed no line to judge"):
+        rows("tb_evaluate.v:30: $finish called at 160000 (1ps)\n", r"^EVALUATE (?P<rest>.*)$", "tb_evaluate")
+
+
+def test_bench_that_stops_early(tmp_path):
+    with pytest.raises(VerilogError, match="stopped with exit status"):
+        simulate(CASES / "tb_pipeline.v", tmp_path, plusargs=(f"+words={WORDS}",))
+
+
+# lint
+
+def test_model_compiles_alone(tmp_path):
+    done = _run(["iverilog", "-g2012", "-Wall", "-o", str(tmp_path / "model.vvp"), str(MODEL)], "iverilog", tmp_path)
+    assert done.returncode == 0 and not (done.stdout + done.stderr).strip(), done.stdout + done.stderr
+
+
+def test_verilator_lint(tmp_path):
+    done = _run(["verilator", "--lint-only", "-Wall", "-Wno-UNUSEDSIGNAL", str(MODEL)], "verilator", tmp_path)
+    assert done.returncode == 0 and not done.stderr.strip(), done.stderr
+
+
+def test_verilator_warns_only_of_bias_ports(tmp_path):
+    # VBN and VSS are ports of the slice that the function never reads, which is all the suppression above hides.
+    done = _run(["verilator", "--lint-only", "-Wall", "-Wno-fatal", str(MODEL)], "verilator", tmp_path)
+    assert done.returncode == 0, done.stderr
+    said = re.findall(r"^%(?:Warning|Error).*$", done.stderr, re.M)
+    named = sorted(re.sub(r"^%Warning-(\w+): .*: Signal is not used: '(\w+)'$", r"\1 \2", line) for line in said)
+    assert named == ["UNUSEDSIGNAL VBN", "UNUSEDSIGNAL VSS"], done.stderr
