@@ -40,29 +40,37 @@ build/venv/.done:
 	touch $@
 
 # views
-gds: setup
-	$(VENV_PY) layout/build.py --out build/gds $(CELLS)
+GDS := $(CELLS:%=build/gds/%.gds)
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LEFS := $(CELLS:%=build/lef/%.lef)
+LAYOUT_SOURCES := layout/template.py layout/devices.py layout/build.py
 
-netlists: setup
-	$(PY) -m jouleslice.netlist --out build/netlist $(CELLS)
+gds: $(GDS)
+netlists: $(NETLISTS)
+lef: $(LEFS)
 
-lef: gds
+build/gds/%.gds: layout/slices/%.py $(LAYOUT_SOURCES) | build/venv/.done
+	$(VENV_PY) layout/build.py --out build/gds $*
+
+.SECONDEXPANSION:
+build/netlist/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym jouleslice/netlist.py | build/py311/.done
+	$(PY) -m jouleslice.netlist --out build/netlist $*
+
+build/lef/%.lef: build/gds/%.gds layout/lef.py | build/venv/.done
 	mkdir -p build/lef
-	for cell in $(CELLS); do \
-	  $(VENV_PY) layout/lef.py --gds build/gds/$$cell.gds --cell $$cell --out build/lef/$$cell.lef; \
-	done
+	$(VENV_PY) layout/lef.py --gds $< --cell $* --out $@
 
 # copies the rebuilt LEF over the committed views, which [[rebuilt]] then holds equal
-views: lef
-	cp build/lef/*.lef lef/
+views: $(LEFS)
+	cp $(LEFS) lef/
 
-extract: gds netlists
+extract: $(GDS) $(NETLISTS)
 	signoff extract $(CONFIG) $(CELLS) $(KIT_CELLS)
 
 lib:
 	@echo "lib: no characterisation yet; signoff/pending lists it"
 
-signoff: gds netlists lef
+signoff: $(GDS) $(NETLISTS) $(LEFS)
 	signoff run $(CONFIG)
 
 # tests
