@@ -43,7 +43,7 @@ build/venv/.done:
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LEFS := $(CELLS:%=build/lef/%.lef)
-LAYOUT_SOURCES := layout/template.py layout/devices.py layout/build.py
+LAYOUT_SOURCES := layout/template.py layout/devices.py layout/parts.py layout/build.py layout/slices/__init__.py
 
 gds: $(GDS)
 netlists: $(NETLISTS)
