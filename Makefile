@@ -7,7 +7,7 @@ SHELL := /bin/bash
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-CELLS := js_ecrl_xor2
+CELLS := js_ecrl_xor2 js_ecrl_xor2_iso js_pfal_xor2 js_pfal_xor2_iso js_tap
 KIT_CELLS := sg13g2_xor2_1
 CONFIG := signoff/jouleslice.toml
 
@@ -43,7 +43,7 @@ build/venv/.done:
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LEFS := $(CELLS:%=build/lef/%.lef)
-LAYOUT_SOURCES := layout/template.py layout/devices.py layout/parts.py layout/build.py layout/slices/__init__.py
+LAYOUT_SOURCES := layout/template.py layout/devices.py layout/parts.py layout/isolation.py layout/build.py layout/slices/__init__.py
 
 gds: $(GDS)
 netlists: $(NETLISTS)
@@ -51,6 +51,9 @@ lef: $(LEFS)
 
 build/gds/%.gds: layout/slices/%.py $(LAYOUT_SOURCES) | build/venv/.done
 	$(VENV_PY) layout/build.py --out build/gds $*
+
+# the isolated PFAL slice draws the plain one's devices
+build/gds/js_pfal_xor2_iso.gds: layout/slices/js_pfal_xor2.py
 
 .SECONDEXPANSION:
 build/netlist/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym jouleslice/netlist.py | build/py311/.done

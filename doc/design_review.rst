@@ -1,8 +1,9 @@
 Design review
 =============
 
-This table follows each finding of the design review of the first plan (R1 to R10) and each case of the
-second review of the plan (S1 to S3) into the project. For every one it gives the failing case, its
+This table follows each finding of the design review of the first plan (R1 to R10), each case of the
+second review of the plan (S1 to S3) and each weakness that our own probes found (P1 and P2) into the
+project. For every one it gives the failing case, its
 severity, the fix or the reason there is none, and the test or run that covers it. Where that test or run
 does not exist yet, the row of signoff/pending that stands for it is named instead.
 
@@ -68,13 +69,20 @@ for the wrong reason, and low where only the budget or the report is affected.
      - high
      - Benches add the kit's junction models sized from the drawn wells, behind a resistance from the
        drawn ties and the well sheet resistance.
-     - ``unbuilt:bench:well_junctions`` and ``unbuilt:check:pc_load``.
+     - jouleslice/wells.py sizes the kit's junction models from the drawn wells of a slice and writes
+       them behind their resistances. tests/test_wells.py compares the PC load capacitance it gives for
+       js_ecrl_xor2_iso (55.2 fF at 0 V) with a hand calculation from the drawn areas and the kit's
+       junction parameters, and with an AC simulation of the written lines. The benches that place those
+       lines stand as ``unbuilt:bench:well_junctions``, and the well sheet resistance, which the kit does
+       not give, as ``unbuilt:check:well_sheet_resistance``.
    * - R8
      - nBuLay that reaches a side edge is 0.30 um from a neighbour's N+Activ where NBL.e needs 1.00 um.
      - medium
      - nBuLay stays 0.75 um and N+Activ 0.25 um inside the left and right edges of every slice.
-     - tests/test_template.py checks both margins, with a case just past each limit. DRC of the abutment
-       array stands as ``unbuilt:cell:array_abut``.
+     - tests/test_template.py checks both margins, with a case just past each limit, and
+       tests/test_isolation.py checks the drawn nBuLay, ring and ties of js_ecrl_xor2_iso against the
+       template. signoff's drc passes on every central slice alone. DRC of the abutment array, which puts
+       an isolated slice beside each other slice, stands as ``unbuilt:cell:array_abut``.
    * - R9
      - signoff's arcs check counts energy from the supplies, while a slice draws its energy through PC, an
        input.
@@ -117,3 +125,22 @@ for the wrong reason, and low where only the budget or the report is affected.
        sixteen ordered transitions once, after a warm-up cycle, and energy is averaged over those sixteen
        cycles.
      - ``unbuilt:bench:transition_sequence``.
+   * - P1
+     - In the schematic sizing study of js_pfal_xor2 the output that was true in the last evaluation keeps
+       about abs(Vtp) after recovery, and the tree lifts the new true output only to its gate voltage less a
+       threshold. At ss and -40 C the false rail reached 21% of the supply at 13.56 MHz, and at ss, 100 MHz
+       with 2 fF on the outputs it stayed between 16% and 19% for every width set tried.
+     - high
+     - None yet. Wider devices do not help, because the limit is a threshold and not a resistance. Forward
+       bias on VBN lowers the NMOS threshold of js_pfal_xor2_iso and is the first remedy to simulate.
+     - The PFAL rows of the specification stand as ``jouleslice:spec:pfal_xor2_*`` and
+       ``jouleslice:spec:pfal_xor2_iso_*``, with this finding in their reasons.
+   * - P2
+     - signoff's logic deck raises PC in 83 ps. The charge left on the last true output then wins the latch
+       of a PFAL slice over its tree, and the slice keeps its old state at tt and ss. A power-clock edge
+       takes 2.95 ns or more.
+     - medium
+     - None in the circuit yet. signoff's help says that the step of the logic deck comes from Liberty once
+       there is one, so the check is to be run again with the library. A probe with a 30 ns step passed
+       js_pfal_xor2 at tt and ss and failed js_pfal_xor2_iso at ss.
+     - ``jouleslice:logic:js_pfal_xor2/*`` and ``jouleslice:logic:js_pfal_xor2_iso/*``.

@@ -159,3 +159,144 @@ ss      -40       100       0.30       0.15       2          2.286        99.9  
 
 With the wiring load the chosen widths still draw 36% less energy than the first proposal at tt and
 13.56 MHz, and 28% less at ss and 100 MHz. The true rail reaches the crest in every case.
+
+Sizing of js_pfal_xor2
+======================
+
+js_pfal_xor2 has ten devices. A latch of two cross-coupled inverters sits between PC and VSS (MP1 with MN7
+on Y, MP2 with MN8 on Y_N), and two NMOS trees from PC, in parallel with the PMOS, pull the true output up
+(MN5 and MN6 at PC, MN1 to MN4 at the outputs). Every device has a channel length of 0.13 um, one gate and a
+multiplier of one. The widths below come from a short ngspice study on the schematic netlist, and they
+replace the first proposal of 0.50 um for the tree NMOS and 0.30 um for the latch NMOS and the PMOS.
+js_pfal_xor2_iso uses the same widths.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 10 64
+
+   * - Device
+     - Model
+     - W (um)
+     - Reason
+   * - MN1 to MN6
+     - sg13_lv_nmos
+     - 0.30
+     - The narrowest active that holds one contact, as in js_ecrl_xor2. Narrowing the trees from 0.50 um
+       was the largest saving of the study. Energy fell by 33% at tt and 13.56 MHz (1.376 to 0.921 fJ) and
+       by 28% at ss and 100 MHz, and the false rail at ss and 100 MHz fell from 1.53% to 0.29%.
+   * - MN7, MN8
+     - sg13_lv_nmos
+     - 0.30
+     - Kept. With 0.50-um trees a 0.15-um latch saved 5% of the energy at tt and 13.56 MHz. Together with
+       0.15-um PMOS it saved 7% at tt and 13.56 MHz, but with 2 fF of wiring its false rail at ss and
+       100 MHz was the worst of the sets tried (18.6% against 16.0%). These devices pull the losing output
+       down, which is where the slice is weakest (see the limits below). At 0.30 um the latch also keeps a
+       straight active strip.
+   * - MP1, MP2
+     - sg13_lv_pmos
+     - 0.30
+     - Kept. Unlike the ECRL slice, a narrower PMOS saved nothing here. With 0.50-um trees, 0.15-um PMOS
+       drew 2% more at tt and 13.56 MHz, and the false rail at ss and 100 MHz rose from 1.53% to 3.46%.
+
+With these widths the slice draws 0.921 fJ per cycle from PC at tt, 27 C and 13.56 MHz, against 1.376 fJ
+with the first proposal. As for js_ecrl_xor2, the figures are from the schematic and from ideal inputs.
+Magic's extraction of the drawn slice gives 2.2 fF of wiring on Y and 2.7 fF on Y_N, so the 2-fF wiring
+runs below are the closer estimate.
+
+PFAL bench
+----------
+
+The bench (benches/sizing_pfal_xor2.sp) is the ECRL bench with the PFAL slice and a third width parameter,
+{wl}, for the latch NMOS. jouleslice.sizing gives the latch devices their own width with ``--latch MN7 MN8``
+and takes sizes as tree:PMOS:latch in um. With PC held high a PFAL slice is a latch and does not follow its
+inputs. In the bench the operands of the slice under test rise during the wait quarter of its PC, so they
+are set while PC is low, as in the four-phase pipeline. The energy, true rail and false rail are defined
+as for the ECRL bench.
+
+The runs below come from these commands, from the project's root with PDK_ROOT set, on the netlist made by
+``python3 -m jouleslice.netlist --out build/netlist js_pfal_xor2``. Each command writes its own folder under
+build/, and its output is one part of the tables.
+
+.. code-block:: none
+
+   S="python3 -m jouleslice.sizing --netlist build/netlist/js_pfal_xor2.spice --deck benches/sizing_pfal_xor2.sp \
+       --latch MN7 MN8"
+   $S --out build/sizing_pfal_tt --corners tt --frequencies-mhz 13.56 \
+       --sizes 0.5:0.3:0.3 0.3:0.3:0.3 0.5:0.15:0.3 0.5:0.3:0.15 0.3:0.15:0.15
+   $S --out build/sizing_pfal_ss --corners ss --frequencies-mhz 100 \
+       --sizes 0.5:0.3:0.3 0.3:0.3:0.3 0.5:0.15:0.3 0.5:0.3:0.15 0.3:0.15:0.15
+   $S --out build/sizing_pfal_chosen_tt100 --jobs 1 --corners tt --frequencies-mhz 100 --sizes 0.3:0.3:0.3
+   $S --out build/sizing_pfal_chosen_ss13 --jobs 1 --corners ss --frequencies-mhz 13.56 --sizes 0.3:0.3:0.3
+   $S --out build/sizing_pfal_tt100 --jobs 1 --corners tt --frequencies-mhz 100 --sizes 0.3:0.15:0.15
+   $S --out build/sizing_pfal_ss13 --jobs 1 --corners ss --frequencies-mhz 13.56 --sizes 0.3:0.15:0.15
+
+======  ========  ========  =========  ==========  =========  =========  ===========  =============  ==============
+Corner  Temp (C)  PC (MHz)  Tree (um)  Latch (um)  PMOS (um)  Wire (fF)  Energy (fJ)  True rail (%)  False rail (%)
+======  ========  ========  =========  ==========  =========  =========  ===========  =============  ==============
+tt      27        13.56     0.50       0.30        0.30       0          1.376        100.0          0.01
+tt      27        13.56     0.30       0.30        0.30       0          0.921        100.0          0.01
+tt      27        13.56     0.50       0.30        0.15       0          1.408        100.0          0.01
+tt      27        13.56     0.50       0.15        0.30       0          1.306        100.0          0.01
+tt      27        13.56     0.30       0.15        0.15       0          0.853        100.0          0.01
+ss      125       100       0.50       0.30        0.30       0          1.646        100.0          1.53
+ss      125       100       0.30       0.30        0.30       0          1.185        100.0          0.29
+ss      125       100       0.50       0.30        0.15       0          1.655        99.9           3.46
+ss      125       100       0.50       0.15        0.30       0          1.462        100.0          0.95
+ss      125       100       0.30       0.15        0.15       0          0.949        99.9           0.10
+tt      27        100       0.30       0.30        0.30       0          1.240        99.9           0.08
+ss      125       13.56     0.30       0.30        0.30       0          0.748        100.0          0.02
+tt      27        100       0.30       0.15        0.15       0          0.999        99.8           0.04
+ss      125       13.56     0.30       0.15        0.15       0          0.692        100.0          0.01
+======  ========  ========  =========  ==========  =========  =========  ===========  =============  ==============
+
+Every run of this table evaluates correctly, and the highest false rail is 3.46%.
+
+PFAL limits
+-----------
+
+The wiring runs and the runs at -40 C come from the commands below (the same ``$S`` as above).
+
+.. code-block:: none
+
+   $S --out build/sizing_pfal_wire_tt --jobs 1 --corners tt --frequencies-mhz 13.56 \
+       --sizes 0.5:0.3:0.3 0.3:0.15:0.15 --wire-ff 2
+   $S --out build/sizing_pfal_wire_ss_more --corners ss --frequencies-mhz 100 \
+       --sizes 0.5:0.3:0.3 0.3:0.3:0.3 --wire-ff 2
+   $S --out build/sizing_pfal_wire_ss --jobs 1 --corners ss --frequencies-mhz 100 --sizes 0.3:0.15:0.15 \
+       --wire-ff 2
+   $S --out build/sizing_pfal_cold_tt --jobs 1 --corners tt --temperature-c -40 --frequencies-mhz 100 \
+       --sizes 0.5:0.3:0.3 --wire-ff 2
+   $S --out build/sizing_pfal_cold_slow --jobs 1 --corners ss --temperature-c -40 --frequencies-mhz 13.56 \
+       --sizes 0.5:0.3:0.3
+   $S --out build/sizing_pfal_cold_start --jobs 1 --corners ss --temperature-c -40 --frequencies-mhz 100 \
+       --sizes 0.5:0.3:0.3 --wire-ff 2
+   $S --out build/sizing_pfal_cold --jobs 1 --corners ss --temperature-c -40 --frequencies-mhz 100 \
+       --sizes 0.3:0.15:0.15 --wire-ff 2
+
+======  ========  ========  =========  ==========  =========  =========  ===========  =============  ==============
+Corner  Temp (C)  PC (MHz)  Tree (um)  Latch (um)  PMOS (um)  Wire (fF)  Energy (fJ)  True rail (%)  False rail (%)
+======  ========  ========  =========  ==========  =========  =========  ===========  =============  ==============
+tt      27        13.56     0.50       0.30        0.30       2          1.488        100.0          0.01
+tt      27        13.56     0.30       0.15        0.15       2          0.956        100.0          0.01
+ss      125       100       0.50       0.30        0.30       2          2.244        100.0          17.36
+ss      125       100       0.30       0.30        0.30       2          1.769        100.0          16.01
+ss      125       100       0.30       0.15        0.15       2          1.578        99.9           18.58
+tt      -40       100       0.50       0.30        0.30       2          2.447        99.9           0.13
+ss      -40       13.56     0.50       0.30        0.30       0          1.620        100.0          21.31
+ss      -40       100       0.50       0.30        0.30       2          2.370        2.3            99.61
+ss      -40       100       0.30       0.15        0.15       2          1.532        35.1           98.70
+======  ========  ========  =========  ==========  =========  =========  ===========  =============  ==============
+
+No set that was tried keeps the false rail below 10% at ss and 100 MHz with 2 fF of wiring, and at ss and
+-40 C the slice fails with every set. At 100 MHz with wiring it evaluates wrongly (true rails of 2.3% and
+35.1%), and at 13.56 MHz without wiring its false rail reaches 21.3%. At tt and -40 C it works. The widths
+therefore do not decide these cases, and the choice above rests on energy and on the cases that pass.
+
+The cause shows in the last run repeated with its waveforms written. An output that was true in the cycle
+before discharges only through its PMOS as PC falls, so it starts the next evaluation at about abs(Vtp),
+0.46 V here. The new true output is charged by its tree, whose NMOS work as source followers and stop a
+threshold, raised by body effect, below their gate, at 0.48 V here. With 1.08 V at ss and -40 C neither
+side is far enough above the other for the latch to resolve, and both outputs stay between 0.38 and
+0.65 V at the PC crest in every cycle that must flip the latch. Wider trees do not raise the follower's
+limit, and we expect the latch's trip point to move little with the width ratio while its devices work
+near threshold. A remedy is a change of circuit, not of widths. js_pfal_xor2_iso may gain from forward bias on VBN, which was not simulated here.

@@ -10,7 +10,7 @@ the slice above. The power-clock PC and the bias VBN run through a row as Metal3
 The numbers below live in ``layout/template.py``, which also checks them against the SG13G2 Layout Rules.
 Each margin names the rule it keeps. A margin counts from the slice's outline inwards, and where a rule
 sets a space between two neighbours each of them keeps half of it. The values were fixed from the floorplan
-of js_pfal_xor2_iso, the largest slice, which is given at the end.
+of js_pfal_xor2_iso, the largest slice, which is given in a section of its own below.
 
 Grid and size
 -------------
@@ -46,8 +46,9 @@ Rails, bars and trunks
 
 The VSS half-rails and the rail pSD run the full width and meet those of the neighbours, while the tie
 Activ stops short of every edge. The two half-rails of a slice are joined inside it, because a LEF CLASS
-BLOCK cell is judged on its own (js_ecrl_xor2 joins them with a Metal1 strap 0.11 um inside its left edge).
-Slices use Metal1 to Metal3 only, and Metal4 and Metal5 above logic slices are left to the array.
+BLOCK cell is judged on its own (each slice, js_tap included, joins them with a Metal1 strap 0.11 um inside
+its left edge). Slices use Metal1 to Metal3 only, and Metal4 and Metal5 above logic slices are left to the
+array.
 
 .. list-table::
    :header-rows: 1
@@ -77,8 +78,8 @@ Slices use Metal1 to Metal3 only, and Metal4 and Metal5 above logic slices are l
      - Centres at x = 0.48 (PC0), 1.44 (PC1), 2.40 (PC2), 3.36 (PC3) and 4.32 (VBN), 0.36 apart (Mn.e).
        A trunk never runs on a shared rail.
 
-The array generator joins a row's PC bar to its phase trunk with one Via3 over js_tap, and the VBN bar to
-the VBN trunk in every row.
+The array generator joins a row's PC bar to its phase trunk with one Via3 over js_tap. js_tap joins the VBN
+bar to the VBN trunk itself, so every row that holds a tap is strapped to VBN.
 
 Ports
 -----
@@ -262,18 +263,54 @@ Every slice ties its own wells, because LEF CLASS BLOCK cells are judged alone.
   is 0.66 um long with two contacts.
 * The isolated PWell is tied to VBN with at least one P+ tie for every 50 um2 (SG13G2 Layout Rules,
   Section 6.5, note 4). The PWell of 23.9 um2 needs one, placed low in the active window under the VBN bar.
-* The isolation ring is tied to PC through the NWell of the PMOS, which overlaps its top side.
+* The isolation ring is tied to PC through the NWell of the PMOS, which overlaps its top side, and by
+  two N+ ties of its own on that side.
+
+The isolated PWell as drawn
+---------------------------
+
+Every _iso slice draws its isolated PWell with one generator, ``isolated_pwell`` in ``layout/isolation.py``.
+It takes nBuLay, the ring NWell and the hole from the boxes above, and adds the ties. The slice chooses only
+where the ties sit, and places its NMOS inside the active window above the VBN tie.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 36 46
+
+   * - Part
+     - Drawn (um)
+     - Note
+   * - Ring ties
+     - N+ Activ 0.66 by 0.30, centred at x = 1.10 and 5.60, y 9.515 to 9.815
+     - On the ring's top side over nBuLay, with two contacts each. A Metal2 wire runs from each straight up to
+       a Via2 on the PC bar, so the ring does not rely on the PMOS NWell for its tie.
+   * - VBN tie
+     - P+ Activ 0.30 high at the bottom of the active window, y 2.84 to 3.14, pSD 0.03 beyond it
+     - The slice gives its x range and the x of the Via1 and Via2 stack that joins it to the VBN bar. Its
+       contacts are 0.34 apart.
+
+js_ecrl_xor2_iso places the two NMOS strips of js_ecrl_xor2 0.31 um further right and 2.78 um higher, so
+the upper strip starts at x = 2.02 inside the window. Its VBN tie runs from x = 3.50 to 4.70 with the via at
+4.30. The VSS source still drops on Metal1 to the bottom rail, across the ring and left of the VBN tie. To
+clear that drop, the B_N contact sits 0.29 um right of its pin and the A_N contact 0.31 um right of its pin,
+over the Y diffusion, and each is reached by a Metal2 jog just above the bottom edge. The slice has
+32.2 um2 of NWell (the ring and the PMOS NWell in one shape), 44.3 um2 of nBuLay and 23.9 um2 of isolated
+PWell. signoff's LVS extracts the isolated PWell as the net VBN, apart from VSS and PC.
 
 Floorplan of js_pfal_xor2_iso
 -----------------------------
 
 js_pfal_xor2_iso is the largest slice. It has a latch of two cross-coupled inverters, PMOS MP1 and MP2 to PC
 and NMOS MN7 and MN8 to VSS, and a tree of six NMOS between PC and the outputs (MN5 and MN6 on B and B_N from
-PC, MN1 to MN4 on A and A_N to the outputs). All eight NMOS sit in the isolated PWell, whose body is VBN. The
-rows below are active boxes, drawn with the widths of the first proposal (NMOS 0.50 um, PMOS 0.30 um). Each
-NMOS strip keeps 1.02 um to the next for its poly bridge and gate contacts, as in js_ecrl_xor2, and the latch
-keeps 0.72 um above the VBN tie for the gate contact below it. Above the tree's A bridge 0.79 um of the
-window stays free for wider NMOS.
+PC, MN1 to MN4 on A and A_N to the outputs). All eight NMOS sit in the isolated PWell, whose body is VBN, and
+every device is 0.30 um wide (see Sizing of js_pfal_xor2). The rows below are the active boxes of the drawn
+slice, whose floorplan fixed the template.
+
+The tree top sits 0.38 um above the VBN tie, so its gates keep 0.35 um from the tie's pSD (pSD.j), and the
+gate contacts of B and B_N sit left of the tie. Each NMOS strip keeps 1.02 um to the next for a poly bridge
+and its gate contact, as in js_ecrl_xor2, and the gate contacts of the latch sit above it. Above them about
+1.5 um of the window stays free for wider NMOS. js_pfal_xor2 draws the same rows without the VBN tie and the
+ring ties.
 
 .. list-table::
    :header-rows: 1
@@ -285,27 +322,31 @@ window stays free for wider NMOS.
      - y (um)
    * - VBN tie
      - P+ tie of the isolated PWell
-     - 2.20 to 4.52
+     - 3.90 to 4.70
      - 2.84 to 3.14
-   * - Latch
-     - MN7, MN8 on a shared VSS source
-     - 2.61 to 3.93
-     - 3.86 to 4.36
    * - Tree top
      - MN5, MN6 on a shared PC drain
-     - 2.61 to 3.93
-     - 5.38 to 5.88
+     - 2.73 to 4.05
+     - 3.52 to 3.82
    * - Tree
-     - MN1 to MN4, sharing n1 and n2
-     - 2.10 to 4.44
-     - 6.90 to 7.40
+     - MN3, MN2, MN1, MN4, sharing m1 and m2
+     - 2.22 to 4.56
+     - 4.84 to 5.14
+   * - Latch
+     - MN7, MN8 on a shared VSS source
+     - 3.24 to 4.56
+     - 6.16 to 6.46
+   * - Ring ties
+     - two N+ ties of the ring to PC
+     - 0.77 to 1.43 and 5.27 to 5.93
+     - 9.515 to 9.815
    * - PMOS
      - MP1, MP2 on a shared PC source
-     - 2.61 to 3.93
+     - 2.73 to 4.05
      - 10.35 to 10.65
    * - NWell tie
      - N+ tie to PC
-     - 4.24 to 4.90
+     - 4.36 to 5.02
      - 10.32 to 10.68
 
 .. list-table::
@@ -316,7 +357,7 @@ window stays free for wider NMOS.
      - x (um)
      - y (um)
    * - NWell of the PMOS and its tie
-     - 2.30 to 5.14
+     - 2.42 to 5.26
      - 10.04 to 10.96
    * - Ring NWell
      - 0.35 to 6.37, hole 1.60 to 5.12
@@ -328,19 +369,67 @@ window stays free for wider NMOS.
      - 1.60 to 5.12
      - 2.45 to 9.24
    * - pSD of the VBN tie
-     - 2.17 to 4.55
+     - 3.87 to 4.73
      - 2.81 to 3.17
    * - pSD of the PMOS
-     - 2.43 to 4.11
+     - 2.55 to 4.23
      - 10.05 to 10.95
    * - pSD of the rails
      - 0 to 6.72
      - 0 to 0.435 and 12.165 to 12.60
 
-Every isolated row lies inside the active window, the PMOS and the NWell tie lie inside the NWell zone by
-NW.c and NW.e, and the one VBN tie serves less than 50 um2. The NWell on PC comes to about 32 um2 and the
-nBuLay to 44 um2. Both are junctions on PC that Magic's extraction leaves out, so the pipe benches must add
-them. The tests of the template check this floorplan with the same functions that check the template.
+Every isolated row lies inside the active window. The PMOS and the NWell tie lie inside the NWell of the PMOS
+by NW.c and NW.e, the ring ties lie inside the ring's top side by NW.e, and the one VBN tie serves 23.9 um2,
+less than 50 um2. The ring and the NWell of the PMOS form one NWell of 32.1 um2 on PC, over 44.3 um2 of
+nBuLay. Magic's extraction leaves out the junctions of both, so the pipe benches add them (see Well load on
+PC). ``PFAL_XOR2_ISO_ROWS`` in ``layout/template.py`` holds these rows, and the tests of the template check
+them with the same functions that check the template.
+
+js_tap on the template
+----------------------
+
+js_tap holds no transistor. It draws the frame of every slice without the data pins, that is the VSS
+half-rails with their substrate ties, the VSS strap and the PC and VBN bars, so a row's rails and bars run
+through it. Above them run the five trunks on Metal4, from the bottom edge to the top edge, so the taps of
+stacked rows join into one column of trunks. PC0 to PC3 are labelled on their trunks. VBN is labelled on its
+bar and on its trunk, which one Via3 joins where they cross at (4.32, 2.94). PC stays a net of its own until
+the array joins it to a phase.
+
+The outer trunks lie 0.18 um inside the side edges, more than the 0.12 um half-space of Mn.e. A Via3
+(0.19 um, Vn.a) where a bar crosses a trunk is enclosed by 0.205 um of the trunk in x, and by 0.205 um of the
+PC bar or 0.105 um of the VBN bar in y, all above Vn.c1 (0.05 um).
+
+The array generator drops the phase via of a row at one of the landing spots below, where the PC bar crosses
+the phase trunk. js_tap draws no Via3 on PC0 to PC3, and its one Via3, the VBN strap, lies on the VBN trunk
+7.56 um lower.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - Phase
+     - x (um)
+     - y (um)
+     - Joins
+   * - PC0
+     - 0.48
+     - 10.50
+     - PC bar to trunk PC0
+   * - PC1
+     - 1.44
+     - 10.50
+     - PC bar to trunk PC1
+   * - PC2
+     - 2.40
+     - 10.50
+     - PC bar to trunk PC2
+   * - PC3
+     - 3.36
+     - 10.50
+     - PC bar to trunk PC3
+
+The schematic holds no transistor, only the two substrate ties under the half-rails as the kit's ptap1,
+which LVS reads as wires.
 
 js_ecrl_xor2 on the template
 ----------------------------
@@ -351,3 +440,169 @@ gates of A and of A_N are each joined by a poly bridge, so each input needs one 
 its PC source under the PC bar, and the NWell tie sits beside it. VBN connects to no device in this slice.
 The device widths are parameters of the layout generator and follow the sizing study (NMOS 0.30 um, PMOS
 0.15 um).
+
+Area
+----
+
+Every slice is one bit pitch by one slice height, and js_tap is narrower. The sizes below are those of the
+prBoundary of each slice, and that of the kit's sg13g2_xor2_1 is its SIZE in the kit's standard-cell LEF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Cell
+     - Width (um)
+     - Height (um)
+     - Area (um2)
+     - Ratio to sg13g2_xor2_1
+   * - js_ecrl_xor2
+     - 6.72
+     - 12.60
+     - 84.672
+     - 5.83
+   * - js_ecrl_xor2_iso
+     - 6.72
+     - 12.60
+     - 84.672
+     - 5.83
+   * - js_pfal_xor2
+     - 6.72
+     - 12.60
+     - 84.672
+     - 5.83
+   * - js_pfal_xor2_iso
+     - 6.72
+     - 12.60
+     - 84.672
+     - 5.83
+   * - js_tap
+     - 4.80
+     - 12.60
+     - 60.48
+     - 4.17
+   * - sg13g2_xor2_1
+     - 3.84
+     - 3.78
+     - 14.5152
+     - 1
+
+The slices are larger because the margins of the isolated PWell in the largest slice fix the template, and
+every slice keeps that one height and pitch so that slices abut in rows and rows stack. Note also that a
+slice is dual-rail and drives Y and Y_N, where sg13g2_xor2_1 drives one output.
+
+Well load on PC
+---------------
+
+Every NWell of a slice is tied to PC, and in the _iso slices so are the nBuLay and the ring around the
+isolated PWell. PC charges the junctions of these wells every cycle through the well resistance, and Magic's
+extraction carries neither the junctions nor that resistance. The benches therefore place the kit's junction
+models, sized from the drawn wells, beside each extracted slice. This command writes them as SPICE lines on
+the nodes PC, VBN and VSS, so that they go next to the slice's own instance:
+
+.. code-block:: console
+
+   python3 -m jouleslice.wells --gds build/gds/CELL.gds --cell CELL --out FILE
+
+``--subckt NAME`` wraps the lines in a subcircuit with the ports PC, VBN and VSS, and ``--prefix`` renames
+the instances and inner nodes for a second slice in one deck. The lines need the kit's diode library
+(``.lib cornerDIO.lib dio_tt``).
+
+The kit models the junction of NWell to the substrate only inside its isolbox model, as the subcircuit
+ddnwpsub. We give every NWell one, sized by the area and the perimeter of the NWell merged with any nBuLay
+under it. An NWell that rings a PWell over nBuLay gets the whole isolbox model instead, which adds the
+junction of the isolated PWell to nBuLay (subcircuit dpwdnw) between VBN and PC. Their zero-bias
+capacitances are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 18 26
+
+   * - Junction
+     - Kit model
+     - Area (aF/um2)
+     - Edge (aF/um)
+   * - NWell and nBuLay to substrate
+     - doutcaparea_mod
+     - 70.13
+     - 471.3
+   * - The same, fixed term
+     - doutcapcorner_mod
+     - none
+     - 389.8 on 14.4 um, so 5.61 fF for every well
+   * - Isolated PWell to nBuLay
+     - dincaparea_mod
+     - 967.2
+     - 436.0 on the perimeter less 3 um
+
+The fixed term does not depend on the size of the well, so it is most of the load of a small NWell such as
+that of js_ecrl_xor2.
+
+Each well sits behind one resistor from PC, and an isolated PWell behind a second one from VBN. A resistor is
+the tap resistance of the ties, computed from their area and perimeter as the kit's ntap1 and ptap1 symbols
+do, plus the spreading resistance of the well from its junction to the ties. We solve the spreading part on a
+grid over the drawn well, as the resistance that loses the same energy on a slow ramp as the distributed well.
+For a strip tied at one end it is a third of the strip's end-to-end resistance. The isolated PWell has a
+sheet resistance of 3 kOhm (SG13G2 Layout Rules, Section 6.5, note 4). The kit gives none for NWell, so NWell
+and the nBuLay under it take 3 kOhm as well (``--nwell-sheet`` sets another value). nBuLay lowers the real
+value, so the resistance to PC comes out high rather than low. The substrate side of every junction is taken
+at VSS without resistance.
+
+The figures below are the output of ``python3 -m jouleslice.wells --gds build/gds/CELL.gds --cell CELL`` for
+each slice, on the layouts of this commit. They hold at 27 C, the models' nominal temperature, with VBN and
+VSS at 0 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Slice
+     - NWell and nBuLay (um2)
+     - Isolated PWell (um2)
+     - PC load, PC at 0 V (fF)
+     - PC load, PC at 1.2 V (fF)
+     - To PC (kOhm)
+     - To VBN (kOhm)
+   * - js_ecrl_xor2
+     - 2.72
+     - none
+     - 9.46
+     - 6.70
+     - 1.79
+     - none
+   * - js_ecrl_xor2_iso
+     - 56.09
+     - 23.90
+     - 55.22
+     - 39.21
+     - 1.49
+     - 2.13
+   * - js_pfal_xor2
+     - 2.61
+     - none
+     - 9.34
+     - 6.62
+     - 1.70
+     - none
+   * - js_pfal_xor2_iso
+     - 55.99
+     - 23.90
+     - 55.21
+     - 39.20
+     - 1.48
+     - 2.52
+   * - js_tap
+     - none
+     - none
+     - 0
+     - 0
+     - none
+     - none
+
+The time constants stay below 0.1 ns, far below the PC transition time, so the wells follow PC. Their loss
+still counts in the isolated slices. A sinusoidal PC swinging V loses :math:`\pi \omega R C^2 V^2 / 4` per
+cycle in a resistance R that feeds a capacitance C. In an _iso slice the resistance to PC feeds the whole
+load and the one to VBN feeds the junction of the isolated PWell (30.8 fF), and the two losses add. With the
+zero-bias figures and V = 1.2 V this comes to 0.63 fJ for the wells of js_ecrl_xor2_iso and 0.66 fJ for
+those of js_pfal_xor2_iso at 13.56 MHz, and to 4.7 fJ and 4.9 fJ at 100 MHz. The wells of js_ecrl_xor2 and
+js_pfal_xor2 lose about 0.015 fJ at 13.56 MHz and 0.11 fJ at 100 MHz.

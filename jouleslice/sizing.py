@@ -1,7 +1,8 @@
-"""Sizing sweep of js_ecrl_xor2 on its schematic netlist.
+"""Sizing sweep of a slice on its schematic netlist, js_ecrl_xor2 unless another netlist and deck are given.
 
 Each point gets its own run folder holding the sizing deck with the point's corner, temperature and
-parameters, the kit's .spiceinit, and a copy of the xschem netlist whose widths are {wn} and {wp}. The deck
+parameters, the kit's .spiceinit, and a copy of the xschem netlist whose widths are {wn} and {wp}, and {wl}
+for the NMOS named as latch devices (the latch of a PFAL slice). The deck
 measures every cycle and prints its own summary on a 'sizing:' line. This module takes the lowest true and
 highest false rail again from the cycle measurements, checks the deck's summary against them, and collects
 the figures into a table.
@@ -43,6 +44,7 @@ class Point:
     pmos_um: float
     wire_ff: float = 0.0
     temperature_c: float | None = None
+    latch_um: float | None = None
 
     @property
     def temperature(self):
@@ -52,18 +54,30 @@ class Point:
     def name(self):
         name = f"{self.corner}_{self.temperature:g}C_{self.frequency_hz / 1e6:g}MHz"
         name += f"_wn{self.nmos_um:g}_wp{self.pmos_um:g}"
+        name += f"_wl{self.latch_um:g}" if self.latch_um is not None else ""
         return name + (f"_wire{self.wire_ff:g}fF" if self.wire_ff else "")
 
 
-def sized_netlist(text):
-    """The netlist with every sg13_lv_nmos width set to {wn} and every sg13_lv_pmos width to {wp}."""
+def sized_netlist(text, latch_devices=()):
+    """The netlist with every sg13_lv_nmos width set to {wn} and every sg13_lv_pmos width to {wp}.
+
+    NMOS named in latch_devices (as in the schematic, MN7 for the line XMN7) get {wl} instead.
+    """
     counts = {"sg13_lv_nmos": 0, "sg13_lv_pmos": 0}
+    latch = {name.upper() for name in latch_devices}
+    found = set()
     lines = []
     for line in text.splitlines():
         words = line.split()
         model = next((word for word in words if word in counts), None)
         if model and line[:1].upper() == "X":
-            line, replaced = re.subn(r"(?<=\s)w=\S+", "w={wn}" if model == "sg13_lv_nmos" else "w={wp}", line)
+            width = "w={wn}" if model == "sg13_lv_nmos" else "w={wp}"
+            if words[0][1:].upper() in latch:
+                if model != "sg13_lv_nmos":
+                    raise SizingError(f"latch device {words[0][1:]} is not an sg13_lv_nmos")
+                width = "w={wl}"
+                found.add(words[0][1:].upper())
+            line, replaced = re.subn(r"(?<=\s)w=\S+", width, line)
             if replaced != 1:
                 raise SizingError(f"no single width on the line: {line}")
             counts[model] += 1
@@ -71,19 +85,24 @@ def sized_netlist(text):
     missing = [model for model, count in counts.items() if count == 0]
     if missing:
         raise SizingError(f"the netlist holds no {' and no '.join(missing)} device")
+    if latch - found:
+        raise SizingError(f"the netlist holds no latch device {', '.join(sorted(latch - found))}")
+    if counts["sg13_lv_nmos"] == len(found) and found:
+        raise SizingError("every sg13_lv_nmos is a latch device, so none takes {wn}")
     return "\n".join(lines) + "\n"
 
 
-def point_deck(deck, point):
+def point_deck(deck, point, netlist_name=NETLIST_NAME):
     """The deck with the corner, temperature and parameter lines of one point."""
     section, supply, _ = CORNERS[point.corner]
+    latch = f" wl={point.latch_um:g}u" if point.latch_um is not None else ""
     replacements = [
         (r"^\.lib cornerMOSlv\.lib \S+$", f".lib cornerMOSlv.lib {section}"),
         (r"^\.temp \S+$", f".temp {point.temperature:g}"),
         (r"^\.param vpc=.*$",
          f".param vpc={supply} fpc={point.frequency_hz:g} wn={point.nmos_um:g}u wp={point.pmos_um:g}u"
-         f" cwire={point.wire_ff:g}f"),
-        (r"^\.include \S+$", f".include {NETLIST_NAME}"),
+         f" cwire={point.wire_ff:g}f{latch}"),
+        (r"^\.include \S+$", f".include {netlist_name}"),
     ]
     for pattern, line in replacements:
         deck, count = re.subn(pattern, line, deck, flags=re.MULTILINE)
@@ -139,7 +158,7 @@ def read_figures(log):
     return figures
 
 
-def run_point(point, deck, netlist, out_dir):
+def run_point(point, deck, netlist, out_dir, netlist_name=NETLIST_NAME):
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise SizingError("PDK_ROOT is not set")
@@ -148,8 +167,8 @@ def run_point(point, deck, netlist, out_dir):
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
-    (run_dir / "sizing.sp").write_text(point_deck(deck, point))
-    (run_dir / NETLIST_NAME).write_text(netlist)
+    (run_dir / "sizing.sp").write_text(point_deck(deck, point, netlist_name))
+    (run_dir / netlist_name).write_text(netlist)
     shutil.copy(Path(pdk_root) / KIT / "libs.tech" / "ngspice" / ".spiceinit", run_dir)
 
     env = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
@@ -167,11 +186,25 @@ def run_point(point, deck, netlist, out_dir):
 
 
 def size_pair(text):
-    nmos, _, pmos = text.partition(":")
+    """NMOS:PMOS, or NMOS:PMOS:LATCH with the latch NMOS width, in um."""
+    words = text.split(":")
     try:
-        return float(nmos), float(pmos)
+        if len(words) not in (2, 3):
+            raise ValueError
+        return tuple(float(word) for word in words)
     except ValueError:
-        raise SizingError(f"a size is NMOS:PMOS in um, not {text!r}") from None
+        raise SizingError(f"a size is NMOS:PMOS or NMOS:PMOS:LATCH in um, not {text!r}") from None
+
+
+def check_latch_widths(sizes, latch_devices):
+    """Every size carries a latch width when latch devices are named, and none does otherwise."""
+    for size in sizes:
+        if latch_devices and len(size) != 3:
+            raise SizingError(f"latch devices {' '.join(latch_devices)} are named, but the size "
+                              f"{':'.join(f'{width:g}' for width in size)} gives no latch width")
+        if not latch_devices and len(size) != 2:
+            raise SizingError(f"the size {':'.join(f'{width:g}' for width in size)} gives a latch width, "
+                              "but no latch device is named (--latch)")
 
 
 def table(rows):
@@ -184,6 +217,13 @@ def table(rows):
          f"{100 * figures['false_max_V'] / figures['vpc_V']:.2f}")
         for point, figures in rows
     ]
+
+    # with latch widths the NMOS column holds the tree, and the latch gets a column of its own
+    if any(point.latch_um is not None for point, _ in rows):
+        cells = [("Corner", "Temp (C)", "PC (MHz)", "Tree (um)", "Latch (um)") + header[4:]] + [
+            row[:4] + ("" if point.latch_um is None else f"{point.latch_um:.2f}",) + row[4:]
+            for row, (point, _) in zip(cells[1:], rows)]
+        header = cells[0]
     widths = [max(len(row[column]) for row in cells) for column in range(len(header))]
     rule = "  ".join("=" * width for width in widths)
     text = [rule, "  ".join(f"{cell:<{width}}" for cell, width in zip(header, widths)).rstrip(), rule]
@@ -195,7 +235,7 @@ def table(rows):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m jouleslice.sizing",
-                                     description="Sizing sweep of js_ecrl_xor2 on its schematic netlist.")
+                                     description="Sizing sweep of a slice on its schematic netlist.")
     parser.add_argument("--netlist", type=Path, default=Path("build/netlist/js_ecrl_xor2.spice"))
     parser.add_argument("--deck", type=Path, default=Path("benches/sizing_ecrl_xor2.sp"))
     parser.add_argument("--out", type=Path, default=Path("build/sizing"))
@@ -205,8 +245,13 @@ def main(argv=None):
                         default=[frequency / 1e6 for frequency in FREQUENCIES_HZ])
     parser.add_argument("--nmos-um", nargs="+", type=float, default=list(NMOS_WIDTHS_UM))
     parser.add_argument("--pmos-um", nargs="+", type=float, default=list(PMOS_WIDTHS_UM))
-    parser.add_argument("--sizes", nargs="+", metavar="NMOS:PMOS",
-                        help="width pairs in um, in place of every pair of --nmos-um and --pmos-um")
+    parser.add_argument("--sizes", nargs="+", metavar="NMOS:PMOS[:LATCH]",
+                        help="widths in um, in place of every pair of --nmos-um and --pmos-um; the latch "
+                             "width is given exactly when --latch is")
+    parser.add_argument("--latch", nargs="+", default=[], metavar="DEVICE",
+                        help="NMOS of the schematic, such as MN7, whose width is {wl} and not {wn}")
+    parser.add_argument("--latch-um", nargs="+", type=float,
+                        help="latch NMOS widths swept with every pair of --nmos-um and --pmos-um")
     parser.add_argument("--wire-ff", type=float, default=0.0,
                         help="capacitance added on each output of the slice under test")
     parser.add_argument("--temperature-c", type=float, help="in place of the corner's own temperature")
@@ -217,28 +262,38 @@ def main(argv=None):
             if not path.is_file():
                 raise SizingError(f"no file {path}")
         deck = arguments.deck.read_text()
-        netlist = sized_netlist(arguments.netlist.read_text())
-        sizes = ([size_pair(text) for text in arguments.sizes] if arguments.sizes else
-                 [(nmos, pmos) for nmos in arguments.nmos_um for pmos in arguments.pmos_um])
-        points = [Point(corner, frequency_mhz * 1e6, nmos, pmos, arguments.wire_ff, arguments.temperature_c)
+        netlist = sized_netlist(arguments.netlist.read_text(), arguments.latch)
+        netlist_name = f"{arguments.netlist.stem}_sized.spice"
+        if arguments.sizes:
+            sizes = [size_pair(text) for text in arguments.sizes]
+        else:
+            latch_widths = arguments.latch_um or [None]
+            sizes = [(nmos, pmos) if latch is None else (nmos, pmos, latch) for nmos in arguments.nmos_um
+                     for pmos in arguments.pmos_um for latch in latch_widths]
+        check_latch_widths(sizes, arguments.latch)
+        points = [Point(corner, frequency_mhz * 1e6, size[0], size[1], arguments.wire_ff, arguments.temperature_c,
+                        size[2] if len(size) == 3 else None)
                   for corner in arguments.corners for frequency_mhz in arguments.frequencies_mhz
-                  for nmos, pmos in sizes]
+                  for size in sizes]
         for point in points:
-            point_deck(deck, point)
+            point_deck(deck, point, netlist_name)
 
         with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-            results = list(pool.map(lambda point: run_point(point, deck, netlist, arguments.out), points))
+            results = list(pool.map(lambda point: run_point(point, deck, netlist, arguments.out, netlist_name),
+                                    points))
     except SizingError as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
 
     rows = list(zip(points, results))
+    latch = ("latch_um",) if arguments.latch else ()
     with open(arguments.out / "sizing.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(("corner", "temperature_c", "frequency_hz", "nmos_um", "pmos_um", "wire_ff") + FIGURES)
+        writer.writerow(("corner", "temperature_c", "frequency_hz", "nmos_um", "pmos_um", "wire_ff") + latch
+                        + FIGURES)
         for point, figures in rows:
             writer.writerow((point.corner, point.temperature, point.frequency_hz, point.nmos_um, point.pmos_um,
-                             point.wire_ff)
+                             point.wire_ff) + ((point.latch_um,) if latch else ())
                             + tuple(figures[key] for key in FIGURES))
     print(table(rows))
     return 0

@@ -38,7 +38,9 @@ def main(argv=None):
 
     for name in arguments.cells:
         try:
-            component = slices.build(name).dup(new_name=name)
+            component = slices.build(name)
+            if component.name != name:
+                component = component.dup(new_name=name)
             path = arguments.out / f"{name}.gds"
             component.write_gds(path, with_metadata=False)
         except (OSError, RuntimeError) as error:

@@ -8,6 +8,10 @@ from pathlib import Path
 
 import klayout.db as db
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from jouleslice.gds import GdsError, read_cell  # noqa: E402
+
 # LEF name, GDS layer number; drawn metal is datatype 0
 METALS = [
     ("Metal1", 8),
@@ -82,17 +86,10 @@ def parse_directions(text):
 
 
 def load(path, name):
-    if not Path(path).is_file():
-        raise LefError(f"there is no GDS file {path}")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise LefError(f"{path} can't be read as GDS ({str(error).split(' in Layout.read')[0]})") from None
-    if not layout.has_cell(name):
-        tops = " ".join(sorted(cell.name for cell in layout.top_cells())) or "none"
-        raise LefError(f"{path} holds no cell {name} (its top cells: {tops})")
-    return layout, layout.cell(name)
+        return read_cell(path, name)
+    except GdsError as error:
+        raise LefError(str(error)) from None
 
 
 def region(layout, cell, number, datatype, scale):

@@ -5,7 +5,7 @@ from ihp.tech import LAYER
 
 from layout import devices, template
 from layout.devices import add_box, add_cut, add_pin
-from layout.template import GAT_B, M1_B, NW_C, NW_E
+from layout.template import CNT_E, GAT_B, M1_B, MN_B, NW_C, NW_E
 
 T = template.TEMPLATE
 
@@ -20,6 +20,7 @@ WIRE_HALF = 0.10            # Mn.a
 LINK_HEIGHT = 0.21          # Metal1 link holding a Via1, V1.c
 STRAP_WIDTH = 0.30
 OVERLAP = 0.01              # shapes that join overlap by this much
+VIA3_HALF = 0.095           # Vn.a
 
 
 def device(component, cell, x, y):
@@ -112,6 +113,11 @@ def pmos_pair(c, p, pi):
             tie_x1 + NW_E, max(activ_top + NW_C, y + 0.18 + NW_E))
 
 
+def trunk_via(c, x, y):
+    """Via3 at (x, y) from a Metal3 bar to the Metal4 trunk that crosses it."""
+    add_box(c, LAYER.Via3drawing, x - VIA3_HALF, y - VIA3_HALF, x + VIA3_HALF, y + VIA3_HALF)
+
+
 def poly_contact(c, gate, y, poly_end):
     """Poly pad with a contact at height y on a PMOS gate, joined to the gate's end."""
     x = (gate[0] + gate[1]) / 2
@@ -161,3 +167,117 @@ def frame(c, width_um=T.bit_pitch_um, data_pins=True):
         add_pin(c, name, "Metal2", x - half, height - T.pin_length_um, x + half, height)
 
     add_box(c, LAYER.prBoundarydrawing, 0, 0, width, height)
+
+
+def ecrl_xor2_nmos(c, n, x_um=None, floor_y_um=T.vss_rail_height_um,
+                   activ_floor_um=max(T.nplus_edge_margin_um, T.nfet_gate_edge_margin_um),
+                   a_n_contact_x_um=T.pin_a_n_x_um, b_n_contact_x_um=T.pin_b_n_x_um):
+    """The six NMOS of an ECRL XOR2 in two strips of shared diffusion, wired to the data pins and outputs.
+
+    MN5 and MN6 share a VSS source in the lower strip, and MN2, MN3, MN4 and MN1 sit above as Y_N, n1, Y,
+    n2, Y_N. x_um places the strips' first device (default: the Y diffusion under the A_N pin), and
+    floor_y_um is the top of the Metal1 below the B and B_N gate contacts. The A_N and B_N contacts may move
+    right of their pins, which their Metal2 reaches by a jog just above the bottom edge. The VSS source drops
+    on Metal1 to the bottom rail.
+    """
+    ni = n.info
+    height = T.slice_height_um
+
+    # x of the upper NMOS strip: its Y diffusion (D2) under the A_N pin unless placed
+    pitch = ni["pitch_um"]
+    x0 = T.pin_a_n_x_um - 2 * pitch - ni["source_x_um"] if x_um is None else x_um
+    d = [x0 + ni["source_x_um"] + k * pitch for k in range(5)]
+    g = [(x0 + k * pitch + ni["gate_x0_um"], x0 + k * pitch + ni["gate_x1_um"]) for k in range(4)]
+
+    # y of rows, bridges and links, from the bottom
+    pad_y = floor_y_um + M1_B + PAD_HALF_Y
+    y1 = max(pad_y + PAD_HALF_Y + M1_B - ni["metal1_y0_um"], pad_y + CONT_HALF + CNT_E - ni["activ_y0_um"],
+             activ_floor_um)
+    bridge_an_y = y1 + ni["poly_y1_um"] + GAT_B + POLY_PAD_HALF
+    y2 = bridge_an_y + POLY_PAD_HALF + GAT_B - ni["poly_y0_um"]
+    bridge_a_y = y2 + ni["poly_y1_um"] + GAT_B + POLY_PAD_HALF
+    link_yn_y = bridge_a_y + PAD_HALF_Y + MN_B
+    branch_y_y = link_yn_y + 2 * WIRE_HALF + MN_B + VIA_LANDING_HALF_Y
+    strip_bottom = ni["metal1_y0_um"]
+    strip_top = ni["metal1_y1_um"]
+    strip_middle = (strip_bottom + strip_top) / 2
+
+    # Metal2 jogs: B_N's just above its pin, A_N's above that, both only rightwards
+    b_n_jog_y = T.pin_length_um
+    a_n_jog_y = b_n_jog_y + 2 * WIRE_HALF + MN_B
+    if a_n_contact_x_um < T.pin_a_n_x_um or b_n_contact_x_um < T.pin_b_n_x_um:
+        raise ValueError("the A_N and B_N contacts may only move right of their pins")
+    if a_n_contact_x_um != T.pin_a_n_x_um and b_n_contact_x_um - a_n_contact_x_um < 2 * WIRE_HALF + MN_B:
+        raise ValueError(f"A_N's Metal2 at x = {a_n_contact_x_um} um would cross B_N's at {b_n_contact_x_um} um")
+
+    # NMOS: MN5 and MN6 below, MN2 MN3 MN4 MN1 above
+    for k in (1, 2):
+        device(c, n, x0 + k * pitch, y1)
+    for k in range(4):
+        device(c, n, x0 + k * pitch, y2)
+
+    # B and B_N: poly from each lower gate out to a contact, under the pin or right of it
+    for gate, pin_x, contact_x in ((g[1], T.pin_b_x_um, T.pin_b_x_um),
+                                   (g[2], T.pin_b_n_x_um, b_n_contact_x_um)):
+        left = min(contact_x - POLY_PAD_HALF, gate[0])
+        right = max(contact_x + POLY_PAD_HALF, gate[1])
+        add_box(c, LAYER.GatPolydrawing, left, pad_y - POLY_PAD_HALF, right, pad_y + POLY_PAD_HALF)
+        add_box(c, LAYER.GatPolydrawing, gate[0], pad_y, gate[1], y1 + ni["poly_y0_um"] + OVERLAP)
+        gate_contact(c, contact_x, pad_y)
+        _pin_wire(c, pin_x, contact_x, b_n_jog_y, pad_y + PAD_HALF_Y)
+
+    # A_N: bridge between the strips from G0 to G2 of the upper strip
+    add_box(c, LAYER.GatPolydrawing, g[0][0], bridge_an_y - POLY_BAR_HALF, g[2][1], bridge_an_y + POLY_BAR_HALF)
+    poly_pad(c, a_n_contact_x_um, bridge_an_y, g)
+    for gate in (g[0], g[2]):
+        add_box(c, LAYER.GatPolydrawing, gate[0], bridge_an_y, gate[1], y2 + ni["poly_y0_um"] + OVERLAP)
+    gate_contact(c, a_n_contact_x_um, bridge_an_y)
+    _pin_wire(c, T.pin_a_n_x_um, a_n_contact_x_um, a_n_jog_y, bridge_an_y + PAD_HALF_Y)
+
+    # A: bridge above the upper strip from G1 to G3, out to a contact under the pin
+    add_box(c, LAYER.GatPolydrawing, min(T.pin_a_x_um - POLY_PAD_HALF, g[1][0]), bridge_a_y - POLY_BAR_HALF,
+            g[3][1], bridge_a_y + POLY_BAR_HALF)
+    poly_pad(c, T.pin_a_x_um, bridge_a_y, g)
+    for gate in (g[1], g[3]):
+        add_box(c, LAYER.GatPolydrawing, gate[0], y2 + ni["poly_y1_um"] - OVERLAP, gate[1], bridge_a_y)
+    gate_contact(c, T.pin_a_x_um, bridge_a_y)
+    add_box(c, LAYER.Metal2drawing, T.pin_a_x_um - WIRE_HALF, 0, T.pin_a_x_um + WIRE_HALF,
+            bridge_a_y + PAD_HALF_Y)
+
+    # VSS source down to the rail, n1 and n2 up to the upper strip
+    add_box(c, LAYER.Metal1drawing, d[2] - CONT_HALF, T.vss_rail_height_um / 2, d[2] + CONT_HALF,
+            y1 + strip_bottom + OVERLAP)
+    for k in (1, 3):
+        add_box(c, LAYER.Metal1drawing, d[k] - CONT_HALF, y1 + strip_top - OVERLAP, d[k] + CONT_HALF,
+                y2 + strip_bottom + OVERLAP)
+
+    # Y_N: both ends of the upper strip up on Metal2, joined above the A contact, then up to the top edge.
+    # The left end rises 0.62 um left of the A track, because A's own Metal2 passes over it.
+    left_x = T.pin_a_x_um - 0.62
+    add_box(c, LAYER.Metal1drawing, left_x - VIA_LANDING_HALF_X, y2 + strip_middle - VIA_LANDING_HALF_Y,
+            d[0], y2 + strip_middle + VIA_LANDING_HALF_Y)
+    for x in (left_x, d[4]):
+        strip_via(c, x, y2 + strip_middle)
+        add_box(c, LAYER.Metal2drawing, x - WIRE_HALF, y2 + strip_middle - VIA_LANDING_HALF_Y,
+                x + WIRE_HALF, link_yn_y + 2 * WIRE_HALF)
+    add_box(c, LAYER.Metal2drawing, left_x - WIRE_HALF, link_yn_y, d[4] + WIRE_HALF, link_yn_y + 2 * WIRE_HALF)
+    add_box(c, LAYER.Metal2drawing, T.pin_y_n_x_um - WIRE_HALF, link_yn_y, T.pin_y_n_x_um + WIRE_HALF, height)
+
+    # Y: the middle of the upper strip up on Metal1, over to the Y pin's track, then up on Metal2
+    add_box(c, LAYER.Metal1drawing, d[2] - CONT_HALF, y2 + strip_top - OVERLAP, d[2] + CONT_HALF,
+            branch_y_y + LINK_HEIGHT / 2)
+    add_box(c, LAYER.Metal1drawing, T.pin_y_x_um - VIA_LANDING_HALF_Y, branch_y_y - LINK_HEIGHT / 2,
+            d[2] + CONT_HALF, branch_y_y + LINK_HEIGHT / 2)
+    add_cut(c, "Via1", T.pin_y_x_um, branch_y_y)
+    add_box(c, LAYER.Metal2drawing, T.pin_y_x_um - WIRE_HALF, branch_y_y - VIA_LANDING_HALF_Y,
+            T.pin_y_x_um + WIRE_HALF, height)
+
+
+def _pin_wire(c, pin_x, contact_x, jog_y, top):
+    """Metal2 from a bottom pin up to a gate contact, with a jog at jog_y when the contact lies right of it."""
+    if contact_x == pin_x:
+        add_box(c, LAYER.Metal2drawing, pin_x - WIRE_HALF, 0, pin_x + WIRE_HALF, top)
+        return
+    add_box(c, LAYER.Metal2drawing, pin_x - WIRE_HALF, 0, pin_x + WIRE_HALF, jog_y + 2 * WIRE_HALF)
+    add_box(c, LAYER.Metal2drawing, pin_x - WIRE_HALF, jog_y, contact_x + WIRE_HALF, jog_y + 2 * WIRE_HALF)
+    add_box(c, LAYER.Metal2drawing, contact_x - WIRE_HALF, jog_y, contact_x + WIRE_HALF, top)

@@ -133,14 +133,17 @@ class Row:
     y1: float
 
 
-# js_pfal_xor2_iso: latch NMOS MN7 and MN8 to VSS, tree NMOS MN1 to MN6 from PC, all in one isolated PWell
+# js_pfal_xor2_iso as drawn: tree NMOS MN1 to MN6 from PC and latch NMOS MN7 and MN8 to VSS, all in one
+# isolated PWell
 PFAL_XOR2_ISO_ROWS = (
-    Row("VBN tie", "ptap", "p+ tie", True, 2.20, 2.84, 4.52, 3.14),
-    Row("latch", "MN7, MN8, VSS source shared", "n+", True, 2.61, 3.86, 3.93, 4.36),
-    Row("tree top", "MN5, MN6, PC drain shared", "n+", True, 2.61, 5.38, 3.93, 5.88),
-    Row("tree", "MN1 to MN4, n1 and n2 shared", "n+", True, 2.10, 6.90, 4.44, 7.40),
-    Row("PMOS", "MP1, MP2, PC source shared", "p+", False, 2.61, 10.35, 3.93, 10.65),
-    Row("NWell tie", "ntap to PC", "n+ tie", False, 4.24, 10.32, 4.90, 10.68),
+    Row("VBN tie", "ptap", "p+ tie", True, 3.90, 2.84, 4.70, 3.14),
+    Row("tree top", "MN5, MN6, PC drain shared", "n+", True, 2.73, 3.52, 4.05, 3.82),
+    Row("tree", "MN3, MN2, MN1, MN4, m1 and m2 shared", "n+", True, 2.22, 4.84, 4.56, 5.14),
+    Row("latch", "MN7, MN8, VSS source shared", "n+", True, 3.24, 6.16, 4.56, 6.46),
+    Row("ring tie left", "ntap to PC", "n+ tie", False, 0.77, 9.515, 1.43, 9.815),
+    Row("ring tie right", "ntap to PC", "n+ tie", False, 5.27, 9.515, 5.93, 9.815),
+    Row("PMOS", "MP1, MP2, PC source shared", "p+", False, 2.73, 10.35, 4.05, 10.65),
+    Row("NWell tie", "ntap to PC", "n+ tie", False, 4.36, 10.32, 5.02, 10.68),
 )
 PFAL_XOR2_ISO_PWELL_TIES = 1
 

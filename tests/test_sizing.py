@@ -2,10 +2,12 @@ from pathlib import Path
 
 import pytest
 
-from jouleslice.sizing import CYCLES, Point, SizingError, point_deck, read_figures, size_pair, sized_netlist
+from jouleslice.sizing import (CYCLES, Point, SizingError, check_latch_widths, point_deck, read_figures, size_pair,
+                               sized_netlist, table)
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = (ROOT / "benches" / "sizing_ecrl_xor2.sp").read_text()
+PFAL_DECK = (ROOT / "benches" / "sizing_pfal_xor2.sp").read_text()
 
 NETLIST = """.subckt cell A Y PC VSS
 XMP1 Y A PC PC sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
@@ -121,3 +123,70 @@ def test_size_pairs():
     assert size_pair("0.3:0.15") == (0.3, 0.15)
     with pytest.raises(SizingError, match="NMOS:PMOS"):
         size_pair("0.3")
+
+
+LATCH_NETLIST = NETLIST.replace(".ends", "XMN7 Y A VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1\n.ends")
+
+
+def test_latch_devices_get_their_own_width():
+    text = sized_netlist(LATCH_NETLIST, ["MN7"])
+    assert "XMN7 Y A VSS VSS sg13_lv_nmos w={wl} l=0.13u" in text
+    assert "XMN1 Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u" in text
+    assert "XMP1 Y A PC PC sg13_lv_pmos w={wp} l=0.13u" in text
+
+
+def test_latch_device_not_in_the_netlist():
+    with pytest.raises(SizingError, match="no latch device MN8"):
+        sized_netlist(LATCH_NETLIST, ["MN7", "MN8"])
+
+
+def test_latch_device_that_is_a_pmos():
+    with pytest.raises(SizingError, match="latch device MP1 is not an sg13_lv_nmos"):
+        sized_netlist(LATCH_NETLIST, ["MP1"])
+
+
+def test_every_nmos_a_latch_device():
+    with pytest.raises(SizingError, match="every sg13_lv_nmos is a latch device"):
+        sized_netlist(LATCH_NETLIST, ["MN1", "MN7"])
+
+
+def test_point_deck_with_latch_width():
+    point = Point("tt", 13.56e6, 0.3, 0.3, latch_um=0.15)
+    deck = point_deck(PFAL_DECK, point, "js_pfal_xor2_sized.spice")
+    assert ".param vpc=1.2 fpc=1.356e+07 wn=0.3u wp=0.3u cwire=0f wl=0.15u\n" in deck
+    assert ".include js_pfal_xor2_sized.spice\n" in deck
+    assert point.name == "tt_27C_13.56MHz_wn0.3_wp0.3_wl0.15"
+
+
+def test_point_without_latch_width_keeps_its_name():
+    assert Point("ss", 100e6, 0.3, 0.15, 2.0).name == "ss_125C_100MHz_wn0.3_wp0.15_wire2fF"
+
+
+def test_size_with_latch_width():
+    assert size_pair("0.3:0.15:0.2") == (0.3, 0.15, 0.2)
+
+
+@pytest.mark.parametrize("text", ["0.3:0.15:0.2:0.1", "0.3:0.15:x", "0.3::0.2"])
+def test_garbled_size(text):
+    with pytest.raises(SizingError, match="NMOS:PMOS or NMOS:PMOS:LATCH"):
+        size_pair(text)
+
+
+def test_latch_devices_without_latch_width():
+    with pytest.raises(SizingError, match="latch devices MN7 MN8 are named, but the size 0.3:0.3 gives no latch"):
+        check_latch_widths([(0.3, 0.3, 0.3), (0.3, 0.3)], ["MN7", "MN8"])
+
+
+def test_latch_width_without_latch_devices():
+    with pytest.raises(SizingError, match="the size 0.3:0.3:0.15 gives a latch width, but no latch device"):
+        check_latch_widths([(0.3, 0.3), (0.3, 0.3, 0.15)], [])
+
+
+def test_table_columns():
+    figures = {"energy_fJ": 0.921, "true_min_V": 1.2, "false_max_V": 1.2e-4, "vpc_V": 1.2}
+    plain = table([(Point("tt", 13.56e6, 0.3, 0.15), figures)]).splitlines()
+    assert plain[1].split()[5:7] == ["NMOS", "(um)"]
+    assert plain[3].split() == ["tt", "27", "13.56", "0.30", "0.15", "0", "0.921", "100.0", "0.01"]
+    latch = table([(Point("tt", 13.56e6, 0.3, 0.3, latch_um=0.15), figures)]).splitlines()
+    assert latch[1].split()[5:9] == ["Tree", "(um)", "Latch", "(um)"]
+    assert latch[3].split() == ["tt", "27", "13.56", "0.30", "0.15", "0.30", "0", "0.921", "100.0", "0.01"]

@@ -199,7 +199,7 @@ def test_garbled_values():
 
 def test_empty_row():
     with pytest.raises(ValueError, match="empty box"):
-        floorplan_violations(moved("tree", x1=2.10))
+        floorplan_violations(moved("tree", x1=2.22))
 
 
 # layout/build.py, run with the layout environment's Python

@@ -1,13 +1,27 @@
-"""The Verilog model of js_ecrl_xor2 in its testbenches, under Icarus Verilog and Verilator."""
+"""The Verilog models of the cells and their generator, in testbenches under Icarus Verilog and Verilator."""
 
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
+from jouleslice import verilog
+from jouleslice.verilog import Arc, Logic, VerilogError as GeneratorError
+
 ROOT = Path(__file__).resolve().parents[1]
-MODEL = ROOT / "cells" / "js_ecrl_xor2" / "js_ecrl_xor2.v"
+XOR2_CELLS = ("js_ecrl_xor2", "js_ecrl_xor2_iso", "js_pfal_xor2", "js_pfal_xor2_iso")
+ALL_CELLS = (*XOR2_CELLS, "js_tap")
+SLICE_PORTS = "A A_N B B_N Y Y_N PC VBN VSS".split()
+TAP_PORTS = "PC PC0 PC1 PC2 PC3 VBN VSS".split()
+
+
+def model_path(cell, folder=ROOT / "cells"):
+    return Path(folder) / cell / f"{cell}.v"
+
+
+MODEL = model_path("js_ecrl_xor2")
 CASES = ROOT / "tests" / "cases" / "verilog"
 NAIVE = CASES / "naive_ecrl_xor2.v"
 WORDS = CASES / "pipeline_words.hex"
@@ -28,14 +42,14 @@ def _run(argv, what, folder):
         raise VerilogError(f"{what} ran for more than 120 s") from None
 
 
-def simulate(bench, folder, model=MODEL, cell=None, plusargs=()):
+def simulate(bench, folder, model=MODEL, cell=None, plusargs=(), flags=()):
     """Compiles a testbench with a model under iverilog -Wall, runs it in vvp and returns what it printed."""
     bench, model = Path(bench), Path(model)
     for source in (model, bench):
         if not source.is_file():
             raise VerilogError(f"{source} does not exist")
     image = Path(folder) / f"{bench.stem}.vvp"
-    argv = ["iverilog", "-g2012", "-Wall", "-s", bench.stem, "-o", str(image)]
+    argv = ["iverilog", "-g2012", "-Wall", *flags, "-s", bench.stem, "-o", str(image)]
     if cell:
         argv.append(f"-DCELL={cell}")
     compiled = _run([*argv, str(model), str(bench)], f"iverilog on {bench.name}", folder)
@@ -119,8 +133,9 @@ def run_pipeline(folder, model=MODEL, cell=None):
 
 # evaluation
 
-def test_evaluate(tmp_path):
-    found = rows(simulate(CASES / "tb_evaluate.v", tmp_path),
+@pytest.mark.parametrize("cell", XOR2_CELLS)
+def test_evaluate(tmp_path, cell):
+    found = rows(simulate(CASES / "tb_evaluate.v", tmp_path, model_path(cell), cell),
                  r"^EVALUATE A=(?P<a>\S) B=(?P<b>\S) Y=(?P<y>\S) Y_N=(?P<y_n>\S)$", "tb_evaluate")
     assert sorted((row["a"], row["b"]) for row in found) == LEGAL
     for row in found:
@@ -130,8 +145,9 @@ def test_evaluate(tmp_path):
 
 # hold while PC is high
 
-def test_hold(tmp_path):
-    found = rows(simulate(CASES / "tb_hold.v", tmp_path),
+@pytest.mark.parametrize("cell", XOR2_CELLS)
+def test_hold(tmp_path, cell):
+    found = rows(simulate(CASES / "tb_hold.v", tmp_path, model_path(cell), cell),
                  r"^HOLD A=(?P<a>\S) B=(?P<b>\S) step=(?P<step>\w+) Y=(?P<y>\S) Y_N=(?P<y_n>\S)$", "tb_hold")
     steps = ["evaluated", "withdrawn", "released", "opposite", "same", "fallen"]
     for a, b in LEGAL:
@@ -145,8 +161,9 @@ def test_hold(tmp_path):
 
 # z while PC is low
 
-def test_pc_low(tmp_path):
-    found = rows(simulate(CASES / "tb_pc_low.v", tmp_path),
+@pytest.mark.parametrize("cell", XOR2_CELLS)
+def test_pc_low(tmp_path, cell):
+    found = rows(simulate(CASES / "tb_pc_low.v", tmp_path, model_path(cell), cell),
                  r"^PC_LOW when=(?P<when>\w+) Y=(?P<y>\S) Y_N=(?P<y_n>\S)$", "tb_pc_low")
     whens = [row["when"] for row in found]
     assert whens.count("inputs") == 4 and whens.count("fallen") == 4 and whens.count("withdrawn") == 4
@@ -157,8 +174,9 @@ def test_pc_low(tmp_path):
 
 # illegal pairs at the rising edge
 
-def test_illegal_pair_gives_x(tmp_path):
-    found = rows(simulate(CASES / "tb_illegal.v", tmp_path),
+@pytest.mark.parametrize("cell", XOR2_CELLS)
+def test_illegal_pair_gives_x(tmp_path, cell):
+    found = rows(simulate(CASES / "tb_illegal.v", tmp_path, model_path(cell), cell),
                  r"^ILLEGAL pair=(?P<pair>\S{4}) phase=(?P<phase>\w+) Y=(?P<y>\S) Y_N=(?P<y_n>\S)$", "tb_illegal")
     pairs = {row["pair"] for row in found}
     assert {"0000", "1111", "0001", "1101", "0100", "0111", "x001", "zz01", "10x1", "01z0"} == pairs
@@ -172,8 +190,9 @@ def test_illegal_pair_gives_x(tmp_path):
 
 # four-phase pipeline
 
-def test_pipeline(tmp_path):
-    text, errors = run_pipeline(tmp_path)
+@pytest.mark.parametrize("cell", XOR2_CELLS)
+def test_pipeline(tmp_path, cell):
+    text, errors = run_pipeline(tmp_path, model_path(cell), cell)
     assert errors == []
     assert text.count("CREST ") == len(read_hex(OPERANDS))
 
@@ -284,20 +303,249 @@ def test_bench_that_stops_early(tmp_path):
 
 # lint
 
-def test_model_compiles_alone(tmp_path):
-    done = _run(["iverilog", "-g2012", "-Wall", "-o", str(tmp_path / "model.vvp"), str(MODEL)], "iverilog", tmp_path)
+@pytest.mark.parametrize("cell", ALL_CELLS)
+def test_model_compiles_alone(tmp_path, cell):
+    image = str(tmp_path / "model.vvp")
+    done = _run(["iverilog", "-g2012", "-Wall", "-o", image, str(model_path(cell))], "iverilog", tmp_path)
     assert done.returncode == 0 and not (done.stdout + done.stderr).strip(), done.stdout + done.stderr
 
 
-def test_verilator_lint(tmp_path):
-    done = _run(["verilator", "--lint-only", "-Wall", "-Wno-UNUSEDSIGNAL", str(MODEL)], "verilator", tmp_path)
+@pytest.mark.parametrize("cell", ALL_CELLS)
+def test_verilator_lint(tmp_path, cell):
+    argv = ["verilator", "--lint-only", "-Wall", "-Wno-UNUSEDSIGNAL", str(model_path(cell))]
+    done = _run(argv, "verilator", tmp_path)
     assert done.returncode == 0 and not done.stderr.strip(), done.stderr
 
 
-def test_verilator_warns_only_of_bias_ports(tmp_path):
-    # VBN and VSS are ports of the slice that the function never reads, which is all the suppression above hides.
-    done = _run(["verilator", "--lint-only", "-Wall", "-Wno-fatal", str(MODEL)], "verilator", tmp_path)
+def verilator_warnings(model, folder):
+    """What verilator --lint-only -Wall says of a model, as 'KIND signal' for unused signals."""
+    done = _run(["verilator", "--lint-only", "-Wall", "-Wno-fatal", str(model)], "verilator", folder)
     assert done.returncode == 0, done.stderr
     said = re.findall(r"^%(?:Warning|Error).*$", done.stderr, re.M)
-    named = sorted(re.sub(r"^%Warning-(\w+): .*: Signal is not used: '(\w+)'$", r"\1 \2", line) for line in said)
-    assert named == ["UNUSEDSIGNAL VBN", "UNUSEDSIGNAL VSS"], done.stderr
+    return sorted(re.sub(r"^%Warning-(\w+): .*: Signal is not used: '(\w+)'$", r"\1 \2", line) for line in said)
+
+
+# VBN and VSS are ports of a slice that its function never reads, and a tap reads none of its ports, which is
+# all the suppression above hides.
+
+@pytest.mark.parametrize("cell", XOR2_CELLS)
+def test_verilator_warns_only_of_bias_ports(tmp_path, cell):
+    assert verilator_warnings(model_path(cell), tmp_path) == ["UNUSEDSIGNAL VBN", "UNUSEDSIGNAL VSS"]
+
+
+def test_verilator_warns_only_of_tap_ports(tmp_path):
+    assert verilator_warnings(model_path("js_tap"), tmp_path) == sorted(f"UNUSEDSIGNAL {port}" for port in TAP_PORTS)
+
+
+def test_tap_passes_plain_verilator_lint(tmp_path):
+    done = _run(["verilator", "--lint-only", str(model_path("js_tap"))], "verilator", tmp_path)
+    assert done.returncode == 0 and not done.stderr.strip(), done.stderr
+
+
+# ports of the committed models
+
+def declared(path):
+    """Module name, port order and direction of each port of a model."""
+    text = Path(path).read_text()
+    header = re.search(r"^module (\w+) \(([^)]*)\);$", text, re.M)
+    assert header, f"{path} has no module header"
+    directions = {}
+    for direction, names in re.findall(r"^\t(input|output) ([^;]+);$", text, re.M):
+        directions.update((name.strip(), direction) for name in names.split(","))
+    return header[1], [port.strip() for port in header[2].split(",")], directions
+
+
+@pytest.mark.parametrize("cell", XOR2_CELLS)
+def test_slice_ports(cell):
+    name, ports, directions = declared(model_path(cell))
+    assert (name, ports) == (cell, SLICE_PORTS)
+    assert directions == {port: "output" if port in ("Y", "Y_N") else "input" for port in SLICE_PORTS}
+
+
+def test_tap_ports():
+    name, ports, directions = declared(model_path("js_tap"))
+    assert (name, ports) == ("js_tap", TAP_PORTS)
+    assert directions == dict.fromkeys(TAP_PORTS, "input")
+    assert "// Function" not in model_path("js_tap").read_text()
+
+
+# the generator
+
+def generate(*arguments):
+    return subprocess.run([sys.executable, "-m", "jouleslice.verilog", *map(str, arguments)],
+                          capture_output=True, text=True, timeout=60, cwd=ROOT)
+
+
+def test_committed_models_are_generated():
+    done = generate("--check")
+    assert done.returncode == 0 and not done.stderr, done.stderr
+
+
+@pytest.mark.parametrize("cell", ALL_CELLS)
+def test_model_says_it_is_generated(cell):
+    first = model_path(cell).read_text().splitlines()[0]
+    assert first.startswith("// Generated by python3 -m jouleslice.verilog"), first
+
+
+@pytest.fixture
+def written(tmp_path, capsys):
+    assert verilog.main(["--cells-dir", str(tmp_path)]) == 0
+    capsys.readouterr()
+    return tmp_path
+
+
+def test_check_passes_fresh_models(written, capsys):
+    assert verilog.main(["--check", "--cells-dir", str(written)]) == 0
+    assert capsys.readouterr().err == ""
+
+
+def test_check_finds_edited_line(written, capsys):
+    path = model_path("js_pfal_xor2", written)
+    lines = path.read_text().splitlines(keepends=True)
+    assert lines[17] == "\t\t\tstate <= A ^ B;\n"
+    lines[17] = "\t\t\tstate <= A & B;\n"
+    path.write_text("".join(lines))
+    assert verilog.main(["--check", "--cells-dir", str(written)]) == 1
+    said = capsys.readouterr().err.splitlines()
+    assert said == [f"verilog: js_pfal_xor2: {path} differs from the generated model from line 18; "
+                    "run python3 -m jouleslice.verilog js_pfal_xor2"]
+
+
+def test_check_finds_added_line_at_end(written, capsys):
+    path = model_path("js_tap", written)
+    count = len(path.read_text().splitlines())
+    path.write_text(path.read_text() + "\n")
+    assert verilog.main(["--check", "--cells-dir", str(written), "js_tap"]) == 1
+    assert f"differs from the generated model from line {count + 1}" in capsys.readouterr().err
+
+
+def test_check_finds_missing_model_and_writes_nothing(written, capsys):
+    path = model_path("js_ecrl_xor2_iso", written)
+    path.unlink()
+    assert verilog.main(["--check", "--cells-dir", str(written)]) == 1
+    assert capsys.readouterr().err.splitlines() == [f"verilog: js_ecrl_xor2_iso: {path} does not exist; "
+                                                    "run python3 -m jouleslice.verilog js_ecrl_xor2_iso"]
+    assert not path.exists()
+
+
+def test_writing_leaves_other_files_alone(tmp_path, capsys):
+    symbol = tmp_path / "js_tap" / "js_tap.sym"
+    symbol.parent.mkdir()
+    symbol.write_text("v {xschem version=3.4.5}\n")
+    assert verilog.main(["--cells-dir", str(tmp_path), "js_tap"]) == 0
+    assert symbol.read_text() == "v {xschem version=3.4.5}\n"
+    assert sorted(path.name for path in symbol.parent.iterdir()) == ["js_tap.sym", "js_tap.v"]
+
+    stamp = model_path("js_tap", tmp_path).stat().st_mtime_ns
+    assert verilog.main(["--cells-dir", str(tmp_path), "js_tap"]) == 0
+    assert "is up to date" in capsys.readouterr().out
+    assert model_path("js_tap", tmp_path).stat().st_mtime_ns == stamp
+
+
+@pytest.mark.parametrize("check", [(), ("--check",)])
+def test_unknown_cell_fails(tmp_path, check):
+    done = generate(*check, "--cells-dir", tmp_path, "js_tap", "nokit_xor2")
+    assert done.returncode == 2
+    assert "verilog: unknown cell nokit_xor2; the table holds js_ecrl_xor2" in done.stderr
+    assert list(tmp_path.iterdir()) == []
+
+    with pytest.raises(GeneratorError, match="nokit_xor2: unknown cell"):
+        verilog.model("nokit_xor2")
+
+
+# functions added to the table later
+
+def test_and2_from_its_function(tmp_path):
+    model = tmp_path / "js_ecrl_and2.v"
+    model.write_text(verilog.slice_model("js_ecrl_and2", Logic(("A", "B"), "A & B")))
+    found = rows(simulate(CASES / "tb_evaluate.v", tmp_path, model, "js_ecrl_and2"),
+                 r"^EVALUATE A=(?P<a>\S) B=(?P<b>\S) Y=(?P<y>\S) Y_N=(?P<y_n>\S)$", "tb_evaluate")
+    assert sorted((row["a"], row["b"]) for row in found) == LEGAL
+    for row in found:
+        y = int(row["a"]) & int(row["b"])
+        assert (row["y"], row["y_n"]) == (str(y), str(1 - y)), row
+
+
+def test_inv_from_its_function(tmp_path):
+    model = tmp_path / "js_ecrl_inv.v"
+    model.write_text(verilog.slice_model("js_ecrl_inv", Logic(("A",), "~A")))
+    assert declared(model)[1] == "A A_N Y Y_N PC VBN VSS".split()
+    assert "\t\tif (A ^ A_N)\n\t\t\tstate <= ~A;\n" in model.read_text()
+    assert verilator_warnings(model, tmp_path) == ["UNUSEDSIGNAL VBN", "UNUSEDSIGNAL VSS"]
+
+
+# timing arcs
+
+ARCS = (
+    Arc("posedge", "PC", "Y", (0.25, 0.3, 0.1, 0.2, 0.3, 0.1), {"A": 0, "B": 1}),
+    Arc("negedge", "PC", "Y_N", (0.5,)),
+)
+
+
+def test_timing_block(tmp_path):
+    text = verilog.model("js_ecrl_xor2", ARCS)
+    assert text.endswith("""\tnotif1 (Y_N, state, PC);
+
+\t// Timing
+
+\tspecify
+\t\tif ((A == 1'b0) && (B == 1'b1))
+\t\t\t(posedge PC => (Y : PC)) = (0.250,0.300,0.100,0.200,0.300,0.100);
+\t\t(negedge PC => (Y_N : PC)) = (0.500);
+\tendspecify
+
+endmodule
+`endcelldefine
+""")
+    model = tmp_path / "js_ecrl_xor2.v"
+    model.write_text(text)
+
+    # Verilator ignores specify paths, as it does the kit's, and says so.
+    warnings = verilator_warnings(model, tmp_path)
+    ignored = [line for line in warnings if line.startswith("%Warning-SPECIFYIGN")]
+    assert ignored
+    assert [line for line in warnings if line not in ignored] == ["UNUSEDSIGNAL VBN", "UNUSEDSIGNAL VSS"]
+
+    assert run_pipeline(tmp_path, model, "js_ecrl_xor2")[1] == []
+
+
+def test_timed_model_under_specify_delays(tmp_path):
+    model = tmp_path / "js_ecrl_xor2.v"
+    model.write_text(verilog.model("js_ecrl_xor2", ARCS))
+    found = rows(simulate(CASES / "tb_evaluate.v", tmp_path, model, "js_ecrl_xor2", flags=("-gspecify",)),
+                 r"^EVALUATE A=(?P<a>\S) B=(?P<b>\S) Y=(?P<y>\S) Y_N=(?P<y_n>\S)$", "tb_evaluate")
+    for row in found:
+        y = int(row["a"]) ^ int(row["b"])
+        assert (row["y"], row["y_n"]) == (str(y), str(1 - y)), row
+
+
+def test_main_passes_arcs(written, capsys):
+    arcs = {"js_pfal_xor2": ARCS}
+    assert verilog.main(["--cells-dir", str(written), "js_pfal_xor2"], arcs) == 0
+    assert "\t// Timing\n" in model_path("js_pfal_xor2", written).read_text()
+    assert verilog.main(["--check", "--cells-dir", str(written)], arcs) == 0
+    assert verilog.main(["--check", "--cells-dir", str(written)]) == 1
+    assert "js_pfal_xor2.v differs from the generated model from line 25" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("arc, message", [
+    (Arc("anyedge", "PC", "Y", (0.1,)), "edge 'anyedge' is neither posedge nor negedge"),
+    (Arc("posedge", "Q", "Y", (0.1,)), "source 'Q' is not an input"),
+    (Arc("posedge", "PC", "A", (0.1,)), "output 'A' is not an output"),
+    (Arc("posedge", "PC", "Y", (0.1, 0.2, 0.3, 0.4)), "posedge PC to Y has 4 delays, and Verilog takes 1, 2, 3, 6, 12"),
+    (Arc("posedge", "PC", "Y", (0.1, -0.001)), "posedge PC to Y has a delay that is negative or no number"),
+    (Arc("negedge", "PC", "Y_N", (float("nan"),)), "negedge PC to Y_N has a delay that is negative or no number"),
+    (Arc("posedge", "PC", "Y", (0.1,), {"Y": 1}), "condition names 'Y', which is not an input"),
+    (Arc("posedge", "PC", "Y", (0.1,), {"A": 2}), "condition sets A to 2, not 0 or 1"),
+])
+def test_bad_arc(arc, message):
+    with pytest.raises(GeneratorError, match=re.escape(f"js_ecrl_xor2: arc {message}")):
+        verilog.model("js_ecrl_xor2", [arc])
+
+
+def test_tap_takes_no_arcs(tmp_path, capsys):
+    with pytest.raises(GeneratorError, match="js_tap: a tap has no function, so it takes no timing arcs"):
+        verilog.model("js_tap", ARCS)
+    assert verilog.main(["--cells-dir", str(tmp_path), "js_tap"], {"js_tap": ARCS}) == 1
+    assert "takes no timing arcs" in capsys.readouterr().err
+    assert not model_path("js_tap", tmp_path).exists()

@@ -2,7 +2,7 @@
 
 import importlib
 
-NAMES = ("js_ecrl_xor2",)
+NAMES = ("js_ecrl_xor2", "js_tap", "js_ecrl_xor2_iso", "js_pfal_xor2", "js_pfal_xor2_iso")
 
 
 def build(name):

@@ -1,0 +1,45 @@
+"""The PFAL XOR2 slice js_pfal_xor2_iso, with every NMOS in an isolated PWell whose body is VBN.
+
+The devices and wiring are those of js_pfal_xor2, which already sit inside the active window. The VBN tie
+takes the right part of the window's bottom edge, right of the B_N contact and under the VBN bar.
+"""
+
+import gdsfactory as gf
+
+from layout.isolation import WINDOW, isolated_pwell
+from layout.parts import frame
+from layout.slices.js_pfal_xor2 import draw_pfal_xor2
+from layout.template import M1_B, MN_B, PSD_C1, PSD_J
+
+GAT_D = 0.07              # Gat.d, GatPoly space to Activ
+
+# the tie starts 0.19 um right of the B_N poly, so its Metal1 and its via's Metal2 clear B_N's with room
+PWELL_TIE_X0 = 3.90
+PWELL_TIE_VIA_X = 4.43
+
+
+@gf.cell
+def js_pfal_xor2_iso(nmos_width_um: float = 0.3, pmos_width_um: float = 0.3,
+                     length_um: float = 0.13) -> gf.Component:
+    """PFAL XOR2 slice with isolated NMOS, ports A A_N B B_N Y Y_N PC VBN VSS."""
+    c = gf.Component()
+    nmos = draw_pfal_xor2(c, nmos_width_um, pmos_width_um, length_um)
+
+    # the tie's pSD stays inside the active window
+    isolation = isolated_pwell(pwell_tie_x0_um=PWELL_TIE_X0, pwell_tie_x1_um=round(WINDOW[2] - PSD_C1, 3),
+                               pwell_tie_via_x_um=PWELL_TIE_VIA_X)
+    c.add_ref(isolation)
+    tie = isolation.info
+
+    # the tie against the B_N contact and the tree top strip that draw_pfal_xor2 placed
+    if nmos["b_n_poly_x1_um"] + GAT_D > PWELL_TIE_X0:
+        raise ValueError("the B_N poly comes closer than Gat.d to the VBN tie")
+    if nmos["b_n_metal1_x1_um"] + M1_B > PWELL_TIE_X0:
+        raise ValueError("the B_N pad's Metal1 comes closer than M1.b to the VBN tie's Metal1")
+    if nmos["b_n_metal2_x1_um"] + MN_B > tie["pwell_tie_metal2_um"][0]:
+        raise ValueError("B_N's Metal2 comes closer than Mn.b to the VBN via's Metal2")
+    if tie["pwell_tie_psd_top_um"] + PSD_J > nmos["tree_top_y_um"]:
+        raise ValueError("the tree top strip comes closer than pSD.j to the VBN tie's pSD")
+
+    frame(c)
+    return c
