@@ -49,11 +49,9 @@ gds: $(GDS)
 netlists: $(NETLISTS)
 lef: $(LEFS)
 
-build/gds/%.gds: layout/slices/%.py $(LAYOUT_SOURCES) | build/venv/.done
-	$(VENV_PY) layout/build.py --out build/gds $*
-
-# the isolated PFAL slice draws the plain one's devices
-build/gds/js_pfal_xor2_iso.gds: layout/slices/js_pfal_xor2.py
+# one run draws every slice, because loading gdsfactory takes most of its time
+$(GDS) &: $(CELLS:%=layout/slices/%.py) $(LAYOUT_SOURCES) | build/venv/.done
+	$(VENV_PY) layout/build.py --out build/gds $(CELLS)
 
 .SECONDEXPANSION:
 build/netlist/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym jouleslice/netlist.py | build/py311/.done

@@ -12,7 +12,6 @@ from jouleslice.gds import read_cell as read  # noqa: E402
 from layout.template import NMOSI_B, NMOSI_C, NMOSI_D, NMOSI_TIE_AREA  # noqa: E402
 
 VENV_PYTHON = ROOT / "build" / "venv" / "bin" / "python"
-BUILD = ROOT / "layout" / "build.py"
 GENERATOR = ROOT / "tests" / "cases" / "isolation" / "make_cases.py"
 ISO_CELLS = ("js_ecrl_xor2_iso",)
 
@@ -87,13 +86,8 @@ def joined(found):
 # the built slices
 
 @pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    assert VENV_PYTHON.exists(), f"{VENV_PYTHON} is missing; run make setup"
-    folder = tmp_path_factory.mktemp("iso_gds")
-    result = subprocess.run([str(VENV_PYTHON), str(BUILD), "--out", str(folder), *ISO_CELLS],
-                            capture_output=True, text=True, cwd=ROOT)
-    assert result.returncode == 0, result.stderr
-    return folder
+def built(built_slices):
+    return built_slices
 
 
 @pytest.mark.parametrize("cell", ISO_CELLS)

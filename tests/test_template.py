@@ -230,11 +230,9 @@ def test_build_without_cells(tmp_path):
     assert "CELL" in result.stderr
 
 
-def test_build_writes_top_cell(tmp_path):
-    result = run_build("--out", str(tmp_path), "js_ecrl_xor2")
-    assert result.returncode == 0, result.stderr
+def test_build_writes_top_cell(built_slices):
     layout = kdb.Layout()
-    layout.read(str(tmp_path / "js_ecrl_xor2.gds"))
+    layout.read(str(built_slices / "js_ecrl_xor2.gds"))
     assert [cell.name for cell in layout.top_cells()] == ["js_ecrl_xor2"]
     top = layout.top_cells()[0]
     outline = kdb.Region(top.begin_shapes_rec(layout.layer(189, 0)))

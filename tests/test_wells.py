@@ -14,8 +14,6 @@ from layout.template import TEMPLATE, iso_boxes
 
 ROOT = Path(__file__).resolve().parents[1]
 GENERATOR = ROOT / "tests" / "cases" / "wells" / "make_cases.py"
-VENV_PYTHON = ROOT / "build" / "venv" / "bin" / "python"
-BUILT_CELLS = ("js_ecrl_xor2", "js_ecrl_xor2_iso")
 
 # Kit parameters, from the isolbox model in the kit's ngspice library diodes.lib (xd = 0, no PWell:block):
 #   subcircuit dpwdnw:   dincaparea  area=aw pj=pw-3   dincaparea_mod  cj=967.2e-18  cjsw=436e-18
@@ -60,13 +58,9 @@ def cases(tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def built(tmp_path_factory):
+def built(built_slices):
     """The library's own slices, built from source, since tests run before the flow builds them."""
-    folder = tmp_path_factory.mktemp("wells_built")
-    result = subprocess.run([str(VENV_PYTHON), "layout/build.py", "--out", str(folder), *BUILT_CELLS],
-                            cwd=ROOT, capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return folder
+    return built_slices
 
 
 def run(*arguments):

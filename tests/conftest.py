@@ -1,0 +1,25 @@
+"""Fixtures that several test files share."""
+
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+VENV_PYTHON = ROOT / "build" / "venv" / "bin" / "python"
+SLICES = ("js_ecrl_xor2", "js_ecrl_xor2_iso", "js_pfal_xor2", "js_pfal_xor2_iso", "js_tap")
+
+
+@pytest.fixture(scope="session")
+def built_slices(tmp_path_factory):
+    """A folder with every slice drawn from source by layout/build.py, once for the whole session.
+
+    The tests run before the flow builds its own GDS, and one run of the layout environment takes about half
+    a minute, most of it in loading gdsfactory.
+    """
+    assert VENV_PYTHON.exists(), f"{VENV_PYTHON} is missing; run make setup"
+    folder = tmp_path_factory.mktemp("slices")
+    result = subprocess.run([str(VENV_PYTHON), "layout/build.py", "--out", str(folder), *SLICES],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return folder
