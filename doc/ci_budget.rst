@@ -15,38 +15,40 @@ it, so every row counts only its own work. CPU-minutes are user plus system time
      - CPU-minutes
      - Main cost
    * - setup
-     - 13.2
-     - 0.37
+     - 14.8
+     - 0.41
      - uv creating both environments and fetching their packages
    * - netlists
-     - 0.2
-     - 0.00
-     - one xschem run
+     - 1.2
+     - 0.02
+     - five xschem runs
    * - gds
-     - 36.5
-     - 0.63
-     - importing gdsfactory and ihp-gdsfactory, which takes most of the time
+     - 38.4
+     - 0.67
+     - one run of the layout environment for all five slices, most of it in loading gdsfactory
    * - lef
-     - 0.4
-     - 0.01
-     - one KLayout script
+     - 2.2
+     - 0.04
+     - five KLayout scripts
    * - extract
-     - 2.3
-     - 0.06
-     - signoff extract of js_ecrl_xor2 and sg13g2_xor2_1
+     - 2.2
+     - 0.11
+     - signoff extract of the five slices and sg13g2_xor2_1
    * - lib
      - 0.0
      - 0.00
      - nothing yet
    * - unit
-     - 58.2
-     - 0.99
-     - the template tests, which build a slice, and the Verilog and LEF tests
+     - 128.5
+     - 2.18
+     - one build of every slice shared by the tests, the well and isolation checks, and the Verilog tests
    * - signoff
-     - 15.1
-     - 0.55
-     - the kit's KLayout DRC of js_ecrl_xor2
+     - 70.5
+     - 1.68
+     - the kit's KLayout DRC of five slices, and the bias_short fault, which repeats lvs in a copy
 
-The whole of ``.ci/run`` on a fresh clone, with an empty HOME, took 133 s of wall time on this 8-core machine
-(149 s user and 15 s system time), of which ``make test`` took 123 s. Two cores would not lengthen it much,
-because the targets above run one at a time.
+The whole of ``.ci/run`` on a fresh clone of the commit that added the five central slices, with an empty
+HOME, took 433 s of wall time on this 8-core machine (459 s user and 25 s system time), of which ``make test``
+took 426 s. The layout and the tests have since been changed to draw the slices once for each run, which the
+table above measures. Two cores would not lengthen it much, because the targets run one at a time and only
+signoff's checks use more than one core.
