@@ -61,17 +61,40 @@ build/lef/%.lef: build/gds/%.gds layout/lef.py | build/venv/.done
 	mkdir -p build/lef
 	$(VENV_PY) layout/lef.py --gds $< --cell $* --out $@
 
-# copies the rebuilt LEF over the committed views, which [[rebuilt]] then holds equal
-views: $(LEFS)
-	cp $(LEFS) lef/
+# extraction, characterisation and Liberty
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+CORNERS := tt ss
+CHARACTERISED := $(foreach corner,$(CORNERS),$(CELLS:%=build/char/$(corner)/%.json))
+LIB_tt := jouleslice_tt_1p20V_27C
+LIB_ss := jouleslice_ss_1p08V_125C
+LIBS := build/lib/$(LIB_tt).lib build/lib/$(LIB_ss).lib
+WORKERS ?= $(shell nproc)
 
-extract: $(GDS) $(NETLISTS)
+extract: $(EXTRACTED)
+
+$(EXTRACTED) &: $(GDS) $(NETLISTS)
 	signoff extract $(CONFIG) $(CELLS) $(KIT_CELLS)
 
-lib:
-	@echo "lib: no characterisation yet; signoff/pending lists it"
+# the benches take each slice's well fixture from the configuration
+$(CHARACTERISED) &: $(EXTRACTED) $(CONFIG) jouleslice/characterise.py jouleslice/spice.py jouleslice/crosscheck.py jouleslice/wells.py | build/py311/.done
+	$(PY) -m jouleslice.characterise $(CORNERS:%=--corner %) --out build/char --workers $(WORKERS) $(CELLS)
+	$(PY) -m jouleslice.crosscheck --corner tt
+	$(PY) -m jouleslice.crosscheck --corner ss
 
-signoff: $(GDS) $(NETLISTS) $(LEFS)
+build/lib/jouleslice_%.lib: $(CHARACTERISED) $(CELLS:%=lef/%.lef) jouleslice/liberty.py
+	mkdir -p build/lib
+	$(PY) -m jouleslice.liberty --corner $(firstword $(subst _, ,$*)) --char build/char --lef lef --out $@ $(CELLS)
+
+lib: $(LIBS)
+
+# copies the rebuilt views over the committed ones, which [[rebuilt]] then holds equal, and writes the
+# Verilog models with the delays of the committed typical library
+views: $(LEFS) $(LIBS)
+	cp $(LEFS) lef/
+	cp $(LIBS) lib/
+	$(PY) -m jouleslice.verilog --lib lib/$(LIB_tt).lib
+
+signoff: $(GDS) $(NETLISTS) $(LEFS) $(LIBS)
 	signoff run $(CONFIG)
 
 # tests

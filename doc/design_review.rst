@@ -25,8 +25,10 @@ for the wrong reason, and low where only the budget or the report is affected.
      - medium
      - The logic check uses our own vectors. Inputs are set in a PC-low step marked ``?``, which is not
        judged, and the next step raises PC and is judged. No data arc is characterised with PC high.
-     - The vectors of js_ecrl_xor2 are in signoff/jouleslice.toml. The logic items of the PFAL slices stand
-       as ``unbuilt:cell:js_pfal_xor2`` and ``jouleslice:logic``.
+     - The vectors of every logic slice are in signoff/jouleslice.toml, and signoff's logic check passes the
+       ECRL slices with them at tt and ss. The PFAL slices stand as ``jouleslice:logic:js_pfal_xor2/*`` and
+       ``jouleslice:logic:js_pfal_xor2_iso/*`` (case P2). signoff's demand for data arcs stands as the
+       'tool:' row ``jouleslice:liberty:*/complete``.
    * - R2
      - An ECRL output discharges only through its PMOS when PC falls, which turns off near abs(Vtp). No 10%
        or 20% slew threshold is reached, and the output keeps 35 to 45% of the supply.
@@ -34,8 +36,10 @@ for the wrong reason, and low where only the budget or the report is affected.
      - Y and Y_N are three-state with ``three_state : "!PC"``. The Verilog model gives z while PC is low,
        the PC fall is a disable arc measured to 50%, and the output capacitance is measured with the driver
        off. The leftover level is a bench figure.
-     - tests/test_verilog.py checks z with PC low. The arcs stand as ``jouleslice:arcs`` and the bench as
-       ``unbuilt:bench:pipe``.
+     - tests/test_verilog.py checks z with PC low. The Liberty of both corners has the enable and disable
+       arcs, and tests/test_library_views.py holds them in the committed libraries. OpenSTA's warning on the
+       missing slew of the disable arcs stands as the 'tool:' row ``jouleslice:liberty:*/opensta``, and the
+       leftover level as ``unbuilt:bench:pipe``.
    * - R3
      - A sinusoidal PC is at 85% of its peak at the edges of the hold quarter, so a 90% true-rail bound over
        the whole quarter cannot be met.
@@ -87,9 +91,11 @@ for the wrong reason, and low where only the budget or the report is affected.
      - signoff's arcs check counts energy from the supplies, while a slice draws its energy through PC, an
        input.
      - medium
-     - Our own energy cross-check against a hand calculation stands in, and a 'tool:' row records what
-       signoff does with the energy of a slice once Liberty exists.
-     - ``unbuilt:check:energy``.
+     - signoff simulates no energy of a slice, which the 'tool:' row ``jouleslice:arcs:*/run`` records.
+       Our own cross-check stands in.
+     - ``python3 -m jouleslice.crosscheck``, run by ``make lib``, compares the energy per cycle of
+       js_ecrl_xor2, and its rising and falling halves, with a hand calculation from the extracted
+       capacitances and the circuit of equation 1 of Energy-Efficient Adiabatic Circuits (doc/crosscheck.rst).
    * - R10
      - An ECRL stage moved a quarter early can still latch correct data at some corners, so a check of the
        final checksum alone misses wrong_phase.
@@ -112,9 +118,11 @@ for the wrong reason, and low where only the budget or the report is affected.
        capacitance and energy per PC cycle then leave out the wells that PC charges, and signoff's
        re-simulation of the same netlist agrees with them.
      - high
-     - PC capacitance and energy per PC cycle are characterised with the benches' well network, and one
-       point is compared with the pipe bench. If signoff cannot include that network, a 'tool:' row says so.
-     - ``unbuilt:lib:pc_wells``.
+     - The characteriser places each slice's well junctions, as jouleslice.wells writes them, beside the
+       extracted netlist, so Liberty's PC capacitance and energy include the wells. signoff's re-simulation
+       takes the same lines as each cell's fixture, and its PC capacitance then agrees with ours.
+     - tests/test_fixtures.py holds the fixtures equal to jouleslice.wells, and signoff's arcs check compares
+       the PC capacitance of every slice. The comparison with the pipe bench stands in ``unbuilt:bench:pipe``.
    * - S3
      - Twelve random cycles hold at most eleven of the sixteen ordered input transitions of a two-input
        slice. The output of a chain of three AND2 slices is 1 with probability 1/16, so it never rises in
@@ -140,7 +148,7 @@ for the wrong reason, and low where only the budget or the report is affected.
        of a PFAL slice over its tree, and the slice keeps its old state at tt and ss. A power-clock edge
        takes 2.95 ns or more.
      - medium
-     - None in the circuit yet. signoff's help says that the step of the logic deck comes from Liberty once
-       there is one, so the check is to be run again with the library. A probe with a 30 ns step passed
+     - None in the circuit yet. With the Liberty the logic deck changed its timing and the slices still
+       fail (0.115 V after 2.2 ns at tt). A probe with a 30 ns step, before the Liberty existed, passed
        js_pfal_xor2 at tt and ss and failed js_pfal_xor2_iso at ss.
      - ``jouleslice:logic:js_pfal_xor2/*`` and ``jouleslice:logic:js_pfal_xor2_iso/*``.

@@ -10,21 +10,18 @@ the figures into a table.
 
 import argparse
 import csv
-import os
 import re
-import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-KIT = "ihp-sg13g2"
+from jouleslice import spice
+from jouleslice.spice import CORNERS
+
 NETLIST_NAME = "js_ecrl_xor2_sized.spice"
 NGSPICE_TIMEOUT_S = 600
 
-# corner: model section, supply (V), temperature (C)
-CORNERS = {"tt": ("mos_tt", 1.20, 27), "ss": ("mos_ss", 1.08, 125)}
 FREQUENCIES_HZ = (13.56e6, 100e6)
 NMOS_WIDTHS_UM = (0.3, 0.5, 0.8)
 PMOS_WIDTHS_UM = (0.15, 0.3, 0.5)
@@ -159,29 +156,13 @@ def read_figures(log):
 
 
 def run_point(point, deck, netlist, out_dir, netlist_name=NETLIST_NAME):
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise SizingError("PDK_ROOT is not set")
-
-    run_dir = out_dir / point.name
-    if run_dir.exists():
-        shutil.rmtree(run_dir)
-    run_dir.mkdir(parents=True)
-    (run_dir / "sizing.sp").write_text(point_deck(deck, point, netlist_name))
-    (run_dir / netlist_name).write_text(netlist)
-    shutil.copy(Path(pdk_root) / KIT / "libs.tech" / "ngspice" / ".spiceinit", run_dir)
-
-    env = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
     try:
-        result = subprocess.run(["ngspice", "-b", "sizing.sp"], cwd=run_dir, env=env, capture_output=True,
-                                text=True, timeout=NGSPICE_TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise SizingError(f"{point.name}: ngspice took more than {NGSPICE_TIMEOUT_S} s") from None
-    log = result.stdout + result.stderr
-    (run_dir / "ngspice.log").write_text(log)
-    try:
+        run_dir = spice.run_folder(out_dir / point.name)
+        (run_dir / "sizing.sp").write_text(point_deck(deck, point, netlist_name))
+        (run_dir / netlist_name).write_text(netlist)
+        log = spice.run("sizing.sp", run_dir, NGSPICE_TIMEOUT_S).log
         return read_figures(log)
-    except SizingError as error:
+    except (spice.SpiceError, SizingError) as error:
         raise SizingError(f"{point.name}: {error}") from None
 
 

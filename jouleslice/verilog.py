@@ -40,13 +40,15 @@ class Logic:
 @dataclass(frozen=True)
 class Arc:
     """One specify path from an edge of an input to an output, with the delays in ns that Verilog takes
-    (1, 2, 3, 6 or 12 of them), only while the input levels in `when` hold."""
+    (1, 2, 3, 6 or 12 of them), only while the input levels in `when` hold, or with `ifnone` only while no
+    condition of the same path holds. An empty edge makes a path for either edge."""
 
     edge: str
     source: str
     output: str
     delays_ns: tuple[float, ...]
     when: dict[str, int] = field(default_factory=dict)
+    ifnone: bool = False
 
 
 XOR2 = Logic(("A", "B"), "A ^ B")
@@ -80,18 +82,21 @@ def _closing():
 
 
 def _path(cell, arc, inputs):
-    if arc.edge not in EDGES:
+    if arc.edge and arc.edge not in EDGES:
         raise VerilogError(f"{cell}: arc edge {arc.edge!r} is neither posedge nor negedge")
+    route = f"{arc.edge} {arc.source} to {arc.output}" if arc.edge else f"{arc.source} to {arc.output}"
     if arc.source not in inputs:
         raise VerilogError(f"{cell}: arc source {arc.source!r} is not an input ({' '.join(inputs)})")
     if arc.output not in OUTPUTS:
         raise VerilogError(f"{cell}: arc output {arc.output!r} is not an output ({' '.join(OUTPUTS)})")
     if len(arc.delays_ns) not in DELAY_COUNTS:
-        raise VerilogError(f"{cell}: arc {arc.edge} {arc.source} to {arc.output} has {len(arc.delays_ns)} "
-                           f"delays, and Verilog takes {', '.join(map(str, DELAY_COUNTS))}")
+        raise VerilogError(f"{cell}: arc {route} has {len(arc.delays_ns)} delays, and Verilog takes "
+                           f"{', '.join(map(str, DELAY_COUNTS))}")
     if any(not delay >= 0 for delay in arc.delays_ns):
-        raise VerilogError(f"{cell}: arc {arc.edge} {arc.source} to {arc.output} has a delay that is negative "
-                           f"or no number: {arc.delays_ns}")
+        raise VerilogError(f"{cell}: arc {route} has a delay that is negative or no number: {arc.delays_ns}")
+
+    if arc.ifnone and arc.when:
+        raise VerilogError(f"{cell}: arc {route} is ifnone and has a condition")
 
     terms = []
     for pin, level in arc.when.items():
@@ -102,7 +107,12 @@ def _path(cell, arc, inputs):
         terms.append(f"({pin} == 1'b{level})")
 
     delays = ",".join(f"{delay:.3f}" for delay in arc.delays_ns)
-    path = f"({arc.edge} {arc.source} => ({arc.output} : {arc.source})) = ({delays});"
+    if arc.edge:
+        path = f"({arc.edge} {arc.source} => ({arc.output} : {arc.source})) = ({delays});"
+    else:
+        path = f"({arc.source} => {arc.output}) = ({delays});"
+    if arc.ifnone:
+        return ["\t\tifnone", f"\t\t\t{path}"]
     if not terms:
         return [f"\t\t{path}"]
     return [f"\t\tif ({' && '.join(terms)})", f"\t\t\t{path}"]
@@ -112,6 +122,14 @@ def timing(cell, arcs, inputs):
     """The `// Timing` specify block of a cell's arcs, or nothing for a cell with none."""
     if not arcs:
         return []
+
+    # Verilog forbids an ifnone and an unconditional form of one path (IEEE Standard for Verilog Hardware
+    # Description Language, state-dependent paths, the ifnone condition).
+    plain = {(arc.source, arc.output) for arc in arcs if not arc.when and not arc.ifnone}
+    for arc in arcs:
+        if arc.ifnone and (arc.source, arc.output) in plain:
+            raise VerilogError(f"{cell}: path {arc.source} to {arc.output} is both unconditional and ifnone")
+
     lines = ["", "\t// Timing", "", "\tspecify"]
     for arc in arcs:
         lines += _path(cell, arc, inputs)
@@ -184,8 +202,10 @@ def main(argv=None, arcs=None):
                         help="write nothing, and fail when a committed model differs from what would be written")
     parser.add_argument("--cells-dir", type=Path, default=Path("cells"),
                         help="folder that holds a folder for each cell (default: cells)")
+    parser.add_argument("--lib", type=Path, metavar="LIBERTY",
+                        help="give the logic slices the specify delays of this typical Liberty library")
     arguments = parser.parse_args(argv)
-    arcs = arcs or {}
+    arcs = dict(arcs or {})
 
     cells = arguments.cells or known_cells()
     unknown = [cell for cell in cells if cell not in SLICES and cell not in TAPS]
@@ -194,7 +214,17 @@ def main(argv=None, arcs=None):
               file=sys.stderr)
         return 2
 
+    if arguments.lib:
+        # imported here because the delays module builds its arcs from this one
+        from jouleslice import specify
+        try:
+            arcs.update(specify.library_arcs(arguments.lib, [cell for cell in cells if cell in SLICES]))
+        except specify.SpecifyError as error:
+            print(f"verilog: {error}", file=sys.stderr)
+            return 1
+
     failed = 0
+    library = f" --lib {arguments.lib}" if arguments.lib else ""
     for cell in cells:
         path = arguments.cells_dir / cell / f"{cell}.v"
         try:
@@ -207,7 +237,7 @@ def main(argv=None, arcs=None):
 
         if arguments.check:
             if problem:
-                print(f"verilog: {cell}: {problem}; run {COMMAND} {cell}", file=sys.stderr)
+                print(f"verilog: {cell}: {problem}; run {COMMAND}{library} {cell}", file=sys.stderr)
                 failed += 1
         elif problem:
             path.parent.mkdir(parents=True, exist_ok=True)

@@ -1,4 +1,4 @@
-"""The well fixtures of signoff/jouleslice.toml against what jouleslice.wells writes from the drawn slices."""
+"""The well fixtures and the PC edge of signoff/jouleslice.toml against the code that makes them."""
 
 import subprocess
 import sys
@@ -55,3 +55,11 @@ def test_garbled_config_fails(tmp_path):
     garbled.write_text('[[cell]]\nname = "js_ecrl_xor2"\nfixture = """\nunclosed\n')
     with pytest.raises(tomllib.TOMLDecodeError):
         configured_fixtures(garbled)
+
+
+def test_waveform_is_the_characterisers():
+    from jouleslice.characterise import waveform
+
+    configured = tomllib.loads(CONFIG.read_text())["models"]["waveform"]
+    assert configured == [list(point) for point in waveform()], (
+        f"[models] waveform of {CONFIG.name} differs from the characteriser's PC edge; write it again")

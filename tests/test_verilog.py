@@ -22,6 +22,7 @@ def model_path(cell, folder=ROOT / "cells"):
 
 
 MODEL = model_path("js_ecrl_xor2")
+LIBRARY = ROOT / "lib" / "jouleslice_tt_1p20V_27C.lib"
 CASES = ROOT / "tests" / "cases" / "verilog"
 NAIVE = CASES / "naive_ecrl_xor2.v"
 WORDS = CASES / "pipeline_words.hex"
@@ -312,25 +313,26 @@ def test_model_compiles_alone(tmp_path, cell):
 
 @pytest.mark.parametrize("cell", ALL_CELLS)
 def test_verilator_lint(tmp_path, cell):
-    argv = ["verilator", "--lint-only", "-Wall", "-Wno-UNUSEDSIGNAL", str(model_path(cell))]
+    argv = ["verilator", "--lint-only", "-Wall", "-Wno-UNUSEDSIGNAL", "-Wno-SPECIFYIGN", str(model_path(cell))]
     done = _run(argv, "verilator", tmp_path)
     assert done.returncode == 0 and not done.stderr.strip(), done.stderr
 
 
-def verilator_warnings(model, folder):
+def verilator_warnings(model, folder, flags=()):
     """What verilator --lint-only -Wall says of a model, as 'KIND signal' for unused signals."""
-    done = _run(["verilator", "--lint-only", "-Wall", "-Wno-fatal", str(model)], "verilator", folder)
+    done = _run(["verilator", "--lint-only", "-Wall", "-Wno-fatal", *flags, str(model)], "verilator", folder)
     assert done.returncode == 0, done.stderr
     said = re.findall(r"^%(?:Warning|Error).*$", done.stderr, re.M)
     return sorted(re.sub(r"^%Warning-(\w+): .*: Signal is not used: '(\w+)'$", r"\1 \2", line) for line in said)
 
 
 # VBN and VSS are ports of a slice that its function never reads, and a tap reads none of its ports, which is
-# all the suppression above hides.
+# all the suppression above hides besides the specify paths that Verilator ignores.
 
 @pytest.mark.parametrize("cell", XOR2_CELLS)
 def test_verilator_warns_only_of_bias_ports(tmp_path, cell):
-    assert verilator_warnings(model_path(cell), tmp_path) == ["UNUSEDSIGNAL VBN", "UNUSEDSIGNAL VSS"]
+    warnings = verilator_warnings(model_path(cell), tmp_path, ("-Wno-SPECIFYIGN",))
+    assert warnings == ["UNUSEDSIGNAL VBN", "UNUSEDSIGNAL VSS"]
 
 
 def test_verilator_warns_only_of_tap_ports(tmp_path):
@@ -377,7 +379,7 @@ def generate(*arguments):
 
 
 def test_committed_models_are_generated():
-    done = generate("--check")
+    done = generate("--check", "--lib", LIBRARY)
     assert done.returncode == 0 and not done.stderr, done.stderr
 
 
@@ -541,6 +543,34 @@ def test_main_passes_arcs(written, capsys):
 def test_bad_arc(arc, message):
     with pytest.raises(GeneratorError, match=re.escape(f"js_ecrl_xor2: arc {message}")):
         verilog.model("js_ecrl_xor2", [arc])
+
+
+def test_ifnone_paths():
+    arcs = (
+        Arc("posedge", "PC", "Y", (0.25,), {"A": 0, "A_N": 1, "B": 1, "B_N": 0}),
+        Arc("", "PC", "Y", (0.3, 0.3, 0.5, 0.3, 0.5, 0.3), ifnone=True),
+        Arc("negedge", "PC", "Y_N", (0.5,), ifnone=True),
+    )
+    assert verilog.timing("js_ecrl_xor2", arcs, ("A", "A_N", "B", "B_N", "PC")) == [
+        "", "\t// Timing", "", "\tspecify",
+        "\t\tif ((A == 1'b0) && (A_N == 1'b1) && (B == 1'b1) && (B_N == 1'b0))",
+        "\t\t\t(posedge PC => (Y : PC)) = (0.250);",
+        "\t\tifnone",
+        "\t\t\t(PC => Y) = (0.300,0.300,0.500,0.300,0.500,0.300);",
+        "\t\tifnone",
+        "\t\t\t(negedge PC => (Y_N : PC)) = (0.500);",
+        "\tendspecify"]
+
+
+@pytest.mark.parametrize("arcs, message", [
+    ((Arc("", "PC", "Y", (0.1,), {"A": 1}, ifnone=True),), "arc PC to Y is ifnone and has a condition"),
+    ((Arc("negedge", "PC", "Y", (0.1,)), Arc("", "PC", "Y", (0.1,), ifnone=True)),
+     "path PC to Y is both unconditional and ifnone"),
+    ((Arc("", "PC", "Y", (0.1, 0.2, 0.3, 0.4), ifnone=True),), "arc PC to Y has 4 delays"),
+])
+def test_bad_ifnone(arcs, message):
+    with pytest.raises(GeneratorError, match=re.escape(f"js_ecrl_xor2: {message}")):
+        verilog.model("js_ecrl_xor2", arcs)
 
 
 def test_tap_takes_no_arcs(tmp_path, capsys):

@@ -22,5 +22,30 @@ module js_ecrl_xor2 (A, A_N, B, B_N, Y, Y_N, PC, VBN, VSS);
 	bufif1 (Y, state, PC);
 	notif1 (Y_N, state, PC);
 
+	// Timing
+
+	specify
+		if ((A == 1'b0) && (A_N == 1'b1) && (B == 1'b0) && (B_N == 1'b1))
+			(posedge PC => (Y_N : PC)) = (0.621);
+		if ((A == 1'b0) && (A_N == 1'b1) && (B == 1'b0) && (B_N == 1'b1))
+			(negedge PC => (Y_N : PC)) = (0.284);
+		if ((A == 1'b0) && (A_N == 1'b1) && (B == 1'b1) && (B_N == 1'b0))
+			(posedge PC => (Y : PC)) = (0.633);
+		if ((A == 1'b0) && (A_N == 1'b1) && (B == 1'b1) && (B_N == 1'b0))
+			(negedge PC => (Y : PC)) = (0.273);
+		if ((A == 1'b1) && (A_N == 1'b0) && (B == 1'b1) && (B_N == 1'b0))
+			(posedge PC => (Y_N : PC)) = (0.607);
+		if ((A == 1'b1) && (A_N == 1'b0) && (B == 1'b1) && (B_N == 1'b0))
+			(negedge PC => (Y_N : PC)) = (0.282);
+		if ((A == 1'b1) && (A_N == 1'b0) && (B == 1'b0) && (B_N == 1'b1))
+			(posedge PC => (Y : PC)) = (0.633);
+		if ((A == 1'b1) && (A_N == 1'b0) && (B == 1'b0) && (B_N == 1'b1))
+			(negedge PC => (Y : PC)) = (0.272);
+		ifnone
+			(PC => Y) = (0.633,0.633,0.273,0.633,0.273,0.633);
+		ifnone
+			(PC => Y_N) = (0.621,0.621,0.284,0.621,0.284,0.621);
+	endspecify
+
 endmodule
 `endcelldefine

@@ -22,5 +22,30 @@ module js_ecrl_xor2_iso (A, A_N, B, B_N, Y, Y_N, PC, VBN, VSS);
 	bufif1 (Y, state, PC);
 	notif1 (Y_N, state, PC);
 
+	// Timing
+
+	specify
+		if ((A == 1'b0) && (A_N == 1'b1) && (B == 1'b0) && (B_N == 1'b1))
+			(posedge PC => (Y_N : PC)) = (0.596);
+		if ((A == 1'b0) && (A_N == 1'b1) && (B == 1'b0) && (B_N == 1'b1))
+			(negedge PC => (Y_N : PC)) = (0.265);
+		if ((A == 1'b0) && (A_N == 1'b1) && (B == 1'b1) && (B_N == 1'b0))
+			(posedge PC => (Y : PC)) = (0.607);
+		if ((A == 1'b0) && (A_N == 1'b1) && (B == 1'b1) && (B_N == 1'b0))
+			(negedge PC => (Y : PC)) = (0.255);
+		if ((A == 1'b1) && (A_N == 1'b0) && (B == 1'b1) && (B_N == 1'b0))
+			(posedge PC => (Y_N : PC)) = (0.583);
+		if ((A == 1'b1) && (A_N == 1'b0) && (B == 1'b1) && (B_N == 1'b0))
+			(negedge PC => (Y_N : PC)) = (0.265);
+		if ((A == 1'b1) && (A_N == 1'b0) && (B == 1'b0) && (B_N == 1'b1))
+			(posedge PC => (Y : PC)) = (0.604);
+		if ((A == 1'b1) && (A_N == 1'b0) && (B == 1'b0) && (B_N == 1'b1))
+			(negedge PC => (Y : PC)) = (0.253);
+		ifnone
+			(PC => Y) = (0.607,0.607,0.255,0.607,0.255,0.607);
+		ifnone
+			(PC => Y_N) = (0.596,0.596,0.265,0.596,0.265,0.596);
+	endspecify
+
 endmodule
 `endcelldefine

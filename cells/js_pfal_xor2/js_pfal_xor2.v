@@ -22,5 +22,30 @@ module js_pfal_xor2 (A, A_N, B, B_N, Y, Y_N, PC, VBN, VSS);
 	bufif1 (Y, state, PC);
 	notif1 (Y_N, state, PC);
 
+	// Timing
+
+	specify
+		if ((A == 1'b0) && (A_N == 1'b1) && (B == 1'b0) && (B_N == 1'b1))
+			(posedge PC => (Y_N : PC)) = (0.310);
+		if ((A == 1'b0) && (A_N == 1'b1) && (B == 1'b0) && (B_N == 1'b1))
+			(negedge PC => (Y_N : PC)) = (0.182);
+		if ((A == 1'b0) && (A_N == 1'b1) && (B == 1'b1) && (B_N == 1'b0))
+			(posedge PC => (Y : PC)) = (0.293);
+		if ((A == 1'b0) && (A_N == 1'b1) && (B == 1'b1) && (B_N == 1'b0))
+			(negedge PC => (Y : PC)) = (0.176);
+		if ((A == 1'b1) && (A_N == 1'b0) && (B == 1'b1) && (B_N == 1'b0))
+			(posedge PC => (Y_N : PC)) = (0.301);
+		if ((A == 1'b1) && (A_N == 1'b0) && (B == 1'b1) && (B_N == 1'b0))
+			(negedge PC => (Y_N : PC)) = (0.182);
+		if ((A == 1'b1) && (A_N == 1'b0) && (B == 1'b0) && (B_N == 1'b1))
+			(posedge PC => (Y : PC)) = (0.290);
+		if ((A == 1'b1) && (A_N == 1'b0) && (B == 1'b0) && (B_N == 1'b1))
+			(negedge PC => (Y : PC)) = (0.175);
+		ifnone
+			(PC => Y) = (0.293,0.293,0.176,0.293,0.176,0.293);
+		ifnone
+			(PC => Y_N) = (0.310,0.310,0.182,0.310,0.182,0.310);
+	endspecify
+
 endmodule
 `endcelldefine

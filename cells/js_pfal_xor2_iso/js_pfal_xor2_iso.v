@@ -22,5 +22,30 @@ module js_pfal_xor2_iso (A, A_N, B, B_N, Y, Y_N, PC, VBN, VSS);
 	bufif1 (Y, state, PC);
 	notif1 (Y_N, state, PC);
 
+	// Timing
+
+	specify
+		if ((A == 1'b0) && (A_N == 1'b1) && (B == 1'b0) && (B_N == 1'b1))
+			(posedge PC => (Y_N : PC)) = (0.318);
+		if ((A == 1'b0) && (A_N == 1'b1) && (B == 1'b0) && (B_N == 1'b1))
+			(negedge PC => (Y_N : PC)) = (0.178);
+		if ((A == 1'b0) && (A_N == 1'b1) && (B == 1'b1) && (B_N == 1'b0))
+			(posedge PC => (Y : PC)) = (0.295);
+		if ((A == 1'b0) && (A_N == 1'b1) && (B == 1'b1) && (B_N == 1'b0))
+			(negedge PC => (Y : PC)) = (0.172);
+		if ((A == 1'b1) && (A_N == 1'b0) && (B == 1'b1) && (B_N == 1'b0))
+			(posedge PC => (Y_N : PC)) = (0.309);
+		if ((A == 1'b1) && (A_N == 1'b0) && (B == 1'b1) && (B_N == 1'b0))
+			(negedge PC => (Y_N : PC)) = (0.178);
+		if ((A == 1'b1) && (A_N == 1'b0) && (B == 1'b0) && (B_N == 1'b1))
+			(posedge PC => (Y : PC)) = (0.292);
+		if ((A == 1'b1) && (A_N == 1'b0) && (B == 1'b0) && (B_N == 1'b1))
+			(negedge PC => (Y : PC)) = (0.171);
+		ifnone
+			(PC => Y) = (0.295,0.295,0.172,0.295,0.172,0.295);
+		ifnone
+			(PC => Y_N) = (0.318,0.318,0.178,0.318,0.178,0.318);
+	endspecify
+
 endmodule
 `endcelldefine

@@ -1,0 +1,681 @@
+"""Characterisation of the slices on their extracted netlists, for the Liberty writer.
+
+Each cell and corner is one ngspice run in its own folder, whose deck ramps every pin once for the
+capacitances and then steps the arc bench through the grid with alterparam and reset. At each grid point
+the power-clock runs five cycles while the inputs walk through the legal states, and both benches carry the
+fixture that the sign-off configuration puts around the cell. The data file is written only when every
+measurement of the grid is there and possible.
+"""
+
+import argparse
+import json
+import math
+import os
+import re
+import sys
+import time
+import tomllib
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from jouleslice import spice
+from jouleslice.spice import CORNERS
+
+TRANSITIONS_NS = (0.3, 0.6, 1.2, 2.5, 5, 10, 25)
+LOADS_FF = (0.5, 1, 2, 5, 10, 20)
+
+# share of the raised-cosine edge spent between 10% and 90% of the swing
+EDGE_SHARE = 0.5903
+WAVEFORM_SEGMENTS = 32
+VBN_V = 0.0
+
+LOGIC_PORTS = ("A", "A_N", "B", "B_N", "Y", "Y_N", "PC", "VBN", "VSS")
+TAP_PORTS = ("PC", "PC0", "PC1", "PC2", "PC3", "VBN", "VSS")
+CELLS = {"js_ecrl_xor2": "logic", "js_ecrl_xor2_iso": "logic", "js_pfal_xor2": "logic",
+         "js_pfal_xor2_iso": "logic", "js_tap": "tap"}
+DATA_PINS = ("A", "A_N", "B", "B_N")
+
+# Every state flips the true output of the one before it, as in a pipeline: each evaluation starts with
+# the charge that the cycle before left, which the tree of the new false output takes to VSS when the
+# inputs change. The first cycle only warms up.
+STATES = ((0, 0), (0, 1), (1, 1), (1, 0))
+WARM_UP = (1, 0)
+
+# The arc bench holds PC high for 5 edges and 2 ns. Within an edge the time step is set by the
+# breakpoints of its PWL points and by reltol. At a 25-ns transition an enable delay is about 0.15 ns,
+# which ngspice's default tolerances put 20% short.
+HOLD_EDGES = 5
+SETTLE_NS = 2.0
+STEPS_PER_EDGE = 2
+RELTOL = 1e-6
+
+# the capacitance bench ramps one pin with this 10-90 time and integrates until the end of the hold
+CAP_TRANSITION_NS = 1.2
+SMALL_SWING = 0.1
+
+# a full grid takes under a minute
+TIMEOUT_BASE_S = 120
+TIMEOUT_PER_POINT_S = 20
+
+CONFIG = Path("signoff/jouleslice.toml")
+DECK = "char.sp"
+ARC_BENCH = "arcs.sp"
+CAP_BENCH = "caps.sp"
+MEASUREMENTS = "measurements.txt"
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+def waveform():
+    """The power-clock edge as [time, share of swing] pairs, time in units of the 10-90 transition time."""
+    return [[round(k / WAVEFORM_SEGMENTS / EDGE_SHARE, 6),
+             round(0.5 * (1 - math.cos(math.pi * k / WAVEFORM_SEGMENTS)), 6)]
+            for k in range(WAVEFORM_SEGMENTS + 1)]
+
+
+def edge_ns(transition_ns):
+    return transition_ns / EDGE_SHARE
+
+
+def true_output(state):
+    return "Y" if state[0] ^ state[1] else "Y_N"
+
+
+def when(state):
+    a, b = state
+    return {"A": a, "A_N": 1 - a, "B": b, "B_N": 1 - b}
+
+
+def check_grid(transitions_ns, loads_ff):
+    """The asked points must lie on the fixed grid, each once."""
+    for name, values, grid, unit in (("transition", transitions_ns, TRANSITIONS_NS, "ns"),
+                                     ("load", loads_ff, LOADS_FF, "fF")):
+        if not values:
+            raise CharacteriseError(f"no {name} asked for")
+        for value in values:
+            if not any(math.isclose(value, point, rel_tol=1e-9) for point in grid):
+                raise CharacteriseError(f"a {name} of {value:g} {unit} is not on the grid "
+                                        f"({', '.join(f'{point:g}' for point in grid)} {unit})")
+        if len(set(values)) != len(values):
+            raise CharacteriseError(f"a {name} is asked for twice")
+
+
+def check_netlist(path, cell):
+    """The netlist must hold the cell's .subckt with exactly the ports that the slice has."""
+    if not path.is_file():
+        raise CharacteriseError(f"no netlist {path}")
+    text = path.read_text()
+    wanted = LOGIC_PORTS if CELLS[cell] == "logic" else TAP_PORTS
+
+    # a .subckt line may go on over '+' lines
+    joined = re.sub(r"\n\+", " ", text)
+    headers = [line.split() for line in joined.splitlines() if line.lower().startswith(".subckt")]
+    found = [words[2:] for words in headers if len(words) > 1 and words[1] == cell]
+    if not found:
+        raise CharacteriseError(f"{path} holds no .subckt {cell}")
+    if len(found) > 1:
+        raise CharacteriseError(f"{path} holds {len(found)} .subckt {cell}")
+    if tuple(found[0]) != wanted:
+        raise CharacteriseError(f"the ports of {cell} in {path} are '{' '.join(found[0])}', "
+                                f"expected '{' '.join(wanted)}'")
+    return text
+
+
+def read_fixture(config, cell):
+    """The SPICE lines that the sign-off configuration places around the cell, empty when it has none.
+
+    signoff simulates the cell with them (the well junctions on PC), so the benches carry them too.
+    """
+    if not config.is_file():
+        raise CharacteriseError(f"no configuration {config}")
+    try:
+        data = tomllib.loads(config.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise CharacteriseError(f"cannot read {config}: {error}") from None
+    library = data.get("library", {})
+    entries = [entry for entry in data.get("cell", []) if entry.get("name") == cell]
+    if not entries and cell not in library.get("cells", []):
+        raise CharacteriseError(f"{config} does not list {cell}")
+    if entries and "fixture" in entries[0]:
+        return entries[0]["fixture"]
+    return library.get("fixture", "")
+
+
+def pwl_lines(name, plus, minus, points, per_line=6):
+    words = [f"{t} {v}" for t, v in points]
+    lines = [f"{name} {plus} {minus} PWL("]
+    for start in range(0, len(words), per_line):
+        lines.append("+ " + " ".join(words[start:start + per_line]))
+    lines[-1] += ")"
+    return lines
+
+
+def edge_points(start, low, high):
+    """A raised-cosine edge from low to high that starts at the time expression start, in units of {te}."""
+    shares = waveform()
+    return [(f"{{{start}+{k / WAVEFORM_SEGMENTS:.6f}*te}}", f"{{{low}+({high}-{low})*{share:.6f}}}")
+            for k, (_, share) in enumerate(shares)]
+
+
+def cycle_times(transition_ns):
+    """Edge, hold, wait and period of one power-clock cycle, in s."""
+    edge = edge_ns(transition_ns) * 1e-9
+    hold = HOLD_EDGES * edge + SETTLE_NS * 1e-9
+    wait = 2 * edge + SETTLE_NS * 1e-9
+    return edge, hold, wait, 2 * edge + hold + wait
+
+
+def bench_header(title, cell, corner, params, fixture):
+    """Models, options, the cell on nodes named as its ports, VSS at 0 V and the cell's fixture."""
+    section, supply, temperature = CORNERS[corner]
+    ports = LOGIC_PORTS if CELLS[cell] == "logic" else TAP_PORTS
+    lines = [f"* {cell} {title} at {corner} ({supply:.2f} V, {temperature} C)",
+             "",
+             f".lib cornerMOSlv.lib {section}",
+             f".lib cornerDIO.lib dio_{corner}",
+             f".temp {temperature}",
+             f".options reltol={RELTOL:g}",
+             f".param vdd={supply} " + params,
+             f".include {cell}.spice",
+             "",
+             f"X1 {' '.join(port.lower() for port in ports)} {cell}",
+             "Vvss vss 0 0"]
+    if fixture.strip():
+        lines += ["", "* fixture of the sign-off configuration"] + fixture.strip().splitlines()
+    return lines + [""]
+
+
+def arc_netlist(cell, corner, fixture=""):
+    """The arc bench: the power-clock runs five cycles while the inputs step through the states."""
+    edge, hold, wait, _ = cycle_times(TRANSITIONS_NS[0])
+    params = f"vbn={VBN_V} te={edge:.6e} th={hold:.6e} tw={wait:.6e} cl=0.5f per={{2*te+th+tw}}"
+    lines = bench_header("arcs and energy", cell, corner, params, fixture)
+    lines += ["Vvbn vbn 0 {vbn}",
+              "Cy y 0 {cl}",
+              "Cy_n y_n 0 {cl}",
+              ""]
+
+    # power-clock, five cycles
+    points = []
+    for cycle in range(len(STATES) + 1):
+        points += edge_points(f"{cycle}*per", 0, "vdd")
+        points += edge_points(f"{cycle}*per+te+th", "vdd", 0)
+    lines += pwl_lines("Vpc", "pc", "0", points) + [""]
+
+    # inputs, changed in the middle of each wait
+    sequence = [WARM_UP] + list(STATES)
+    for pin, node in zip(DATA_PINS, ("a", "a_n", "b", "b_n")):
+        levels = [when(state)[pin] for state in sequence]
+        points = [("0", f"{{{levels[0]}*vdd}}")]
+        for cycle in range(len(sequence) - 1):
+            if levels[cycle + 1] != levels[cycle]:
+                low, high = (f"{levels[cycle]}*vdd", f"{levels[cycle + 1]}*vdd")
+                points += edge_points(f"{cycle}*per+2.5*te+th", low, high)
+        lines += pwl_lines(f"V{node}", node, "0", points)
+    lines += ["", ".save v(pc) v(y) v(y_n) i(vpc)", ".end", ""]
+    return "\n".join(lines)
+
+
+def arc_control(cell, corner, transitions_ns, loads_ff):
+    """Control lines that run every grid point of the arc bench and write one 'arc' line per state.
+
+    Delays are measured with TRIG and TARG, because ngspice keeps a measured time to seven digits, which at
+    two microseconds is a picosecond. The parser rejects a crossing that falls outside its own cycle.
+    """
+    _, supply, _ = CORNERS[corner]
+    half, low, high = 0.5 * supply, 0.1 * supply, 0.9 * supply
+    lines = [f"source {ARC_BENCH}"]
+    for i, transition in enumerate(transitions_ns):
+        edge, hold, wait, period = cycle_times(transition)
+        step = edge / STEPS_PER_EDGE
+        stop = (len(STATES) + 1) * period
+        for j, load in enumerate(loads_ff):
+            lines += [f"* T = {transition:g} ns, C = {load:g} fF",
+                      f"alterparam te={edge:.6e}", f"alterparam th={hold:.6e}", f"alterparam tw={wait:.6e}",
+                      f"alterparam cl={load * 1e-15:.6e}", "reset",
+                      f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
+                      "let ppc = -v(pc) * i(vpc)"]
+            for cycle, state in enumerate(STATES, start=1):
+                start = cycle * period
+                fall = start + edge + hold
+                end = start + period
+                output = true_output(state).lower()
+                other = "y" if output == "y_n" else "y_n"
+                lines += [
+                    f"meas tran en{cycle} trig v(pc) val={half:.6g} rise=1 td={start:.6e} "
+                    f"targ v({output}) val={half:.6g} rise=1 td={start:.6e}",
+                    f"meas tran tr{cycle} trig v({output}) val={low:.6g} rise=1 td={start:.6e} "
+                    f"targ v({output}) val={high:.6g} rise=1 td={start:.6e}",
+                    f"meas tran dis{cycle} trig v(pc) val={half:.6g} fall=1 td={fall:.6e} "
+                    f"targ v({output}) val={half:.6g} fall=1 td={fall:.6e}",
+                    f"meas tran er{cycle} integ ppc from={start:.6e} to={fall:.6e}",
+                    f"meas tran ef{cycle} integ ppc from={fall:.6e} to={end:.6e}",
+                    f"meas tran vf{cycle} find v({other}) at={fall:.6e}",
+                    f"let en{cycle} = en{cycle} * 1e9",
+                    f"let tr{cycle} = tr{cycle} * 1e9",
+                    f"let dis{cycle} = dis{cycle} * 1e9",
+                    f"let er{cycle} = er{cycle} * 1e15",
+                    f"let ef{cycle} = ef{cycle} * 1e15",
+                    f'echo "arc i={i} j={j} A={state[0]} B={state[1]} enable_ns=$&en{cycle} '
+                    f'transition_ns=$&tr{cycle} disable_ns=$&dis{cycle} rise_fj=$&er{cycle} '
+                    f'fall_fj=$&ef{cycle} false_v=$&vf{cycle}" >> {MEASUREMENTS}',
+                ]
+    return lines
+
+
+@dataclass(frozen=True)
+class Ramp:
+    """One run of the capacitance bench: pin ramps from 0 to swing * vdd, every other pin holds its level."""
+    pin: str
+    levels: dict
+    state: tuple = ()
+    swing: float = 1.0
+
+
+def cap_ramps(cell):
+    """The capacitance runs of a cell, each with the pin it measures and the state it keeps.
+
+    VBN and the outputs ramp over a tenth of the supply only. Over the whole supply VBN forward-biases
+    the NMOS junctions of an isolated slice, and an output with PC low turns on its PMOS into PC and the
+    drain junction to the NWell, so the charge would be conduction and not capacitance.
+    """
+    if CELLS[cell] == "tap":
+        pins = [port for port in TAP_PORTS if port != "VSS"]
+        return [Ramp(pin, {other: 0 for other in pins if other != pin}, swing=SMALL_SWING if pin == "VBN" else 1.0)
+                for pin in pins]
+
+    ramps = []
+    for pin in DATA_PINS:
+        # the ramp ends in a legal state, with the other three pins at it and PC low
+        for state in STATES:
+            if when(state)[pin] == 1:
+                levels = {other: level for other, level in when(state).items() if other != pin}
+                ramps.append(Ramp(pin, dict(levels, PC=0, VBN=0), state))
+    for state in STATES:
+        ramps.append(Ramp("VBN", dict(when(state), PC=0), state, SMALL_SWING))
+    for state in STATES:
+        ramps.append(Ramp("PC", dict(when(state), VBN=0), state))
+    for pin in ("Y", "Y_N"):
+        for state in STATES:
+            ramps.append(Ramp(pin, dict(when(state), PC=0, VBN=0), state, SMALL_SWING))
+    return ramps
+
+
+def param_name(pin, end):
+    return f"{end}_{pin.lower()}"
+
+
+def cap_netlist(cell, corner, fixture=""):
+    """The capacitance bench: a raised-cosine source on every pin, outputs behind a switch resistor."""
+    edge = edge_ns(CAP_TRANSITION_NS) * 1e-9
+    ports = LOGIC_PORTS if CELLS[cell] == "logic" else TAP_PORTS
+    driven = [port for port in ports if port not in ("Y", "Y_N", "VSS")]
+    outputs = [port for port in ports if port in ("Y", "Y_N")]
+    params = f"te={edge:.6e} " + " ".join(f"{param_name(pin, end)}=0" for pin in driven + outputs
+                                          for end in ("lo", "hi"))
+    params += "".join(f" r_{pin.lower()}=1e18" for pin in outputs)
+    lines = bench_header("pin capacitances", cell, corner, params, fixture)
+    for pin in driven + outputs:
+        node = pin.lower() if pin in driven else f"{pin.lower()}_source"
+        low, high = f"{param_name(pin, 'lo')}*vdd", f"{param_name(pin, 'hi')}*vdd"
+        lines += pwl_lines(f"V{pin.lower()}", node, "0", [("0", f"{{{low}}}")] + edge_points("te", low, high))
+
+    # an output is left free behind 1e18 ohm, and driven through 1 milliohm when it is measured
+    for pin in outputs:
+        lines.append(f"R{pin.lower()} {pin.lower()}_source {pin.lower()} {{r_{pin.lower()}}}")
+    lines += ["", ".end", ""]
+    return "\n".join(lines)
+
+
+def cap_control(cell, corner):
+    """Control lines that run every ramp of the capacitance bench and write one 'cap' line each."""
+    _, supply, _ = CORNERS[corner]
+    edge = edge_ns(CAP_TRANSITION_NS) * 1e-9
+    stop = 2 * edge + HOLD_EDGES * edge + SETTLE_NS * 1e-9
+    step = edge / STEPS_PER_EDGE
+    ports = LOGIC_PORTS if CELLS[cell] == "logic" else TAP_PORTS
+    pins = [port for port in ports if port != "VSS"]
+    lines = [f"source {CAP_BENCH}"]
+    for ramp in cap_ramps(cell):
+        lines.append(f"* {ramp.pin}")
+        for pin in pins:
+            level = 0 if pin == ramp.pin else ramp.levels.get(pin, 0)
+            lines.append(f"alterparam {param_name(pin, 'lo')}={level}")
+            lines.append(f"alterparam {param_name(pin, 'hi')}={ramp.swing if pin == ramp.pin else level}")
+        for pin in ("Y", "Y_N"):
+            if pin in pins:
+                lines.append(f"alterparam r_{pin.lower()}={'1e-3' if pin == ramp.pin else '1e18'}")
+        state = f" A={ramp.state[0]} B={ramp.state[1]}" if ramp.state else ""
+        lines += ["reset",
+                  f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
+                  f"meas tran q integ i(v{ramp.pin.lower()}) from=0 to={stop:.6e}",
+                  f"let c = -q / {ramp.swing * supply:.6g} * 1e15",
+                  f'echo "cap pin={ramp.pin}{state} ff=$&c" >> {MEASUREMENTS}']
+    return lines
+
+
+def deck(cell, corner, transitions_ns, loads_ff):
+    """The control deck of one run: the capacitance bench first, then the arc bench of a logic cell."""
+    _, supply, temperature = CORNERS[corner]
+    lines = [f"* {cell} characterisation at {corner} ({supply:.2f} V, {temperature} C)",
+             "",
+             ".control",
+             "set num_threads=1"]
+    lines += cap_control(cell, corner)
+    if CELLS[cell] == "logic":
+        lines += arc_control(cell, corner, transitions_ns, loads_ff)
+    lines += [".endc", "", ".end", ""]
+    return "\n".join(lines)
+
+
+ARC_KEYS = ("enable_ns", "transition_ns", "disable_ns", "rise_fj", "fall_fj", "false_v")
+
+
+def number(text):
+    """The value of a measurement, or None when ngspice printed no finite number."""
+    try:
+        value = float(text)
+    except ValueError:
+        return None
+    return value if math.isfinite(value) else None
+
+
+def arc_problems(values, state, transition_ns, supply):
+    """What is impossible about the figures of one arc point: the output must rise and fall in its cycle."""
+    edge, hold, wait, _ = (time * 1e9 for time in cycle_times(transition_ns))
+    output = true_output(state)
+    other = "Y" if output == "Y_N" else "Y_N"
+    problems = []
+    for name, latest, crossing in (("enable_ns", edge / 2 + hold, f"{output} rose through 50% after PC"),
+                                   ("transition_ns", edge + hold, f"{output} rose from 10% to 90%"),
+                                   ("disable_ns", edge / 2 + wait, f"{output} fell through 50% after PC")):
+        if values[name] <= 0:
+            problems.append(f"{name} is {values[name]:g}, which cannot be")
+        elif values[name] > latest:
+            problems.append(f"{name} is {values[name]:g}, so {crossing} only in a later cycle, if at all")
+    if values["false_v"] >= 0.5 * supply:
+        problems.append(f"the false output {other} is at {values['false_v']:.3g} V at the end of the hold, "
+                        "so the slice did not evaluate")
+    return problems
+
+
+def read_line(line):
+    """The key and fields of one measurement line, or None for a line that is no measurement."""
+    words = line.split()
+    fields = dict(word.partition("=")[::2] for word in words[1:])
+    try:
+        state = (int(fields.pop("A")), int(fields.pop("B"))) if "A" in fields or "B" in fields else ()
+        if words[0] == "arc":
+            return ("arc", int(fields.pop("i")), int(fields.pop("j")), state), fields
+        if words[0] == "cap":
+            return ("cap", fields.pop("pin"), state), fields
+    except (KeyError, ValueError):
+        pass
+    return None, fields
+
+
+def parse_measurements(text, cell, corner, transitions_ns, loads_ff):
+    """Arc and capacitance figures of one run; a missing, garbled or impossible figure is an error.
+
+    Returns arcs keyed (i, j, state) and capacitances keyed (pin, state). The error names every point that
+    failed, and how.
+    """
+    supply = CORNERS[corner][1]
+    wanted = {}
+    if CELLS[cell] == "logic":
+        for i, transition in enumerate(transitions_ns):
+            for j, load in enumerate(loads_ff):
+                for state in STATES:
+                    wanted["arc", i, j, state] = f"T={transition:g} ns C={load:g} fF A={state[0]} B={state[1]}"
+    for ramp in cap_ramps(cell):
+        state = f" A={ramp.state[0]} B={ramp.state[1]}" if ramp.state else ""
+        wanted["cap", ramp.pin, ramp.state] = f"capacitance of {ramp.pin}{state}"
+
+    found, problems, stray = {}, {}, []
+    lines = text.splitlines()
+    if text and not text.endswith("\n"):
+        stray.append(f"line {len(lines)} is cut short, so the file is truncated: {lines[-1].strip()!r}")
+        lines.pop()
+    for number_of_line, line in enumerate(lines, 1):
+        if not line.strip():
+            continue
+        key, fields = read_line(line)
+        if key not in wanted:
+            stray.append(f"line {number_of_line} is no measurement of this run: {line.strip()!r}")
+            continue
+        if key in found or key in problems:
+            problems.setdefault(key, []).append(f"measured twice (line {number_of_line})")
+            found.pop(key, None)
+            continue
+
+        names = ARC_KEYS if key[0] == "arc" else ("ff",)
+        values, bad = {}, []
+        for name in names:
+            if name not in fields:
+                bad.append(f"no {name}")
+            elif fields[name] == "":
+                bad.append(f"{name} has no value, because its measurement failed")
+            elif number(fields[name]) is None:
+                bad.append(f"{name} is not a number: {fields[name]!r}")
+            else:
+                values[name] = number(fields[name])
+        if key[0] == "arc" and "enable_ns" not in values and "enable_ns" in fields:
+            bad.append(f"the true output {true_output(key[3])} never rose through 50% after PC")
+        if not bad and key[0] == "arc":
+            bad = arc_problems(values, key[3], transitions_ns[key[1]], supply)
+        if not bad and key[0] == "cap" and values["ff"] <= 0:
+            bad = [f"ff is {values['ff']:g}, which cannot be"]
+        if bad:
+            problems[key] = bad
+        else:
+            found[key] = values
+
+    for key in wanted:
+        if key not in found and key not in problems:
+            problems[key] = ["no measurement line"]
+    if problems or stray:
+        arcs = [key for key in wanted if key[0] == "arc"]
+        failed_arcs = [key for key in arcs if key in problems]
+        failed_caps = [key for key in problems if key[0] == "cap"]
+        report = [f"{cell} {corner}: {len(failed_arcs)} of {len(arcs)} arc points and {len(failed_caps)} of "
+                  f"{len(wanted) - len(arcs)} capacitance runs failed"]
+        report += [f"{wanted[key]}: {'; '.join(problems[key])}" for key in wanted if key in problems]
+        raise CharacteriseError("\n  ".join(report + stray))
+
+    arcs = {key[1:]: values for key, values in found.items() if key[0] == "arc"}
+    caps = {key[1:]: values for key, values in found.items() if key[0] == "cap"}
+    return arcs, caps
+
+
+def significant(value):
+    return float(f"{value:.6g}")
+
+
+def figures(cell, corner, transitions_ns, loads_ff, arcs, caps, netlist):
+    """The data file of one cell and corner, from parsed measurements."""
+    _, supply, temperature = CORNERS[corner]
+    data = {"cell": cell, "corner": corner, "process": corner, "vdd": supply, "temp": temperature,
+            "netlist": str(netlist), "transition_ns": [float(value) for value in transitions_ns],
+            "load_ff": [float(value) for value in loads_ff]}
+
+    def spread(pin):
+        values = [value["ff"] for (name, _), value in caps.items() if name == pin]
+        return {"min": significant(min(values)), "max": significant(max(values)),
+                "mean": significant(sum(values) / len(values))}
+
+    if CELLS[cell] == "tap":
+        data["input_capacitance_ff"] = {pin: spread(pin) for pin in TAP_PORTS if pin != "VSS"}
+        data["output_capacitance_ff"] = {}
+    else:
+        data["input_capacitance_ff"] = {pin: spread(pin) for pin in DATA_PINS + ("VBN", "PC")}
+        # in the other states a tree or PC holds the output, so it is no three-state output there
+        data["output_capacitance_ff"] = {pin: spread(pin)["min"] for pin in ("Y", "Y_N")}
+
+    def table(state, key):
+        return [[significant(arcs[i, j, state][key]) for j in range(len(loads_ff))]
+                for i in range(len(transitions_ns))]
+
+    data["enable"], data["disable"], data["energy"] = [], [], []
+    if CELLS[cell] == "logic":
+        for state in STATES:
+            output = true_output(state)
+            data["enable"].append({"output": output, "when": when(state), "delay_ns": table(state, "enable_ns"),
+                                   "transition_ns": table(state, "transition_ns")})
+            data["disable"].append({"output": output, "when": when(state), "delay_ns": table(state, "disable_ns")})
+            rise, fall = table(state, "rise_fj"), table(state, "fall_fj")
+            cycle = [[significant(a + b) for a, b in zip(row_rise, row_fall)] for row_rise, row_fall in zip(rise, fall)]
+            data["energy"].append({"when": when(state), "output": output, "cycle_fj": cycle, "rise_fj": rise,
+                                   "fall_fj": fall})
+    data["waveform"] = waveform()
+    return data
+
+
+def dump(data):
+    """The data file as JSON, one line for each key and each arc, so that it reads well in a diff."""
+    lines = []
+    for key, value in data.items():
+        if isinstance(value, list) and value and isinstance(value[0], dict):
+            items = ",\n".join(f"  {json.dumps(item)}" for item in value)
+            lines.append(f" {json.dumps(key)}: [\n{items}\n ]")
+        else:
+            lines.append(f" {json.dumps(key)}: {json.dumps(value)}")
+    return "{\n" + ",\n".join(lines) + "\n}\n"
+
+
+@dataclass(frozen=True)
+class Summary:
+    cell: str
+    corner: str
+    points: int
+    wall_s: float
+    cpu_s: float
+
+
+def ngspice_errors(log):
+    lines = [line.strip() for line in log.splitlines()
+             if line.lower().startswith("error") and "no such vector" not in line]
+    return "; ".join(lines[:3])
+
+
+def characterise(cell, corner, out, transitions_ns=TRANSITIONS_NS, loads_ff=LOADS_FF,
+                 extracted=Path("build/extracted"), config=CONFIG):
+    """Characterise one cell at one corner into OUT/CORNER/CELL.json.
+
+    An older data file is removed first, and none is written when anything fails.
+    """
+    out, extracted = Path(out), Path(extracted)
+    result_path = out / corner / f"{cell}.json"
+    result_path.unlink(missing_ok=True)
+    try:
+        if cell not in CELLS:
+            raise CharacteriseError(f"no cell {cell} to characterise ({', '.join(CELLS)})")
+        if corner not in CORNERS:
+            raise CharacteriseError(f"no corner {corner} ({', '.join(CORNERS)})")
+        check_grid(transitions_ns, loads_ff)
+        netlist = extracted / f"{cell}.spice"
+        text = check_netlist(netlist, cell)
+        fixture = read_fixture(Path(config), cell)
+
+        folder = spice.run_folder(out / corner / cell)
+        (folder / f"{cell}.spice").write_text(text)
+        (folder / CAP_BENCH).write_text(cap_netlist(cell, corner, fixture))
+        if CELLS[cell] == "logic":
+            (folder / ARC_BENCH).write_text(arc_netlist(cell, corner, fixture))
+        (folder / DECK).write_text(deck(cell, corner, transitions_ns, loads_ff))
+
+        points = len(transitions_ns) * len(loads_ff) if CELLS[cell] == "logic" else 0
+        timeout_s = TIMEOUT_BASE_S + TIMEOUT_PER_POINT_S * points
+        start = time.monotonic()
+        run = spice.run(DECK, folder, timeout_s)
+        wall_s = time.monotonic() - start
+        if run.returncode != 0:
+            raise CharacteriseError(f"ngspice ended with status {run.returncode}: {ngspice_errors(run.log)}")
+        measurements = folder / MEASUREMENTS
+        if not measurements.is_file():
+            raise CharacteriseError(f"ngspice wrote no {measurements}: {ngspice_errors(run.log)}")
+        try:
+            arcs, caps = parse_measurements(measurements.read_text(), cell, corner, transitions_ns, loads_ff)
+        except CharacteriseError as error:
+            errors = ngspice_errors(run.log)
+            raise CharacteriseError(str(error) + (f"\n  ngspice: {errors}" if errors else "")) from None
+        data = figures(cell, corner, transitions_ns, loads_ff, arcs, caps, netlist)
+    except spice.SpiceError as error:
+        raise CharacteriseError(f"{cell} {corner}: {error}") from None
+    except CharacteriseError as error:
+        message = str(error)
+        prefix = f"{cell} {corner}: "
+        raise CharacteriseError(message if message.startswith(prefix) else prefix + message) from None
+
+    partial = result_path.with_name(f".{cell}.json.partial")
+    partial.write_text(dump(data))
+    os.replace(partial, result_path)
+    return Summary(cell, corner, points, wall_s, run.cpu_s)
+
+
+def numbers(text):
+    try:
+        return [float(word) for word in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a list of numbers: {text!r}") from None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m jouleslice.characterise",
+                                     description="Characterise slices on their extracted netlists.")
+    parser.add_argument("cells", nargs="+", metavar="CELL")
+    parser.add_argument("--corner", action="append", required=True, choices=sorted(CORNERS),
+                        help="a corner; given again for each further corner")
+    parser.add_argument("--out", type=Path, default=Path("build/char"))
+    parser.add_argument("--workers", type=int, default=min(4, os.cpu_count() or 1))
+    parser.add_argument("--extracted", type=Path, default=Path("build/extracted"),
+                        help="folder of the netlists written by signoff extract")
+    parser.add_argument("--config", type=Path, default=CONFIG,
+                        help="sign-off configuration whose fixture of a cell goes into its benches")
+    parser.add_argument("--transitions-ns", type=numbers, default=list(TRANSITIONS_NS), metavar="T,T,...",
+                        help="a part of the grid's PC transitions, such as 0.3,2.5")
+    parser.add_argument("--loads-ff", type=numbers, default=list(LOADS_FF), metavar="C,C,...",
+                        help="a part of the grid's loads, such as 0.5,5")
+    arguments = parser.parse_args(argv)
+
+    try:
+        for cell in arguments.cells:
+            if cell not in CELLS:
+                raise CharacteriseError(f"no cell {cell} to characterise ({', '.join(CELLS)})")
+        check_grid(arguments.transitions_ns, arguments.loads_ff)
+        if arguments.workers < 1:
+            raise CharacteriseError(f"--workers must be at least 1, not {arguments.workers}")
+    except CharacteriseError as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+
+    jobs = [(cell, corner) for corner in dict.fromkeys(arguments.corner) for cell in dict.fromkeys(arguments.cells)]
+    workers = min(arguments.workers, len(jobs))
+    summaries, failures = [], []
+    start = time.monotonic()
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(characterise, cell, corner, arguments.out, arguments.transitions_ns,
+                               arguments.loads_ff, arguments.extracted, arguments.config)
+                   for cell, corner in jobs]
+        for (cell, corner), future in zip(jobs, futures):
+            try:
+                summaries.append(future.result())
+            except CharacteriseError as error:
+                failures.append(str(error))
+            except Exception as error:
+                failures.append(f"{cell} {corner}: {type(error).__name__}: {error}")
+
+    for summary in summaries:
+        print(f"{summary.cell:<18} {summary.corner:<3} {summary.points:>3} points  wall {summary.wall_s:7.1f} s"
+              f"  CPU {summary.cpu_s:7.1f} s  {arguments.out / summary.corner / summary.cell}.json")
+    print(f"{len(summaries)} of {len(jobs)} runs done on {workers} workers in {time.monotonic() - start:.1f} s, "
+          f"CPU {sum(summary.cpu_s for summary in summaries):.1f} s")
+    for failure in failures:
+        print(f"characterise: {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

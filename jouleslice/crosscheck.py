@@ -1,0 +1,1255 @@
+"""Cross-checks of the characterised figures of the logic slices against calculations and simulations of our own.
+
+The energy per power-clock cycle of js_ecrl_xor2 is set against the RC circuit of Energy-Efficient Adiabatic
+Circuits (Section II), with C summed from the extracted netlist and R taken at every bias from a DC table, and
+its three-state output capacitance against the small-signal capacitance of Y with PC low. The delays of
+js_ecrl_xor2 and js_pfal_xor2 at one point come from a second transient deck of our own, and the PC input
+capacitance of every logic slice is summed by hand from the wells, the wiring and the devices that PC charges.
+"""
+
+import argparse
+import json
+import math
+import re
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from jouleslice import spice, wells
+from jouleslice.spice import CORNERS
+
+CELL = "js_ecrl_xor2"
+PORTS = ("A", "A_N", "B", "B_N", "Y", "Y_N", "PC", "VBN", "VSS")
+MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+# the point of the energy check: state A=1 B=0, whose true output is Y
+STATE = (1, 0)
+OUTPUT = "Y"
+TRANSITIONS_NS = (10.0, 25.0)
+LOAD_FF = 5.0
+
+EDGE_SHARE = 0.5903
+HOLD_EDGES = 5
+SETTLE_NS = 2.0
+LEGAL_STATES = ((0, 0), (0, 1), (1, 1), (1, 0))
+
+# relative tolerances of the figures
+TOLERANCES = {"rise": 0.15, "fall": 0.15, "cycle": 0.15, "slope": 0.20, "output_capacitance": 0.20,
+              "delay": 0.10, "transition": 0.10, "pc_capacitance": 0.10}
+
+# DC table and small-signal runs
+DC_STEPS = 120
+AC_POINTS = 13
+AC_FREQUENCY_HZ = 10e6
+# nodes of the slice within this share of the supply of Y at mid swing are charged with it
+FOLLOW_SHARE = 0.02
+
+# integration of the RC circuit, in steps per edge and per edge of hold
+EDGE_STEPS = 2000
+HOLD_STEPS_PER_EDGE = 100
+
+DEVICE_CAPACITANCES = tuple(f"c{x}{y}" for x in "dgsb" for y in "dgsb") + ("cgdol", "cgsol", "cjd", "cjs")
+# two-terminal parts of a device: terminals and op variable
+EXTRINSIC = (("g", "d", "cgdol"), ("g", "s", "cgsol"), ("d", "b", "cjd"), ("s", "b", "cjs"))
+
+# the delay point and the cells of the PC load
+SLICE_CELLS = ("js_ecrl_xor2", "js_ecrl_xor2_iso", "js_pfal_xor2", "js_pfal_xor2_iso")
+DELAY_CELLS = ("js_ecrl_xor2", "js_pfal_xor2")
+DELAY_STATE = (1, 0)
+DELAY_PREVIOUS = (1, 1)
+DELAY_TRANSITION_NS = 2.5
+DELAY_LOAD_FF = 5.0
+
+# The delay deck holds PC high and low longer than the characteriser, and steps the inputs with a short
+# linear ramp in the middle of the wait.
+DELAY_HOLD_EDGES = 6
+DELAY_WAIT_EDGES = 3
+DELAY_SETTLE_NS = 2.0
+INPUT_RAMP_NS = 0.1
+DELAY_STEPS_PER_EDGE = 400
+
+# PC load: steps of the DC sweep of PC and of the well integral
+SWEEP_STEPS = 24
+WELL_STEPS = 240
+SOURCE_PINS = ("A", "A_N", "B", "B_N", "VBN", "VSS")
+# a node that rises by more than this share of the supply with PC is charged from PC
+RISE_SHARE = 0.1
+
+CONFIG = Path("signoff/jouleslice.toml")
+DECK = "crosscheck.sp"
+SLICE_DECK = "slice.sp"
+DC_TABLE = "dc.txt"
+TIMEOUT_S = 300
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
+            "a": 1e-18}
+
+
+class CrosscheckError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    model: str
+
+    def terminals(self):
+        return {"d": self.drain, "g": self.gate, "s": self.source, "b": self.bulk}
+
+
+@dataclass
+class Netlist:
+    ports: tuple
+    devices: list
+    capacitors: list = field(default_factory=list)
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", text.lower())
+    if not match:
+        raise CrosscheckError(f"not a number: {text!r}")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def parse_netlist(text, cell=CELL):
+    """Ports, MOS devices and capacitors of the cell's .subckt; node names are kept as written."""
+    joined = re.sub(r"\n\+", " ", text)
+    ports, devices, capacitors = None, [], []
+    inside = False
+    for line in joined.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1] == cell:
+            if ports is not None:
+                raise CrosscheckError(f"the netlist holds more than one .subckt {cell}")
+            ports, inside = tuple(words[2:]), True
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword.startswith("x"):
+            model = next((word for word in words[1:] if word in MODELS), None)
+            if model is None or words.index(model) != 5:
+                raise CrosscheckError(f"not a four-terminal {' or '.join(MODELS)} device: {line.strip()}")
+            devices.append(Device(words[0], *words[1:5], model))
+        elif inside and keyword.startswith("c"):
+            if len(words) < 4:
+                raise CrosscheckError(f"a capacitor without a value: {line.strip()}")
+            capacitors.append((words[1], words[2], spice_number(words[3])))
+        elif inside and not keyword.startswith("."):
+            raise CrosscheckError(f"an element the cross-check does not model: {line.strip()}")
+    if ports is None:
+        raise CrosscheckError(f"the netlist holds no .subckt {cell}")
+    if ports != PORTS:
+        raise CrosscheckError(f"the ports of {cell} are '{' '.join(ports)}', expected '{' '.join(PORTS)}'")
+    if not devices:
+        raise CrosscheckError(f"the .subckt {cell} holds no device")
+    return Netlist(ports, devices, capacitors)
+
+
+def read_fixture(config, cell=CELL):
+    """The SPICE lines that the sign-off configuration places around the cell, empty when it has none."""
+    if not config.is_file():
+        raise CrosscheckError(f"no configuration {config}")
+    try:
+        data = tomllib.loads(config.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise CrosscheckError(f"cannot read {config}: {error}") from None
+    entries = [entry for entry in data.get("cell", []) if isinstance(entry, dict) and entry.get("name") == cell]
+    if entries and "fixture" in entries[0]:
+        return entries[0]["fixture"]
+    if not entries and cell not in data.get("library", {}).get("cells", []):
+        raise CrosscheckError(f"{config} does not list {cell}")
+    return data.get("library", {}).get("fixture", "")
+
+
+def fixture_elements(fixture):
+    """Elements of the fixture as (name, nodes, rest); R, C and D take two nodes, X all but its last word."""
+    elements = []
+    for line in re.sub(r"\n\+", " ", fixture).splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        kind = words[0][0].lower()
+        if kind in "rcd" and len(words) >= 4:
+            elements.append((words[0], words[1:3], words[3:]))
+        elif kind == "x":
+            positional = [word for word in words[1:] if "=" not in word]
+            if len(positional) < 2:
+                raise CrosscheckError(f"a fixture instance without nodes and subcircuit: {line.strip()}")
+            elements.append((words[0], positional[:-1],
+                             positional[-1:] + [word for word in words[1:] if "=" in word]))
+        else:
+            raise CrosscheckError(f"a fixture element the cross-check does not model: {line.strip()}")
+    return elements
+
+
+def well_resistance(fixture):
+    """The one resistor of the fixture from PC to the well junctions (ohm)."""
+    resistors = [element for element in fixture_elements(fixture)
+                 if element[0][0].lower() == "r" and "pc" in (node.lower() for node in element[1])]
+    if len(resistors) != 1:
+        raise CrosscheckError(f"the fixture has {len(resistors)} resistors on PC, not one")
+    return spice_number(resistors[0][2][0])
+
+
+def fixture_copy(fixture):
+    """The fixture again on a node of its own (well_pc), so that its capacitance can be measured alone."""
+    lines = []
+    for name, nodes, rest in fixture_elements(fixture):
+        renamed = ["well_pc" if node.lower() == "pc" else node if node.lower() in ("vss", "vbn", "0")
+                   else f"{node}_copy" for node in nodes]
+        lines.append(" ".join([f"{name}_copy"] + renamed + rest))
+    return lines
+
+
+# the one ngspice run
+
+def levels(state):
+    a, b = state
+    return {"A": a, "A_N": 1 - a, "B": b, "B_N": 1 - b}
+
+
+def instance(device):
+    return f"n.x1.{device.name.lower()}.n{device.model}"
+
+
+def top_node(node, ports):
+    """The name ngspice gives a node of the cell instance X1 in the deck."""
+    if node in ports:
+        return node.lower()
+    return f"x1.{node.lower()}"
+
+
+def deck(netlist, corner, netlist_name, fixture=""):
+    """Operating point at mid swing, DC table of Y against PC, and output capacitance of Y with PC low.
+
+    The fixture sits on PC as in the characterisation, and a copy of it on well_pc gives its capacitance.
+    """
+    section, supply, temperature = CORNERS[corner]
+    middle = supply / 2
+    inputs = levels(STATE)
+    step = supply / DC_STEPS
+    lines = [f"* {CELL} cross-check at {corner} ({supply:.2f} V, {temperature} C)",
+             "",
+             f".lib cornerMOSlv.lib {section}",
+             f".lib cornerDIO.lib dio_{corner}",
+             f".temp {temperature}",
+             f".include {netlist_name}",
+             "",
+             "X1 a a_n b b_n y y_n pc vbn vss " + CELL,
+             "Vvss vss 0 0",
+             f"Vpc pc 0 {middle:g}",
+             f"Vy y 0 {middle:g} ac 1",
+             "Vvbn vbn 0 0"]
+    lines += [f"V{pin.lower()} {pin.lower()} 0 {level * supply:g}" for pin, level in inputs.items()]
+    if fixture.strip():
+        lines += ["", "* fixture of the sign-off configuration, and its copy"]
+        lines += [line.strip() for line in fixture.strip().splitlines()]
+        lines += fixture_copy(fixture) + ["Vwell well_pc 0 0 ac 1"]
+    lines += ["", ".control", "set num_threads=1", "",
+              "* operating point with PC and Y at mid swing",
+              "op",
+              "print all"]
+    for device in netlist.devices:
+        lines.append("print " + " ".join(f"@{instance(device)}[{name}]" for name in DEVICE_CAPACITANCES))
+
+    lines += ["", "* current of Y and of PC with both forced",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              f"dc vy 0 {supply:g} {step:.6g} vpc 0 {supply:g} {step:.6g}",
+              f"wrdata {DC_TABLE} v(pc) v(y) i(vy) i(vpc)",
+              "", "* small-signal capacitance of Y with PC low, in every legal state",
+              "alter vpc dc=0"]
+    for state in LEGAL_STATES:
+        for pin, level in levels(state).items():
+            lines.append(f"alter v{pin.lower()} dc={level * supply:g}")
+        for k in range(AC_POINTS):
+            bias = supply * k / (AC_POINTS - 1)
+            lines += [f"alter vy dc={bias:.6g}",
+                      f"ac lin 1 {AC_FREQUENCY_HZ:g} {AC_FREQUENCY_HZ:g}",
+                      f"let cap = -imag(i(vy)) / (2 * pi * {AC_FREQUENCY_HZ:g})",
+                      f'echo "crosscheck: cout A={state[0]} B={state[1]} v={bias:.6g} c=$&cap"']
+    if fixture.strip():
+        lines += ["", "* small-signal capacitance of the fixture from PC"]
+        for k in range(AC_POINTS):
+            bias = supply * k / (AC_POINTS - 1)
+            lines += [f"alter vwell dc={bias:.6g}",
+                      f"ac lin 1 {AC_FREQUENCY_HZ:g} {AC_FREQUENCY_HZ:g}",
+                      f"let cap = -imag(i(vwell)) / (2 * pi * {AC_FREQUENCY_HZ:g})",
+                      f'echo "crosscheck: well v={bias:.6g} c=$&cap"']
+    lines += [".endc", "", ".end", ""]
+    return "\n".join(lines)
+
+
+@dataclass
+class Run:
+    voltages: dict
+    device_capacitances: dict
+    table: "DcTable"
+    output_capacitance: dict
+    well_capacitance: list = field(default_factory=list)
+    well_ohm: float = 0.0
+
+
+def parse_log(log, netlist, supply, fixture=False):
+    """Node voltages, device capacitances, and the small-signal capacitances of Y and of the fixture."""
+    values = {}
+    for line in log.splitlines():
+        match = re.fullmatch(r"\s*(\S+)\s*=\s*(\S+)\s*", line)
+        if match:
+            try:
+                values[match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                pass
+
+    voltages = {}
+    for node in {node for device in netlist.devices for node in device.terminals().values()} | set(PORTS):
+        key = top_node(node, netlist.ports)
+        if key == "0":
+            voltages[node] = 0.0
+        elif key in values:
+            voltages[node] = values[key]
+        else:
+            raise CrosscheckError(f"ngspice printed no operating point of node {node}")
+
+    capacitances = {}
+    for device in netlist.devices:
+        found = {}
+        for name in DEVICE_CAPACITANCES:
+            key = f"@{instance(device)}[{name}]"
+            if key not in values:
+                raise CrosscheckError(f"ngspice printed no {name} of {device.name}")
+            found[name] = values[key]
+        capacitances[device.name] = found
+
+    output, well = {}, []
+    for line in log.splitlines():
+        words = line.split()
+        if words[:1] != ["crosscheck:"] or len(words) < 2 or words[1] not in ("cout", "well"):
+            continue
+        fields = dict(word.partition("=")[::2] for word in words[2:])
+        try:
+            point = (float(fields["v"]), float(fields["c"]))
+            if words[1] == "cout":
+                output.setdefault((int(fields["A"]), int(fields["B"])), []).append(point)
+            else:
+                well.append(point)
+        except (KeyError, ValueError):
+            raise CrosscheckError(f"a garbled capacitance line: {line.strip()!r}") from None
+    for state in LEGAL_STATES:
+        points = output.get(state, [])
+        if len(points) != AC_POINTS:
+            raise CrosscheckError(f"{len(points)} capacitances of Y at A={state[0]} B={state[1]}, "
+                                  f"not {AC_POINTS}")
+    if len(well) != (AC_POINTS if fixture else 0):
+        raise CrosscheckError(f"{len(well)} capacitances of the fixture, not {AC_POINTS if fixture else 0}")
+    return voltages, capacitances, output, well
+
+
+class DcTable:
+    """Currents into Y from the slice and out of the PC source, on a square grid of V(PC) and V(Y)."""
+
+    def __init__(self, step, output_currents, supply_currents):
+        self.step = step
+        self.size = len(output_currents)
+        self.output_currents = output_currents
+        self.supply_currents = supply_currents
+
+    @classmethod
+    def parse(cls, text, supply):
+        rows = []
+        for line in text.splitlines()[1:]:
+            words = line.split()
+            if not words:
+                continue
+            try:
+                rows.append([float(word) for word in words[1:5]])
+            except ValueError:
+                raise CrosscheckError(f"a garbled line of the DC table: {line.strip()!r}") from None
+        size = DC_STEPS + 1
+        if len(rows) != size * size or any(len(row) != 4 for row in rows):
+            raise CrosscheckError(f"the DC table has {len(rows)} rows, not {size * size}")
+        step = supply / DC_STEPS
+        output, drawn = [], []
+        for i in range(size):
+            block = rows[i * size:(i + 1) * size]
+            for j, (pc, y, _, _) in enumerate(block):
+                if abs(pc - i * step) > 1e-6 or abs(y - j * step) > 1e-6:
+                    raise CrosscheckError(f"the DC table is out of order at V(PC) = {pc:g} V, V(Y) = {y:g} V")
+            # a source's current counts into its positive node, so Y takes i(vy) and PC gives -i(vpc)
+            output.append([row[2] for row in block])
+            drawn.append([-row[3] for row in block])
+        return cls(step, output, drawn)
+
+    def _lookup(self, table, pc, y):
+        top = self.size - 1
+        u = min(max(pc / self.step, 0.0), top - 1e-9)
+        v = min(max(y / self.step, 0.0), top - 1e-9)
+        i, j = int(u), int(v)
+        du, dv = u - i, v - j
+        return ((1 - du) * (1 - dv) * table[i][j] + du * (1 - dv) * table[i + 1][j]
+                + (1 - du) * dv * table[i][j + 1] + du * dv * table[i + 1][j + 1])
+
+    def output(self, pc, y):
+        return self._lookup(self.output_currents, pc, y)
+
+    def drawn(self, pc, y):
+        return self._lookup(self.supply_currents, pc, y)
+
+    def resistance(self, supply):
+        """On-resistance of the charging path with PC at the supply and Y one step below it."""
+        top = self.size - 1
+        current = self.output_currents[top][top - 1]
+        if current <= 0:
+            raise CrosscheckError("no current into Y with PC high, so the charging path is open")
+        return self.step / current
+
+
+def run_simulation(netlist_path, corner, folder, fixture=""):
+    text = netlist_path.read_text()
+    netlist = parse_netlist(text)
+    supply = CORNERS[corner][1]
+    well_ohm = well_resistance(fixture) if fixture.strip() else 0.0
+    folder = spice.run_folder(folder)
+    (folder / f"{CELL}.spice").write_text(text)
+    (folder / DECK).write_text(deck(netlist, corner, f"{CELL}.spice", fixture))
+    result = spice.run(DECK, folder, TIMEOUT_S)
+    errors = [line.strip() for line in result.log.splitlines() if line.lower().startswith("error")]
+    if result.returncode != 0 or errors:
+        raise CrosscheckError(f"ngspice failed in {folder}: " + ("; ".join(errors[:3]) or
+                                                                f"status {result.returncode}"))
+    voltages, capacitances, output, well = parse_log(result.log, netlist, supply, bool(fixture.strip()))
+    table_path = folder / DC_TABLE
+    if not table_path.is_file():
+        raise CrosscheckError(f"ngspice wrote no {table_path}")
+    table = DcTable.parse(table_path.read_text(), supply)
+    return netlist, Run(voltages, capacitances, table, output, well, well_ohm)
+
+
+# hand calculation
+
+def output_net(netlist, voltages, supply):
+    """Y and the nodes of the slice that follow it at mid swing (an inner node of the tree behind an on device)."""
+    middle = voltages[OUTPUT]
+    inner = {node for device in netlist.devices for node in device.terminals().values()} - set(netlist.ports)
+    return {OUTPUT} | {node for node in inner if abs(voltages[node] - middle) <= FOLLOW_SHARE * supply}
+
+
+def external_capacitances(device, values, voltages):
+    """The op capacitances of a device on its terminals as the netlist names them.
+
+    PSP reports them in its own orientation, whose drain is the higher terminal of an NMOS and the lower one
+    of a PMOS, so d and s trade places when the device sits the other way round.
+    """
+    drain, source = voltages[device.drain], voltages[device.source]
+    if not (drain < source if device.model == "sg13_lv_nmos" else drain > source):
+        return values
+    swap = {"d": "s", "s": "d", "g": "g", "b": "b"}
+    swapped = {f"c{x}{y}": values[f"c{swap[x]}{swap[y]}"] for x in "dgsb" for y in "dgsb"}
+    swapped.update(cgdol=values["cgsol"], cgsol=values["cgdol"], cjd=values["cjs"], cjs=values["cjd"])
+    return swapped
+
+
+def net_capacitance(netlist, device_capacitances, net, moving):
+    """Wiring and device capacitance of net (F), when every node of moving, which holds net, moves with it.
+
+    A capacitor counts when one end is in net and the other does not move. A device counts with the charge
+    that its terminals in net take when all its moving terminals move together, and with its overlap and
+    junction capacitances that join net to a node that does not move.
+    """
+    wiring = sum(value for first, second, value in netlist.capacitors
+                 if (first in net and second not in moving) or (second in net and first not in moving))
+    devices = 0.0
+    for device in netlist.devices:
+        terminals = device.terminals()
+        values = device_capacitances[device.name]
+        for x in "dgsb":
+            if terminals[x] not in net:
+                continue
+            # off-diagonal op variables are minus the derivatives of the charges
+            devices += values[f"c{x}{x}"] - sum(values[f"c{x}{y}"] for y in "dgsb"
+                                                 if y != x and terminals[y] in moving)
+        for first, second, name in EXTRINSIC:
+            a, b = terminals[first], terminals[second]
+            if (a in net and b not in moving) or (b in net and a not in moving):
+                devices += values[name]
+    return wiring, devices
+
+
+def edge_voltage(share, supply):
+    return supply * 0.5 * (1 - math.cos(math.pi * share))
+
+
+def cycle_energy(table, output_c, supply_c, supply, transition_ns):
+    """Energy drawn from PC in the rising half (rise and hold) and in the falling half of one cycle (J).
+
+    Y is the capacitor output_c, charged by the slice's current from the DC table in backward Euler steps from
+    0 V, where the tree of the previous state left it. supply_c is charged by PC directly. The wait after the
+    fall draws nothing, because PC is then at 0 V.
+    """
+    edge = transition_ns / EDGE_SHARE * 1e-9
+    hold = HOLD_EDGES * edge + SETTLE_NS * 1e-9
+    phases = (("rise", edge, EDGE_STEPS, lambda share: edge_voltage(share, supply)),
+              ("rise", hold, HOLD_STEPS_PER_EDGE * HOLD_EDGES, lambda share: supply),
+              ("fall", edge, EDGE_STEPS, lambda share: supply - edge_voltage(share, supply)))
+    energy = {"rise": 0.0, "fall": 0.0}
+    y, pc, power = 0.0, 0.0, 0.0
+    for half, duration, steps, shape in phases:
+        h = duration / steps
+        for k in range(1, steps + 1):
+            pc_next = shape(k / steps)
+            y_next = y
+            for _ in range(50):
+                residual = output_c * (y_next - y) / h - table.output(pc_next, y_next)
+                derivative = output_c / h - (table.output(pc_next, y_next + 1e-4)
+                                             - table.output(pc_next, y_next - 1e-4)) / 2e-4
+                change = residual / derivative
+                y_next -= change
+                if abs(change) < 1e-9:
+                    break
+            else:
+                raise CrosscheckError("the RC circuit did not converge")
+            power_next = pc_next * table.drawn(pc_next, y_next)
+            energy[half] += 0.5 * (power + power_next) * h + supply_c * (pc_next ** 2 - pc ** 2) / 2
+            y, pc, power = y_next, pc_next, power_next
+    return energy["rise"], energy["fall"]
+
+
+def equation_one(resistance, capacitance, supply, ramp_s):
+    """Switching energy per cycle of Energy-Efficient Adiabatic Circuits, equation 1 (J)."""
+    return 2 * resistance * capacitance / ramp_s * capacitance * supply ** 2
+
+
+def raised_cosine_loss(resistance, capacitance, supply, edge_s):
+    """Loss of one raised-cosine edge into R and C for edge_s >> RC (J).
+
+    Equation 1 counts two linear ramps of t_r, and a raised cosine of the same duration has a mean square
+    slope pi^2/8 times that of the ramp.
+    """
+    return equation_one(resistance, capacitance, supply, edge_s) / 2 * math.pi ** 2 / 8
+
+
+def stored_energy(points):
+    """Energy taken by a capacitance given at bias points when it is charged from 0 V to the last point (J)."""
+    points = sorted(points)
+    return sum((v1 - v0) * (v0 * c0 + v1 * c1) / 2 for (v0, c0), (v1, c1) in zip(points, points[1:]))
+
+
+def slope(energies):
+    """Slope of cycle energy against 1/T between the two transition times (fJ ns), from {T: fJ}."""
+    short, long = sorted(energies)
+    return (energies[short] - energies[long]) / (1 / short - 1 / long)
+
+
+def mean_capacitance(points, supply):
+    """Charge over swing of a capacitance given at bias points from 0 to the supply (trapezoids)."""
+    points = sorted(points)
+    if points[0][0] > 1e-9 or abs(points[-1][0] - supply) > 1e-6:
+        raise CrosscheckError("the capacitance of Y is not given from 0 V to the supply")
+    charge = sum((v1 - v0) * (c0 + c1) / 2 for (v0, c0), (v1, c1) in zip(points, points[1:]))
+    return charge / supply
+
+
+@dataclass
+class Hand:
+    """Hand figures: energies in fJ by transition time, output capacitance in fF by state.
+
+    The other fields are the parts of the calculation, for the report: capacitances in fF, R in ohm.
+    """
+    rise: dict
+    fall: dict
+    cycle: dict
+    slope: float
+    output_capacitance: dict
+    wiring_ff: float = 0.0
+    devices_ff: float = 0.0
+    output_c_ff: float = 0.0
+    supply_c_ff: float = 0.0
+    resistance: float = 0.0
+    equation_one: dict = field(default_factory=dict)
+    net: tuple = ()
+    well_c_ff: float = 0.0
+    well_ohm: float = 0.0
+    well_stored_fj: float = 0.0
+
+
+def hand_calculation(netlist, run, corner):
+    supply = CORNERS[corner][1]
+    net = output_net(netlist, run.voltages, supply)
+    moving = net | {"PC"}
+    capacitances = {device.name: external_capacitances(device, run.device_capacitances[device.name], run.voltages)
+                    for device in netlist.devices}
+    wiring, devices = net_capacitance(netlist, capacitances, net, moving)
+    supply_wiring, supply_devices = net_capacitance(netlist, capacitances, {"PC"}, moving)
+    output_c = LOAD_FF * 1e-15 + wiring + devices
+    supply_c = supply_wiring + supply_devices
+    resistance = run.table.resistance(supply)
+
+    # the fixture's well junctions are charged from PC through the well resistance
+    well_c = mean_capacitance(run.well_capacitance, supply) if run.well_capacitance else 0.0
+    well_stored = stored_energy(run.well_capacitance) if run.well_capacitance else 0.0
+
+    rise, fall, cycle, reference = {}, {}, {}, {}
+    for transition in TRANSITIONS_NS:
+        edge = transition / EDGE_SHARE * 1e-9
+        well_loss = raised_cosine_loss(run.well_ohm, well_c, supply, edge)
+        up, down = cycle_energy(run.table, output_c, supply_c, supply, transition)
+        up, down = up + well_stored + well_loss, down - well_stored + well_loss
+        rise[transition], fall[transition], cycle[transition] = up * 1e15, down * 1e15, (up + down) * 1e15
+        reference[transition] = equation_one(resistance, output_c, supply, edge) * 1e15
+    output = {state: mean_capacitance(points, supply) * 1e15 for state, points in run.output_capacitance.items()}
+    return Hand(rise, fall, cycle, slope(cycle), output, wiring_ff=wiring * 1e15, devices_ff=devices * 1e15,
+                output_c_ff=output_c * 1e15, supply_c_ff=supply_c * 1e15, resistance=resistance,
+                equation_one=reference, net=tuple(sorted(net)), well_c_ff=well_c * 1e15, well_ohm=run.well_ohm,
+                well_stored_fj=well_stored * 1e15)
+
+
+# characterised figures
+
+class DataFile:
+    """A characterisation data file of one cell and corner, whose cell, corner and supply are checked on reading.
+
+    item and number take a value out of it or fail with a message that names the file.
+    """
+
+    def __init__(self, path, cell, corner):
+        self.path = path
+        if not path.is_file():
+            raise CrosscheckError(f"no characterisation data file {path}")
+        try:
+            self.data = json.loads(path.read_text())
+        except (json.JSONDecodeError, UnicodeDecodeError) as error:
+            raise CrosscheckError(f"{path} is not JSON: {error}") from None
+        if not isinstance(self.data, dict):
+            raise CrosscheckError(f"{path} holds no object")
+        if self.item(self.data, "cell", str, "cell") != cell:
+            raise CrosscheckError(f"{path}: the cell is {self.data['cell']}, not {cell}")
+        if self.item(self.data, "corner", str, "corner") != corner:
+            raise CrosscheckError(f"{path}: the corner is {self.data['corner']}, not {corner}")
+        supply = CORNERS[corner][1]
+        if not math.isclose(self.number(self.data.get("vdd"), "vdd"), supply, rel_tol=1e-6):
+            raise CrosscheckError(f"{path}: vdd is {self.data['vdd']}, not {supply:g} V")
+
+    def item(self, container, key, kind, where):
+        if not isinstance(container, dict) or key not in container:
+            raise CrosscheckError(f"{self.path}: no {where}")
+        if not isinstance(container[key], kind):
+            raise CrosscheckError(f"{self.path}: {where} is not a {kind.__name__}")
+        return container[key]
+
+    def number(self, value, where):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise CrosscheckError(f"{self.path}: {where} is not a number: {value!r}")
+        return float(value)
+
+    def grid(self):
+        transitions = [self.number(value, "a transition_ns")
+                       for value in self.item(self.data, "transition_ns", list, "transition_ns")]
+        loads = [self.number(value, "a load_ff") for value in self.item(self.data, "load_ff", list, "load_ff")]
+        return transitions, loads
+
+    def place(self, transition, load):
+        """Row and column of a grid point, which the file must hold once."""
+        transitions, loads = self.grid()
+        rows = [i for i, value in enumerate(transitions) if math.isclose(value, transition, rel_tol=1e-9)]
+        if len(rows) != 1:
+            raise CrosscheckError(f"{self.path}: transition_ns holds {transition:g} ns {len(rows)} times, not once")
+        columns = [j for j, value in enumerate(loads) if math.isclose(value, load, rel_tol=1e-9)]
+        if len(columns) != 1:
+            raise CrosscheckError(f"{self.path}: load_ff holds {load:g} fF {len(columns)} times, not once")
+        return rows[0], columns[0]
+
+    def entry(self, key, state, output):
+        """The one entry of a list (enable, disable or energy) for a state, which must be on output."""
+        name = f"{key} entry for A={state[0]} B={state[1]}"
+        entries = [entry for entry in self.item(self.data, key, list, key)
+                   if isinstance(entry, dict) and entry.get("when") == levels(state)]
+        if len(entries) != 1:
+            raise CrosscheckError(f"{self.path}: {len(entries)} {name}s, not one")
+        if entries[0].get("output") != output:
+            raise CrosscheckError(f"{self.path}: the {name} has output {entries[0].get('output')!r}, not {output}")
+        return entries[0], name
+
+    def matrix(self, entry, key, name):
+        transitions, loads = self.grid()
+        matrix = self.item(entry, key, list, f"{key} in the {name}")
+        if len(matrix) != len(transitions) or any(not isinstance(row, list) or len(row) != len(loads)
+                                                 for row in matrix):
+            raise CrosscheckError(f"{self.path}: {key} in the {name} is not {len(transitions)} by {len(loads)}")
+        return matrix
+
+
+def read_characterised(path, corner):
+    """Energies of the checked point and the output capacitance of Y from a characterisation data file.
+
+    Energies are {"rise", "fall", "cycle": {T: fJ}}, and "output_capacitance" is in fF.
+    """
+    file = DataFile(path, CELL, corner)
+    rows = [file.place(transition, LOAD_FF)[0] for transition in TRANSITIONS_NS]
+    column = file.place(TRANSITIONS_NS[0], LOAD_FF)[1]
+    entry, name = file.entry("energy", STATE, OUTPUT)
+
+    figures = {}
+    for key in ("rise", "fall", "cycle"):
+        matrix = file.matrix(entry, f"{key}_fj", name)
+        figures[key] = {transition: file.number(matrix[i][column], f"{key}_fj at {transition:g} ns and "
+                                                                   f"{LOAD_FF:g} fF")
+                        for transition, i in zip(TRANSITIONS_NS, rows)}
+    for transition in TRANSITIONS_NS:
+        rise, fall, cycle = (figures[key][transition] for key in ("rise", "fall", "cycle"))
+        if abs(rise + fall - cycle) > 1e-4 * (abs(rise) + abs(fall)) + 1e-6:
+            raise CrosscheckError(f"{path}: at {transition:g} ns the cycle energy {cycle:g} fJ is not the rise "
+                                  f"{rise:g} fJ plus the fall {fall:g} fJ")
+    capacitances = file.item(file.data, "output_capacitance_ff", dict, "output_capacitance_ff")
+    if OUTPUT not in capacitances:
+        raise CrosscheckError(f"{path}: no output_capacitance_ff of {OUTPUT}")
+    figures["output_capacitance"] = file.number(capacitances[OUTPUT], f"output_capacitance_ff of {OUTPUT}")
+    return figures
+
+
+# comparison
+
+@dataclass(frozen=True)
+class Row:
+    figure: str
+    unit: str
+    hand: str
+    characterised: float
+    ratio: float
+    tolerance: float
+    passed: bool
+
+
+def within(value, reference, tolerance):
+    return reference != 0 and abs(value / reference - 1) <= tolerance
+
+
+def compare(hand, characterised, tolerances=TOLERANCES):
+    rows = []
+    for key, label in (("rise", "rising half"), ("fall", "falling half"), ("cycle", "cycle")):
+        for transition in TRANSITIONS_NS:
+            reference, value = getattr(hand, key)[transition], characterised[key][transition]
+            rows.append(Row(f"energy, {label}, {transition:g} ns", "fJ", f"{reference:.3f}", value,
+                            value / reference, tolerances[key], within(value, reference, tolerances[key])))
+    short, long = sorted(TRANSITIONS_NS)
+    value = slope(characterised["cycle"])
+    rows.append(Row(f"slope of cycle energy against 1/T, {short:g} to {long:g} ns", "fJ ns",
+                    f"{hand.slope:.3f}", value, value / hand.slope, tolerances["slope"],
+                    within(value, hand.slope, tolerances["slope"])))
+
+    # the characteriser may keep any legal state, so the figure must lie in the band of all of them
+    least, greatest = min(hand.output_capacitance.values()), max(hand.output_capacitance.values())
+    value, tolerance = characterised["output_capacitance"], tolerances["output_capacitance"]
+    ratio = value / least if value < least else value / greatest if value > greatest else 1.0
+    rows.append(Row(f"output capacitance of {OUTPUT}, PC low", "fF", f"{least:.3f} to {greatest:.3f}", value,
+                    ratio, tolerance, least * (1 - tolerance) <= value <= greatest * (1 + tolerance)))
+    return rows
+
+
+def report(rows, hand, corner):
+    _, supply, temperature = CORNERS[corner]
+    lines = [f"{CELL} at {corner} ({supply:.2f} V, {temperature} C), A={STATE[0]} B={STATE[1]}, "
+             f"output {OUTPUT}, load {LOAD_FF:g} fF",
+             f"  C of {OUTPUT}: {hand.output_c_ff:.3f} fF = load {LOAD_FF:g} + wiring {hand.wiring_ff:.3f} "
+             f"+ devices {hand.devices_ff:.3f} (net {', '.join(hand.net)}); PC directly {hand.supply_c_ff:.3f} fF",
+             f"  R on with PC high: {hand.resistance / 1e3:.2f} kohm; equation 1 with it: " +
+             ", ".join(f"{value:.4f} fJ at {transition:g} ns" for transition, value in hand.equation_one.items()),
+             f"  fixture on PC: {hand.well_c_ff:.3f} fF mean through {hand.well_ohm:.1f} ohm, "
+             f"storing {hand.well_stored_fj:.3f} fJ at the supply",
+             "  output capacitance of Y with PC low: " +
+             ", ".join(f"A={state[0]} B={state[1]} {value:.3f} fF"
+                       for state, value in sorted(hand.output_capacitance.items())),
+             ""]
+    return "\n".join(lines + table(rows))
+
+
+# delays from a second simulation, and the PC load by hand
+
+def true_output(state):
+    return "Y" if state[0] ^ state[1] else "Y_N"
+
+
+def delay_times(corner):
+    """Edge, hold, wait and period of the delay deck's power-clock, in s."""
+    edge = DELAY_TRANSITION_NS / EDGE_SHARE * 1e-9
+    hold = DELAY_HOLD_EDGES * edge + DELAY_SETTLE_NS * 1e-9
+    wait = DELAY_WAIT_EDGES * edge + DELAY_SETTLE_NS * 1e-9
+    return edge, hold, wait, 2 * edge + hold + wait
+
+
+def slice_nodes(netlist):
+    """Every node of the cell: its ports, then the inner nodes of its devices and capacitors."""
+    inner = ({node for device in netlist.devices for node in device.terminals().values()}
+             | {node for first, second, _ in netlist.capacitors for node in (first, second)}) - set(netlist.ports)
+    return list(netlist.ports) + sorted(inner)
+
+
+def sweep_file(state):
+    return f"sweep_{state[0]}{state[1]}.txt"
+
+
+def sweep_vectors(netlist):
+    """Vectors of a sweep point: every node voltage, then every op capacitance of every device."""
+    nodes = [f"v({top_node(node, netlist.ports)})" for node in slice_nodes(netlist)]
+    return nodes + [f"@{instance(device)}[{name}]" for device in netlist.devices for name in DEVICE_CAPACITANCES]
+
+
+def slice_deck(netlist, cell, corner, netlist_name, delay):
+    """Two power-clock cycles for the delays, then a DC sweep of PC in every legal state.
+
+    PC is a B-source that draws raised-cosine edges from the time itself, in series with a DC source that the
+    sweep sets. Each input source has a DC value for the sweep and a PWL for the transient, which steps from
+    the state before DELAY_STATE to it while PC is low.
+    """
+    section, supply, temperature = CORNERS[corner]
+    edge, hold, wait, period = delay_times(corner)
+    half = supply / 2
+    output = true_output(DELAY_STATE).lower()
+    change = 2 * edge + hold + wait / 2
+    ramp = INPUT_RAMP_NS * 1e-9
+
+    phase = "(time-per*floor(time/per))"
+    shape = (f"{phase} < te ? 0.5*(1-cos(pi*{phase}/te)) : {phase} < te+th ? 1 : "
+             f"{phase} < 2*te+th ? 0.5*(1+cos(pi*({phase}-te-th)/te)) : 0")
+    lines = [f"* {cell} delays and PC load cross-check at {corner} ({supply:.2f} V, {temperature} C)",
+             "",
+             f".lib cornerMOSlv.lib {section}",
+             f".temp {temperature}",
+             ".options method=gear reltol=1e-5",
+             f".param vdd={supply:g} te={edge:.6e} th={hold:.6e} per={period:.6e}",
+             f".include {netlist_name}",
+             "",
+             f"X1 {' '.join(port.lower() for port in netlist.ports)} {cell}",
+             "Vvss vss 0 0",
+             "Vvbn vbn 0 0",
+             "Vpc_dc pc pc_edge dc 0",
+             "Vedges edges 0 dc 1",
+             f"Bpc pc_edge 0 v = v(edges) * vdd * ({shape})"]
+    before, after = levels(DELAY_PREVIOUS), levels(DELAY_STATE)
+    for pin in before:
+        first, second = before[pin] * supply, after[pin] * supply
+        lines.append(f"V{pin.lower()} {pin.lower()} 0 dc 0 pwl(0 {first:g} {change:.6e} {first:g} "
+                     f"{change + ramp:.6e} {second:g})")
+    lines += [f"Cload_y y 0 {DELAY_LOAD_FF:g}f", f"Cload_y_n y_n 0 {DELAY_LOAD_FF:g}f"]
+
+    if delay:
+        # the second cycle evaluates DELAY_STATE
+        lines += ["",
+                  f".meas tran pc_rise when v(pc)={half:g} rise=2",
+                  f".meas tran out_rise when v({output})={half:g} rise=1 td={period:.6e}",
+                  f".meas tran out_low when v({output})={0.1 * supply:g} rise=1 td={period:.6e}",
+                  f".meas tran out_high when v({output})={0.9 * supply:g} rise=1 td={period:.6e}",
+                  f".meas tran pc_fall when v(pc)={half:g} fall=2",
+                  f".meas tran out_fall when v({output})={half:g} fall=1 td={period + edge + hold:.6e}",
+                  ".meas tran enable_delay param='out_rise-pc_rise'",
+                  ".meas tran rise_transition param='out_high-out_low'",
+                  ".meas tran disable_delay param='out_fall-pc_fall'"]
+
+    lines += ["", ".control", "set num_threads=1"]
+    if delay:
+        step = edge / DELAY_STEPS_PER_EDGE
+        lines += ["", "* two cycles, the first with the state before",
+                  'echo "crosscheck: delay"',
+                  f"tran {step:.4e} {2 * period:.6e} 0 {step:.4e}"]
+
+    # A DC sweep starts each point from the one before, which keeps a PFAL latch on the side that its tree
+    # sets; separate operating points can settle on the other side. A DC analysis after a transient takes
+    # the B-source at the last time point, so its edges are switched off first.
+    vectors = " ".join(sweep_vectors(netlist))
+    lines += ["", "alter vedges dc=0", f"save {vectors}", "set wr_singlescale", "set wr_vecnames"]
+    for state in LEGAL_STATES:
+        lines.append(f"* PC swept with A={state[0]} B={state[1]}")
+        lines += [f"alter v{pin.lower()} dc={level * supply:g}" for pin, level in levels(state).items()]
+        lines += [f"dc vpc_dc 0 {supply:g} {supply / SWEEP_STEPS:.6g}",
+                  f"wrdata {sweep_file(state)} {vectors}"]
+    lines += [".endc", "", ".end", ""]
+    return "\n".join(lines)
+
+
+@dataclass
+class SweepPoint:
+    pc: float
+    voltages: dict
+    capacitances: dict
+
+
+@dataclass
+class SliceRun:
+    """Sweep points by state, from PC at 0 V to the supply, and the delays in ns (None without the tran)."""
+    sweeps: dict
+    delays: dict | None = None
+
+
+DELAY_MEASURES = {"enable": "enable_delay", "transition": "rise_transition", "disable": "disable_delay"}
+
+
+def parse_sweep(text, netlist, state, supply):
+    """The points of one sweep file that wrdata wrote with a header of vector names and one scale."""
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    names = [name.lower() for name in sweep_vectors(netlist)]
+    where = f"the sweep of PC at A={state[0]} B={state[1]}"
+    if not lines or [name.lower() for name in lines[0][1:]] != names:
+        raise CrosscheckError(f"{where} does not name the vectors it should")
+    rows = []
+    for words in lines[1:]:
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise CrosscheckError(f"{where} has a garbled line: {' '.join(words)!r}") from None
+        if len(rows[-1]) != len(names) + 1:
+            raise CrosscheckError(f"{where} has a line of {len(rows[-1])} values, not {len(names) + 1}")
+    wanted = [supply * k / SWEEP_STEPS for k in range(SWEEP_STEPS + 1)]
+    if len(rows) != len(wanted) or any(abs(row[0] - bias) > 1e-6 for row, bias in zip(rows, wanted)):
+        raise CrosscheckError(f"{where} has {len(rows)} points, not {len(wanted)} from 0 V to {supply:g} V")
+
+    nodes = slice_nodes(netlist)
+    points = []
+    for row in rows:
+        voltages = dict(zip(nodes, row[1:]))
+        if abs(voltages["PC"] - row[0]) > 1e-6:
+            raise CrosscheckError(f"{where}: PC is at {voltages['PC']:g} V where the sweep sets {row[0]:g} V")
+        values = iter(row[1 + len(nodes):])
+        capacitances = {device.name: {name: next(values) for name in DEVICE_CAPACITANCES}
+                        for device in netlist.devices}
+        points.append(SweepPoint(row[0], voltages, capacitances))
+    return points
+
+
+def parse_delays(log):
+    """Enable delay, rise transition and disable delay (ns) from the .meas lines after the delay marker."""
+    measured = None
+    for line in log.splitlines():
+        if line.strip() == "crosscheck: delay":
+            measured = {}
+            continue
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if measured is not None and match:
+            try:
+                measured[match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                pass
+    if measured is None:
+        raise CrosscheckError("ngspice ran no transient for the delays")
+    delays = {}
+    for key, name in DELAY_MEASURES.items():
+        if name not in measured or not math.isfinite(measured[name]):
+            failed = [line.strip() for line in log.splitlines() if "failed" in line or "out of interval" in line]
+            raise CrosscheckError(f"ngspice measured no {name}" + (": " + "; ".join(failed[:3]) if failed else ""))
+        delays[key] = measured[name] * 1e9
+    return delays
+
+
+def run_slice(netlist_path, cell, corner, folder, delay):
+    text = netlist_path.read_text()
+    netlist = parse_netlist(text, cell)
+    supply = CORNERS[corner][1]
+    folder = spice.run_folder(folder)
+    (folder / f"{cell}.spice").write_text(text)
+    (folder / SLICE_DECK).write_text(slice_deck(netlist, cell, corner, f"{cell}.spice", delay))
+    result = spice.run(SLICE_DECK, folder, TIMEOUT_S)
+    errors = [line.strip() for line in result.log.splitlines() if line.lower().startswith("error")]
+    if result.returncode != 0 or errors:
+        raise CrosscheckError(f"ngspice failed in {folder}: " + ("; ".join(errors[:3]) or
+                                                                f"status {result.returncode}"))
+    sweeps = {}
+    for state in LEGAL_STATES:
+        path = folder / sweep_file(state)
+        if not path.is_file():
+            raise CrosscheckError(f"ngspice wrote no {path}")
+        sweeps[state] = parse_sweep(path.read_text(), netlist, state, supply)
+    return netlist, SliceRun(sweeps, parse_delays(result.log) if delay else None)
+
+
+def fixture_wells(fixture):
+    """The well junctions of a fixture as jouleslice.wells describes them, each behind a resistor from PC."""
+    elements = fixture_elements(fixture)
+    resistors = {}
+    for name, nodes, rest in elements:
+        if name[0].lower() == "r":
+            lowered = [node.lower() for node in nodes]
+            if "pc" in lowered:
+                resistors[nodes[1 - lowered.index("pc")]] = spice_number(rest[0])
+
+    found = []
+    for name, nodes, rest in elements:
+        if name[0].lower() == "r":
+            continue
+        if name[0].lower() != "x":
+            raise CrosscheckError(f"a fixture element that the PC load does not count: {name}")
+        kind = rest[0].lower()
+        sizes = {}
+        for word in rest[1:]:
+            key, _, value = word.partition("=")
+            sizes[key.lower()] = spice_number(value)
+        wanted = {"ddnwpsub": (2, ("ab", "pb")), "isolbox": (3, ("aw", "pw", "ab", "pb"))}
+        if kind not in wanted:
+            raise CrosscheckError(f"a fixture instance that is no well junction: {name} of {rest[0]}")
+        count, keys = wanted[kind]
+        if len(nodes) != count or any(key not in sizes for key in keys):
+            raise CrosscheckError(f"the fixture instance {name} has not the nodes and sizes of {kind} "
+                                  f"({', '.join(keys)})")
+        well = nodes[count - 2]
+        if well not in resistors:
+            raise CrosscheckError(f"the well {well} of {name} hangs on no resistor from PC")
+        found.append(wells.Well(name, sizes["ab"] * 1e12, sizes["pb"] * 1e6, 0, resistors[well],
+                                iso_area_um2=sizes.get("aw", 0.0) * 1e12, iso_perimeter_um=sizes.get("pw", 0.0) * 1e6))
+    return found
+
+
+def well_charge(found, supply):
+    """Charge that the wells take while PC rises from 0 V to the supply, VBN and VSS at 0 V (C)."""
+    step = supply / WELL_STEPS
+    try:
+        values = [wells.pc_load_farads(found, step * k) for k in range(WELL_STEPS + 1)]
+    except wells.WellError as error:
+        raise CrosscheckError(f"no well capacitance: {error}") from None
+    return step * (sum(values) - (values[0] + values[-1]) / 2)
+
+
+@dataclass
+class PcLoad:
+    """Charge over swing of PC in one state, by part, in fF."""
+    wells_ff: float
+    pc_wiring_ff: float
+    slice_wiring_ff: float
+    devices_ff: float
+    moving: tuple
+
+    @property
+    def total_ff(self):
+        return self.wells_ff + self.pc_wiring_ff + self.slice_wiring_ff + self.devices_ff
+
+
+def moving_nodes(netlist, points, supply):
+    """PC and the nodes of the slice that rise with it by more than RISE_SHARE of the supply."""
+    first, last = points[0].voltages, points[-1].voltages
+    candidates = set(slice_nodes(netlist)) - set(SOURCE_PINS) - {"PC"}
+    return {"PC"} | {node for node in candidates if last[node] - first[node] > RISE_SHARE * supply}
+
+
+def wiring_charge(netlist, points, moving):
+    """Charge through the capacitors from the moving nodes to the others, from PC and from the rest (C)."""
+    first, last = points[0].voltages, points[-1].voltages
+    from_pc, from_slice = 0.0, 0.0
+    for a, b, value in netlist.capacitors:
+        for here, there in ((a, b), (b, a)):
+            if here in moving and there not in moving:
+                charge = value * ((last[here] - first[here]) - (last[there] - first[there]))
+                if here == "PC":
+                    from_pc += charge
+                else:
+                    from_slice += charge
+    return from_pc, from_slice
+
+
+def device_charge(netlist, points, moving):
+    """Charge into the device terminals on moving nodes along the sweep, from the op capacitances (C).
+
+    Each step takes the mean of the capacitances at its ends (trapezoids).
+    """
+    total = 0.0
+    for before, after in zip(points, points[1:]):
+        for device in netlist.devices:
+            terminals = device.terminals()
+            change = {x: after.voltages[terminals[x]] - before.voltages[terminals[x]] for x in "dgsb"}
+            low = external_capacitances(device, before.capacitances[device.name], before.voltages)
+            high = external_capacitances(device, after.capacitances[device.name], after.voltages)
+            value = {name: (low[name] + high[name]) / 2 for name in DEVICE_CAPACITANCES}
+            for x in "dgsb":
+                if terminals[x] in moving:
+                    total += value[f"c{x}{x}"] * change[x] - sum(value[f"c{x}{y}"] * change[y]
+                                                                 for y in "dgsb" if y != x)
+            for a, b, name in EXTRINSIC:
+                step = value[name] * (change[a] - change[b])
+                total += step * (terminals[a] in moving) - step * (terminals[b] in moving)
+    return total
+
+
+def pc_load(netlist, points, wells_c, supply):
+    moving = moving_nodes(netlist, points, supply)
+    from_pc, from_slice = wiring_charge(netlist, points, moving)
+    devices = device_charge(netlist, points, moving)
+    return PcLoad(wells_c / supply * 1e15, from_pc / supply * 1e15, from_slice / supply * 1e15,
+                  devices / supply * 1e15, tuple(sorted(moving)))
+
+
+def read_delays(path, cell, corner):
+    """Enable delay, rise transition and disable delay of the checked point, in ns."""
+    file = DataFile(path, cell, corner)
+    row, column = file.place(DELAY_TRANSITION_NS, DELAY_LOAD_FF)
+    output = true_output(DELAY_STATE)
+    figures = {}
+    for key, group, field_name in (("enable", "enable", "delay_ns"), ("transition", "enable", "transition_ns"),
+                                   ("disable", "disable", "delay_ns")):
+        entry, name = file.entry(group, DELAY_STATE, output)
+        matrix = file.matrix(entry, field_name, name)
+        figures[key] = file.number(matrix[row][column], f"{field_name} in the {name} at "
+                                                        f"{DELAY_TRANSITION_NS:g} ns and {DELAY_LOAD_FF:g} fF")
+    return figures
+
+
+def read_pc_capacitance(path, cell, corner):
+    """Least, greatest and mean characterised PC input capacitance over the states, in fF."""
+    file = DataFile(path, cell, corner)
+    capacitances = file.item(file.data, "input_capacitance_ff", dict, "input_capacitance_ff")
+    figures = file.item(capacitances, "PC", dict, "input_capacitance_ff of PC")
+    found = {}
+    for key in ("min", "max", "mean"):
+        if key not in figures:
+            raise CrosscheckError(f"{path}: no {key} of the input_capacitance_ff of PC")
+        found[key] = file.number(figures[key], f"the {key} of the input_capacitance_ff of PC")
+    if not 0 < found["min"] <= found["mean"] <= found["max"]:
+        raise CrosscheckError(f"{path}: the input_capacitance_ff of PC is not 0 < min <= mean <= max: {figures}")
+    return found
+
+
+DELAY_LABELS = {"enable": "enable delay", "transition": "rise transition", "disable": "disable delay"}
+
+
+def compare_delays(cell, simulated, characterised, tolerances=TOLERANCES):
+    rows = []
+    for key, label in DELAY_LABELS.items():
+        reference, value = simulated[key], characterised[key]
+        tolerance = tolerances["transition" if key == "transition" else "delay"]
+        rows.append(Row(f"{cell} {label}, A={DELAY_STATE[0]} B={DELAY_STATE[1]}", "ns", f"{reference:.4f}",
+                        value, value / reference, tolerance, within(value, reference, tolerance)))
+    return rows
+
+
+def compare_pc(cell, loads, characterised, tolerances=TOLERANCES):
+    """The characterised mean against the mean of the hand figures over the legal states."""
+    reference = sum(load.total_ff for load in loads.values()) / len(loads)
+    value, tolerance = characterised["mean"], tolerances["pc_capacitance"]
+    return [Row(f"{cell} PC capacitance, mean of the states", "fF", f"{reference:.3f}", value, value / reference,
+                tolerance, within(value, reference, tolerance))]
+
+
+def table(rows, reference="Hand"):
+    header = ("Figure", "Unit", reference, "Characterised", "Ratio", "Tolerance", "Result")
+    cells = [header] + [(row.figure, row.unit, row.hand, f"{row.characterised:.6g}", f"{row.ratio:.3f}",
+                         f"{100 * row.tolerance:.0f}%", "pass" if row.passed else "FAIL") for row in rows]
+    widths = [max(len(cell[column]) for cell in cells) for column in range(len(header))]
+    return ["  ".join(text.ljust(width) for text, width in zip(cell, widths)).rstrip() for cell in cells]
+
+
+def delay_report(rows, corner):
+    _, supply, temperature = CORNERS[corner]
+    lines = [f"delays at {corner} ({supply:.2f} V, {temperature} C) from a second simulation, "
+             f"A={DELAY_STATE[0]} B={DELAY_STATE[1]} after A={DELAY_PREVIOUS[0]} B={DELAY_PREVIOUS[1]}, "
+             f"output {true_output(DELAY_STATE)}, PC transition {DELAY_TRANSITION_NS:g} ns, "
+             f"load {DELAY_LOAD_FF:g} fF", ""]
+    return "\n".join(lines + table(rows, "Second run"))
+
+
+def pc_report(rows, loads, characterised, corner):
+    _, supply, temperature = CORNERS[corner]
+    lines = [f"PC input capacitance at {corner} ({supply:.2f} V, {temperature} C), charge over the swing 0 to "
+             f"{supply:.2f} V with the outputs unloaded, by hand"]
+    header = ("Cell", "State", "Wells", "PC wiring", "Slice wiring", "Devices", "Total", "Nodes with PC")
+    cells = [header]
+    for cell, by_state in loads.items():
+        for state, load in sorted(by_state.items()):
+            cells.append((cell, f"A={state[0]} B={state[1]}", f"{load.wells_ff:.3f}", f"{load.pc_wiring_ff:.3f}",
+                          f"{load.slice_wiring_ff:.3f}", f"{load.devices_ff:.3f}", f"{load.total_ff:.3f}",
+                          " ".join(node for node in load.moving if node != "PC")))
+        figures = characterised[cell]
+        cells.append((cell, "characterised", "", "", "", "", f"{figures['mean']:.3f}",
+                      f"min {figures['min']:.3f}, max {figures['max']:.3f}"))
+    widths = [max(len(cell[column]) for cell in cells) for column in range(len(header))]
+    lines += ["  " + "  ".join(text.ljust(width) for text, width in zip(cell, widths)).rstrip() for cell in cells]
+    return "\n".join(lines + [""] + table(rows))
+
+
+def energy_check(arguments):
+    """Rows and report of the energy and output capacitance of CELL."""
+    characterised = read_characterised(arguments.char / arguments.corner / f"{CELL}.json", arguments.corner)
+    netlist_path = arguments.extracted / f"{CELL}.spice"
+    if not netlist_path.is_file():
+        raise CrosscheckError(f"no extracted netlist {netlist_path}")
+    fixture = read_fixture(arguments.config)
+    netlist, run = run_simulation(netlist_path, arguments.corner, arguments.out / arguments.corner / "energy",
+                                  fixture)
+    hand = hand_calculation(netlist, run, arguments.corner)
+    rows = compare(hand, characterised)
+    return rows, report(rows, hand, arguments.corner)
+
+
+def slice_check(cell, arguments):
+    """The PC loads by state and the characterised PC capacitance of a cell, and its delay rows if it has any."""
+    corner = arguments.corner
+    path = arguments.char / corner / f"{cell}.json"
+    characterised = read_pc_capacitance(path, cell, corner)
+    delay = cell in DELAY_CELLS
+    characterised_delays = read_delays(path, cell, corner) if delay else None
+    netlist_path = arguments.extracted / f"{cell}.spice"
+    if not netlist_path.is_file():
+        raise CrosscheckError(f"no extracted netlist {netlist_path}")
+    found = fixture_wells(read_fixture(arguments.config, cell))
+    supply = CORNERS[corner][1]
+    wells_c = well_charge(found, supply) if found else 0.0
+    netlist, run = run_slice(netlist_path, cell, corner, arguments.out / corner / cell, delay)
+    loads = {state: pc_load(netlist, points, wells_c, supply) for state, points in run.sweeps.items()}
+    delay_rows = compare_delays(cell, run.delays, characterised_delays) if delay else []
+    return loads, characterised, delay_rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m jouleslice.crosscheck",
+                                     description=f"Cross-check the characterised energy and output capacitance "
+                                                 f"of {CELL}, the delays of {' and '.join(DELAY_CELLS)} and the "
+                                                 f"PC input capacitance of every logic slice.")
+    parser.add_argument("--corner", choices=sorted(CORNERS), default="tt")
+    parser.add_argument("--char", type=Path, default=Path("build/char"),
+                        help="folder of the characterisation data files, CORNER/CELL.json")
+    parser.add_argument("--extracted", type=Path, default=Path("build/extracted"))
+    parser.add_argument("--config", type=Path, default=CONFIG,
+                        help="sign-off configuration whose fixtures the characterisation used")
+    parser.add_argument("--out", type=Path, default=Path("build/crosscheck"))
+    arguments = parser.parse_args(argv)
+
+    reports, rows, errors = [], [], []
+    try:
+        energy_rows, text = energy_check(arguments)
+        rows += energy_rows
+        reports.append(text)
+    except (CrosscheckError, spice.SpiceError) as error:
+        errors.append(str(error))
+
+    loads, characterised, delay_rows = {}, {}, []
+    for cell in SLICE_CELLS:
+        try:
+            loads[cell], characterised[cell], found = slice_check(cell, arguments)
+            delay_rows += found
+        except (CrosscheckError, spice.SpiceError) as error:
+            errors.append(f"{cell}: {error}")
+    if delay_rows:
+        rows += delay_rows
+        reports.append(delay_report(delay_rows, arguments.corner))
+    if loads:
+        pc_rows = [item for cell in loads for item in compare_pc(cell, loads[cell], characterised[cell])]
+        rows += pc_rows
+        reports.append(pc_report(pc_rows, loads, characterised, arguments.corner))
+
+    print("\n\n".join(reports))
+    for error in errors:
+        print(f"crosscheck: {error}", file=sys.stderr)
+    failed = [row for row in rows if not row.passed]
+    for row in failed:
+        print(f"crosscheck: {row.figure} is {row.characterised:.6g} {row.unit} against {row.hand} {row.unit}, "
+              f"a ratio of {row.ratio:.3f}, outside {100 * row.tolerance:.0f}%", file=sys.stderr)
+    if failed:
+        print(f"crosscheck: {len(failed)} of {len(rows)} figures outside their tolerance", file=sys.stderr)
+    if errors:
+        print(f"crosscheck: {len(errors)} check{'s' * (len(errors) != 1)} could not run", file=sys.stderr)
+    return 1 if failed or errors else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,97 @@
+"""Verilog specify paths of the logic slices, with the delays of the typical Liberty library."""
+
+import math
+
+from jouleslice.liberty import DISABLE, ENABLE, LibertyError, legal_states, library_name, read_library
+from jouleslice.verilog import EDGES, OUTPUTS, SLICES, Arc
+
+CORNER = "tt"
+SOURCE = "PC"
+EDGE_ARCS = {"posedge": (ENABLE, "cell_rise"), "negedge": (DISABLE, "cell_fall")}
+
+# The delays are those of the 100 MHz power-clock, whose 2.5 ns quarter period leaves the least room for them.
+# Its edge (about 2.95 ns, 10% to 90%) and the output net of a slice that drives the next (about 4 fF) fall
+# between grid points, and the nearest points, 2.5 ns and 5 fF, make every delay an entry of its table, which
+# therefore lies within the table's range.
+TRANSITION_NS = 2.5
+LOAD_FF = 5.0
+
+
+class SpecifyError(Exception):
+    pass
+
+
+def picoseconds(value, table):
+    """A delay on the 1 ps precision of the models, rounded to the nearest ps that lies within its table's
+    range."""
+    low, high = table.range()
+    rounded = round(value, 3)
+    if rounded < low:
+        rounded = math.ceil(value * 1000) / 1000
+    elif rounded > high:
+        rounded = math.floor(value * 1000) / 1000
+    if not low <= rounded <= high:
+        raise SpecifyError(f"no whole ps lies within the table's range {low:g} to {high:g} ns")
+    return rounded
+
+
+def _rounded(value, table, where):
+    try:
+        return picoseconds(value, table)
+    except SpecifyError as error:
+        raise SpecifyError(f"{where}: {error}") from None
+
+
+def _delay(cell, pin, state, edge):
+    kind, name = EDGE_ARCS[edge]
+    found = [timing for timing in pin.timings
+             if timing.related_pin == SOURCE and timing.timing_type == kind and timing.when == state.when()]
+    where = f"{cell}: {pin.name}"
+    if len(found) != 1:
+        raise SpecifyError(f"{where} has {len(found)} {kind} arcs from {SOURCE} when {state.when()}, not one")
+    if name not in found[0].tables:
+        raise SpecifyError(f"{where}: the {kind} arc when {state.when()} has no {name} table")
+    table = found[0].tables[name]
+    try:
+        return table.at(TRANSITION_NS, LOAD_FF), table
+    except LibertyError as error:
+        raise SpecifyError(f"{where}: {name} when {state.when()}: {error}") from None
+
+
+def cell_arcs(library, cell):
+    """For every legal state a conditional path from each PC edge to the state's true output, then for every
+    output an ifnone path with the largest delays of its states."""
+    if cell not in library.cells:
+        raise SpecifyError(f"{library.name} has no cell {cell}")
+    pins = library.cells[cell].pins
+    arcs, worst = [], {}
+    for state in legal_states(SLICES[cell]):
+        if state.output not in pins:
+            raise SpecifyError(f"{cell} has no pin {state.output} in {library.name}")
+        for edge in EDGES:
+            value, table = _delay(cell, pins[state.output], state, edge)
+            delay = _rounded(value, table, f"{cell}: {edge} {SOURCE} to {state.output} when {state.when()}")
+            arcs.append(Arc(edge, SOURCE, state.output, (delay,), dict(state.levels)))
+            if (state.output, edge) not in worst or value > worst[state.output, edge][0]:
+                worst[state.output, edge] = (value, table)
+
+    # Icarus Verilog drops an ifnone path that names an edge, so the default path of each output names none.
+    # Of its six delays (0-1, 1-0, 0-z, z-1, 1-z, z-0), those to z are PC falling and the rest PC rising.
+    for output in OUTPUTS:
+        if (output, "posedge") not in worst:
+            raise SpecifyError(f"{cell}: {output} is the true output of no legal state")
+        rise = _rounded(*worst[output, "posedge"], f"{cell}: {SOURCE} rising to {output} if none")
+        fall = _rounded(*worst[output, "negedge"], f"{cell}: {SOURCE} falling to {output} if none")
+        arcs.append(Arc("", SOURCE, output, (rise, rise, fall, rise, fall, rise), ifnone=True))
+    return arcs
+
+
+def library_arcs(path, cells):
+    """The arcs of each of the cells from the typical library at path."""
+    try:
+        library = read_library(path)
+    except LibertyError as error:
+        raise SpecifyError(str(error)) from None
+    if library.name != library_name(CORNER):
+        raise SpecifyError(f"{path} holds library {library.name}; the delays come from {library_name(CORNER)}")
+    return {cell: cell_arcs(library, cell) for cell in cells}

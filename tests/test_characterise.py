@@ -1,0 +1,368 @@
+import json
+import math
+import os
+import shutil
+from pathlib import Path
+
+import pytest
+
+from jouleslice import characterise
+from jouleslice.characterise import (LOADS_FF, STATES, TRANSITIONS_NS, WARM_UP, CharacteriseError, cap_ramps,
+                                     check_grid, check_netlist, figures, parse_measurements, read_fixture,
+                                     true_output, waveform)
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "characterise"
+CONFIG = ROOT / "signoff" / "jouleslice.toml"
+GOOD = (CASES / "measurements_2x2.txt").read_text()
+
+# the sub-grid of measurements_2x2.txt and of the real run
+SUB_TRANSITIONS = (0.3, 2.5)
+SUB_LOADS = (0.5, 5)
+KEYS = {"cell", "corner", "process", "vdd", "temp", "netlist", "transition_ns", "load_ff", "input_capacitance_ff",
+        "output_capacitance_ff", "enable", "disable", "energy", "waveform"}
+
+
+def parse(text, cell="js_ecrl_xor2"):
+    return parse_measurements(text, cell, "tt", SUB_TRANSITIONS, SUB_LOADS)
+
+
+def crossing(points, share):
+    """Time at which the waveform, taken as straight pieces like a PWL source, first reaches share."""
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if v0 < share <= v1:
+            return t0 + (share - v0) * (t1 - t0) / (v1 - v0)
+    raise AssertionError(f"the waveform never reaches {share}")
+
+
+# power-clock edge
+
+def test_waveform_crosses_10_and_90_percent_at_the_stated_fractions():
+    points = waveform()
+    edge = points[-1][0]
+    assert len(points) == 33
+    assert points[0] == [0.0, 0.0] and points[-1][1] == 1.0
+    assert edge == pytest.approx(1 / 0.5903, abs=1e-6)
+    assert crossing(points, 0.1) / edge == pytest.approx(0.2048, abs=1e-3)
+    assert crossing(points, 0.9) / edge == pytest.approx(0.7952, abs=1e-3)
+    assert crossing(points, 0.9) - crossing(points, 0.1) == pytest.approx(1.0, abs=2e-3)
+    assert all(b[0] > a[0] and b[1] > a[1] for a, b in zip(points, points[1:]))
+
+
+def test_every_evaluation_follows_the_other_true_output():
+    sequence = [WARM_UP, *STATES]
+    assert sorted(STATES) == [(0, 0), (0, 1), (1, 0), (1, 1)]
+    assert all(true_output(before) != true_output(after) for before, after in zip(sequence, sequence[1:]))
+
+
+# grid
+
+@pytest.mark.parametrize("transitions, loads, message", [
+    ((25.1,), LOADS_FF, "transition of 25.1 ns is not on the grid"),
+    ((0.29,), LOADS_FF, "transition of 0.29 ns is not on the grid"),
+    ((3.0,), LOADS_FF, "transition of 3 ns is not on the grid"),
+    (TRANSITIONS_NS, (0.49,), "load of 0.49 fF is not on the grid"),
+    (TRANSITIONS_NS, (20.1,), "load of 20.1 fF is not on the grid"),
+    ((0.3, 0.3), LOADS_FF, "asked for twice"),
+    ((), LOADS_FF, "no transition asked for"),
+])
+def test_points_off_the_grid_are_rejected(transitions, loads, message):
+    with pytest.raises(CharacteriseError, match=message):
+        check_grid(transitions, loads)
+
+
+def test_the_grid_and_its_limits_are_accepted():
+    check_grid(TRANSITIONS_NS, LOADS_FF)
+    check_grid((0.3, 25), (0.5, 20))
+
+
+def test_command_rejects_a_point_off_the_grid(tmp_path, capsys):
+    code = characterise.main(["--corner", "tt", "--out", str(tmp_path), "--loads-ff", "0.5,0.49", "js_ecrl_xor2"])
+    assert code == 1
+    assert "load of 0.49 fF is not on the grid" in capsys.readouterr().err
+    assert not list(tmp_path.iterdir())
+
+
+# netlist and configuration
+
+def test_netlist_with_the_ports_of_the_slice():
+    assert ".subckt js_ecrl_xor2" in check_netlist(CASES / "js_ecrl_xor2.spice", "js_ecrl_xor2")
+
+
+def test_missing_netlist(tmp_path):
+    with pytest.raises(CharacteriseError, match="no netlist .*js_ecrl_xor2.spice"):
+        check_netlist(tmp_path / "js_ecrl_xor2.spice", "js_ecrl_xor2")
+
+
+def test_netlist_with_other_ports():
+    with pytest.raises(CharacteriseError, match="ports of js_ecrl_xor2 .* are 'A A_N B B_N Y_N Y PC VBN VSS', "
+                                                "expected 'A A_N B B_N Y Y_N PC VBN VSS'"):
+        check_netlist(CASES / "wrong_ports.spice", "js_ecrl_xor2")
+
+
+def test_netlist_without_the_cell():
+    with pytest.raises(CharacteriseError, match="holds no .subckt js_ecrl_xor2"):
+        check_netlist(CASES / "other_cell.spice", "js_ecrl_xor2")
+
+
+def test_fixture_of_the_configuration():
+    assert "ddnwpsub" in read_fixture(CONFIG, "js_ecrl_xor2")
+    assert "isolbox" in read_fixture(CONFIG, "js_pfal_xor2_iso")
+    assert read_fixture(CONFIG, "js_tap") == ""
+
+
+def test_cell_missing_from_the_configuration(tmp_path):
+    config = tmp_path / "other.toml"
+    config.write_text('[library]\ncells = ["js_tap"]\n')
+    with pytest.raises(CharacteriseError, match="does not list js_ecrl_xor2"):
+        read_fixture(config, "js_ecrl_xor2")
+    with pytest.raises(CharacteriseError, match="no configuration"):
+        read_fixture(tmp_path / "none.toml", "js_ecrl_xor2")
+
+
+# measurement file
+
+def test_good_measurements():
+    arcs, caps = parse(GOOD)
+    assert len(arcs) == len(SUB_TRANSITIONS) * len(SUB_LOADS) * len(STATES)
+    assert len(caps) == len(cap_ramps("js_ecrl_xor2"))
+    assert arcs[1, 1, (0, 1)]["enable_ns"] == 0.640581
+    assert caps["PC", (0, 0)]["ff"] == 11.5557
+
+
+def replace_line(text, start, new):
+    lines = text.splitlines()
+    index = next(number for number, line in enumerate(lines) if line.startswith(start))
+    lines[index:index + 1] = [new] if new is not None else []
+    return "\n".join(lines) + "\n"
+
+
+ARC = "arc i=1 j=0 A=0 B=1 "
+
+
+@pytest.mark.parametrize("text, message", [
+    (replace_line(GOOD, ARC, None), "T=2.5 ns C=0.5 fF A=0 B=1: no measurement line"),
+    (replace_line(GOOD, "cap pin=Y_N A=1 B=1", None), "capacitance of Y_N A=1 B=1: no measurement line"),
+    (replace_line(GOOD, ARC, ARC + "enable_ns=0.40O transition_ns=1.22 disable_ns=0.16 rise_fj=9.5 "
+                             "fall_fj=-7.6 false_v=1e-7"), "enable_ns is not a number: '0.40O'"),
+    (replace_line(GOOD, ARC, ARC + "enable_ns=nan transition_ns=1.22 disable_ns=0.16 rise_fj=9.5 "
+                             "fall_fj=-7.6 false_v=1e-7"), "enable_ns is not a number: 'nan'"),
+    (replace_line(GOOD, "cap pin=PC A=0 B=0", "cap pin=PC A=0 B=0 ff=NaN"), "ff is not a number: 'NaN'"),
+    (GOOD[:GOOD.rindex("rise_fj=")] + "\n", "T=2.5 ns C=5 fF A=1 B=0: no rise_fj; no fall_fj; no false_v"),
+    (GOOD[:GOOD.rindex("false_v=") + 12], "T=2.5 ns C=5 fF A=1 B=0: no measurement line(.|\n)*line 40 is cut short, "
+                                          "so the file is truncated: 'arc i=1 j=1 A=1 B=0 .* false_v=3.52'"),
+    (GOOD + GOOD.splitlines()[-1] + "\n", "T=2.5 ns C=5 fF A=1 B=0: measured twice"),
+    (GOOD + "arc i=2 j=0 A=0 B=1 enable_ns=0.4\n", "line 41 is no measurement of this run"),
+    (GOOD + "ngspice went on\n", "is no measurement of this run: 'ngspice went on'"),
+    ("", "16 of 16 arc points and 24 of 24 capacitance runs failed"),
+])
+def test_bad_measurements(text, message):
+    with pytest.raises(CharacteriseError, match=message) as error:
+        parse(text)
+    assert str(error.value).startswith("js_ecrl_xor2 tt: ")
+
+
+@pytest.mark.parametrize("fields, message", [
+    ("enable_ns= transition_ns= disable_ns=0.16 rise_fj=9.5 fall_fj=-7.6 false_v=0.54",
+     "enable_ns has no value.*the true output Y never rose through 50% after PC"),
+    ("enable_ns=-0.01 transition_ns=1.22 disable_ns=0.16 rise_fj=9.5 fall_fj=-7.6 false_v=1e-7",
+     "enable_ns is -0.01, which cannot be"),
+    ("enable_ns=0.4 transition_ns=1.22 disable_ns=0 rise_fj=9.5 fall_fj=-7.6 false_v=1e-7",
+     "disable_ns is 0, which cannot be"),
+    ("enable_ns=40.3 transition_ns=1.22 disable_ns=0.16 rise_fj=9.5 fall_fj=-7.6 false_v=1e-7",
+     "enable_ns is 40.3, so Y rose through 50% after PC only in a later cycle"),
+    ("enable_ns=0.4 transition_ns=1.22 disable_ns=0.16 rise_fj=9.5 fall_fj=-7.6 false_v=0.61",
+     "the false output Y_N is at 0.61 V at the end of the hold, so the slice did not evaluate"),
+])
+def test_impossible_figures(fields, message):
+    with pytest.raises(CharacteriseError, match=message):
+        parse(replace_line(GOOD, ARC, ARC + fields))
+
+
+def test_figures_just_inside_the_limits():
+    # the hold of a 2.5-ns edge ends 5 edges + 2 ns after its rise, so an enable at 25 ns is in its cycle
+    fields = "enable_ns=25 transition_ns=1.22 disable_ns=0.16 rise_fj=9.5 fall_fj=-7.6 false_v=0.59"
+    arcs, _ = parse(replace_line(GOOD, ARC, ARC + fields))
+    assert arcs[1, 0, (0, 1)]["false_v"] == 0.59
+
+
+def test_every_failed_point_is_named():
+    text = replace_line(GOOD, ARC, ARC + "enable_ns= transition_ns= disable_ns=0.16 rise_fj=9.5 fall_fj=-7.6 "
+                                         "false_v=0.5")
+    text = replace_line(text, "arc i=1 j=1 A=1 B=1", None)
+    with pytest.raises(CharacteriseError) as error:
+        parse(text)
+    message = str(error.value)
+    assert "2 of 16 arc points and 0 of 24 capacitance runs failed" in message
+    assert "T=2.5 ns C=0.5 fF A=0 B=1:" in message and "T=2.5 ns C=5 fF A=1 B=1: no measurement line" in message
+
+
+# data file
+
+@pytest.mark.parametrize("order", [(2417.0, 3.6, 2417.0, 3.5), (3.5, 2417.0, 3.6, 2417.0)])
+def test_output_capacitance_is_the_least_over_the_states(order):
+    arcs, caps = parse(GOOD)
+    caps = {**caps, **{("Y", state): {"ff": value} for state, value in zip(STATES, order)}}
+    data = figures("js_ecrl_xor2", "tt", SUB_TRANSITIONS, SUB_LOADS, arcs, caps, "x.spice")
+    assert data["output_capacitance_ff"]["Y"] == 3.5
+
+
+@pytest.mark.parametrize("order", [(1.0, 3.0), (3.0, 1.0)])
+def test_input_capacitance_spread_in_either_order(order):
+    arcs, caps = parse(GOOD)
+    caps = {**caps, ("A", (1, 1)): {"ff": order[0]}, ("A", (1, 0)): {"ff": order[1]}}
+    data = figures("js_ecrl_xor2", "tt", SUB_TRANSITIONS, SUB_LOADS, arcs, caps, "x.spice")
+    assert data["input_capacitance_ff"]["A"] == {"min": 1.0, "max": 3.0, "mean": 2.0}
+
+
+def test_data_file_from_good_measurements():
+    arcs, caps = parse(GOOD)
+    data = figures("js_ecrl_xor2", "tt", SUB_TRANSITIONS, SUB_LOADS, arcs, caps, "x.spice")
+    assert set(data) == KEYS
+    assert json.loads(characterise.dump(data)) == data
+    energy = data["energy"][1]
+    assert energy["when"] == {"A": 0, "A_N": 1, "B": 1, "B_N": 0} and energy["output"] == "Y"
+    assert energy["cycle_fj"][1][0] == pytest.approx(9.48374 - 7.55433)
+
+
+# runs, with a stand-in for ngspice
+
+FAKE_NGSPICE = """#!/bin/sh
+if [ -n "$FAKE_NGSPICE_SLEEP" ]; then exec sleep "$FAKE_NGSPICE_SLEEP"; fi
+if [ -n "$FAKE_MEASUREMENTS" ]; then cp "$FAKE_MEASUREMENTS" measurements.txt; fi
+echo "Error: fake ngspice says no" >&2
+exit "${FAKE_NGSPICE_STATUS:-0}"
+"""
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    """PATH with a shell script for ngspice that copies $FAKE_MEASUREMENTS and ends with $FAKE_NGSPICE_STATUS."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text(FAKE_NGSPICE)
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setenv("PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
+    return tmp_path
+
+
+def run_with(tmp_path, monkeypatch, text, **environment):
+    measurements = tmp_path / "given.txt"
+    measurements.write_text(text)
+    monkeypatch.setenv("FAKE_MEASUREMENTS", str(measurements))
+    for key, value in environment.items():
+        monkeypatch.setenv(key, value)
+    out = tmp_path / "char"
+    (out / "tt").mkdir(parents=True)
+    (out / "tt" / "js_ecrl_xor2.json").write_text("{}\n")
+    return out, lambda: characterise.characterise("js_ecrl_xor2", "tt", out, SUB_TRANSITIONS, SUB_LOADS,
+                                                  extracted=CASES, config=CONFIG)
+
+
+def test_good_run_writes_the_data_file(fake_ngspice, monkeypatch):
+    out, run = run_with(fake_ngspice, monkeypatch, GOOD)
+    summary = run()
+    data = json.loads((out / "tt" / "js_ecrl_xor2.json").read_text())
+    assert set(data) == KEYS and summary.points == 4
+    folder = out / "tt" / "js_ecrl_xor2"
+    assert {path.name for path in folder.iterdir()} >= {".spiceinit", "char.sp", "arcs.sp", "caps.sp",
+                                                        "js_ecrl_xor2.spice", "measurements.txt", "ngspice.log"}
+    assert [path.name for path in (out / "tt").iterdir() if path.name.startswith(".")] == []
+
+
+@pytest.mark.parametrize("text", [GOOD[:len(GOOD) // 2], replace_line(GOOD, ARC, ARC + "enable_ns=nan")])
+def test_bad_run_writes_no_data_file(fake_ngspice, monkeypatch, text):
+    out, run = run_with(fake_ngspice, monkeypatch, text)
+    with pytest.raises(CharacteriseError, match="js_ecrl_xor2 tt: .* failed"):
+        run()
+    assert not (out / "tt" / "js_ecrl_xor2.json").exists()
+
+
+def test_failing_ngspice(fake_ngspice, monkeypatch):
+    out, run = run_with(fake_ngspice, monkeypatch, GOOD, FAKE_NGSPICE_STATUS="1")
+    with pytest.raises(CharacteriseError, match="js_ecrl_xor2 tt: ngspice ended with status 1: Error: fake"):
+        run()
+    assert not (out / "tt" / "js_ecrl_xor2.json").exists()
+
+
+def test_ngspice_that_writes_nothing(fake_ngspice, monkeypatch):
+    out, run = run_with(fake_ngspice, monkeypatch, GOOD)
+    monkeypatch.delenv("FAKE_MEASUREMENTS")
+    with pytest.raises(CharacteriseError, match="ngspice wrote no .*measurements.txt"):
+        run()
+    assert not (out / "tt" / "js_ecrl_xor2.json").exists()
+
+
+def test_ngspice_timing_out(fake_ngspice, monkeypatch):
+    monkeypatch.setattr(characterise, "TIMEOUT_BASE_S", 0.5)
+    monkeypatch.setattr(characterise, "TIMEOUT_PER_POINT_S", 0)
+    out, run = run_with(fake_ngspice, monkeypatch, GOOD, FAKE_NGSPICE_SLEEP="5")
+    with pytest.raises(CharacteriseError, match="js_ecrl_xor2 tt: ngspice took more than 0.5 s"):
+        run()
+    assert not (out / "tt" / "js_ecrl_xor2.json").exists()
+
+
+def test_ngspice_missing(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    monkeypatch.setenv("PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
+    out, run = run_with(tmp_path, monkeypatch, GOOD)
+    with pytest.raises(CharacteriseError, match="js_ecrl_xor2 tt: ngspice is not on the PATH"):
+        run()
+    assert not (out / "tt" / "js_ecrl_xor2.json").exists()
+
+
+def test_command_goes_on_past_a_failing_cell(fake_ngspice, monkeypatch, capsys):
+    out, _ = run_with(fake_ngspice, monkeypatch, GOOD)
+    code = characterise.main(["--corner", "tt", "--out", str(out), "--workers", "4", "--transitions-ns", "0.3,2.5",
+                              "--loads-ff", "0.5,5", "--extracted", str(CASES), "js_ecrl_xor2", "js_tap"])
+    printed = capsys.readouterr()
+    assert code == 1
+    assert json.loads((out / "tt" / "js_ecrl_xor2.json").read_text())["cell"] == "js_ecrl_xor2"
+    assert not (out / "tt" / "js_tap.json").exists()
+    assert "1 of 2 runs done on 2 workers" in printed.out
+    assert "characterise: js_tap tt: no netlist" in printed.err
+
+
+@pytest.mark.parametrize("netlist", [None, "wrong_ports.spice"])
+def test_bad_netlist_writes_no_data_file(tmp_path, netlist):
+    extracted = tmp_path / "extracted"
+    extracted.mkdir()
+    if netlist:
+        shutil.copy(CASES / netlist, extracted / "js_ecrl_xor2.spice")
+    out = tmp_path / "char"
+    (out / "tt").mkdir(parents=True)
+    (out / "tt" / "js_ecrl_xor2.json").write_text("{}\n")
+    with pytest.raises(CharacteriseError, match="js_ecrl_xor2 tt: (no netlist|the ports of)"):
+        characterise.characterise("js_ecrl_xor2", "tt", out, SUB_TRANSITIONS, SUB_LOADS, extracted=extracted,
+                                  config=CONFIG)
+    assert not (out / "tt" / "js_ecrl_xor2.json").exists()
+
+
+# one real run
+
+def test_real_run_on_a_sub_grid(tmp_path, monkeypatch):
+    """js_ecrl_xor2's devices at tt in ngspice with the kit's models, on 2 transitions by 2 loads."""
+    monkeypatch.setenv("PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
+    summary = characterise.characterise("js_ecrl_xor2", "tt", tmp_path, SUB_TRANSITIONS, SUB_LOADS,
+                                        extracted=CASES, config=CONFIG)
+    data = json.loads((tmp_path / "tt" / "js_ecrl_xor2.json").read_text())
+    assert summary.points == 4
+    assert set(data) == KEYS
+    assert data["transition_ns"] == list(SUB_TRANSITIONS) and data["load_ff"] == list(SUB_LOADS)
+    assert set(data["input_capacitance_ff"]) == {"A", "A_N", "B", "B_N", "VBN", "PC"}
+    assert all(0 < value["min"] <= value["mean"] <= value["max"] for value in data["input_capacitance_ff"].values())
+    assert set(data["output_capacitance_ff"]) == {"Y", "Y_N"}
+    assert data["waveform"] == waveform()
+
+    for key in ("enable", "disable", "energy"):
+        assert sorted(tuple(entry["when"][pin] for pin in ("A", "B")) for entry in data[key]) == sorted(STATES)
+    for entry in data["enable"] + data["disable"]:
+        for row in entry["delay_ns"]:
+            assert len(row) == 2 and 0 < row[0] < row[1], f"{entry['output']} {entry['when']}: {row}"
+    for entry in data["enable"]:
+        assert all(value > 0 for row in entry["transition_ns"] for value in row)
+    for entry in data["energy"]:
+        for cycle, rise, fall in zip(entry["cycle_fj"], entry["rise_fj"], entry["fall_fj"]):
+            assert all(math.isclose(c, r + f, rel_tol=1e-5) and c > 0 for c, r, f in zip(cycle, rise, fall))

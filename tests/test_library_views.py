@@ -1,0 +1,403 @@
+"""The committed libraries as timing tools see them: arcs and tables of every slice, and what OpenSTA and Yosys say."""
+
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from jouleslice.liberty import LibertyError, read_library
+
+ROOT = Path(__file__).resolve().parents[1]
+LIBRARIES = {"tt": ROOT / "lib" / "jouleslice_tt_1p20V_27C.lib", "ss": ROOT / "lib" / "jouleslice_ss_1p08V_125C.lib"}
+
+LOGIC_CELLS = ("js_ecrl_xor2", "js_ecrl_xor2_iso", "js_pfal_xor2", "js_pfal_xor2_iso")
+TAP = "js_tap"
+LOGIC_INPUTS = ("A", "A_N", "B", "B_N", "PC", "VBN", "VSS")
+TAP_INPUTS = ("PC", "PC0", "PC1", "PC2", "PC3", "VBN", "VSS")
+OUTPUTS = ("Y", "Y_N")
+TRANSITIONS_NS = (0.3, 0.6, 1.2, 2.5, 5.0, 10.0, 25.0)
+LOADS_FF = (0.5, 1.0, 2.0, 5.0, 10.0, 20.0)
+
+# the legal states of XOR2 as Liberty conditions, and the output that rises in each
+STATES = {"!A&A_N&!B&B_N": "Y_N", "!A&A_N&B&!B_N": "Y", "A&!A_N&B&!B_N": "Y_N", "A&!A_N&!B&B_N": "Y"}
+ENABLE, DISABLE = "three_state_enable", "three_state_disable"
+ARCS = {ENABLE: ("positive_unate", ("cell_rise", "rise_transition")), DISABLE: ("negative_unate", ("cell_fall",))}
+POWER_TABLES = ("fall_power", "rise_power")
+TOOL_TIMEOUT_S = 120
+
+
+# arcs and tables
+
+def table_problems(where, tables, kinds, delays):
+    problems = []
+    if sorted(tables) != sorted(kinds):
+        problems.append(f"{where} holds the tables {', '.join(sorted(tables)) or 'none'}, not {', '.join(kinds)}")
+    for kind, table in sorted(tables.items()):
+        if table.index_1 != TRANSITIONS_NS or table.index_2 != LOADS_FF:
+            problems.append(f"{where} {kind} is on {list(table.index_1)} by {list(table.index_2)}, not the full grid")
+        if delays and min(min(row) for row in table.values) <= 0:
+            problems.append(f"{where} {kind} holds a value that is not positive: {min(map(min, table.values)):g}")
+    return problems
+
+
+def logic_problems(cell):
+    problems = []
+    pins = cell.pins
+    if sorted(pins) != sorted(LOGIC_INPUTS + OUTPUTS):
+        problems.append(f"{cell.name} has the pins {' '.join(pins)}")
+    for name in LOGIC_INPUTS:
+        if name in pins and (pins[name].direction != "input" or pins[name].capacitance < 0):
+            problems.append(f"{cell.name} {name}: direction {pins[name].direction}, {pins[name].capacitance:g} fF")
+    for name in OUTPUTS:
+        if name not in pins:
+            continue
+        pin = pins[name]
+        if (pin.direction, pin.three_state) != ("output", "!PC"):
+            problems.append(f"{cell.name} {name}: direction {pin.direction}, three_state {pin.three_state!r}")
+        for arc in pin.timings + pin.powers:
+            if arc.when not in STATES:
+                problems.append(f"{cell.name} {name} has an arc when {arc.when!r}, which is no legal state")
+            elif STATES[arc.when] != name:
+                problems.append(f"{cell.name} {name} has an arc when {arc.when}, "
+                                f"whose true output is {STATES[arc.when]}")
+
+    for when, output in STATES.items():
+        if output not in pins:
+            continue
+        pin = pins[output]
+        for kind, (sense, tables) in ARCS.items():
+            arcs = [arc for arc in pin.timings if arc.when == when and arc.timing_type == kind]
+            where = f"{cell.name} {output} {kind} when {when}"
+            if len(arcs) != 1:
+                problems.append(f"{where}: {len(arcs)} arcs, not one")
+                continue
+            if (arcs[0].related_pin, arcs[0].timing_sense) != ("PC", sense):
+                problems.append(f"{where} is related to {arcs[0].related_pin} and {arcs[0].timing_sense}")
+            problems += table_problems(where, arcs[0].tables, tables, delays=True)
+        others = [arc.timing_type for arc in pin.timings if arc.when == when and arc.timing_type not in ARCS]
+        if others:
+            problems.append(f"{cell.name} {output} has {', '.join(others)} arcs when {when}")
+        powers = [arc for arc in pin.powers if arc.when == when]
+        where = f"{cell.name} {output} internal power when {when}"
+        if len(powers) != 1:
+            problems.append(f"{where}: {len(powers)} groups, not one")
+        elif powers[0].related_pin != "PC":
+            problems.append(f"{where} is related to {powers[0].related_pin}")
+        else:
+            problems += table_problems(where, powers[0].tables, POWER_TABLES, delays=False)
+    return problems
+
+
+def tap_problems(cell):
+    problems = []
+    if sorted(cell.pins) != sorted(TAP_INPUTS):
+        problems.append(f"{cell.name} has the pins {' '.join(cell.pins)}")
+    for pin in cell.pins.values():
+        if pin.direction != "input" or pin.capacitance < 0 or pin.timings or pin.powers:
+            problems.append(f"{cell.name} {pin.name}: direction {pin.direction}, {pin.capacitance:g} fF, "
+                            f"{len(pin.timings)} arcs, {len(pin.powers)} power groups")
+    return problems
+
+
+def view_problems(path):
+    """What keeps a library from the form of the slices; empty when it has it."""
+    try:
+        library = read_library(path)
+    except LibertyError as error:
+        return [str(error)]
+    problems = []
+    if sorted(library.cells) != sorted(LOGIC_CELLS + (TAP,)):
+        problems.append(f"{path} holds the cells {' '.join(library.cells)}")
+    for name in LOGIC_CELLS:
+        if name in library.cells:
+            problems += logic_problems(library.cells[name])
+    if TAP in library.cells:
+        problems += tap_problems(library.cells[TAP])
+    return problems
+
+
+# the tools
+
+def run(argv, folder):
+    """Output of a tool; a tool that cannot run fails the test."""
+    try:
+        return subprocess.run(argv, cwd=folder, capture_output=True, text=True, timeout=TOOL_TIMEOUT_S)
+    except FileNotFoundError:
+        raise AssertionError(f"{argv[0]} is not on PATH, so the library cannot be read with it") from None
+    except subprocess.TimeoutExpired:
+        raise AssertionError(f"{argv[0]} ran for more than {TOOL_TIMEOUT_S} s") from None
+
+
+def disable_arcs(text):
+    """Line numbers of the three_state_disable timing groups, by cell."""
+    lines = text.splitlines()
+    found, cell = {}, None
+    for number, line in enumerate(lines, 1):
+        match = re.fullmatch(r"\s*cell \((\w+)\) \{", line)
+        if match:
+            cell = match[1]
+            found[cell] = []
+        if line.strip() != "timing () {":
+            continue
+        indent = line[:len(line) - len(line.lstrip())]
+        for inner in lines[number:]:
+            if inner == indent + "}":
+                break
+            if re.fullmatch(rf"\s*timing_type : {DISABLE};", inner):
+                found[cell].append(number)
+    return found
+
+
+WARNING = re.compile(r"Warning \d+: (?P<path>.+) line (?P<line>\d+), missing fall_transition\.")
+
+
+def opensta_problems(path, folder):
+    """What OpenSTA prints on reading a library beyond one 'missing fall_transition' warning per disable arc."""
+    script = Path(folder) / "read.tcl"
+    script.write_text(f'read_liberty "{path}"\nputs "cells [llength [get_lib_cells */*]]"\n')
+    done = run(["sta", "-no_init", "-no_splash", "-exit", str(script)], folder)
+    said = [line for line in (done.stdout + done.stderr).splitlines() if line.strip()]
+    arcs = disable_arcs(Path(path).read_text())
+    problems = []
+    if done.returncode != 0 or f"cells {len(arcs)}" not in said:
+        problems.append(f"OpenSTA did not read the {len(arcs)} cells (exit status {done.returncode})")
+    warned = []
+    for line in said:
+        match = WARNING.fullmatch(line)
+        if match and match["path"] == str(path):
+            warned.append(int(match["line"]))
+        elif line != f"cells {len(arcs)}":
+            problems.append(f"OpenSTA: {line}")
+    for cell, lines in arcs.items():
+        wanted = 4 if cell in LOGIC_CELLS else 0
+        if len(lines) != wanted:
+            problems.append(f"{cell} has {len(lines)} disable arcs, not {wanted}")
+        count = sum(line in lines for line in warned)
+        if count != len(lines):
+            problems.append(f"OpenSTA warned of {count} missing fall_transitions in {cell}, not {len(lines)}")
+    known = {line for lines in arcs.values() for line in lines}
+    problems += [f"OpenSTA warned of a missing fall_transition at line {line}, which holds no disable arc"
+                 for line in warned if line not in known]
+    problems += [f"OpenSTA warned twice at line {line}" for line in sorted(set(warned)) if warned.count(line) > 1]
+    return problems
+
+
+def yosys_problems(path, folder):
+    done = run(["yosys", "-p", f"read_liberty -lib {path}"], folder)
+    said = done.stdout + done.stderr
+    imported = re.search(r"^Imported (\d+) cell types from liberty file\.$", said, re.M)
+    problems = [f"Yosys: {line.strip()}" for line in said.splitlines() if re.search(r"warning|error", line, re.I)]
+    if done.returncode != 0 or not imported or int(imported[1]) != len(LOGIC_CELLS) + 1:
+        problems.append(f"Yosys did not import the {len(LOGIC_CELLS) + 1} cells (exit status {done.returncode}, "
+                        f"{imported[0] if imported else 'no import line'})")
+    return problems
+
+
+# the committed libraries
+
+@pytest.mark.parametrize("corner", LIBRARIES)
+def test_committed_library_has_the_arcs_of_every_slice(corner):
+    assert view_problems(LIBRARIES[corner]) == []
+
+
+@pytest.mark.parametrize("corner", LIBRARIES)
+def test_opensta_reads_the_committed_library(corner, tmp_path):
+    assert opensta_problems(LIBRARIES[corner], tmp_path) == []
+
+
+@pytest.mark.parametrize("corner", LIBRARIES)
+def test_yosys_reads_the_committed_library(corner, tmp_path):
+    assert yosys_problems(LIBRARIES[corner], tmp_path) == []
+
+
+def test_every_logic_cell_has_four_disable_arcs():
+    for path in LIBRARIES.values():
+        arcs = disable_arcs(path.read_text())
+        assert {cell: len(lines) for cell, lines in arcs.items()} == {**dict.fromkeys(LOGIC_CELLS, 4), TAP: 0}
+
+
+# edited copies, each just past one rule
+
+TEXT = LIBRARIES["tt"].read_text()
+
+
+def group_span(lines, start):
+    """Index of the line that closes the group opened at lines[start]."""
+    indent = lines[start][:len(lines[start]) - len(lines[start].lstrip())]
+    return next(number for number in range(start + 1, len(lines)) if lines[number] == indent + "}")
+
+
+def find_group(lines, cell, header, contains):
+    """Index of the first line equal to header after cell starts whose group holds a line with contains."""
+    first = lines.index(f"  cell ({cell}) {{")
+    for number in range(first, len(lines)):
+        if lines[number].strip() == header and any(contains in line for line in
+                                                   lines[number:group_span(lines, number) + 1]):
+            return number
+    raise ValueError(f"no {header} holding {contains} in {cell}")
+
+
+def without_group(cell, header, contains):
+    lines = TEXT.splitlines()
+    start = find_group(lines, cell, header, contains)
+    return "\n".join(lines[:start] + lines[group_span(lines, start) + 1:]) + "\n"
+
+
+def with_lines(cell, header, contains, added):
+    """The text with lines added before the closing line of a group."""
+    lines = TEXT.splitlines()
+    place = group_span(lines, find_group(lines, cell, header, contains))
+    return "\n".join(lines[:place] + added + lines[place:]) + "\n"
+
+
+def in_cell(cell, old, new):
+    """The text with the first old in the group of cell replaced by new."""
+    lines = TEXT.splitlines(keepends=True)
+    start = lines.index(f"  cell ({cell}) {{\n")
+    end = next(number for number in range(start + 1, len(lines)) if lines[number] == "  }\n")
+    body = "".join(lines[start:end])
+    assert old in body, old
+    return "".join(lines[:start]) + body.replace(old, new, 1) + "".join(lines[end:])
+
+
+def disable_group(cell="js_pfal_xor2", when="A&!A_N&!B&B_N"):
+    """The lines of the disable arc of a state."""
+    lines = TEXT.splitlines()
+    for number in range(lines.index(f"  cell ({cell}) {{"), len(lines)):
+        if lines[number].strip() == "timing () {":
+            group = lines[number:group_span(lines, number) + 1]
+            if f'        when : "{when}";' in group and f"        timing_type : {DISABLE};" in group:
+                return group
+    raise ValueError(f"no disable arc when {when} in {cell}")
+
+
+def fall_transition(indent="        "):
+    rows = ", \\\n".join(f'{indent}    "{", ".join(["0.1"] * len(LOADS_FF))}"' for _ in TRANSITIONS_NS)
+    return [f"{indent}fall_transition (pc_load) {{", f"{indent}  values ( \\", *f"{rows} \\".split("\n"),
+            f"{indent}  );", f"{indent}}}"]
+
+
+def replace_once(old, new):
+    assert TEXT.count(old) >= 1, old
+    return TEXT.replace(old, new, 1)
+
+
+LOGIC_EDITS = {
+    "a disable arc removed": (
+        lambda: without_group("js_ecrl_xor2_iso", "timing () {", DISABLE),
+        r"js_ecrl_xor2_iso Y three_state_disable when !A&A_N&B&!B_N: 0 arcs, not one"),
+    "an enable arc on the false output": (
+        lambda: with_lines("js_pfal_xor2", "pin (Y) {", "direction : output;",
+                           [line.replace("three_state_disable", "three_state_enable")
+                            .replace("cell_fall", "cell_rise") for line in disable_group(when="!A&A_N&!B&B_N")]),
+        r"js_pfal_xor2 Y has an arc when !A&A_N&!B&B_N, whose true output is Y_N"),
+    "a second disable arc": (
+        lambda: with_lines("js_pfal_xor2", "pin (Y) {", "direction : output;", disable_group()),
+        r"js_pfal_xor2 Y three_state_disable when A&!A_N&!B&B_N: 2 arcs, not one"),
+    "no rise_transition": (
+        lambda: without_group("js_pfal_xor2", "rise_transition (pc_load) {", "values"),
+        r"three_state_enable when !A&A_N&B&!B_N holds the tables cell_rise, not cell_rise, rise_transition"),
+    "a fall_transition on a disable arc": (
+        lambda: with_lines("js_ecrl_xor2", "timing () {", DISABLE, fall_transition()),
+        r"js_ecrl_xor2 Y three_state_disable when !A&A_N&B&!B_N holds the tables cell_fall, fall_transition"),
+    "no internal power": (
+        lambda: without_group("js_ecrl_xor2", "internal_power () {", "A&!A_N&B&!B_N"),
+        r"js_ecrl_xor2 Y_N internal power when A&!A_N&B&!B_N: 0 groups, not one"),
+    "a grid point moved": (
+        lambda: replace_once('index_2 ("0.5, 1, 2, 5, 10, 20");', 'index_2 ("0.5, 1, 2, 5, 10, 21");'),
+        r"cell_rise is on .* by \[0.5, 1.0, 2.0, 5.0, 10.0, 21.0\], not the full grid"),
+    "a zero delay": (
+        lambda: replace_once('"0.070475, ', '"0, '),
+        r"js_ecrl_xor2 Y three_state_disable when !A&A_N&B&!B_N cell_fall holds a value that is not positive: 0"),
+    "a negative transition": (
+        lambda: replace_once('"0.15593, ', '"-0.15593, '),
+        r"three_state_enable when !A&A_N&B&!B_N rise_transition holds a value that is not positive"),
+    "an arc in an illegal state": (
+        lambda: replace_once('when : "A&!A_N&B&!B_N";', 'when : "A&A_N&B&!B_N";'),
+        r"js_ecrl_xor2 Y_N has an arc when 'A&A_N&B&!B_N', which is no legal state"),
+    "an input without a capacitance": (
+        lambda: in_cell("js_pfal_xor2_iso", "    pin (B_N) {\n      direction : input;\n      capacitance : 1.2768;\n",
+                        "    pin (B_N) {\n      direction : input;\n"),
+        r"cell js_pfal_xor2_iso pin B_N has no capacitance"),
+    "an input as an output": (
+        lambda: in_cell("js_ecrl_xor2", "    pin (VBN) {\n      direction : input;",
+                        "    pin (VBN) {\n      direction : output;"),
+        r"js_ecrl_xor2 VBN: direction output"),
+    "the tap left out": (
+        lambda: without_group(TAP, "cell (js_tap) {", "area"),
+        r"holds the cells js_ecrl_xor2 js_ecrl_xor2_iso js_pfal_xor2 js_pfal_xor2_iso$"),
+    "a tap pin as an output": (
+        lambda: in_cell(TAP, "    pin (PC2) {\n      direction : input;", "    pin (PC2) {\n      direction : output;"),
+        r"js_tap PC2: direction output"),
+    "a library cut short": (lambda: "".join(TEXT.splitlines(keepends=True)[:700]), r"the file ends where"),
+}
+
+
+@pytest.mark.parametrize("name", LOGIC_EDITS)
+def test_edited_library_fails(name, tmp_path):
+    edit, message = LOGIC_EDITS[name]
+    text = edit()
+    assert text != TEXT
+    path = tmp_path / "edited.lib"
+    path.write_text(text)
+    problems = view_problems(path)
+    assert any(re.search(message, problem) for problem in problems), problems
+
+
+def test_small_positive_delay_passes(tmp_path):
+    path = tmp_path / "edited.lib"
+    path.write_text(replace_once('"0.070475, ', '"1e-06, '))
+    assert view_problems(path) == []
+
+
+def test_edit_helpers_leave_the_rest():
+    # an empty addition before the closing line gives the library back
+    assert with_lines("js_pfal_xor2", "pin (Y) {", "direction : output;", []) == TEXT
+    # a disable arc is 17 lines: five attributes, a table of seven rows in five lines, and the closing line
+    assert len(without_group("js_ecrl_xor2", "timing () {", DISABLE).splitlines()) == len(TEXT.splitlines()) - 17
+
+
+def write(tmp_path, text):
+    path = tmp_path / "edited.lib"
+    path.write_text(text)
+    return path
+
+
+def test_opensta_check_finds_one_more_warning(tmp_path):
+    path = write(tmp_path, without_group("js_pfal_xor2", "rise_transition (pc_load) {", "values"))
+    problems = opensta_problems(path, tmp_path)
+    assert len(problems) == 1 and "missing rise_transition" in problems[0], problems
+
+
+def test_opensta_check_finds_one_warning_short(tmp_path):
+    path = write(tmp_path, with_lines("js_ecrl_xor2", "timing () {", DISABLE, fall_transition()))
+    assert opensta_problems(path, tmp_path) == [
+        "OpenSTA warned of 3 missing fall_transitions in js_ecrl_xor2, not 4"]
+
+
+def test_opensta_check_finds_a_fifth_disable_arc(tmp_path):
+    path = write(tmp_path, with_lines("js_pfal_xor2", "pin (Y) {", "direction : output;", disable_group()))
+    assert opensta_problems(path, tmp_path) == ["js_pfal_xor2 has 5 disable arcs, not 4"]
+
+
+def test_opensta_check_fails_on_an_unread_library(tmp_path):
+    problems = opensta_problems(write(tmp_path, TEXT[:len(TEXT) // 2]), tmp_path)
+    assert problems and problems[0].startswith("OpenSTA did not read the")
+
+
+def test_yosys_check_fails_on_an_unread_library(tmp_path):
+    problems = yosys_problems(write(tmp_path, TEXT[:len(TEXT) // 2]), tmp_path)
+    assert problems and problems[-1].startswith("Yosys did not import the 5 cells")
+
+
+def test_yosys_check_counts_the_cells(tmp_path):
+    problems = yosys_problems(write(tmp_path, without_group(TAP, "cell (js_tap) {", "area")), tmp_path)
+    assert problems == ["Yosys did not import the 5 cells (exit status 0, Imported 4 cell types from liberty file.)"]
+
+
+@pytest.mark.parametrize("check", [opensta_problems, yosys_problems])
+def test_missing_tool_fails(check, tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(AssertionError, match="is not on PATH"):
+        check(LIBRARIES["tt"], tmp_path)

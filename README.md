@@ -6,8 +6,10 @@ and PFAL XOR2, INV and AND2 slices, each with ordinary NMOS and with isolated NM
 VBN, plus tap, end and fill slices. Every figure it publishes comes from ngspice on the extracted layout, side
 by side with the kit's sg13g2_xor2_1 in the same run.
 
-The first slice, js_ecrl_xor2, is drawn and signed off in its drawn checks. signoff/pending lists every cell,
-bench, fault and study figure that is not built yet.
+The five central slices (js_ecrl_xor2, js_ecrl_xor2_iso, js_pfal_xor2, js_pfal_xor2_iso and js_tap) are
+drawn, pass signoff's drawn checks, and are characterised at tt (1.20 V, 27 C) and ss (1.08 V, 125 C) into
+lib/. signoff/pending lists every cell, bench, fault and study figure that is not built yet, and every check
+that signoff cannot serve for a slice powered by its clock.
 
 ## Set-up on a fresh machine
 
@@ -34,9 +36,10 @@ list after each run.
 | setup | the two virtual environments in build/ |
 | gds | every slice layout into build/gds (layout/build.py) |
 | netlists | xschem netlists of every schematic into build/netlist |
-| lef | LEF of every slice into build/lef (layout/lef.py); `make views` copies them to lef/ |
+| lef | LEF of every slice into build/lef (layout/lef.py) |
 | extract | `signoff extract` for every cell and for sg13g2_xor2_1, into build/extracted |
-| lib | characterisation (not written yet) |
+| lib | characterisation of the extracted slices at tt and ss (jouleslice.characterise), its cross-checks (jouleslice.crosscheck), and Liberty into build/lib (jouleslice.liberty) |
+| views | copies the rebuilt LEF and Liberty to lef/ and lib/, and writes the Verilog models with the delays of the typical library |
 | signoff | `signoff run signoff/jouleslice.toml`, whole |
 | test | the unit tests, then the build and sign-off above |
 
@@ -48,6 +51,6 @@ list after each run.
 | layout/ | template.py (the template's numbers), devices.py (the kit's SG13_dev PCells), slices/, lef.py |
 | jouleslice/ | the flow's Python package |
 | signoff/ | jouleslice.toml, jouleslice.limits.toml, pending |
-| lef/ | committed LEF views |
+| lef/, lib/ | committed LEF and Liberty views, which signoff holds equal to the rebuilt ones |
 | doc/ | template, sizing, design review and CI budget |
 | tests/ | pytest; tests/cases/ for inputs we write, tests/fixtures/ for files from elsewhere, tests/faults/ for patches |
