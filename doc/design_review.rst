@@ -25,10 +25,9 @@ for the wrong reason, and low where only the budget or the report is affected.
      - medium
      - The logic check uses our own vectors. Inputs are set in a PC-low step marked ``?``, which is not
        judged, and the next step raises PC and is judged. No data arc is characterised with PC high.
-     - The vectors of every logic slice are in signoff/jouleslice.toml, and signoff's logic check passes the
-       ECRL slices with them at tt and ss. The PFAL slices stand as ``jouleslice:logic:js_pfal_xor2/*`` and
-       ``jouleslice:logic:js_pfal_xor2_iso/*`` (case P2). signoff's demand for data arcs stands as the
-       'tool:' row ``jouleslice:liberty:*/complete``.
+     - The vectors of every logic slice are in signoff/jouleslice.toml, and signoff's logic check passes
+       every logic slice with them at tt and ss. signoff's demand for data arcs stands as the 'tool:' row
+       ``jouleslice:liberty:*/complete``.
    * - R2
      - An ECRL output discharges only through its PMOS when PC falls, which turns off near abs(Vtp). No 10%
        or 20% slew threshold is reached, and the output keeps 35 to 45% of the supply.
@@ -144,11 +143,10 @@ for the wrong reason, and low where only the budget or the report is affected.
      - The PFAL rows of the specification stand as ``jouleslice:spec:pfal_xor2_*`` and
        ``jouleslice:spec:pfal_xor2_iso_*``, with this finding in their reasons.
    * - P2
-     - signoff's logic deck raises PC in 83 ps. The charge left on the last true output then wins the latch
-       of a PFAL slice over its tree, and the slice keeps its old state at tt and ss. A power-clock edge
-       takes 2.95 ns or more.
+     - signoff's logic deck raised PC in 85 ps by default. The charge left on the last true output then won
+       the latch of a PFAL slice over its tree, and the slice kept its old state at tt and ss. A power-clock
+       edge takes 2.95 ns or more, and the library starts at 0.3 ns.
      - medium
-     - None in the circuit yet. With the Liberty the logic deck changed its timing and the slices still
-       fail (0.115 V after 2.2 ns at tt). A probe with a 30 ns step, before the Liberty existed, passed
-       js_pfal_xor2 at tt and ss and failed js_pfal_xor2_iso at ss.
-     - ``jouleslice:logic:js_pfal_xor2/*`` and ``jouleslice:logic:js_pfal_xor2_iso/*``.
+     - The logic deck drives its edges with a two-hundredth of its step, so every logic slice is given a step
+       of 200 ns, which makes the PC transition 1 ns, inside the library's range. The circuit is unchanged.
+     - signoff's logic items of js_pfal_xor2 and js_pfal_xor2_iso at tt and ss, which pass.
