@@ -24,7 +24,7 @@ these figures against calculations and simulations of our own, at one point each
      - a second transient deck of our own
    * - PC input capacitance
      - every logic slice
-     - a sum by hand of the wells, the wiring and the devices that PC charges
+     - a hand calculation of the wells, the wiring and the devices that PC charges
 
 ``python3 -m jouleslice.crosscheck --corner tt`` reads the data files in build/char/tt, runs ngspice once for
 the energy and once for each logic slice on build/extracted, takes each slice's fixture (the well junctions
@@ -286,9 +286,10 @@ PC input capacitance
 
 The characteriser ramps PC from 0 V to the supply with the outputs unloaded and the inputs at a legal
 state, holds it, and divides the charge drawn from PC by the swing. signoff's arcs check measures the same
-figure with a PC edge of about 85 ps, which no power-clock has. For js_pfal_xor2 at tt it reads 8.6 to
-9.3 fF against the characterised 14.09 fF, while the other cells agree within its factor of 1.35. We sum
-the figure by hand for every logic slice, and this sum stands in for that item.
+figure with the edges of its own deck. With its default step of 6 ns that edge took about 85 ps, and for
+js_pfal_xor2 at tt it read 8.6 to 9.3 fF against the characterised 14.09 fF. With the 200 ns step that the
+configuration now gives every logic slice, all four agree within its factor of 1.35. The hand calculation
+below checks the figure of every logic slice more tightly.
 
 Charge that goes into capacitances depends only on where each node starts and ends, so the sum follows PC
 from 0 V to the supply through operating points, one DC sweep of 24 steps for each legal state. A DC sweep

@@ -4,7 +4,8 @@ The energy per power-clock cycle of js_ecrl_xor2 is set against the RC circuit o
 Circuits (Section II), with C summed from the extracted netlist and R taken at every bias from a DC table, and
 its three-state output capacitance against the small-signal capacitance of Y with PC low. The delays of
 js_ecrl_xor2 and js_pfal_xor2 at one point come from a second transient deck of our own, and the PC input
-capacitance of every logic slice is summed by hand from the wells, the wiring and the devices that PC charges.
+capacitance of every logic slice is set against a hand calculation of the wells, the wiring and the devices that PC
+charges.
 """
 
 import argparse
@@ -770,7 +771,7 @@ def report(rows, hand, corner):
     return "\n".join(lines + table(rows))
 
 
-# delays from a second simulation, and the PC load by hand
+# delays from a second simulation, and the PC load from a hand calculation
 
 def true_output(state):
     return "Y" if state[0] ^ state[1] else "Y_N"
@@ -1151,7 +1152,7 @@ def delay_report(rows, corner):
 def pc_report(rows, loads, characterised, corner):
     _, supply, temperature = CORNERS[corner]
     lines = [f"PC input capacitance at {corner} ({supply:.2f} V, {temperature} C), charge over the swing 0 to "
-             f"{supply:.2f} V with the outputs unloaded, by hand"]
+             f"{supply:.2f} V with the outputs unloaded, hand calculation"]
     header = ("Cell", "State", "Wells", "PC wiring", "Slice wiring", "Devices", "Total", "Nodes with PC")
     cells = [header]
     for cell, by_state in loads.items():

@@ -784,7 +784,7 @@ def test_delay_report():
     assert "Second run" in text and "js_pfal_xor2 rise transition, A=1 B=0" in text
 
 
-# the PC load by hand
+# the PC load from a hand calculation
 
 ISO_FIXTURE = """
 Rwell1_pc PC well1_n 1488.4
