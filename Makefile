@@ -5,7 +5,7 @@ SHELL := /bin/bash
 .DEFAULT_GOAL := all
 
 export PDK := ihp-sg13g2
-export PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 
 CELLS := js_ecrl_xor2 js_ecrl_xor2_iso js_pfal_xor2 js_pfal_xor2_iso js_tap
 KIT_CELLS := sg13g2_xor2_1
