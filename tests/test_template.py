@@ -237,3 +237,38 @@ def test_build_writes_top_cell(built_slices):
     top = layout.top_cells()[0]
     outline = kdb.Region(top.begin_shapes_rec(layout.layer(189, 0)))
     assert outline.bbox() == kdb.Box(0, 0, 6720, 12600)
+
+
+# the floorplan rows against the drawn js_pfal_xor2_iso
+
+def activ_boxes(gds, cell):
+    """Bounding boxes in um of the merged Activ pieces of a cell, apart from the ties under the VSS rails."""
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    top = layout.cell(cell)
+    activ = kdb.Region(top.begin_shapes_rec(layout.layer(1, 0))).merged()
+    rail = TEMPLATE.tie_activ_margin_um + TEMPLATE.tie_activ_height_um
+    boxes = []
+    for polygon in activ.each():
+        box = polygon.bbox()
+        x0, y0, x1, y1 = (round(value * layout.dbu, 3) for value in (box.left, box.bottom, box.right, box.top))
+        if y1 <= rail + 1e-6 or y0 >= TEMPLATE.slice_height_um - rail - 1e-6:
+            continue
+        boxes.append((x0, y0, x1, y1))
+    return sorted(boxes)
+
+
+def row_boxes(rows):
+    return sorted((round(row.x0, 3), round(row.y0, 3), round(row.x1, 3), round(row.y1, 3)) for row in rows)
+
+
+def test_floorplan_rows_are_the_drawn_slice(built_slices):
+    drawn = activ_boxes(built_slices / "js_pfal_xor2_iso.gds", "js_pfal_xor2_iso")
+    assert drawn == row_boxes(template.PFAL_XOR2_ISO_ROWS)
+
+
+def test_a_moved_row_is_seen(built_slices):
+    moved = [dataclasses.replace(row, x0=row.x0 + 0.005, x1=row.x1 + 0.005) if row.name == "latch" else row
+             for row in template.PFAL_XOR2_ISO_ROWS]
+    drawn = activ_boxes(built_slices / "js_pfal_xor2_iso.gds", "js_pfal_xor2_iso")
+    assert drawn != row_boxes(moved)
