@@ -4,7 +4,8 @@ CI budget
 CI runs ``bash .ci/run``, which installs what the flow uses and then runs ``make test``. It must end within
 60 minutes on a machine that may have only two cores. The table gives the time of each make target, run one
 after the other in a fresh clone with an empty HOME on an 8-core machine, each target after the ones above
-it, so every row counts only its own work. CPU-minutes are user plus system time.
+it, so every row counts only its own work. The characterisation ran with two workers (``WORKERS=2``), as on
+a two-core machine, while another CI run shared the machine. CPU-minutes are user plus system time.
 
 .. list-table::
    :header-rows: 1
@@ -15,40 +16,42 @@ it, so every row counts only its own work. CPU-minutes are user plus system time
      - CPU-minutes
      - Main cost
    * - setup
-     - 14.8
-     - 0.41
+     - 13.7
+     - 0.37
      - uv creating both environments and fetching their packages
    * - netlists
-     - 1.2
+     - 1.9
      - 0.02
      - five xschem runs
    * - gds
-     - 38.4
+     - 50.5
      - 0.67
      - one run of the layout environment for all five slices, most of it in loading gdsfactory
    * - lef
-     - 2.2
-     - 0.04
+     - 1.7
+     - 0.03
      - five KLayout scripts
    * - extract
-     - 2.2
+     - 2.3
      - 0.11
      - signoff extract of the five slices and sg13g2_xor2_1
    * - lib
-     - 0.0
-     - 0.00
-     - nothing yet
+     - 189.0
+     - 5.39
+     - ten ngspice processes (five cells at two corners), about 6.6 CPU-minutes of which is the
+       characterisation, then the cross-checks and the two libraries
    * - unit
-     - 128.5
-     - 2.18
-     - one build of every slice shared by the tests, the well and isolation checks, and the Verilog tests
+     - 121.1
+     - 2.05
+     - one build of every slice shared by the tests, the well and isolation checks, the Verilog tests and
+       the cross-check tests
    * - signoff
-     - 70.5
-     - 1.68
-     - the kit's KLayout DRC of five slices, and the bias_short fault, which repeats lvs in a copy
+     - 48.4
+     - 1.54
+     - the kit's KLayout DRC of five slices, the re-simulation of the models, and the bias_short fault,
+       which repeats lvs in a copy
 
-The whole of ``.ci/run`` on a fresh clone of the commit that added the five central slices, with an empty
-HOME, took 433 s of wall time on this 8-core machine (459 s user and 25 s system time), of which ``make test``
-took 426 s. The layout and the tests have since been changed to draw the slices once for each run, which the
-table above measures. Two cores would not lengthen it much, because the targets run one at a time and only
-signoff's checks use more than one core.
+The whole of ``.ci/run`` on a fresh clone of the commit that added the characterisation, with an empty HOME,
+took 317 s of wall time on this 8-core machine (586 s user and 30 s system time), of which ``make test`` took
+309 s. On two cores the characterisation takes about 3.5 minutes of wall time instead of about one, so CI
+stays near 8 minutes, well inside its 60.
