@@ -38,8 +38,8 @@ a two-core machine, while another CI run shared the machine. CPU-minutes are use
    * - lib
      - 189.0
      - 5.39
-     - ten ngspice processes (five cells at two corners), about 6.6 CPU-minutes of which is the
-       characterisation, then the cross-checks and the two libraries
+     - the characterisation in ten ngspice processes (five cells at two corners), then the cross-checks
+       and the two libraries
    * - unit
      - 121.1
      - 2.05
