@@ -174,7 +174,8 @@ capacitance is the imaginary part of the admittance of Y at 10 MHz divided by 2 
 swing is the charge over swing. The real part is left out. When Y is false its tree holds it to VSS. When Y
 is true the PMOS on Y conducts into PC above about 0.5 V, and above about 0.9 V its drain junction is
 forward-biased into the NWell on PC (0.09 S at 1.20 V). A charge measured with a full-swing ramp would
-therefore be mostly conduction.
+therefore be mostly conduction. The characteriser ramps Y over the first tenth of the supply only, and the
+library keeps the least value over the four states.
 
 .. list-table::
    :header-rows: 1
