@@ -14,11 +14,11 @@ import os
 import re
 import sys
 import time
-import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from jouleslice import config as configuration
 from jouleslice import spice
 from jouleslice.spice import CORNERS
 
@@ -125,23 +125,11 @@ def check_netlist(path, cell):
 
 
 def read_fixture(config, cell):
-    """The SPICE lines that the sign-off configuration places around the cell, empty when it has none.
-
-    signoff simulates the cell with them (the well junctions on PC), so the benches carry them too.
-    """
-    if not config.is_file():
-        raise CharacteriseError(f"no configuration {config}")
+    """The SPICE lines that the sign-off configuration places around the cell, empty when it has none."""
     try:
-        data = tomllib.loads(config.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise CharacteriseError(f"cannot read {config}: {error}") from None
-    library = data.get("library", {})
-    entries = [entry for entry in data.get("cell", []) if entry.get("name") == cell]
-    if not entries and cell not in library.get("cells", []):
-        raise CharacteriseError(f"{config} does not list {cell}")
-    if entries and "fixture" in entries[0]:
-        return entries[0]["fixture"]
-    return library.get("fixture", "")
+        return configuration.fixture(config, cell)
+    except configuration.ConfigError as error:
+        raise CharacteriseError(str(error)) from None
 
 
 def pwl_lines(name, plus, minus, points, per_line=6):

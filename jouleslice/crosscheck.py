@@ -13,11 +13,14 @@ import json
 import math
 import re
 import sys
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from jouleslice import config as configuration
 from jouleslice import spice, wells
+from jouleslice.characterise import STATES as LEGAL_STATES
+from jouleslice.characterise import true_output
+from jouleslice.characterise import when as levels
 from jouleslice.spice import CORNERS
 
 CELL = "js_ecrl_xor2"
@@ -33,7 +36,6 @@ LOAD_FF = 5.0
 EDGE_SHARE = 0.5903
 HOLD_EDGES = 5
 SETTLE_NS = 2.0
-LEGAL_STATES = ((0, 0), (0, 1), (1, 1), (1, 0))
 
 # relative tolerances of the figures
 TOLERANCES = {"rise": 0.15, "fall": 0.15, "cycle": 0.15, "slope": 0.20, "output_capacitance": 0.20,
@@ -156,18 +158,10 @@ def parse_netlist(text, cell=CELL):
 
 def read_fixture(config, cell=CELL):
     """The SPICE lines that the sign-off configuration places around the cell, empty when it has none."""
-    if not config.is_file():
-        raise CrosscheckError(f"no configuration {config}")
     try:
-        data = tomllib.loads(config.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise CrosscheckError(f"cannot read {config}: {error}") from None
-    entries = [entry for entry in data.get("cell", []) if isinstance(entry, dict) and entry.get("name") == cell]
-    if entries and "fixture" in entries[0]:
-        return entries[0]["fixture"]
-    if not entries and cell not in data.get("library", {}).get("cells", []):
-        raise CrosscheckError(f"{config} does not list {cell}")
-    return data.get("library", {}).get("fixture", "")
+        return configuration.fixture(config, cell)
+    except configuration.ConfigError as error:
+        raise CrosscheckError(str(error)) from None
 
 
 def fixture_elements(fixture):
@@ -211,10 +205,6 @@ def fixture_copy(fixture):
 
 
 # the one ngspice run
-
-def levels(state):
-    a, b = state
-    return {"A": a, "A_N": 1 - a, "B": b, "B_N": 1 - b}
 
 
 def instance(device):
@@ -772,9 +762,6 @@ def report(rows, hand, corner):
 
 
 # delays from a second simulation, and the PC load from a hand calculation
-
-def true_output(state):
-    return "Y" if state[0] ^ state[1] else "Y_N"
 
 
 def delay_times(corner):

@@ -12,8 +12,9 @@ import shutil
 import subprocess
 import sys
 import tempfile
-import tomllib
 from pathlib import Path
+
+from jouleslice import config as configuration
 
 KIT = "ihp-sg13g2"
 XSCHEM_TIMEOUT_S = 120
@@ -40,16 +41,12 @@ def symbol_pins(symbol):
 
 def expected_ports(config, cell):
     """Port order given for a cell in the sign-off configuration, or None when the cell is not listed."""
-    if not config.is_file():
-        raise NetlistError(f"no configuration {config}")
     try:
-        data = tomllib.loads(config.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise NetlistError(f"cannot read {config}: {error}") from None
-
-    for entry in data.get("cell", []):
-        if entry.get("name") == cell and "ports" in entry:
-            return entry["ports"].split()
+        entry = configuration.cell_entry(configuration.load(config), cell)
+    except configuration.ConfigError as error:
+        raise NetlistError(str(error)) from None
+    if entry and "ports" in entry:
+        return entry["ports"].split()
     return None
 
 

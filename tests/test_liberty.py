@@ -354,7 +354,7 @@ def test_missing_json(characterised, capsys):
     status, out = write(characterised)
     said = capsys.readouterr().err
     assert status == 1 and not out.exists()
-    assert f"js_ecrl_xor2.json does not exist; characterise js_ecrl_xor2 at tt first" in said
+    assert "js_ecrl_xor2.json does not exist; characterise js_ecrl_xor2 at tt first" in said
 
 
 def test_garbled_json(characterised, capsys):

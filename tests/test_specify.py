@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from jouleslice import liberty, specify, verilog
-from jouleslice.liberty import Table, figure, read_library
+from jouleslice.liberty import Table, figure
 from jouleslice.specify import SpecifyError, library_arcs, picoseconds
 from jouleslice.verilog import Arc
 
