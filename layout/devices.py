@@ -1,8 +1,7 @@
-"""The kit's SG13_dev transistors as gdsfactory components, and the boxes, cuts and pins that slices draw.
-
-The transistors come from the kit's own PCells, run in KLayout and copied shape by shape into a component,
-so Magic and the kit's decks see exactly what the kit draws. The PCells' pin and text shapes are left out,
-because every port of a slice is labelled on its own metal in the slice's top cell.
+"""This module makes the kit's SG13_dev transistors into gdsfactory components and draws the boxes, cuts and
+pins of the slices. The transistors come from the kit's own PCells, run in KLayout and copied shape by shape
+into a component, so Magic and the kit's decks see exactly what the kit draws. The PCells' pin and text
+shapes are left out, because every port of a slice is labelled on its own metal in the slice's top cell.
 """
 
 import os
@@ -17,17 +16,26 @@ from ihp.cells.via_stacks import via_array
 from ihp.tech import LAYER
 
 from layout import template
+from layout.rules import rule
+from layout.template import CNT_A
 
 ihp.PDK.activate()
 
 KIT_LIBRARY = "SG13_dev"
 KIT_TECHNOLOGY = "sg13g2"
 
-# cut sizes and spaces of the SG13G2 Layout Rules (Cnt.a, Cnt.b, V1.a, V1.b, Vn.a, Vn.b)
+# SG13G2 Layout Rules, um
+CNT_B = rule("Cnt_b")
+V1_A = rule("V1_a")
+V1_B = rule("V1_b")
+VN_A = rule("Vn_a")
+VN_B = rule("Vn_b")
+
+# cut sizes and spaces
 CUTS = {
-    "Cont": (0.16, 0.18),
-    "Via1": (0.19, 0.22),
-    "Via2": (0.19, 0.22),
+    "Cont": (CNT_A, CNT_B),
+    "Via1": (V1_A, V1_B),
+    "Via2": (VN_A, VN_B),
 }
 
 # PCell layers that stay out of our layouts: pin purpose and the kit's device text

@@ -1,8 +1,7 @@
-"""The isolated PWell of an _iso slice: nBuLay under the NMOS, the unbroken ring of NWell over nBuLay around
-them with its N+ ties wired to the PC bar, and the P+ tie that joins the PWell to the VBN bar.
-
-Every box comes from the template's iso_boxes(), so a slice only chooses where its ties sit. The slice adds
-the returned component at the origin of its own outline, with frame() and pmos_pair() drawn beside it.
+"""This module draws the isolated PWell of an _iso slice. nBuLay lies under the NMOS, an unbroken ring of
+NWell over nBuLay surrounds them with N+ ties wired to the PC bar, and a P+ tie joins the PWell to the VBN bar.
+Every box comes from the template's iso_boxes(), so a slice only chooses where its ties sit and adds the
+returned component at the origin of its own outline.
 """
 
 import math
@@ -11,24 +10,23 @@ import gdsfactory as gf
 from ihp.tech import LAYER
 
 from layout import template
-from layout.devices import add_box, add_cut, snap
+from layout.devices import CNT_B, add_box, add_cut, snap
 from layout.parts import VIA_LANDING_HALF_Y
-from layout.template import NMOSI_TIE_AREA, NW_E, PSD_C1
+from layout.template import CNT_A, CNT_C, NMOSI_TIE_AREA, NW_E, PSD_C1
 
 T = template.TEMPLATE
 BOXES = template.iso_boxes(T)
 WINDOW = tuple(round(value, 3) for value in BOXES["active_window"])
 
-TIE_HEIGHT = 0.30            # Activ of every tie, two contact enclosures (Cnt.c) and a contact
+TIE_HEIGHT = CNT_A + 2 * CNT_C  # Activ of every tie
 RING_TIE_LENGTH = 0.66       # two contacts
-CONT_PITCH = 0.34            # Cnt.a and Cnt.b
+CONT_PITCH = CNT_A + CNT_B
 METAL2_LANDING_HEIGHT = 0.50  # Via1 and Via2 on one Metal2 landing of at least the Metal2 minimum area
 
 
 def _tie_contacts(c, x0, x1, y):
     """As many contacts as fit along a tie Activ from x0 to x1, centred on it."""
-    size, enclosure = 0.16, 0.07
-    columns = max(1, math.floor((x1 - x0 - 2 * enclosure - size) / CONT_PITCH) + 1)
+    columns = max(1, math.floor((x1 - x0 - 2 * CNT_C - CNT_A) / CONT_PITCH) + 1)
     add_cut(c, "Cont", (x0 + x1) / 2, y, columns=columns)
 
 
@@ -60,9 +58,8 @@ def isolated_pwell(pwell_tie_x0_um: float = WINDOW[0], pwell_tie_x1_um: float = 
     from nBuLay and nmosi.c from the ring. The VBN tie takes the bottom of that window under the VBN bar.
     Its P+ Activ runs from pwell_tie_x0_um to pwell_tie_x1_um and is info["pwell_tie_um"], its Metal1 has the
     same box, its pSD reaches info["pwell_tie_psd_top_um"], and a Metal2 landing of info["pwell_tie_metal2_um"]
-    at pwell_tie_via_x_um carries Via1 and Via2 up to the bar. Above the tie, keep N+Activ 0.18 um from that
-    pSD (pSD.d), NFET gates 0.30 um (pSD.j), Metal1 0.18 um from the tie's Metal1 (M1.b) and Metal2 0.21 um
-    from its landing (Mn.b).
+    at pwell_tie_via_x_um carries Via1 and Via2 up to the bar. Above the tie, keep N+Activ pSD.d and NFET
+    gates pSD.j from that pSD, Metal1 M1.b from the tie's Metal1 and Metal2 Mn.b from its landing.
 
     Each ring tie is an N+ Activ of RING_TIE_LENGTH centred at one x of ring_tie_x_um on the ring's top
     side, with a Metal2 wire of info["ring_tie_metal2_um"] at that x straight up to Via2 on the PC bar.

@@ -1,4 +1,4 @@
-"""Write the LEF 5.8 CLASS BLOCK abstract of one GDS cell; SIZE is the prBoundary's (189/0), else the cell's bounding box."""
+"""Write the LEF 5.8 CLASS BLOCK abstract of one GDS cell."""
 
 import argparse
 import os
@@ -11,6 +11,7 @@ import klayout.db as db
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from jouleslice.gds import GdsError, read_cell  # noqa: E402
+from layout.rules import rule  # noqa: E402
 
 # LEF name, GDS layer number; drawn metal is datatype 0
 METALS = [
@@ -25,7 +26,7 @@ METALS = [
 DRAWN = 0
 LABEL_DATATYPES = (25, 2)
 BOUNDARY = (189, 0)
-GRID_NM = 5
+GRID_NM = round(rule("grid") * 1000)
 
 # direction of every port name of the library, in port order
 DEFAULTS = {

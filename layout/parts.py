@@ -1,26 +1,34 @@
-"""Pieces that every slice draws the same way: the frame of rails, bars, pins and outline, contacts and vias
-on gates and strips, and the cross-coupled PMOS pair under the PC bar."""
+"""Pieces that every slice draws the same way."""
 
 from ihp.tech import LAYER
 
 from layout import devices, template
-from layout.devices import add_box, add_cut, add_pin
-from layout.template import CNT_E, GAT_B, M1_B, MN_B, NW_C, NW_E
+from layout.devices import V1_A, VN_A, add_box, add_cut, add_pin
+from layout.rules import rule
+from layout.template import CNT_A, CNT_C, CNT_E, GAT_B, M1_B, MN_A, MN_B, NW_C, NW_E
 
 T = template.TEMPLATE
 
-CONT_HALF = 0.08            # Cnt.a
-POLY_PAD_HALF = 0.15        # Cnt.a and Cnt.d
-POLY_BAR_HALF = 0.065       # Gat.a
+# SG13G2 Layout Rules, um
+CNT_D = rule("Cnt_d")       # GatPoly enclosure of Cont
+GAT_A = rule("Gat_a")
+M1_C1 = rule("M1_c1")       # Metal1 endcap enclosure of Cont
+PSD_C = rule("pSD_c")       # pSD enclosure of P+Activ in NWell
+V1_C = rule("V1_c")         # Metal1 enclosure of Via1
+V1_C1 = rule("V1_c1")       # Metal1 endcap enclosure of Via1
+
+CONT_HALF = CNT_A / 2
+POLY_PAD_HALF = CNT_A / 2 + CNT_D
+POLY_BAR_HALF = GAT_A / 2
 PAD_HALF_X = 0.15           # Metal1 under a contact with a Via1 on it, M1.d
 PAD_HALF_Y = 0.16
 VIA_LANDING_HALF_X = 0.16   # Metal1 holding a Via1 on a source or drain, M1.d
-VIA_LANDING_HALF_Y = 0.145  # V1.c1
-WIRE_HALF = 0.10            # Mn.a
-LINK_HEIGHT = 0.21          # Metal1 link holding a Via1, V1.c
+VIA_LANDING_HALF_Y = V1_A / 2 + V1_C1
+WIRE_HALF = MN_A / 2
+LINK_HEIGHT = V1_A + 2 * V1_C  # Metal1 link holding a Via1
 STRAP_WIDTH = 0.30
 OVERLAP = 0.01              # shapes that join overlap by this much
-VIA3_HALF = 0.095           # Vn.a
+VIA3_HALF = VN_A / 2
 
 
 def device(component, cell, x, y):
@@ -73,7 +81,7 @@ def pmos_pair(c, p, pi):
     link_top = activ_bottom - M1_B
     below = link_top - LINK_HEIGHT / 2
     add_box(c, LAYER.Metal1drawing, T.pin_y_x_um - VIA_LANDING_HALF_Y, link_top - LINK_HEIGHT,
-            (gate[1][0] + gate[1][1]) / 2 + CONT_HALF + 0.05, link_top)
+            (gate[1][0] + gate[1][1]) / 2 + CONT_HALF + M1_C1, link_top)
     add_box(c, LAYER.Metal1drawing, diffusion[0] - CONT_HALF, link_top - OVERLAP, diffusion[0] + CONT_HALF,
             strip_bottom + OVERLAP)
     add_cut(c, "Via1", T.pin_y_x_um, below)
@@ -96,8 +104,8 @@ def pmos_pair(c, p, pi):
             diffusion[1] + VIA_LANDING_HALF_Y, T.pc_bar_y_um + 0.25)
     add_cut(c, "Via2", diffusion[1], T.pc_bar_y_um)
 
-    # NWell tie to PC, past the PMOS drain and its pSD (pSD.c 0.18, pSD.d1)
-    tie_x0 = diffusion[2] + 0.15 + 0.18 + 0.13
+    # NWell tie to PC, right of the PMOS drain's pSD with more than pSD.d1 between
+    tie_x0 = diffusion[2] + CONT_HALF + CNT_C + PSD_C + 0.13
     tie_x1 = tie_x0 + 0.66
     tie_x = (tie_x0 + tie_x1) / 2
     y = T.pc_bar_y_um

@@ -1,47 +1,50 @@
-"""The slice template: every number that slices, the tap and the array generator share.
+"""The slice template holds every number that slices, the tap and the array generator share.
 
-Each margin is kept against a rule of the SG13G2 Layout Rules, whose value is held below under the rule's
-name. violations() checks a set of template values against those rules, and floorplan_violations() checks
-that the device rows of a slice fit the isolated PWell that the template leaves room for. It is plain Python,
-so the flow's Python 3.11 and the tests import it without gdsfactory.
+Each margin is kept against a rule of the SG13G2 Layout Rules, whose value is read by name from the kit's
+technology file, and the checks below report every rule that a set of template values or a floorplan breaks.
+The module is plain Python, so the flow's Python 3.11 and the tests import it without gdsfactory.
 """
 
 import math
 from collections.abc import Mapping
 from dataclasses import asdict, dataclass, fields
 
-# SG13G2 Layout Rules, um and um2
+from layout.rules import rule
 
-NW_B = 0.62        # NW.b, NWell space or notch (same net)
-NW_B1 = 1.80       # NW.b1, PWell width between NWell regions (different net)
-NW_C = 0.31        # NW.c, NWell enclosure of P+Activ
-NW_D = 0.31        # NW.d, NWell space to external N+Activ
-NW_E = 0.24        # NW.e, NWell enclosure of NWell tie
-NW_F = 0.24        # NW.f, NWell space to substrate tie
-NBL_B = 1.50       # NBL.b, nBuLay space (same net)
-NBL_C = 3.20       # NBL.c, PWell width between nBuLay regions (different net)
-NBL_D = 2.20       # NBL.d, PWell width between nBuLay and NWell (different net)
-NBL_E = 1.00       # NBL.e, nBuLay space to unrelated N+Activ
-NBL_F = 0.50       # NBL.f, nBuLay space to unrelated P+Activ
-NMOSI_B = 1.24     # nmosi.b, nBuLay enclosure of Iso-PWell-Activ
-NMOSI_C = 0.39     # nmosi.c, NWell space to Iso-PWell-Activ
-NMOSI_D = 0.62     # nmosi.d, NWell-nBuLay ring width
-NMOSI_TIE_AREA = 50.0  # nmosi note 4, isolated PWell area for each PWell tie
+# SG13G2 Layout Rules, um
+NW_B = rule("NW_b")            # NWell space or notch (same net)
+NW_B1 = rule("NW_b1")          # PWell width between NWell regions (different net)
+NW_C = rule("NW_c")            # NWell enclosure of P+Activ
+NW_D = rule("NW_d")            # NWell space to external N+Activ
+NW_E = rule("NW_e")            # NWell enclosure of NWell tie
+NW_F = rule("NW_f")            # NWell space to substrate tie
+NBL_B = rule("NBL_b")          # nBuLay space (same net)
+NBL_C = rule("NBL_c")          # PWell width between nBuLay regions (different net)
+NBL_D = rule("NBL_d")          # PWell width between nBuLay and NWell (different net)
+NBL_E = rule("NBL_e")          # nBuLay space to unrelated N+Activ
+NBL_F = rule("NBL_f")          # nBuLay space to unrelated P+Activ
+NMOSI_B = rule("nmosi_b")      # nBuLay enclosure of Iso-PWell-Activ
+NMOSI_C = rule("nmosi_c")      # NWell space to Iso-PWell-Activ
+NMOSI_D = rule("nmosi_d")      # NWell-nBuLay ring width
+ACT_B = rule("Act_b")
+GAT_B = rule("Gat_b")
+CNT_A = rule("Cnt_a")
+CNT_C = rule("Cnt_c")          # Activ enclosure of Cont
+CNT_E = rule("Cnt_e")          # Cont on GatPoly space to Activ
+M1_B = rule("M1_b")
+M1_E = rule("M1_e")            # Metal1 space next to a wide line
+MN_A = rule("Mn_a")
+MN_B = rule("Mn_b")
+MN_E = rule("Mn_e")            # Metal(n) space next to a wide line
+PSD_B = rule("pSD_b")
+PSD_C1 = rule("pSD_c1")        # pSD enclosure of P+Activ in PWell
+PSD_D = rule("pSD_d")          # pSD space to unrelated N+Activ in PWell
+PSD_J = rule("pSD_j")          # pSD space to NFET gate
+GRID = rule("grid")            # shape grid
+
+# SG13G2 Layout Rules, limits that the technology file does not hold
+NMOSI_TIE_AREA = 50.0  # nmosi note 4, isolated PWell area for each PWell tie, um2
 NBULAY_NWELL = 3.0     # Layout Rules 4.2, NWell this wide gets nBuLay
-ACT_B = 0.21       # Act.b
-GAT_B = 0.18       # Gat.b
-CNT_A = 0.16       # Cnt.a
-CNT_C = 0.07       # Cnt.c, Activ enclosure of Cont
-CNT_E = 0.14       # Cnt.e, Cont on GatPoly space to Activ
-M1_B = 0.18        # M1.b
-M1_E = 0.22        # M1.e, Metal1 space next to a wide line
-MN_A = 0.20        # Mn.a
-MN_B = 0.21        # Mn.b
-MN_E = 0.24        # Mn.e, Metal(n) space next to a wide line
-PSD_B = 0.31       # pSD.b
-PSD_C1 = 0.03      # pSD.c1, pSD enclosure of P+Activ in PWell
-PSD_D = 0.18       # pSD.d, pSD space to unrelated N+Activ in PWell
-PSD_J = 0.30       # pSD.j, pSD space to NFET gate
 
 # The kit's DRC deck grows nBuLay from NWell shrunk by 1.495 um per side, so NWell lower than this gets none.
 NBULAY_NWELL_LIMIT = 2.99
@@ -57,7 +60,7 @@ class Template:
     # grid and size
     x_grid_um: float = 0.48
     y_grid_um: float = 0.42
-    shape_grid_um: float = 0.005
+    shape_grid_um: float = GRID
     bit_pitch_um: float = 6.72
     slice_height_um: float = 12.60
     tap_width_um: float = 4.80

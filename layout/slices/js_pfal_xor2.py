@@ -1,10 +1,7 @@
-"""The PFAL XOR2 slice js_pfal_xor2, with its NMOS bodies on the substrate.
-
-The NMOS sit in three strips of shared diffusion. From the bottom: MN5 and MN6 on a common PC drain, then
-MN3, MN2, MN1 and MN4 as Y_N, m1, Y, m2, Y_N, then the latch pull-downs MN7 and MN8 as Y, VSS, Y_N. The
-strips stay inside the active window of the isolated PWell, so js_pfal_xor2_iso draws exactly the same
-devices and wiring with draw_pfal_xor2() and adds the isolation around them. The PC drain of the tree rises
-to the PC bar on Metal3, and the latch's VSS source leaves on Metal2 to a Metal1 drop at the right.
+"""The PFAL XOR2 slice js_pfal_xor2 has its NMOS bodies on the substrate, in three strips of shared diffusion
+that stay inside the active window of the isolated PWell. js_pfal_xor2_iso therefore draws the same devices
+and wiring with draw_pfal_xor2() and adds the isolation around them. The tree's PC drain rises to the PC bar
+on Metal3, and the latch's VSS source leaves on Metal2 to a Metal1 drop at the right.
 """
 
 import gdsfactory as gf
@@ -12,16 +9,15 @@ from ihp.tech import LAYER
 
 from layout import devices, template
 from layout.devices import add_box, add_cut
-from layout.parts import (CONT_HALF, LINK_HEIGHT, OVERLAP, PAD_HALF_X, PAD_HALF_Y, POLY_BAR_HALF, POLY_PAD_HALF,
-                          VIA_LANDING_HALF_Y, WIRE_HALF, device, frame, gate_contact, pmos_pair, poly_contact,
-                          poly_pad, strip_via)
+from layout.isolation import TIE_HEIGHT
+from layout.parts import (CONT_HALF, LINK_HEIGHT, M1_C1, OVERLAP, PAD_HALF_X, PAD_HALF_Y, POLY_BAR_HALF,
+                          POLY_PAD_HALF, VIA_LANDING_HALF_Y, WIRE_HALF, device, frame, gate_contact, pmos_pair,
+                          poly_contact, poly_pad, strip_via)
 from layout.template import GAT_B, M1_B, PSD_C1, PSD_J
 
 T = template.TEMPLATE
 WINDOW = template.iso_boxes(T)["active_window"]
 
-VBN_TIE_HEIGHT = 0.30       # the VBN tie at the bottom of the window in js_pfal_xor2_iso
-CONT_METAL1_END = 0.05      # M1.c1, Metal1 end past a contact
 SPARE = 0.05                # kept beyond a rule where the rows leave room for it
 VSS_DROP_X = 5.90           # Metal1 from the latch's VSS source down to the bottom rail
 STACK_HALF_HEIGHT = 0.25    # Metal2 under a Via1 and Via2 stack, for the Metal2 minimum area
@@ -29,7 +25,7 @@ STACK_HALF_HEIGHT = 0.25    # Metal2 under a Via1 and Via2 stack, for the Metal2
 
 @gf.cell
 def js_pfal_xor2(nmos_width_um: float = 0.3, pmos_width_um: float = 0.3, length_um: float = 0.13) -> gf.Component:
-    """PFAL XOR2 slice of one bit pitch and one slice height, ports A A_N B B_N Y Y_N PC VBN VSS."""
+    """PFAL XOR2 slice of one bit pitch and one slice height."""
     c = gf.Component()
     draw_pfal_xor2(c, nmos_width_um, pmos_width_um, length_um)
     frame(c)
@@ -57,7 +53,7 @@ def draw_pfal_xor2(c, nmos_width_um, pmos_width_um, length_um):
 
     # y of rows, from the bottom: the tree top clears the VBN tie's pSD by pSD.j, the B pad sits under it
     # and the B_N pad under that, each strip is one bridge row above the one before
-    y1 = WINDOW[1] + VBN_TIE_HEIGHT + PSD_C1 + PSD_J + SPARE - ni["activ_y0_um"]
+    y1 = WINDOW[1] + TIE_HEIGHT + PSD_C1 + PSD_J + SPARE - ni["activ_y0_um"]
     pad_b_y = y1 - gate_below - POLY_PAD_HALF
     pad_bn_y = pad_b_y - 2 * POLY_PAD_HALF - GAT_B - SPARE
     bridge = gate_above + GAT_B + POLY_PAD_HALF
@@ -146,10 +142,10 @@ def draw_pfal_xor2(c, nmos_width_um, pmos_width_um, length_um):
     x = (gate_y[0] + gate_y[1]) / 2
     link_y = latch_top + M1_B + SPARE + LINK_HEIGHT / 2
     link_yn = link_y + LINK_HEIGHT + M1_B
-    column_yn = x + CONT_HALF + CONT_METAL1_END + M1_B + CONT_HALF + SPARE
+    column_yn = x + CONT_HALF + M1_C1 + M1_B + CONT_HALF + SPARE
     poly_contact(c, gate_y, link_y, y3 + activ_height + gate_above)
     add_box(c, LAYER.Metal1drawing, T.pin_y_x_um - VIA_LANDING_HALF_Y, link_y - LINK_HEIGHT / 2,
-            x + CONT_HALF + CONT_METAL1_END, link_y + LINK_HEIGHT / 2)
+            x + CONT_HALF + M1_C1, link_y + LINK_HEIGHT / 2)
     add_box(c, LAYER.Metal1drawing, d[2] - CONT_HALF, y3 + strip_top - OVERLAP, d[2] + CONT_HALF,
             link_y)
     add_cut(c, "Via1", T.pin_y_x_um, link_y)
@@ -158,7 +154,7 @@ def draw_pfal_xor2(c, nmos_width_um, pmos_width_um, length_um):
 
     x = (gate_yn[0] + gate_yn[1]) / 2
     poly_contact(c, gate_yn, link_yn, y3 + activ_height + gate_above)
-    add_box(c, LAYER.Metal1drawing, x - CONT_HALF - CONT_METAL1_END, link_yn - LINK_HEIGHT / 2,
+    add_box(c, LAYER.Metal1drawing, x - CONT_HALF - M1_C1, link_yn - LINK_HEIGHT / 2,
             column_yn + CONT_HALF, link_yn + LINK_HEIGHT / 2)
     add_box(c, LAYER.Metal1drawing, d[4] - CONT_HALF, y3 + strip_bottom, column_yn + CONT_HALF,
             y3 + strip_top)

@@ -1,17 +1,14 @@
-"""The PFAL XOR2 slice js_pfal_xor2_iso, with every NMOS in an isolated PWell whose body is VBN.
-
-The devices and wiring are those of js_pfal_xor2, which already sit inside the active window. The VBN tie
-takes the right part of the window's bottom edge, right of the B_N contact and under the VBN bar.
-"""
+"""The PFAL XOR2 slice js_pfal_xor2_iso, with every NMOS in an isolated PWell whose body is VBN."""
 
 import gdsfactory as gf
 
 from layout.isolation import WINDOW, isolated_pwell
 from layout.parts import frame
+from layout.rules import rule
 from layout.slices.js_pfal_xor2 import draw_pfal_xor2
 from layout.template import M1_B, MN_B, PSD_C1, PSD_J
 
-GAT_D = 0.07              # Gat.d, GatPoly space to Activ
+GAT_D = rule("Gat_d")     # GatPoly space to Activ
 
 # the tie starts 0.19 um right of the B_N poly, so its Metal1 and its via's Metal2 clear B_N's with room
 PWELL_TIE_X0 = 3.90
@@ -21,11 +18,11 @@ PWELL_TIE_VIA_X = 4.43
 @gf.cell
 def js_pfal_xor2_iso(nmos_width_um: float = 0.3, pmos_width_um: float = 0.3,
                      length_um: float = 0.13) -> gf.Component:
-    """PFAL XOR2 slice with isolated NMOS, ports A A_N B B_N Y Y_N PC VBN VSS."""
+    """PFAL XOR2 slice with isolated NMOS."""
     c = gf.Component()
     nmos = draw_pfal_xor2(c, nmos_width_um, pmos_width_um, length_um)
 
-    # the tie's pSD stays inside the active window
+    # the VBN tie right of the B_N contact, its pSD inside the active window
     isolation = isolated_pwell(pwell_tie_x0_um=PWELL_TIE_X0, pwell_tie_x1_um=round(WINDOW[2] - PSD_C1, 3),
                                pwell_tie_via_x_um=PWELL_TIE_VIA_X)
     c.add_ref(isolation)

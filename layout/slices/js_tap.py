@@ -1,4 +1,4 @@
-"""The tap js_tap: substrate ties, the vertical power-clock and VBN trunks, and the VBN strap of its row."""
+"""The tap js_tap, with the power-clock and VBN trunks of its row."""
 
 import gdsfactory as gf
 from ihp.tech import LAYER
@@ -15,7 +15,7 @@ TRUNKS = (("PC0", T.trunk_pc0_x_um), ("PC1", T.trunk_pc1_x_um), ("PC2", T.trunk_
 
 @gf.cell
 def js_tap() -> gf.Component:
-    """Tap of the tap width and one slice height, ports PC PC0 PC1 PC2 PC3 VBN VSS."""
+    """Tap of the tap width and one slice height."""
     c = gf.Component()
     height = T.slice_height_um
     half = T.trunk_width_um / 2
