@@ -7,7 +7,6 @@ SHELL := /bin/bash
 export PDK := ihp-sg13g2
 export PDK_ROOT
 
-CELLS := js_ecrl_xor2 js_ecrl_xor2_iso js_pfal_xor2 js_pfal_xor2_iso js_tap
 KIT_CELLS := sg13g2_xor2_1
 CONFIG := signoff/jouleslice.toml
 
@@ -15,6 +14,13 @@ CONFIG := signoff/jouleslice.toml
 PY := build/py311/bin/python
 VENV_PY := build/venv/bin/python
 PYTHON311 ?= $(shell command -v python3.11 || command -v python3)
+
+# the cells, from the cell table, which the standard library reads before any environment exists
+CELL_TABLE := cells/cells.toml
+CELLS := $(shell $(PYTHON311) -m jouleslice.cells names --table $(CELL_TABLE))
+ifneq ($(.SHELLSTATUS),0)
+$(error the cell table $(CELL_TABLE) cannot be read)
+endif
 PYTHON312 ?= $(firstword $(shell for v in $$(pyenv versions --bare 2>/dev/null | grep '^3\.12'); do PYENV_VERSION=$$v pyenv which python3.12 && break; done; command -v python3.12 2>/dev/null || true))
 UV := $(PYTHON311) -m uv
 
@@ -43,7 +49,7 @@ build/venv/.done:
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LEFS := $(CELLS:%=build/lef/%.lef)
-LAYOUT_SOURCES := layout/template.py layout/devices.py layout/parts.py layout/isolation.py layout/build.py layout/slices/__init__.py
+LAYOUT_SOURCES := $(CELL_TABLE) jouleslice/cells.py $(filter-out layout/lef.py,$(wildcard layout/*.py)) layout/slices/__init__.py
 
 gds: $(GDS)
 netlists: $(NETLISTS)
@@ -54,10 +60,10 @@ $(GDS) &: $(CELLS:%=layout/slices/%.py) $(LAYOUT_SOURCES) | build/venv/.done
 	$(VENV_PY) layout/build.py --out build/gds $(CELLS)
 
 .SECONDEXPANSION:
-build/netlist/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym jouleslice/netlist.py | build/py311/.done
-	$(PY) -m jouleslice.netlist --out build/netlist $*
+build/netlist/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym $(CELL_TABLE) jouleslice/netlist.py | build/py311/.done
+	$(PY) -m jouleslice.netlist --table $(CELL_TABLE) --out build/netlist $*
 
-build/lef/%.lef: build/gds/%.gds layout/lef.py | build/venv/.done
+build/lef/%.lef: build/gds/%.gds layout/lef.py layout/rules.py | build/venv/.done
 	mkdir -p build/lef
 	$(VENV_PY) layout/lef.py --gds $< --cell $* --out $@
 
@@ -76,12 +82,12 @@ $(EXTRACTED) &: $(GDS) $(NETLISTS)
 	signoff extract $(CONFIG) $(CELLS) $(KIT_CELLS)
 
 # the benches take each slice's well fixture from the configuration
-$(CHARACTERISED) &: $(EXTRACTED) $(CONFIG) jouleslice/characterise.py jouleslice/spice.py jouleslice/crosscheck.py jouleslice/wells.py | build/py311/.done
+$(CHARACTERISED) &: $(EXTRACTED) $(CONFIG) $(CELL_TABLE) jouleslice/cells.py jouleslice/characterise.py jouleslice/spice.py jouleslice/crosscheck.py jouleslice/wells.py | build/py311/.done
 	$(PY) -m jouleslice.characterise $(CORNERS:%=--corner %) --out build/char --workers $(WORKERS) $(CELLS)
 	$(PY) -m jouleslice.crosscheck --corner tt
 	$(PY) -m jouleslice.crosscheck --corner ss
 
-build/lib/jouleslice_%.lib: $(CHARACTERISED) $(CELLS:%=lef/%.lef) jouleslice/liberty.py
+build/lib/jouleslice_%.lib: $(CHARACTERISED) $(CELLS:%=lef/%.lef) $(CELL_TABLE) jouleslice/liberty.py
 	mkdir -p build/lib
 	$(PY) -m jouleslice.liberty --corner $(firstword $(subst _, ,$*)) --char build/char --lef lef --out $@ $(CELLS)
 
@@ -92,7 +98,7 @@ lib: $(LIBS)
 views: $(LEFS) $(LIBS)
 	cp $(LEFS) lef/
 	cp $(LIBS) lib/
-	$(PY) -m jouleslice.verilog --lib lib/$(LIB_tt).lib
+	$(PY) -m jouleslice.specify --lib lib/$(LIB_tt).lib
 
 signoff: $(GDS) $(NETLISTS) $(LEFS) $(LIBS)
 	signoff run $(CONFIG)

@@ -18,35 +18,24 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from jouleslice import cells as cell_table
 from jouleslice import config as configuration
 from jouleslice import spice
 from jouleslice.spice import CORNERS
 
-TRANSITIONS_NS = (0.3, 0.6, 1.2, 2.5, 5, 10, 25)
-LOADS_FF = (0.5, 1, 2, 5, 10, 20)
-
-# share of the raised-cosine edge spent between 10% and 90% of the swing
-EDGE_SHARE = 0.5903
+GRID = cell_table.characterisation()
+TRANSITIONS_NS = GRID.transitions_ns
+LOADS_FF = GRID.loads_ff
+EDGE_SHARE = GRID.edge_share
 WAVEFORM_SEGMENTS = 32
 VBN_V = 0.0
+GROUND = "VSS"
 
-LOGIC_PORTS = ("A", "A_N", "B", "B_N", "Y", "Y_N", "PC", "VBN", "VSS")
-TAP_PORTS = ("PC", "PC0", "PC1", "PC2", "PC3", "VBN", "VSS")
-CELLS = {"js_ecrl_xor2": "logic", "js_ecrl_xor2_iso": "logic", "js_pfal_xor2": "logic",
-         "js_pfal_xor2_iso": "logic", "js_tap": "tap"}
-DATA_PINS = ("A", "A_N", "B", "B_N")
-
-# Every state flips the true output of the one before it, as in a pipeline: each evaluation starts with
-# the charge that the cycle before left, which the tree of the new false output takes to VSS when the
-# inputs change. The first cycle only warms up.
-STATES = ((0, 0), (0, 1), (1, 1), (1, 0))
-WARM_UP = (1, 0)
-
-# The arc bench holds PC high for 5 edges and 2 ns. Within an edge the time step is set by the
+# The arc bench holds PC high for hold_edges edges and settle_ns. Within an edge the time step is set by the
 # breakpoints of its PWL points and by reltol. At a 25-ns transition an enable delay is about 0.15 ns,
 # which ngspice's default tolerances put 20% short.
-HOLD_EDGES = 5
-SETTLE_NS = 2.0
+HOLD_EDGES = GRID.hold_edges
+SETTLE_NS = GRID.settle_ns
 STEPS_PER_EDGE = 2
 RELTOL = 1e-6
 
@@ -80,13 +69,26 @@ def edge_ns(transition_ns):
     return transition_ns / EDGE_SHARE
 
 
-def true_output(state):
-    return "Y" if state[0] ^ state[1] else "Y_N"
+def entry(cell):
+    """The table's entry of a cell, or an error that names the cells there are."""
+    if cell not in cell_table.names():
+        raise CharacteriseError(f"no cell {cell} to characterise ({', '.join(cell_table.names())})")
+    return cell_table.entry(cell)
+
+
+def sequence(cell):
+    """The warm-up state, then every legal state of the cell.
+
+    In the Gray order of the table every state flips the true output of the one before it, as in a pipeline:
+    each evaluation starts with the charge that the cycle before left, which the tree of the new false output
+    takes to VSS when the inputs change. The first cycle only warms up.
+    """
+    states = entry(cell).states()
+    return [states[-1], *states]
 
 
 def when(state):
-    a, b = state
-    return {"A": a, "A_N": 1 - a, "B": b, "B_N": 1 - b}
+    return dict(state.levels)
 
 
 def check_grid(transitions_ns, loads_ff):
@@ -108,7 +110,7 @@ def check_netlist(path, cell):
     if not path.is_file():
         raise CharacteriseError(f"no netlist {path}")
     text = path.read_text()
-    wanted = LOGIC_PORTS if CELLS[cell] == "logic" else TAP_PORTS
+    wanted = entry(cell).ports
 
     # a .subckt line may go on over '+' lines
     joined = re.sub(r"\n\+", " ", text)
@@ -159,7 +161,7 @@ def cycle_times(transition_ns):
 def bench_header(title, cell, corner, params, fixture):
     """Models, options, the cell on nodes named as its ports, VSS at 0 V and the cell's fixture."""
     section, supply, temperature = CORNERS[corner]
-    ports = LOGIC_PORTS if CELLS[cell] == "logic" else TAP_PORTS
+    ports = entry(cell).ports
     lines = [f"* {cell} {title} at {corner} ({supply:.2f} V, {temperature} C)",
              "",
              f".lib cornerMOSlv.lib {section}",
@@ -188,17 +190,18 @@ def arc_netlist(cell, corner, fixture=""):
 
     # power-clock, five cycles
     points = []
-    for cycle in range(len(STATES) + 1):
+    states = sequence(cell)
+    for cycle in range(len(states)):
         points += edge_points(f"{cycle}*per", 0, "vdd")
         points += edge_points(f"{cycle}*per+te+th", "vdd", 0)
     lines += pwl_lines("Vpc", "pc", "0", points) + [""]
 
     # inputs, changed in the middle of each wait
-    sequence = [WARM_UP] + list(STATES)
-    for pin, node in zip(DATA_PINS, ("a", "a_n", "b", "b_n")):
-        levels = [when(state)[pin] for state in sequence]
+    for pin in entry(cell).rails:
+        node = pin.lower()
+        levels = [when(state)[pin] for state in states]
         points = [("0", f"{{{levels[0]}*vdd}}")]
-        for cycle in range(len(sequence) - 1):
+        for cycle in range(len(states) - 1):
             if levels[cycle + 1] != levels[cycle]:
                 low, high = (f"{levels[cycle]}*vdd", f"{levels[cycle + 1]}*vdd")
                 points += edge_points(f"{cycle}*per+2.5*te+th", low, high)
@@ -215,23 +218,24 @@ def arc_control(cell, corner, transitions_ns, loads_ff):
     """
     _, supply, _ = CORNERS[corner]
     half, low, high = 0.5 * supply, 0.1 * supply, 0.9 * supply
+    states = sequence(cell)
     lines = [f"source {ARC_BENCH}"]
     for i, transition in enumerate(transitions_ns):
         edge, hold, wait, period = cycle_times(transition)
         step = edge / STEPS_PER_EDGE
-        stop = (len(STATES) + 1) * period
+        stop = len(states) * period
         for j, load in enumerate(loads_ff):
             lines += [f"* T = {transition:g} ns, C = {load:g} fF",
                       f"alterparam te={edge:.6e}", f"alterparam th={hold:.6e}", f"alterparam tw={wait:.6e}",
                       f"alterparam cl={load * 1e-15:.6e}", "reset",
                       f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
                       "let ppc = -v(pc) * i(vpc)"]
-            for cycle, state in enumerate(STATES, start=1):
+            for cycle, state in enumerate(states[1:], start=1):
                 start = cycle * period
                 fall = start + edge + hold
                 end = start + period
-                output = true_output(state).lower()
-                other = "y" if output == "y_n" else "y_n"
+                output = state.output.lower()
+                other = entry(cell).complement(state.output).lower()
                 lines += [
                     f"meas tran en{cycle} trig v(pc) val={half:.6g} rise=1 td={start:.6e} "
                     f"targ v({output}) val={half:.6g} rise=1 td={start:.6e}",
@@ -247,7 +251,7 @@ def arc_control(cell, corner, transitions_ns, loads_ff):
                     f"let dis{cycle} = dis{cycle} * 1e9",
                     f"let er{cycle} = er{cycle} * 1e15",
                     f"let ef{cycle} = ef{cycle} * 1e15",
-                    f'echo "arc i={i} j={j} A={state[0]} B={state[1]} enable_ns=$&en{cycle} '
+                    f'echo "arc i={i} j={j} {state.label()} enable_ns=$&en{cycle} '
                     f'transition_ns=$&tr{cycle} disable_ns=$&dis{cycle} rise_fj=$&er{cycle} '
                     f'fall_fj=$&ef{cycle} false_v=$&vf{cycle}" >> {MEASUREMENTS}',
                 ]
@@ -259,8 +263,11 @@ class Ramp:
     """One run of the capacitance bench: pin ramps from 0 to swing * vdd, every other pin holds its level."""
     pin: str
     levels: dict
-    state: tuple = ()
+    state: cell_table.State | None = None
     swing: float = 1.0
+
+    def label(self):
+        return f" {self.state.label()}" if self.state else ""
 
 
 def cap_ramps(cell):
@@ -270,24 +277,26 @@ def cap_ramps(cell):
     the NMOS junctions of an isolated slice, and an output with PC low turns on its PMOS into PC and the
     drain junction to the NWell, so the charge would be conduction and not capacitance.
     """
-    if CELLS[cell] == "tap":
-        pins = [port for port in TAP_PORTS if port != "VSS"]
+    described = entry(cell)
+    if not described.logic:
+        pins = [port for port in described.ports if port != GROUND]
         return [Ramp(pin, {other: 0 for other in pins if other != pin}, swing=SMALL_SWING if pin == "VBN" else 1.0)
                 for pin in pins]
 
+    states = described.states()
     ramps = []
-    for pin in DATA_PINS:
-        # the ramp ends in a legal state, with the other three pins at it and PC low
-        for state in STATES:
+    for pin in described.rails:
+        # the ramp ends in a legal state, with the other rails at it and PC low
+        for state in states:
             if when(state)[pin] == 1:
                 levels = {other: level for other, level in when(state).items() if other != pin}
                 ramps.append(Ramp(pin, dict(levels, PC=0, VBN=0), state))
-    for state in STATES:
+    for state in states:
         ramps.append(Ramp("VBN", dict(when(state), PC=0), state, SMALL_SWING))
-    for state in STATES:
+    for state in states:
         ramps.append(Ramp("PC", dict(when(state), VBN=0), state))
-    for pin in ("Y", "Y_N"):
-        for state in STATES:
+    for pin in described.outputs:
+        for state in states:
             ramps.append(Ramp(pin, dict(when(state), PC=0, VBN=0), state, SMALL_SWING))
     return ramps
 
@@ -299,9 +308,9 @@ def param_name(pin, end):
 def cap_netlist(cell, corner, fixture=""):
     """The capacitance bench: a raised-cosine source on every pin, outputs behind a switch resistor."""
     edge = edge_ns(CAP_TRANSITION_NS) * 1e-9
-    ports = LOGIC_PORTS if CELLS[cell] == "logic" else TAP_PORTS
-    driven = [port for port in ports if port not in ("Y", "Y_N", "VSS")]
-    outputs = [port for port in ports if port in ("Y", "Y_N")]
+    described = entry(cell)
+    outputs = list(described.outputs)
+    driven = [port for port in described.ports if port not in outputs and port != GROUND]
     params = f"te={edge:.6e} " + " ".join(f"{param_name(pin, end)}=0" for pin in driven + outputs
                                           for end in ("lo", "hi"))
     params += "".join(f" r_{pin.lower()}=1e18" for pin in outputs)
@@ -324,8 +333,8 @@ def cap_control(cell, corner):
     edge = edge_ns(CAP_TRANSITION_NS) * 1e-9
     stop = 2 * edge + HOLD_EDGES * edge + SETTLE_NS * 1e-9
     step = edge / STEPS_PER_EDGE
-    ports = LOGIC_PORTS if CELLS[cell] == "logic" else TAP_PORTS
-    pins = [port for port in ports if port != "VSS"]
+    described = entry(cell)
+    pins = [port for port in described.ports if port != GROUND]
     lines = [f"source {CAP_BENCH}"]
     for ramp in cap_ramps(cell):
         lines.append(f"* {ramp.pin}")
@@ -333,15 +342,13 @@ def cap_control(cell, corner):
             level = 0 if pin == ramp.pin else ramp.levels.get(pin, 0)
             lines.append(f"alterparam {param_name(pin, 'lo')}={level}")
             lines.append(f"alterparam {param_name(pin, 'hi')}={ramp.swing if pin == ramp.pin else level}")
-        for pin in ("Y", "Y_N"):
-            if pin in pins:
-                lines.append(f"alterparam r_{pin.lower()}={'1e-3' if pin == ramp.pin else '1e18'}")
-        state = f" A={ramp.state[0]} B={ramp.state[1]}" if ramp.state else ""
+        for pin in described.outputs:
+            lines.append(f"alterparam r_{pin.lower()}={'1e-3' if pin == ramp.pin else '1e18'}")
         lines += ["reset",
                   f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
                   f"meas tran q integ i(v{ramp.pin.lower()}) from=0 to={stop:.6e}",
                   f"let c = -q / {ramp.swing * supply:.6g} * 1e15",
-                  f'echo "cap pin={ramp.pin}{state} ff=$&c" >> {MEASUREMENTS}']
+                  f'echo "cap pin={ramp.pin}{ramp.label()} ff=$&c" >> {MEASUREMENTS}']
     return lines
 
 
@@ -353,7 +360,7 @@ def deck(cell, corner, transitions_ns, loads_ff):
              ".control",
              "set num_threads=1"]
     lines += cap_control(cell, corner)
-    if CELLS[cell] == "logic":
+    if entry(cell).logic:
         lines += arc_control(cell, corner, transitions_ns, loads_ff)
     lines += [".endc", "", ".end", ""]
     return "\n".join(lines)
@@ -371,11 +378,13 @@ def number(text):
     return value if math.isfinite(value) else None
 
 
-def arc_problems(values, state, transition_ns, supply):
-    """What is impossible about the figures of one arc point: the output must rise and fall in its cycle."""
+def arc_problems(values, state, other, transition_ns, supply):
+    """What is impossible about the figures of one arc point: the output must rise and fall in its cycle.
+
+    other is the output that must stay low in the state.
+    """
     edge, hold, wait, _ = (time * 1e9 for time in cycle_times(transition_ns))
-    output = true_output(state)
-    other = "Y" if output == "Y_N" else "Y_N"
+    output = state.output
     problems = []
     for name, latest, crossing in (("enable_ns", edge / 2 + hold, f"{output} rose through 50% after PC"),
                                    ("transition_ns", edge + hold, f"{output} rose from 10% to 90%"),
@@ -391,11 +400,14 @@ def arc_problems(values, state, transition_ns, supply):
 
 
 def read_line(line):
-    """The key and fields of one measurement line, or None for a line that is no measurement."""
+    """The key and fields of one measurement line, or None for a line that is no measurement.
+
+    The state is the label of the legal state, the fields named as input rails (A=0 B=1), or "" for none.
+    """
     words = line.split()
     fields = dict(word.partition("=")[::2] for word in words[1:])
     try:
-        state = (int(fields.pop("A")), int(fields.pop("B"))) if "A" in fields or "B" in fields else ()
+        state = " ".join(f"{rail}={fields.pop(rail)}" for rail in [key for key in fields if key[:1].isupper()])
         if words[0] == "arc":
             return ("arc", int(fields.pop("i")), int(fields.pop("j")), state), fields
         if words[0] == "cap":
@@ -412,15 +424,15 @@ def parse_measurements(text, cell, corner, transitions_ns, loads_ff):
     failed, and how.
     """
     supply = CORNERS[corner][1]
+    described = entry(cell)
+    states = {state.label(): state for state in described.states()}
     wanted = {}
-    if CELLS[cell] == "logic":
-        for i, transition in enumerate(transitions_ns):
-            for j, load in enumerate(loads_ff):
-                for state in STATES:
-                    wanted["arc", i, j, state] = f"T={transition:g} ns C={load:g} fF A={state[0]} B={state[1]}"
+    for i, transition in enumerate(transitions_ns):
+        for j, load in enumerate(loads_ff):
+            for label in states:
+                wanted["arc", i, j, label] = f"T={transition:g} ns C={load:g} fF {label}"
     for ramp in cap_ramps(cell):
-        state = f" A={ramp.state[0]} B={ramp.state[1]}" if ramp.state else ""
-        wanted["cap", ramp.pin, ramp.state] = f"capacitance of {ramp.pin}{state}"
+        wanted["cap", ramp.pin, ramp.label().strip()] = f"capacitance of {ramp.pin}{ramp.label()}"
 
     found, problems, stray = {}, {}, []
     lines = text.splitlines()
@@ -451,9 +463,10 @@ def parse_measurements(text, cell, corner, transitions_ns, loads_ff):
             else:
                 values[name] = number(fields[name])
         if key[0] == "arc" and "enable_ns" not in values and "enable_ns" in fields:
-            bad.append(f"the true output {true_output(key[3])} never rose through 50% after PC")
+            bad.append(f"the true output {states[key[3]].output} never rose through 50% after PC")
         if not bad and key[0] == "arc":
-            bad = arc_problems(values, key[3], transitions_ns[key[1]], supply)
+            state = states[key[3]]
+            bad = arc_problems(values, state, described.complement(state.output), transitions_ns[key[1]], supply)
         if not bad and key[0] == "cap" and values["ff"] <= 0:
             bad = [f"ff is {values['ff']:g}, which cannot be"]
         if bad:
@@ -473,8 +486,10 @@ def parse_measurements(text, cell, corner, transitions_ns, loads_ff):
         report += [f"{wanted[key]}: {'; '.join(problems[key])}" for key in wanted if key in problems]
         raise CharacteriseError("\n  ".join(report + stray))
 
-    arcs = {key[1:]: values for key, values in found.items() if key[0] == "arc"}
-    caps = {key[1:]: values for key, values in found.items() if key[0] == "cap"}
+    arcs = {(i, j, states[label]): values for (kind, i, j, label), values in
+            ((key, values) for key, values in found.items() if key[0] == "arc")}
+    caps = {(pin, states.get(label)): values for (kind, pin, label), values in
+            ((key, values) for key, values in found.items() if key[0] == "cap")}
     return arcs, caps
 
 
@@ -494,29 +509,26 @@ def figures(cell, corner, transitions_ns, loads_ff, arcs, caps, netlist):
         return {"min": significant(min(values)), "max": significant(max(values)),
                 "mean": significant(sum(values) / len(values))}
 
-    if CELLS[cell] == "tap":
-        data["input_capacitance_ff"] = {pin: spread(pin) for pin in TAP_PORTS if pin != "VSS"}
-        data["output_capacitance_ff"] = {}
-    else:
-        data["input_capacitance_ff"] = {pin: spread(pin) for pin in DATA_PINS + ("VBN", "PC")}
-        # in the other states a tree or PC holds the output, so it is no three-state output there
-        data["output_capacitance_ff"] = {pin: spread(pin)["min"] for pin in ("Y", "Y_N")}
+    described = entry(cell)
+    data["input_capacitance_ff"] = {pin: spread(pin) for pin in described.ports
+                                    if pin not in described.outputs and pin != GROUND}
+    # in the other states a tree or PC holds the output, so it is no three-state output there
+    data["output_capacitance_ff"] = {pin: spread(pin)["min"] for pin in described.outputs}
 
     def table(state, key):
         return [[significant(arcs[i, j, state][key]) for j in range(len(loads_ff))]
                 for i in range(len(transitions_ns))]
 
     data["enable"], data["disable"], data["energy"] = [], [], []
-    if CELLS[cell] == "logic":
-        for state in STATES:
-            output = true_output(state)
-            data["enable"].append({"output": output, "when": when(state), "delay_ns": table(state, "enable_ns"),
-                                   "transition_ns": table(state, "transition_ns")})
-            data["disable"].append({"output": output, "when": when(state), "delay_ns": table(state, "disable_ns")})
-            rise, fall = table(state, "rise_fj"), table(state, "fall_fj")
-            cycle = [[significant(a + b) for a, b in zip(row_rise, row_fall)] for row_rise, row_fall in zip(rise, fall)]
-            data["energy"].append({"when": when(state), "output": output, "cycle_fj": cycle, "rise_fj": rise,
-                                   "fall_fj": fall})
+    for state in described.states():
+        output = state.output
+        data["enable"].append({"output": output, "when": when(state), "delay_ns": table(state, "enable_ns"),
+                               "transition_ns": table(state, "transition_ns")})
+        data["disable"].append({"output": output, "when": when(state), "delay_ns": table(state, "disable_ns")})
+        rise, fall = table(state, "rise_fj"), table(state, "fall_fj")
+        cycle = [[significant(a + b) for a, b in zip(row_rise, row_fall)] for row_rise, row_fall in zip(rise, fall)]
+        data["energy"].append({"when": when(state), "output": output, "cycle_fj": cycle, "rise_fj": rise,
+                               "fall_fj": fall})
     data["waveform"] = waveform()
     return data
 
@@ -558,8 +570,7 @@ def characterise(cell, corner, out, transitions_ns=TRANSITIONS_NS, loads_ff=LOAD
     result_path = out / corner / f"{cell}.json"
     result_path.unlink(missing_ok=True)
     try:
-        if cell not in CELLS:
-            raise CharacteriseError(f"no cell {cell} to characterise ({', '.join(CELLS)})")
+        logic = entry(cell).logic
         if corner not in CORNERS:
             raise CharacteriseError(f"no corner {corner} ({', '.join(CORNERS)})")
         check_grid(transitions_ns, loads_ff)
@@ -570,11 +581,11 @@ def characterise(cell, corner, out, transitions_ns=TRANSITIONS_NS, loads_ff=LOAD
         folder = spice.run_folder(out / corner / cell)
         (folder / f"{cell}.spice").write_text(text)
         (folder / CAP_BENCH).write_text(cap_netlist(cell, corner, fixture))
-        if CELLS[cell] == "logic":
+        if logic:
             (folder / ARC_BENCH).write_text(arc_netlist(cell, corner, fixture))
         (folder / DECK).write_text(deck(cell, corner, transitions_ns, loads_ff))
 
-        points = len(transitions_ns) * len(loads_ff) if CELLS[cell] == "logic" else 0
+        points = len(transitions_ns) * len(loads_ff) if logic else 0
         timeout_s = TIMEOUT_BASE_S + TIMEOUT_PER_POINT_S * points
         start = time.monotonic()
         run = spice.run(DECK, folder, timeout_s)
@@ -630,8 +641,7 @@ def main(argv=None):
 
     try:
         for cell in arguments.cells:
-            if cell not in CELLS:
-                raise CharacteriseError(f"no cell {cell} to characterise ({', '.join(CELLS)})")
+            entry(cell)
         check_grid(arguments.transitions_ns, arguments.loads_ff)
         if arguments.workers < 1:
             raise CharacteriseError(f"--workers must be at least 1, not {arguments.workers}")

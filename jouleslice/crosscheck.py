@@ -4,8 +4,8 @@ The energy per power-clock cycle of js_ecrl_xor2 is set against the RC circuit o
 Circuits (Section II), with C summed from the extracted netlist and R taken at every bias from a DC table, and
 its three-state output capacitance against the small-signal capacitance of Y with PC low. The delays of
 js_ecrl_xor2 and js_pfal_xor2 at one point come from a second transient deck of our own, and the PC input
-capacitance of every logic slice is set against a hand calculation of the wells, the wiring and the devices that PC
-charges.
+capacitance of the PFAL slices, which signoff does not compare, is set against a hand calculation of the wells, the
+wiring and the devices that PC charges.
 """
 
 import argparse
@@ -16,15 +16,13 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from jouleslice import cells as cell_table
 from jouleslice import config as configuration
 from jouleslice import spice, wells
-from jouleslice.characterise import STATES as LEGAL_STATES
-from jouleslice.characterise import true_output
-from jouleslice.characterise import when as levels
 from jouleslice.spice import CORNERS
 
 CELL = "js_ecrl_xor2"
-PORTS = ("A", "A_N", "B", "B_N", "Y", "Y_N", "PC", "VBN", "VSS")
+PORTS = cell_table.entry(CELL).ports
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 # the point of the energy check: state A=1 B=0, whose true output is Y
@@ -33,9 +31,9 @@ OUTPUT = "Y"
 TRANSITIONS_NS = (10.0, 25.0)
 LOAD_FF = 5.0
 
-EDGE_SHARE = 0.5903
-HOLD_EDGES = 5
-SETTLE_NS = 2.0
+EDGE_SHARE = cell_table.characterisation().edge_share
+HOLD_EDGES = cell_table.characterisation().hold_edges
+SETTLE_NS = cell_table.characterisation().settle_ns
 
 # relative tolerances of the figures
 TOLERANCES = {"rise": 0.15, "fall": 0.15, "cycle": 0.15, "slope": 0.20, "output_capacitance": 0.20,
@@ -56,8 +54,12 @@ DEVICE_CAPACITANCES = tuple(f"c{x}{y}" for x in "dgsb" for y in "dgsb") + ("cgdo
 # two-terminal parts of a device: terminals and op variable
 EXTRINSIC = (("g", "d", "cgdol"), ("g", "s", "cgsol"), ("d", "b", "cjd"), ("s", "b", "cjs"))
 
-# the delay point and the cells of the PC load
-SLICE_CELLS = ("js_ecrl_xor2", "js_ecrl_xor2_iso", "js_pfal_xor2", "js_pfal_xor2_iso")
+# The PC load is checked on the PFAL slices alone, because signoff's arcs check compares the PC capacitance
+# of the ECRL slices and finds no change of the PFAL slices to measure it on.
+PC_CELLS = tuple(cell_table.names("pfal"))
+SLICE_CELLS = tuple(cell_table.names("logic"))
+
+# the delay point
 DELAY_CELLS = ("js_ecrl_xor2", "js_pfal_xor2")
 DELAY_STATE = (1, 0)
 DELAY_PREVIOUS = (1, 1)
@@ -91,6 +93,21 @@ SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n"
 
 class CrosscheckError(Exception):
     pass
+
+
+# The legal states of the XOR2 slices as (A, B), in the order of the cell table, with their rails and true
+# output. Every slice checked here has the ports and states of CELL.
+_STATES = {tuple(state.level(name) for name in cell_table.entry(CELL).inputs): state
+           for state in cell_table.entry(CELL).states()}
+LEGAL_STATES = tuple(_STATES)
+
+
+def levels(state):
+    return dict(_STATES[state].levels)
+
+
+def true_output(state):
+    return _STATES[state].output
 
 
 @dataclass(frozen=True)
@@ -1169,11 +1186,13 @@ def energy_check(arguments):
     return rows, report(rows, hand, arguments.corner)
 
 
-def slice_check(cell, arguments):
-    """The PC loads by state and the characterised PC capacitance of a cell, and its delay rows if it has any."""
+def slice_check(cell, arguments, pc=None):
+    """The PC loads by state and the characterised PC capacitance of a cell, or empty ones where pc is false,
+    and its delay rows if it is a cell of DELAY_CELLS. pc is true by default for a cell of PC_CELLS."""
     corner = arguments.corner
     path = arguments.char / corner / f"{cell}.json"
-    characterised = read_pc_capacitance(path, cell, corner)
+    pc = cell in PC_CELLS if pc is None else pc
+    characterised = read_pc_capacitance(path, cell, corner) if pc else {}
     delay = cell in DELAY_CELLS
     characterised_delays = read_delays(path, cell, corner) if delay else None
     netlist_path = arguments.extracted / f"{cell}.spice"
@@ -1183,7 +1202,7 @@ def slice_check(cell, arguments):
     supply = CORNERS[corner][1]
     wells_c = well_charge(found, supply) if found else 0.0
     netlist, run = run_slice(netlist_path, cell, corner, arguments.out / corner / cell, delay)
-    loads = {state: pc_load(netlist, points, wells_c, supply) for state, points in run.sweeps.items()}
+    loads = {state: pc_load(netlist, points, wells_c, supply) for state, points in run.sweeps.items()} if pc else {}
     delay_rows = compare_delays(cell, run.delays, characterised_delays) if delay else []
     return loads, characterised, delay_rows
 
@@ -1192,7 +1211,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m jouleslice.crosscheck",
                                      description=f"Cross-check the characterised energy and output capacitance "
                                                  f"of {CELL}, the delays of {' and '.join(DELAY_CELLS)} and the "
-                                                 f"PC input capacitance of every logic slice.")
+                                                 f"PC input capacitance of {' and '.join(PC_CELLS)}.")
     parser.add_argument("--corner", choices=sorted(CORNERS), default="tt")
     parser.add_argument("--char", type=Path, default=Path("build/char"),
                         help="folder of the characterisation data files, CORNER/CELL.json")
@@ -1211,9 +1230,11 @@ def main(argv=None):
         errors.append(str(error))
 
     loads, characterised, delay_rows = {}, {}, []
-    for cell in SLICE_CELLS:
+    for cell in dict.fromkeys(PC_CELLS + DELAY_CELLS):
         try:
-            loads[cell], characterised[cell], found = slice_check(cell, arguments)
+            pc_loads, pc_capacitance, found = slice_check(cell, arguments)
+            if pc_loads:
+                loads[cell], characterised[cell] = pc_loads, pc_capacitance
             delay_rows += found
         except (CrosscheckError, spice.SpiceError) as error:
             errors.append(f"{cell}: {error}")

@@ -15,16 +15,16 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from jouleslice import cells as cell_table
 from jouleslice.spice import CORNERS
-from jouleslice.verilog import OUTPUTS, SLICES, TAPS, known_cells
 
 COMMAND = "python3 -m jouleslice.liberty"
-TRANSITIONS_NS = (0.3, 0.6, 1.2, 2.5, 5.0, 10.0, 25.0)
-LOADS_FF = (0.5, 1.0, 2.0, 5.0, 10.0, 20.0)
+TRANSITIONS_NS = cell_table.characterisation().transitions_ns
+LOADS_FF = cell_table.characterisation().loads_ff
 GRID_TOLERANCE = 1e-9
 DELAY_TEMPLATE = "pc_load"
 ENERGY_TEMPLATE = "pc_energy"
-SLICE_INPUTS = ("PC", "VBN")
+CLOCK = "PC"
 GROUND = "VSS"
 ENABLE = "three_state_enable"
 DISABLE = "three_state_disable"
@@ -46,50 +46,17 @@ def library_name(corner):
     return f"jouleslice_{corner_name(corner)}"
 
 
-# legal states
-
-@dataclass(frozen=True)
-class State:
-    """One legal input state of a dual-rail function: the level of every rail, and its true output."""
-
-    levels: tuple[tuple[str, int], ...]
-    output: str
-
-    def when(self):
-        return "&".join(rail if level else f"!{rail}" for rail, level in self.levels)
-
-    def label(self):
-        return " ".join(f"{rail}={level}" for rail, level in self.levels if not rail.endswith("_N"))
-
-
-def _value(logic, inputs):
-    # Verilog's ~ & | ^ on 0 and 1 give the same bit in Python once masked to one bit.
-    return eval(logic.expression, {"__builtins__": {}}, dict(inputs)) & 1
-
-
-def legal_states(logic):
-    """Every legal state of a function, in Gray order of its inputs: (0,0), (0,1), (1,1), (1,0) for two."""
-    count = len(logic.inputs)
-    states = []
-    for step in range(2 ** count):
-        code = step ^ (step >> 1)
-        inputs = [(name, (code >> (count - 1 - place)) & 1) for place, name in enumerate(logic.inputs)]
-        levels = tuple((rail, level if rail == name else 1 - level)
-                       for name, level in inputs for rail in (name, f"{name}_N"))
-        states.append(State(levels, OUTPUTS[0] if _value(logic, inputs) else OUTPUTS[1]))
-    return states
-
-
-def function(logic, output):
+def function(cell, output):
     """The Liberty function of an output as a sum of minterms, (A&!B)|(!A&B) for Y of XOR2."""
-    want = 1 if output == OUTPUTS[0] else 0
+    want = 1 if output == cell.outputs[0] else 0
     terms = []
-    for code in reversed(range(2 ** len(logic.inputs))):
-        inputs = [(name, (code >> (len(logic.inputs) - 1 - place)) & 1) for place, name in enumerate(logic.inputs)]
-        if _value(logic, inputs) == want:
-            terms.append("&".join(name if level else f"!{name}" for name, level in inputs))
+    count = len(cell.inputs)
+    for code in reversed(range(2 ** count)):
+        inputs = {name: (code >> (count - 1 - place)) & 1 for place, name in enumerate(cell.inputs)}
+        if cell.value(inputs) == want:
+            terms.append("&".join(name if level else f"!{name}" for name, level in inputs.items()))
     if not terms:
-        raise LibertyError(f"{logic.expression}: {output} is constant")
+        raise LibertyError(f"{cell.function}: {output} is constant")
     return terms[0] if len(terms) == 1 else "|".join(f"({term})" for term in terms)
 
 
@@ -111,7 +78,7 @@ class Characterisation:
     cell: str
     input_capacitance: dict[str, float]
     output_capacitance: dict[str, float] = field(default_factory=dict)
-    states: dict[State, Arcs] = field(default_factory=dict)
+    states: dict[cell_table.State, Arcs] = field(default_factory=dict)
 
 
 def _refuse_constant(name):
@@ -219,7 +186,8 @@ def read_characterisation(path, cell, corner):
         raise LibertyError(f"{where}: temp {data['temp']} C is not the {temperature:g} C of corner {corner}")
 
     # pin capacitances
-    pins = [*SLICES[cell].rails(), *SLICE_INPUTS] if cell in SLICES else [pin for pin in TAPS[cell] if pin != GROUND]
+    entry = cell_table.entry(cell)
+    pins = [pin for pin in entry.ports if pin not in entry.outputs and pin != GROUND]
     capacitances = _key(data, "input_capacitance_ff", dict, where)
     inputs = {}
     for pin in pins:
@@ -230,7 +198,7 @@ def read_characterisation(path, cell, corner):
         if not figures["min"] <= figures["mean"] <= figures["max"]:
             raise LibertyError(f"{where}: input_capacitance_ff {pin} has a mean outside min to max: {figures}")
         inputs[pin] = float(figures["mean"])
-    if cell in TAPS:
+    if not entry.logic:
         return Characterisation(cell, inputs)
 
     # grid and arcs
@@ -239,9 +207,9 @@ def read_characterisation(path, cell, corner):
     outputs = _key(data, "output_capacitance_ff", dict, where)
     result = Characterisation(cell, inputs, {
         pin: _number(_key(outputs, pin, object, f"{where}: output_capacitance_ff"),
-                     f"{where}: output_capacitance_ff {pin}", "zero") for pin in OUTPUTS})
+                     f"{where}: output_capacitance_ff {pin}", "zero") for pin in entry.outputs})
 
-    states = legal_states(SLICES[cell])
+    states = entry.states()
     enable = _by_state(data, "enable", states, where)
     disable = _by_state(data, "disable", states, where)
     energy = _by_state(data, "energy", states, where)
@@ -341,9 +309,9 @@ def _input(pin, capacitance):
     return [f"    pin ({pin}) {{", "      direction : input;", f"      capacitance : {figure(capacitance)};", "    }"]
 
 
-def _output(logic, pin, figures):
-    lines = [f"    pin ({pin}) {{", "      direction : output;", f'      function : "{function(logic, pin)}";',
-             '      three_state : "!PC";', f"      capacitance : {figure(figures.output_capacitance[pin])};"]
+def _output(cell, pin, figures):
+    lines = [f"    pin ({pin}) {{", "      direction : output;", f'      function : "{function(cell, pin)}";',
+             f'      three_state : "!{CLOCK}";', f"      capacitance : {figure(figures.output_capacitance[pin])};"]
     for state, arcs in figures.states.items():
         if state.output != pin:
             continue
@@ -365,15 +333,15 @@ def _output(logic, pin, figures):
 
 def cell_text(figures, area):
     lines = [f"  cell ({figures.cell}) {{", f"    area : {figure(area)};"]
-    if figures.cell in TAPS:
-        for pin in TAPS[figures.cell]:
+    cell = cell_table.entry(figures.cell)
+    if not cell.logic:
+        for pin in cell.ports:
             lines += _input(pin, 0.0 if pin == GROUND else figures.input_capacitance[pin])
         return [*lines, "  }"]
 
-    logic = SLICES[figures.cell]
-    for pin in logic.ports():
-        if pin in OUTPUTS:
-            lines += _output(logic, pin, figures)
+    for pin in cell.ports:
+        if pin in cell.outputs:
+            lines += _output(cell, pin, figures)
         else:
             lines += _input(pin, 0.0 if pin == GROUND else figures.input_capacitance[pin])
     return [*lines, "  }"]
@@ -661,10 +629,11 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, required=True, help="the library file to write")
     arguments = parser.parse_args(argv)
 
-    cells = arguments.cells or known_cells()
-    unknown = [cell for cell in cells if cell not in SLICES and cell not in TAPS]
+    known = cell_table.names()
+    cells = arguments.cells or known
+    unknown = [cell for cell in cells if cell not in known]
     if unknown:
-        print(f"liberty: unknown cell {' '.join(unknown)}; the table holds {' '.join(known_cells())}", file=sys.stderr)
+        print(f"liberty: unknown cell {' '.join(unknown)}; the table holds {' '.join(known)}", file=sys.stderr)
         return 2
     if len(set(cells)) != len(cells):
         print(f"liberty: a cell is named twice: {' '.join(cells)}", file=sys.stderr)

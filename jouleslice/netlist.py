@@ -14,7 +14,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from jouleslice import config as configuration
+from jouleslice import cells as cell_table
 
 KIT = "ihp-sg13g2"
 XSCHEM_TIMEOUT_S = 120
@@ -39,15 +39,13 @@ def symbol_pins(symbol):
     return pins
 
 
-def expected_ports(config, cell):
-    """Port order given for a cell in the sign-off configuration, or None when the cell is not listed."""
+def expected_ports(table, cell):
+    """Port order of a cell in the cell table at table, or None when the table does not hold the cell."""
     try:
-        entry = configuration.cell_entry(configuration.load(config), cell)
-    except configuration.ConfigError as error:
+        found = cell_table.read(table)
+    except cell_table.CellTableError as error:
         raise NetlistError(str(error)) from None
-    if entry and "ports" in entry:
-        return entry["ports"].split()
-    return None
+    return list(found.cells[cell].ports) if cell in found.cells else None
 
 
 def check_ports(found, wanted, what):
@@ -137,11 +135,11 @@ def xschem_complaints(output, count=6):
     return ": " + "; ".join(lines[:count]) + more
 
 
-def netlist_cell(cell, cells_dir, out_dir, ports=None, config=None):
+def netlist_cell(cell, cells_dir, out_dir, ports=None, table=None):
     """Write out_dir/CELL.spice from cells_dir/CELL/CELL.sch and return its path.
 
-    The symbol must have the port order given by ports, or else by the cell's entry in the sign-off
-    configuration. Any failure removes an old netlist of the cell.
+    The symbol must have the port order given by ports, or else by the cell's entry in the cell table.
+    Any failure removes an old netlist of the cell.
     """
     out_dir = Path(out_dir)
     target = out_dir / f"{cell}.spice"
@@ -151,11 +149,11 @@ def netlist_cell(cell, cells_dir, out_dir, ports=None, config=None):
     if not schematic.is_file():
         raise NetlistError(f"no schematic {schematic}")
     if ports is None:
-        if config is None:
+        if table is None:
             raise NetlistError(f"no port order given for {cell}")
-        ports = expected_ports(Path(config), cell)
+        ports = expected_ports(Path(table), cell)
         if ports is None:
-            raise NetlistError(f"{config} gives no ports for {cell}; list it there or give --ports")
+            raise NetlistError(f"{table} gives no ports for {cell}; list it there or give --ports")
     pins = symbol_pins(schematic.with_suffix(".sym"))
     check_ports(pins, list(ports), f"the symbol pins of {cell}")
 
@@ -187,8 +185,7 @@ def main(argv=None):
     parser.add_argument("cells", nargs="+", metavar="CELL")
     parser.add_argument("--out", type=Path, default=Path("build/netlist"))
     parser.add_argument("--cells-dir", type=Path, default=Path("cells"))
-    parser.add_argument("--config", type=Path, default=Path("signoff/jouleslice.toml"),
-                        help="sign-off configuration that gives each cell's port order")
+    parser.add_argument("--table", type=Path, default=cell_table.TABLE, help="cell table that gives each cell's ports")
     parser.add_argument("--ports", help="port order, for a single cell that the configuration does not list")
     arguments = parser.parse_args(argv)
 
@@ -199,7 +196,7 @@ def main(argv=None):
     for cell in arguments.cells:
         ports = arguments.ports.split() if arguments.ports else None
         try:
-            path = netlist_cell(cell, arguments.cells_dir, arguments.out, ports, arguments.config)
+            path = netlist_cell(cell, arguments.cells_dir, arguments.out, ports, arguments.table)
             print(f"netlist: {cell}: {path}")
         except NetlistError as error:
             (arguments.out / f"{cell}.spice").unlink(missing_ok=True)

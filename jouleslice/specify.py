@@ -1,9 +1,15 @@
-"""Verilog specify paths of the logic slices, with the delays of the typical Liberty library."""
+"""Verilog models of the cells with the specify paths of the logic slices, from the typical Liberty library."""
 
 import math
+import sys
+from pathlib import Path
 
-from jouleslice.liberty import DISABLE, ENABLE, LibertyError, legal_states, library_name, read_library
-from jouleslice.verilog import EDGES, OUTPUTS, SLICES, Arc
+from jouleslice import cells as cell_table
+from jouleslice import verilog
+from jouleslice.liberty import DISABLE, ENABLE, LibertyError, library_name, read_library
+from jouleslice.verilog import EDGES, Arc
+
+COMMAND = "python3 -m jouleslice.specify"
 
 CORNER = "tt"
 SOURCE = "PC"
@@ -64,8 +70,9 @@ def cell_arcs(library, cell):
     if cell not in library.cells:
         raise SpecifyError(f"{library.name} has no cell {cell}")
     pins = library.cells[cell].pins
+    entry = cell_table.entry(cell)
     arcs, worst = [], {}
-    for state in legal_states(SLICES[cell]):
+    for state in entry.states():
         if state.output not in pins:
             raise SpecifyError(f"{cell} has no pin {state.output} in {library.name}")
         for edge in EDGES:
@@ -77,7 +84,7 @@ def cell_arcs(library, cell):
 
     # Icarus Verilog drops an ifnone path that names an edge, so the default path of each output names none.
     # Of its six delays (0-1, 1-0, 0-z, z-1, 1-z, z-0), those to z are PC falling and the rest PC rising.
-    for output in OUTPUTS:
+    for output in entry.outputs:
         if (output, "posedge") not in worst:
             raise SpecifyError(f"{cell}: {output} is the true output of no legal state")
         rise = _rounded(*worst[output, "posedge"], f"{cell}: {SOURCE} rising to {output} if none")
@@ -95,3 +102,26 @@ def library_arcs(path, cells):
     if library.name != library_name(CORNER):
         raise SpecifyError(f"{path} holds library {library.name}; the delays come from {library_name(CORNER)}")
     return {cell: cell_arcs(library, cell) for cell in cells}
+
+
+def main(argv=None):
+    """Writes or checks the Verilog models, the logic slices' with the delays of the library given."""
+    parser = verilog.arguments_parser(COMMAND, "Write the Verilog model of each cell with the delays of the "
+                                               "typical Liberty library.")
+    parser.add_argument("--lib", type=Path, metavar="LIBERTY", required=True, help="the typical Liberty library")
+    arguments = parser.parse_args(argv)
+    cells = arguments.cells or verilog.known_cells()
+    if verilog.unknown(cells):
+        return 2
+    logic = [cell for cell in cells if cell_table.entry(cell).logic]
+    try:
+        arcs = library_arcs(arguments.lib, logic)
+    except SpecifyError as error:
+        print(f"verilog: {error}", file=sys.stderr)
+        return 1
+    command = f"{COMMAND} --lib {arguments.lib}"
+    return 1 if verilog.write(cells, arguments.cells_dir, arcs, arguments.check, command) else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

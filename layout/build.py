@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from layout.slices import NAMES  # noqa: E402
+from jouleslice.cells import CellTableError  # noqa: E402
 
 
 def fail(message, code=1):
@@ -18,6 +18,11 @@ def fail(message, code=1):
 
 
 def main(argv=None):
+    try:
+        from layout.slices import NAMES
+    except CellTableError as error:
+        fail(str(error), code=2)
+
     parser = argparse.ArgumentParser(description="Write slice layouts as GDS.")
     parser.add_argument("--out", required=True, type=Path, help="folder for CELL.gds")
     parser.add_argument("cells", nargs="+", metavar="CELL", help=f"one of {', '.join(NAMES)}")

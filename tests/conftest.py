@@ -5,9 +5,11 @@ from pathlib import Path
 
 import pytest
 
+from jouleslice import cells as cell_table
+
 ROOT = Path(__file__).resolve().parents[1]
 VENV_PYTHON = ROOT / "build" / "venv" / "bin" / "python"
-SLICES = ("js_ecrl_xor2", "js_ecrl_xor2_iso", "js_pfal_xor2", "js_pfal_xor2_iso", "js_tap")
+SLICES = tuple(cell_table.names())
 
 
 @pytest.fixture(scope="session")

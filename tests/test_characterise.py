@@ -6,10 +6,10 @@ from pathlib import Path
 
 import pytest
 
+from jouleslice import cells as cell_table
 from jouleslice import characterise
-from jouleslice.characterise import (LOADS_FF, STATES, TRANSITIONS_NS, WARM_UP, CharacteriseError, cap_ramps,
-                                     check_grid, check_netlist, figures, parse_measurements, read_fixture,
-                                     true_output, waveform)
+from jouleslice.characterise import (LOADS_FF, TRANSITIONS_NS, CharacteriseError, cap_ramps, check_grid,
+                                     check_netlist, figures, parse_measurements, read_fixture, sequence, waveform)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "characterise"
@@ -19,6 +19,8 @@ GOOD = (CASES / "measurements_2x2.txt").read_text()
 # the sub-grid of measurements_2x2.txt and of the real run
 SUB_TRANSITIONS = (0.3, 2.5)
 SUB_LOADS = (0.5, 5)
+# the legal states of js_ecrl_xor2 by (A, B)
+STATES = {(state.level("A"), state.level("B")): state for state in cell_table.entry("js_ecrl_xor2").states()}
 KEYS = {"cell", "corner", "process", "vdd", "temp", "netlist", "transition_ns", "load_ff", "input_capacitance_ff",
         "output_capacitance_ff", "enable", "disable", "energy", "waveform"}
 
@@ -50,9 +52,11 @@ def test_waveform_crosses_10_and_90_percent_at_the_stated_fractions():
 
 
 def test_every_evaluation_follows_the_other_true_output():
-    sequence = [WARM_UP, *STATES]
-    assert sorted(STATES) == [(0, 0), (0, 1), (1, 0), (1, 1)]
-    assert all(true_output(before) != true_output(after) for before, after in zip(sequence, sequence[1:]))
+    order = sequence("js_ecrl_xor2")
+    assert order[0] == order[-1] and sorted(order[1:], key=lambda state: state.levels) == sorted(
+        STATES.values(), key=lambda state: state.levels)
+    assert [state.label() for state in order[1:]] == ["A=0 B=0", "A=0 B=1", "A=1 B=1", "A=1 B=0"]
+    assert all(before.output != after.output for before, after in zip(order, order[1:]))
 
 
 # grid
@@ -126,8 +130,8 @@ def test_good_measurements():
     arcs, caps = parse(GOOD)
     assert len(arcs) == len(SUB_TRANSITIONS) * len(SUB_LOADS) * len(STATES)
     assert len(caps) == len(cap_ramps("js_ecrl_xor2"))
-    assert arcs[1, 1, (0, 1)]["enable_ns"] == 0.640581
-    assert caps["PC", (0, 0)]["ff"] == 11.5557
+    assert arcs[1, 1, STATES[0, 1]]["enable_ns"] == 0.640581
+    assert caps["PC", STATES[0, 0]]["ff"] == 11.5557
 
 
 def replace_line(text, start, new):
@@ -183,7 +187,7 @@ def test_figures_just_inside_the_limits():
     # the hold of a 2.5-ns edge ends 5 edges + 2 ns after its rise, so an enable at 25 ns is in its cycle
     fields = "enable_ns=25 transition_ns=1.22 disable_ns=0.16 rise_fj=9.5 fall_fj=-7.6 false_v=0.59"
     arcs, _ = parse(replace_line(GOOD, ARC, ARC + fields))
-    assert arcs[1, 0, (0, 1)]["false_v"] == 0.59
+    assert arcs[1, 0, STATES[0, 1]]["false_v"] == 0.59
 
 
 def test_every_failed_point_is_named():
@@ -202,7 +206,7 @@ def test_every_failed_point_is_named():
 @pytest.mark.parametrize("order", [(2417.0, 3.6, 2417.0, 3.5), (3.5, 2417.0, 3.6, 2417.0)])
 def test_output_capacitance_is_the_least_over_the_states(order):
     arcs, caps = parse(GOOD)
-    caps = {**caps, **{("Y", state): {"ff": value} for state, value in zip(STATES, order)}}
+    caps = {**caps, **{("Y", state): {"ff": value} for state, value in zip(STATES.values(), order)}}
     data = figures("js_ecrl_xor2", "tt", SUB_TRANSITIONS, SUB_LOADS, arcs, caps, "x.spice")
     assert data["output_capacitance_ff"]["Y"] == 3.5
 
@@ -210,7 +214,7 @@ def test_output_capacitance_is_the_least_over_the_states(order):
 @pytest.mark.parametrize("order", [(1.0, 3.0), (3.0, 1.0)])
 def test_input_capacitance_spread_in_either_order(order):
     arcs, caps = parse(GOOD)
-    caps = {**caps, ("A", (1, 1)): {"ff": order[0]}, ("A", (1, 0)): {"ff": order[1]}}
+    caps = {**caps, ("A", STATES[1, 1]): {"ff": order[0]}, ("A", STATES[1, 0]): {"ff": order[1]}}
     data = figures("js_ecrl_xor2", "tt", SUB_TRANSITIONS, SUB_LOADS, arcs, caps, "x.spice")
     assert data["input_capacitance_ff"]["A"] == {"min": 1.0, "max": 3.0, "mean": 2.0}
 

@@ -7,7 +7,7 @@ import pytest
 
 from jouleslice import crosscheck, wells
 from jouleslice.crosscheck import (AC_POINTS, DC_STEPS, DELAY_CELLS, DEVICE_CAPACITANCES, LEGAL_STATES, RISE_SHARE,
-                                   SLICE_CELLS, SWEEP_STEPS, TOLERANCES, CrosscheckError, DcTable, Hand, PcLoad,
+                                   PC_CELLS, SLICE_CELLS, SWEEP_STEPS, TOLERANCES, CrosscheckError, DcTable, Hand, PcLoad,
                                    SweepPoint, compare, compare_delays, compare_pc, cycle_energy, delay_report,
                                    delay_times, device_charge, equation_one, external_capacitances, fixture_copy,
                                    fixture_wells, hand_calculation, mean_capacitance, moving_nodes, net_capacitance,
@@ -514,10 +514,12 @@ def fake_hand(monkeypatch, hand=HAND):
 def fake_slices(monkeypatch, pc_mean=None):
     """Slice checks whose figures equal their references, or with a characterised mean PC capacitance."""
     def check(cell, arguments):
+        rows = compare_delays(cell, DELAYS, DELAYS) if cell in DELAY_CELLS else []
+        if cell not in PC_CELLS:
+            return {}, {}, rows
         loads = {state: PcLoad(7.7, 0.9, 1.9, 1.4, ("PC", "Y")) for state in LEGAL_STATES}
         total = loads[(0, 0)].total_ff
         characterised = {"min": total, "max": total, "mean": total if pc_mean is None else pc_mean}
-        rows = compare_delays(cell, DELAYS, DELAYS) if cell in DELAY_CELLS else []
         return loads, characterised, rows
 
     monkeypatch.setattr(crosscheck, "slice_check", check)
@@ -549,7 +551,7 @@ def test_command_fails_on_a_figure(tmp_path, monkeypatch, capsys):
     assert crosscheck.main(arguments) == 1
     error = capsys.readouterr().err
     assert "output capacitance of Y, PC low is 178071 fF" in error
-    assert "1 of 18 figures outside their tolerance" in error
+    assert "1 of 16 figures outside their tolerance" in error
 
 
 def test_command_without_a_data_file(tmp_path, monkeypatch, capsys):
@@ -588,7 +590,7 @@ def test_command_fails_on_the_pc_capacitance(tmp_path, monkeypatch, capsys):
     assert crosscheck.main(case_folders(tmp_path)) == 1
     error = capsys.readouterr().err
     assert "js_pfal_xor2 PC capacitance, mean of the states is 9.3 fF against 11.900 fF" in error
-    assert "4 of 18 figures outside their tolerance" in error
+    assert "2 of 16 figures outside their tolerance" in error
 
 
 def test_command_prints_every_check(tmp_path, monkeypatch, capsys):
@@ -596,7 +598,8 @@ def test_command_prints_every_check(tmp_path, monkeypatch, capsys):
     assert crosscheck.main(case_folders(tmp_path)) == 0
     said = capsys.readouterr().out
     for cell in SLICE_CELLS:
-        assert f"{cell} PC capacitance, mean of the states" in said
+        assert (f"{cell} PC capacitance, mean of the states" in said) == (cell in PC_CELLS)
+    assert PC_CELLS == ("js_pfal_xor2", "js_pfal_xor2_iso")
     for cell in DELAY_CELLS:
         assert f"{cell} enable delay, A=1 B=0" in said and f"{cell} disable delay, A=1 B=0" in said
 
@@ -607,8 +610,8 @@ def test_command_without_the_slice_files(tmp_path, monkeypatch, capsys):
     error = capsys.readouterr().err
     # the energy case holds 10 ns and 25 ns only
     assert "js_ecrl_xor2: " in error and "transition_ns holds 2.5 ns 0 times" in error
-    assert error.count("no characterisation data file") == 3
-    assert "4 checks could not run" in error
+    assert error.count("no characterisation data file") == 2
+    assert "3 checks could not run" in error
 
 
 # one ngspice run, on the written netlist
@@ -1022,7 +1025,7 @@ def test_slice_check_with_a_fixture_it_cannot_size(tmp_path):
 
 @pytest.fixture(scope="module")
 def sliced(tmp_path_factory):
-    return slice_check("js_ecrl_xor2", slice_arguments(tmp_path_factory.mktemp("slice")))
+    return slice_check("js_ecrl_xor2", slice_arguments(tmp_path_factory.mktemp("slice")), pc=True)
 
 
 def test_simulated_delays(sliced):

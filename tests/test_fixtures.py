@@ -7,9 +7,11 @@ from pathlib import Path
 
 import pytest
 
+from jouleslice import cells as cell_table
+
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "signoff" / "jouleslice.toml"
-LOGIC_SLICES = ("js_ecrl_xor2", "js_ecrl_xor2_iso", "js_pfal_xor2", "js_pfal_xor2_iso")
+LOGIC_SLICES = tuple(cell_table.names("logic"))
 
 
 def element_lines(text):

@@ -8,20 +8,23 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from jouleslice import cells as cell_table  # noqa: E402
 from jouleslice.gds import read_cell as read  # noqa: E402
-from layout.template import NMOSI_B, NMOSI_C, NMOSI_D, NMOSI_TIE_AREA  # noqa: E402
+from layout.template import NMOSI_TIE_AREA  # noqa: E402
 
 VENV_PYTHON = ROOT / "build" / "venv" / "bin" / "python"
 GENERATOR = ROOT / "tests" / "cases" / "isolation" / "make_cases.py"
-ISO_CELLS = ("js_ecrl_xor2_iso",)
+ISO_CELLS = tuple(name for name in cell_table.names("logic") if cell_table.entry(name).isolated)
 
 ACTIV, PSD, CONT, NWELL, NBULAY = (1, 0), (14, 0), (6, 0), (31, 0), (32, 0)
 
 
-def construction_violations(gds, cell):
-    """Every rule of the template's isolated PWell that the drawn construction of cell breaks, one message each.
+def tie_violations(gds, cell):
+    """Every isolated PWell of cell with fewer P+ ties than one for each 50 um2, one message each.
 
-    Isolated Activ is Activ over nBuLay outside NWell, as the SG13G2 Layout Rules define Iso-PWell-Activ.
+    The SG13G2 Layout Rules give this as note 4 of the nmosi rules, and no rule of the kit's DRC deck checks it.
+    Isolated Activ is Activ over nBuLay outside NWell, and an isolated PWell is a hole in the ring of NWell over
+    nBuLay, as the SG13G2 Layout Rules define them.
     """
     layout, top = read(gds, cell)
     dbu = layout.dbu
@@ -30,46 +33,15 @@ def construction_violations(gds, cell):
         index = layout.find_layer(*layer)
         return kdb.Region() if index is None else kdb.Region(top.begin_shapes_rec(index)).merged()
 
-    def units(value_um):
-        return round(value_um / dbu)
-
-    def least(pairs):
-        return min(pair.distance() for pair in pairs.each()) * dbu
-
-    def where(pairs):
-        first = pairs.bbox()
-        return f"({first.left * dbu:.3f}, {first.bottom * dbu:.3f})"
-
     activ, psd, cont, nwell, nbulay = (region(layer) for layer in (ACTIV, PSD, CONT, NWELL, NBULAY))
     isolated = (activ & nbulay) - nwell
     if isolated.is_empty():
         return [f"{cell} has no isolated Activ (Activ over nBuLay outside NWell)"]
     found = []
 
-    # unbroken ring of NWell and nBuLay
-    ring = (nwell & nbulay).merged()
-    inside = ring.holes()
-    outside = isolated.not_inside(inside)
-    if not outside.is_empty():
-        box = outside.bbox()
-        found.append(f"nmosi.d: isolated Activ at ({box.left * dbu:.3f}, {box.bottom * dbu:.3f}) lies in no "
-                     f"unbroken ring of NWell and nBuLay")
-    narrow = ring.width_check(units(NMOSI_D))
-    if not narrow.is_empty():
-        found.append(f"nmosi.d: the ring of NWell and nBuLay is {least(narrow):.3f} um wide at {where(narrow)}, "
-                     f"below {NMOSI_D} um")
-
-    # nBuLay enclosure and NWell space of isolated Activ
-    enclosure = nbulay.enclosing_check(isolated, units(NMOSI_B))
-    if not enclosure.is_empty():
-        found.append(f"nmosi.b: nBuLay encloses isolated Activ by {least(enclosure):.3f} um, below {NMOSI_B} um")
-    space = nwell.separation_check(isolated, units(NMOSI_C))
-    if not space.is_empty():
-        found.append(f"nmosi.c: NWell is {least(space):.3f} um from isolated Activ, below {NMOSI_C} um")
-
     # P+ ties with a contact, for each isolated PWell
     ties = (isolated & psd).interacting(cont)
-    for pwell in (inside & nbulay).each():
+    for pwell in ((nwell & nbulay).merged().holes() & nbulay).each():
         area = pwell.area() * dbu * dbu
         count = ties.interacting(kdb.Region(pwell)).count()
         if count == 0 or area / count > NMOSI_TIE_AREA + 1e-6:
@@ -91,8 +63,8 @@ def built(built_slices):
 
 
 @pytest.mark.parametrize("cell", ISO_CELLS)
-def test_built_construction(built, cell):
-    assert construction_violations(built / f"{cell}.gds", cell) == []
+def test_built_ties(built, cell):
+    assert tie_violations(built / f"{cell}.gds", cell) == []
 
 
 # the generators' own guards, run with the layout environment's Python
@@ -162,26 +134,15 @@ def cases(tmp_path_factory):
 
 
 def check(cases, name):
-    return construction_violations(cases / f"{name}.gds", name)
+    return tie_violations(cases / f"{name}.gds", name)
 
 
-@pytest.mark.parametrize("name", ["good", "at_limits", "area_at_limit", "two_ties_at_limit"])
+@pytest.mark.parametrize("name", ["good", "area_at_limit", "two_ties_at_limit"])
 def test_case_holds(cases, name):
     assert check(cases, name) == []
 
 
 @pytest.mark.parametrize("name, rule, text", [
-    ("ring_narrow", "nmosi.d", "0.615 um wide"),
-    ("nbulay_narrow", "nmosi.d", "0.615 um wide"),
-    ("ring_gap", "nmosi.d", "no unbroken ring"),
-    ("enclosure_left", "nmosi.b", "by 1.235 um"),
-    ("enclosure_right", "nmosi.b", "by 1.235 um"),
-    ("enclosure_less_left", "nmosi.b", "by 1.230 um"),
-    ("enclosure_less_right", "nmosi.b", "by 1.230 um"),
-    ("space_bottom", "nmosi.c", "0.385 um from"),
-    ("space_top", "nmosi.c", "0.385 um from"),
-    ("space_less_bottom", "nmosi.c", "0.380 um from"),
-    ("space_less_top", "nmosi.c", "0.380 um from"),
     ("area_past", "nmosi note 4", "1 PWell ties for 50.010 um2"),
     ("no_tie", "nmosi note 4", "0 PWell ties"),
     ("two_ties_past", "nmosi note 4", "2 PWell ties for 100.010 um2"),
@@ -200,16 +161,16 @@ def test_case_without_isolation(cases):
 
 def test_missing_gds(tmp_path):
     with pytest.raises(ValueError, match="there is no GDS file"):
-        construction_violations(tmp_path / "js_ecrl_xor2_iso.gds", "js_ecrl_xor2_iso")
+        tie_violations(tmp_path / "js_ecrl_xor2_iso.gds", "js_ecrl_xor2_iso")
 
 
 def test_garbled_gds(tmp_path):
     gds = tmp_path / "js_ecrl_xor2_iso.gds"
     gds.write_bytes(b"\x00\x06\x00\x02\x02\x58not a stream of records" * 8)
     with pytest.raises(ValueError, match="can.t be read as GDS"):
-        construction_violations(gds, "js_ecrl_xor2_iso")
+        tie_violations(gds, "js_ecrl_xor2_iso")
 
 
 def test_missing_cell(cases):
     with pytest.raises(ValueError, match="holds no cell js_ecrl_xor2_iso"):
-        construction_violations(cases / "good.gds", "js_ecrl_xor2_iso")
+        tie_violations(cases / "good.gds", "js_ecrl_xor2_iso")

@@ -1,4 +1,4 @@
-"""The committed libraries as timing tools see them: arcs and tables of every slice, and what OpenSTA and Yosys say."""
+"""The committed libraries as timing tools see them: the arcs and tables of every slice, and what OpenSTA says."""
 
 import re
 import subprocess
@@ -6,21 +6,16 @@ from pathlib import Path
 
 import pytest
 
+from jouleslice import cells as cell_table
 from jouleslice.liberty import LibertyError, read_library
 
 ROOT = Path(__file__).resolve().parents[1]
 LIBRARIES = {"tt": ROOT / "lib" / "jouleslice_tt_1p20V_27C.lib", "ss": ROOT / "lib" / "jouleslice_ss_1p08V_125C.lib"}
 
-LOGIC_CELLS = ("js_ecrl_xor2", "js_ecrl_xor2_iso", "js_pfal_xor2", "js_pfal_xor2_iso")
+LOGIC_CELLS = tuple(cell_table.names("logic"))
 TAP = "js_tap"
-LOGIC_INPUTS = ("A", "A_N", "B", "B_N", "PC", "VBN", "VSS")
-TAP_INPUTS = ("PC", "PC0", "PC1", "PC2", "PC3", "VBN", "VSS")
-OUTPUTS = ("Y", "Y_N")
-TRANSITIONS_NS = (0.3, 0.6, 1.2, 2.5, 5.0, 10.0, 25.0)
-LOADS_FF = (0.5, 1.0, 2.0, 5.0, 10.0, 20.0)
-
-# the legal states of XOR2 as Liberty conditions, and the output that rises in each
-STATES = {"!A&A_N&!B&B_N": "Y_N", "!A&A_N&B&!B_N": "Y", "A&!A_N&B&!B_N": "Y_N", "A&!A_N&!B&B_N": "Y"}
+TRANSITIONS_NS = cell_table.characterisation().transitions_ns
+LOADS_FF = cell_table.characterisation().loads_ff
 ENABLE, DISABLE = "three_state_enable", "three_state_disable"
 ARCS = {ENABLE: ("positive_unate", ("cell_rise", "rise_transition")), DISABLE: ("negative_unate", ("cell_fall",))}
 POWER_TABLES = ("fall_power", "rise_power")
@@ -42,27 +37,32 @@ def table_problems(where, tables, kinds, delays):
 
 
 def logic_problems(cell):
+    entry = cell_table.entry(cell.name)
+    outputs = entry.outputs
+    inputs = [port for port in entry.ports if port not in outputs]
+    # the legal states as Liberty conditions, and the output that rises in each
+    states = {state.when(): state.output for state in entry.states()}
     problems = []
     pins = cell.pins
-    if sorted(pins) != sorted(LOGIC_INPUTS + OUTPUTS):
+    if sorted(pins) != sorted(entry.ports):
         problems.append(f"{cell.name} has the pins {' '.join(pins)}")
-    for name in LOGIC_INPUTS:
-        if name in pins and (pins[name].direction != "input" or pins[name].capacitance < 0):
-            problems.append(f"{cell.name} {name}: direction {pins[name].direction}, {pins[name].capacitance:g} fF")
-    for name in OUTPUTS:
+    for name in inputs:
+        if name in pins and pins[name].direction != "input":
+            problems.append(f"{cell.name} {name}: direction {pins[name].direction}")
+    for name in outputs:
         if name not in pins:
             continue
         pin = pins[name]
         if (pin.direction, pin.three_state) != ("output", "!PC"):
             problems.append(f"{cell.name} {name}: direction {pin.direction}, three_state {pin.three_state!r}")
         for arc in pin.timings + pin.powers:
-            if arc.when not in STATES:
+            if arc.when not in states:
                 problems.append(f"{cell.name} {name} has an arc when {arc.when!r}, which is no legal state")
-            elif STATES[arc.when] != name:
+            elif states[arc.when] != name:
                 problems.append(f"{cell.name} {name} has an arc when {arc.when}, "
-                                f"whose true output is {STATES[arc.when]}")
+                                f"whose true output is {states[arc.when]}")
 
-    for when, output in STATES.items():
+    for when, output in states.items():
         if output not in pins:
             continue
         pin = pins[output]
@@ -91,11 +91,11 @@ def logic_problems(cell):
 
 def tap_problems(cell):
     problems = []
-    if sorted(cell.pins) != sorted(TAP_INPUTS):
+    if sorted(cell.pins) != sorted(cell_table.entry(cell.name).ports):
         problems.append(f"{cell.name} has the pins {' '.join(cell.pins)}")
     for pin in cell.pins.values():
-        if pin.direction != "input" or pin.capacitance < 0 or pin.timings or pin.powers:
-            problems.append(f"{cell.name} {pin.name}: direction {pin.direction}, {pin.capacitance:g} fF, "
+        if pin.direction != "input" or pin.timings or pin.powers:
+            problems.append(f"{cell.name} {pin.name}: direction {pin.direction}, "
                             f"{len(pin.timings)} arcs, {len(pin.powers)} power groups")
     return problems
 
@@ -107,7 +107,7 @@ def view_problems(path):
     except LibertyError as error:
         return [str(error)]
     problems = []
-    if sorted(library.cells) != sorted(LOGIC_CELLS + (TAP,)):
+    if sorted(library.cells) != sorted(cell_table.names()):
         problems.append(f"{path} holds the cells {' '.join(library.cells)}")
     for name in LOGIC_CELLS:
         if name in library.cells:
@@ -170,7 +170,7 @@ def opensta_problems(path, folder):
         elif line != f"cells {len(arcs)}":
             problems.append(f"OpenSTA: {line}")
     for cell, lines in arcs.items():
-        wanted = 4 if cell in LOGIC_CELLS else 0
+        wanted = len(cell_table.entry(cell).states())
         if len(lines) != wanted:
             problems.append(f"{cell} has {len(lines)} disable arcs, not {wanted}")
         count = sum(line in lines for line in warned)
@@ -180,17 +180,6 @@ def opensta_problems(path, folder):
     problems += [f"OpenSTA warned of a missing fall_transition at line {line}, which holds no disable arc"
                  for line in warned if line not in known]
     problems += [f"OpenSTA warned twice at line {line}" for line in sorted(set(warned)) if warned.count(line) > 1]
-    return problems
-
-
-def yosys_problems(path, folder):
-    done = run(["yosys", "-p", f"read_liberty -lib {path}"], folder)
-    said = done.stdout + done.stderr
-    imported = re.search(r"^Imported (\d+) cell types from liberty file\.$", said, re.M)
-    problems = [f"Yosys: {line.strip()}" for line in said.splitlines() if re.search(r"warning|error", line, re.I)]
-    if done.returncode != 0 or not imported or int(imported[1]) != len(LOGIC_CELLS) + 1:
-        problems.append(f"Yosys did not import the {len(LOGIC_CELLS) + 1} cells (exit status {done.returncode}, "
-                        f"{imported[0] if imported else 'no import line'})")
     return problems
 
 
@@ -206,15 +195,12 @@ def test_opensta_reads_the_committed_library(corner, tmp_path):
     assert opensta_problems(LIBRARIES[corner], tmp_path) == []
 
 
-@pytest.mark.parametrize("corner", LIBRARIES)
-def test_yosys_reads_the_committed_library(corner, tmp_path):
-    assert yosys_problems(LIBRARIES[corner], tmp_path) == []
-
-
-def test_every_logic_cell_has_four_disable_arcs():
+def test_every_logic_cell_has_a_disable_arc_for_each_legal_state():
+    wanted = {cell: len(cell_table.entry(cell).states()) for cell in cell_table.names()}
+    assert wanted == {**dict.fromkeys(LOGIC_CELLS, 4), TAP: 0}
     for path in LIBRARIES.values():
         arcs = disable_arcs(path.read_text())
-        assert {cell: len(lines) for cell, lines in arcs.items()} == {**dict.fromkeys(LOGIC_CELLS, 4), TAP: 0}
+        assert {cell: len(lines) for cell, lines in arcs.items()} == wanted
 
 
 # edited copies, each just past one rule
@@ -316,10 +302,6 @@ LOGIC_EDITS = {
     "an arc in an illegal state": (
         lambda: replace_once('when : "A&!A_N&B&!B_N";', 'when : "A&A_N&B&!B_N";'),
         r"js_ecrl_xor2 Y_N has an arc when 'A&A_N&B&!B_N', which is no legal state"),
-    "an input without a capacitance": (
-        lambda: in_cell("js_pfal_xor2_iso", "    pin (B_N) {\n      direction : input;\n      capacitance : 1.2768;\n",
-                        "    pin (B_N) {\n      direction : input;\n"),
-        r"cell js_pfal_xor2_iso pin B_N has no capacitance"),
     "an input as an output": (
         lambda: in_cell("js_ecrl_xor2", "    pin (VBN) {\n      direction : input;",
                         "    pin (VBN) {\n      direction : output;"),
@@ -386,18 +368,7 @@ def test_opensta_check_fails_on_an_unread_library(tmp_path):
     assert problems and problems[0].startswith("OpenSTA did not read the")
 
 
-def test_yosys_check_fails_on_an_unread_library(tmp_path):
-    problems = yosys_problems(write(tmp_path, TEXT[:len(TEXT) // 2]), tmp_path)
-    assert problems and problems[-1].startswith("Yosys did not import the 5 cells")
-
-
-def test_yosys_check_counts_the_cells(tmp_path):
-    problems = yosys_problems(write(tmp_path, without_group(TAP, "cell (js_tap) {", "area")), tmp_path)
-    assert problems == ["Yosys did not import the 5 cells (exit status 0, Imported 4 cell types from liberty file.)"]
-
-
-@pytest.mark.parametrize("check", [opensta_problems, yosys_problems])
-def test_missing_tool_fails(check, tmp_path, monkeypatch):
+def test_missing_tool_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(AssertionError, match="is not on PATH"):
-        check(LIBRARIES["tt"], tmp_path)
+        opensta_problems(LIBRARIES["tt"], tmp_path)

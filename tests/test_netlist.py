@@ -10,7 +10,7 @@ from jouleslice.netlist import NetlistError, check_ports, netlist_cell, read_sub
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "netlist"
-CONFIG = ROOT / "signoff" / "jouleslice.toml"
+TABLE = ROOT / "cells" / "cells.toml"
 PORTS = "A A_N B B_N Y Y_N PC VBN VSS".split()
 
 # name: drain, gate, source, body, model, width
@@ -35,7 +35,7 @@ def empty_home(tmp_path, monkeypatch):
 
 
 def test_xor2_netlist(tmp_path):
-    path = netlist_cell("js_ecrl_xor2", ROOT / "cells", tmp_path / "out", config=CONFIG)
+    path = netlist_cell("js_ecrl_xor2", ROOT / "cells", tmp_path / "out", table=TABLE)
 
     ports, pins, devices = read_subckt(path.read_text(), "js_ecrl_xor2")
     assert ports == PORTS
@@ -100,9 +100,9 @@ def test_subckt_follows_symbol_order(tmp_path):
     assert len(devices) == 1
 
 
-def test_cell_missing_from_configuration(tmp_path):
+def test_cell_missing_from_the_table(tmp_path):
     with pytest.raises(NetlistError, match="gives no ports for swapped_pins"):
-        netlist_cell("swapped_pins", CASES, tmp_path / "out", config=CONFIG)
+        netlist_cell("swapped_pins", CASES, tmp_path / "out", table=TABLE)
 
 
 def test_symbol_without_pins(tmp_path):

@@ -163,7 +163,7 @@ def timed(tmp_path, capsys):
     """A folder with the library of the case and the js_ecrl_xor2 and js_tap models written from it."""
     path = library(tmp_path)
     cells = tmp_path / "cells"
-    assert verilog.main(["--cells-dir", str(cells), "--lib", str(path), SLICE, "js_tap"]) == 0
+    assert specify.main(["--cells-dir", str(cells), "--lib", str(path), SLICE, "js_tap"]) == 0
     capsys.readouterr()
     return path, cells
 
@@ -184,7 +184,7 @@ def test_model_carries_the_arcs(timed):
 
 def test_check_compares_the_arcs(timed, capsys):
     path, cells = timed
-    assert verilog.main(["--check", "--cells-dir", str(cells), "--lib", str(path), SLICE, "js_tap"]) == 0
+    assert specify.main(["--check", "--cells-dir", str(cells), "--lib", str(path), SLICE, "js_tap"]) == 0
     assert verilog.main(["--check", "--cells-dir", str(cells), SLICE]) == 1
     assert "js_ecrl_xor2.v differs from the generated model from line 25" in capsys.readouterr().err
 
@@ -192,22 +192,22 @@ def test_check_compares_the_arcs(timed, capsys):
     data = case()
     entry(data, "enable", 1, 1)["delay_ns"][POINT[0]][POINT[1]] = 0.25
     changed = library(path.parent / "changed", data)
-    assert verilog.main(["--check", "--cells-dir", str(cells), "--lib", str(changed), SLICE]) == 1
-    assert f"run python3 -m jouleslice.verilog --lib {changed} js_ecrl_xor2" in capsys.readouterr().err
+    assert specify.main(["--check", "--cells-dir", str(cells), "--lib", str(changed), SLICE]) == 1
+    assert f"run python3 -m jouleslice.specify --lib {changed} js_ecrl_xor2" in capsys.readouterr().err
 
 
 def test_garbled_library_writes_nothing(tmp_path, capsys):
     garbled = tmp_path / LIBRARY
     garbled.write_text("library (jouleslice_tt_1p20V_27C) {\n  cell (js_ecrl_xor2) {\n    area : 84.672\n")
     cells = tmp_path / "cells"
-    assert verilog.main(["--cells-dir", str(cells), "--lib", str(garbled)]) == 1
+    assert specify.main(["--cells-dir", str(cells), "--lib", str(garbled)]) == 1
     assert f"verilog: {garbled}, line 3: the file ends where ; belongs" in capsys.readouterr().err
     assert not cells.exists()
 
 
 def test_missing_library_writes_nothing(tmp_path, capsys):
     cells = tmp_path / "cells"
-    done = subprocess.run([sys.executable, "-m", "jouleslice.verilog", "--cells-dir", str(cells),
+    done = subprocess.run([sys.executable, "-m", "jouleslice.specify", "--cells-dir", str(cells),
                            "--lib", str(tmp_path / LIBRARY)], capture_output=True, text=True, timeout=60, cwd=ROOT)
     assert done.returncode == 1
     assert done.stderr == f"verilog: {tmp_path / LIBRARY} does not exist\n"

@@ -1,13 +1,15 @@
-"""Slice layouts by cell name; each module draws one slice with a function of the same name."""
+"""Slice layouts by cell name, each drawn by the layout function of its entry in the cell table."""
 
 import importlib
 
-NAMES = ("js_ecrl_xor2", "js_tap", "js_ecrl_xor2_iso", "js_pfal_xor2", "js_pfal_xor2_iso")
+from jouleslice import cells as cell_table
+
+NAMES = tuple(cell_table.names())
 
 
 def build(name):
     """The slice's component, with the cell's own parameters at their defaults."""
     if name not in NAMES:
         raise KeyError(f"unknown cell {name!r}; known cells: {', '.join(NAMES)}")
-    module = importlib.import_module(f"layout.slices.{name}")
-    return getattr(module, name)()
+    module, function = cell_table.entry(name).layout.split(":")
+    return getattr(importlib.import_module(module), function)()

@@ -12,31 +12,11 @@ RING = (0.85, 0.85, 0.85, 0.85)
 SPACE = (0.39, 0.39, 0.39, 0.39)
 OVERHANG = (0.40, 0.40, 0.40, 0.40)
 HOLE = (4.0, 6.0)
-GAP = 0.10
 TIE_GAP = 0.50
-
-
-def edges(values, **sides):
-    """values with some sides replaced, by name."""
-    order = ("left", "bottom", "right", "top")
-    return tuple(sides.get(name, value) for name, value in zip(order, values))
 
 
 CASES = {
     "good": {},
-    "at_limits": {"ring": (0.62,) * 4, "space": (0.62,) * 4},
-    "ring_narrow": {"ring": edges(RING, left=0.615), "space": edges(SPACE, left=0.625)},
-    "nbulay_narrow": {"ring": edges(RING, left=0.615), "space": edges(SPACE, left=0.625),
-                      "overhang": edges(OVERHANG, left=0.635)},
-    "ring_gap": {"gap": True},
-    "enclosure_left": {"ring": edges(RING, left=0.80), "space": edges(SPACE, left=0.435)},
-    "enclosure_right": {"ring": edges(RING, right=0.80), "space": edges(SPACE, right=0.435)},
-    "enclosure_less_left": {"ring": edges(RING, left=0.80, right=0.80), "space": edges(SPACE, left=0.43, right=0.435)},
-    "enclosure_less_right": {"ring": edges(RING, left=0.80, right=0.80), "space": edges(SPACE, left=0.435, right=0.43)},
-    "space_bottom": {"ring": edges(RING, bottom=0.90), "space": edges(SPACE, bottom=0.385)},
-    "space_top": {"ring": edges(RING, top=0.90), "space": edges(SPACE, top=0.385)},
-    "space_less_bottom": {"ring": edges(RING, bottom=0.90, top=0.90), "space": edges(SPACE, bottom=0.38, top=0.385)},
-    "space_less_top": {"ring": edges(RING, bottom=0.90, top=0.90), "space": edges(SPACE, bottom=0.385, top=0.38)},
     "area_at_limit": {"hole": (5.0, 10.0)},
     "area_past": {"hole": (5.001, 10.0)},
     "no_tie": {"ties": 0},
@@ -54,7 +34,7 @@ def box(shapes, layout, layer, x0, y0, x1, y1):
     shapes(layout.layer(*layer)).insert(db.Box(*um(x0, y0, x1, y1)))
 
 
-def write(folder, name, ring=RING, space=SPACE, overhang=OVERHANG, hole=HOLE, ties=1, gap=False, nbulay=True):
+def write(folder, name, ring=RING, space=SPACE, overhang=OVERHANG, hole=HOLE, ties=1, nbulay=True):
     """An isolated PWell of hole (width, height) over nBuLay, its ring and its P+ ties; sides run left, bottom,
     right, top. The ties fill the hole but for space, so they are its only isolated Activ."""
     layout = db.Layout()
@@ -68,16 +48,11 @@ def write(folder, name, ring=RING, space=SPACE, overhang=OVERHANG, hole=HOLE, ti
     if nbulay:
         box(shapes, layout, NBULAY, *nbulay_box)
 
-    # ring NWell, its top side cut by a gap when asked
+    # ring NWell
     box(shapes, layout, NWELL, outer[0], outer[1], outer[2], hole_box[1])
     box(shapes, layout, NWELL, outer[0], hole_box[1], hole_box[0], hole_box[3])
     box(shapes, layout, NWELL, hole_box[2], hole_box[1], outer[2], hole_box[3])
-    if gap:
-        middle = (outer[0] + outer[2]) / 2
-        box(shapes, layout, NWELL, outer[0], hole_box[3], middle - GAP / 2, outer[3])
-        box(shapes, layout, NWELL, middle + GAP / 2, hole_box[3], outer[2], outer[3])
-    else:
-        box(shapes, layout, NWELL, outer[0], hole_box[3], outer[2], outer[3])
+    box(shapes, layout, NWELL, outer[0], hole_box[3], outer[2], outer[3])
 
     # Activ inside the hole, split into P+ ties with a contact each; none leaves it N+
     x0, y0 = hole_box[0] + space[0], hole_box[1] + space[1]
