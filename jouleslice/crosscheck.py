@@ -5,7 +5,7 @@ Circuits (Section II), with C summed from the extracted netlist and R taken at e
 its three-state output capacitance against the small-signal capacitance of Y with PC low. The delays of
 js_ecrl_xor2 and js_pfal_xor2 at one point come from a second transient deck of our own, and the PC input
 capacitance of the PFAL slices, which signoff does not compare, is set against a hand calculation of the wells, the
-wiring and the devices that PC charges.
+wiring and the devices that PC charges, and that of their data pins against small-signal runs of our own.
 """
 
 import argparse
@@ -37,7 +37,7 @@ SETTLE_NS = cell_table.characterisation().settle_ns
 
 # relative tolerances of the figures
 TOLERANCES = {"rise": 0.15, "fall": 0.15, "cycle": 0.15, "slope": 0.20, "output_capacitance": 0.20,
-              "delay": 0.10, "transition": 0.10, "pc_capacitance": 0.10}
+              "delay": 0.10, "transition": 0.10, "pc_capacitance": 0.10, "pin_capacitance": 0.10}
 
 # DC table and small-signal runs
 DC_STEPS = 120
@@ -54,8 +54,9 @@ DEVICE_CAPACITANCES = tuple(f"c{x}{y}" for x in "dgsb" for y in "dgsb") + ("cgdo
 # two-terminal parts of a device: terminals and op variable
 EXTRINSIC = (("g", "d", "cgdol"), ("g", "s", "cgsol"), ("d", "b", "cjd"), ("s", "b", "cjs"))
 
-# The PC load is checked on the PFAL slices alone, because signoff's arcs check compares the PC capacitance
-# of the ECRL slices and finds no change of the PFAL slices to measure it on.
+# The pin capacitances are checked on the PFAL slices alone. signoff's arcs check compares those of the
+# ECRL slices, and finds no input change of a PFAL slice to measure them on, because its old true output
+# still holds 13 to 15% of the supply at the end of each PC-low step of the logic vectors.
 PC_CELLS = tuple(cell_table.names("pfal"))
 SLICE_CELLS = tuple(cell_table.names("logic"))
 
@@ -84,6 +85,7 @@ RISE_SHARE = 0.1
 CONFIG = Path("signoff/jouleslice.toml")
 DECK = "crosscheck.sp"
 SLICE_DECK = "slice.sp"
+PIN_DECK = "pins.sp"
 DC_TABLE = "dc.txt"
 TIMEOUT_S = 300
 
@@ -1100,19 +1102,109 @@ def read_delays(path, cell, corner):
     return figures
 
 
-def read_pc_capacitance(path, cell, corner):
-    """Least, greatest and mean characterised PC input capacitance over the states, in fF."""
+def read_pc_capacitance(path, cell, corner, pin="PC"):
+    """Least, greatest and mean characterised input capacitance of a pin over the states, in fF."""
     file = DataFile(path, cell, corner)
     capacitances = file.item(file.data, "input_capacitance_ff", dict, "input_capacitance_ff")
-    figures = file.item(capacitances, "PC", dict, "input_capacitance_ff of PC")
+    figures = file.item(capacitances, pin, dict, f"input_capacitance_ff of {pin}")
     found = {}
     for key in ("min", "max", "mean"):
         if key not in figures:
-            raise CrosscheckError(f"{path}: no {key} of the input_capacitance_ff of PC")
-        found[key] = file.number(figures[key], f"the {key} of the input_capacitance_ff of PC")
+            raise CrosscheckError(f"{path}: no {key} of the input_capacitance_ff of {pin}")
+        found[key] = file.number(figures[key], f"the {key} of the input_capacitance_ff of {pin}")
     if not 0 < found["min"] <= found["mean"] <= found["max"]:
-        raise CrosscheckError(f"{path}: the input_capacitance_ff of PC is not 0 < min <= mean <= max: {figures}")
+        raise CrosscheckError(f"{path}: the input_capacitance_ff of {pin} is not 0 < min <= mean <= max: {figures}")
     return found
+
+
+def pin_ramps():
+    """The data pins and the states in which each is swept: those that end with it high, as it is ramped in the
+    characterisation."""
+    return [(pin, state) for pin in cell_table.entry(CELL).rails for state in LEGAL_STATES if levels(state)[pin] == 1]
+
+
+def pin_deck(netlist, cell, corner, netlist_name, fixture=""):
+    """Small-signal capacitance of each data pin with PC low, its DC level swept from 0 V to the supply."""
+    section, supply, temperature = CORNERS[corner]
+    driven = [port for port in netlist.ports if port not in ("Y", "Y_N", "VSS")]
+    lines = [f"* {cell} data-pin capacitance cross-check at {corner} ({supply:.2f} V, {temperature} C)",
+             "",
+             f".lib cornerMOSlv.lib {section}",
+             f".lib cornerDIO.lib dio_{corner}",
+             f".temp {temperature}",
+             f".include {netlist_name}",
+             "",
+             f"X1 {' '.join(port.lower() for port in netlist.ports)} {cell}",
+             "Vvss vss 0 0"]
+    lines += [f"V{port.lower()} {port.lower()} 0 dc 0 ac 0" for port in driven]
+    if fixture.strip():
+        lines += ["", "* fixture of the sign-off configuration"] + [line.strip() for line in fixture.strip().splitlines()]
+    lines += ["", ".control", "set num_threads=1"]
+    for pin, state in pin_ramps():
+        source = f"v{pin.lower()}"
+        lines.append(f"* {pin} swept with A={state[0]} B={state[1]}")
+        lines += [f"alter v{other.lower()} dc={level * supply:g}" for other, level in levels(state).items()
+                  if other != pin]
+        lines.append(f"alter @{source}[acmag]=1")
+        for k in range(AC_POINTS):
+            bias = supply * k / (AC_POINTS - 1)
+            lines += [f"alter {source} dc={bias:.6g}",
+                      f"ac lin 1 {AC_FREQUENCY_HZ:g} {AC_FREQUENCY_HZ:g}",
+                      f"let cap = -imag(i({source})) / (2 * pi * {AC_FREQUENCY_HZ:g})",
+                      f'echo "crosscheck: cin pin={pin} A={state[0]} B={state[1]} v={bias:.6g} c=$&cap"']
+        lines.append(f"alter @{source}[acmag]=0")
+    lines += [".endc", "", ".end", ""]
+    return "\n".join(lines)
+
+
+def parse_pins(log, supply):
+    """Charge over swing of each data pin, the mean over its states, in fF, from the 'cin' lines of a log."""
+    points = {}
+    for line in log.splitlines():
+        words = line.split()
+        if words[:2] != ["crosscheck:", "cin"]:
+            continue
+        fields = dict(word.partition("=")[::2] for word in words[2:])
+        try:
+            key = (fields["pin"], (int(fields["A"]), int(fields["B"])))
+            points.setdefault(key, []).append((float(fields["v"]), float(fields["c"])))
+        except (KeyError, ValueError):
+            raise CrosscheckError(f"a garbled capacitance line: {line.strip()!r}") from None
+    by_pin = {}
+    for pin, state in pin_ramps():
+        found = points.pop((pin, state), [])
+        if len(found) != AC_POINTS or not all(math.isfinite(c) for _, c in found):
+            raise CrosscheckError(f"{len(found)} capacitances of {pin} at A={state[0]} B={state[1]}, "
+                                  f"not {AC_POINTS} numbers")
+        by_pin.setdefault(pin, []).append(mean_capacitance(found, supply) * 1e15)
+    if points:
+        raise CrosscheckError(f"capacitances of a pin or state that no sweep asked for: {sorted(points)[0]}")
+    return {pin: sum(values) / len(values) for pin, values in by_pin.items()}
+
+
+def run_pins(netlist_path, cell, corner, folder, fixture=""):
+    """The data-pin capacitances of a cell from the small-signal runs, in fF."""
+    text = netlist_path.read_text()
+    netlist = parse_netlist(text, cell)
+    folder = spice.run_folder(folder)
+    (folder / f"{cell}.spice").write_text(text)
+    (folder / PIN_DECK).write_text(pin_deck(netlist, cell, corner, f"{cell}.spice", fixture))
+    result = spice.run(PIN_DECK, folder, TIMEOUT_S)
+    errors = [line.strip() for line in result.log.splitlines() if line.lower().startswith("error")]
+    if result.returncode != 0 or errors:
+        raise CrosscheckError(f"ngspice failed in {folder}: " + ("; ".join(errors[:3]) or
+                                                                f"status {result.returncode}"))
+    return parse_pins(result.log, CORNERS[corner][1])
+
+
+def compare_pins(cell, simulated, characterised, tolerances=TOLERANCES):
+    """The characterised mean of each data pin against the second simulation's mean over the same states."""
+    rows = []
+    for pin, reference in simulated.items():
+        value, tolerance = characterised[pin]["mean"], tolerances["pin_capacitance"]
+        rows.append(Row(f"{cell} {pin} capacitance, mean of the states", "fF", f"{reference:.3f}", value,
+                        value / reference, tolerance, within(value, reference, tolerance)))
+    return rows
 
 
 DELAY_LABELS = {"enable": "enable delay", "transition": "rise transition", "disable": "disable delay"}
@@ -1207,11 +1299,32 @@ def slice_check(cell, arguments, pc=None):
     return loads, characterised, delay_rows
 
 
+def pin_check(cell, arguments):
+    """The rows of the data-pin capacitances of a cell against the second simulation."""
+    corner = arguments.corner
+    path = arguments.char / corner / f"{cell}.json"
+    pins = cell_table.entry(cell).rails
+    characterised = {pin: read_pc_capacitance(path, cell, corner, pin) for pin in pins}
+    netlist_path = arguments.extracted / f"{cell}.spice"
+    if not netlist_path.is_file():
+        raise CrosscheckError(f"no extracted netlist {netlist_path}")
+    simulated = run_pins(netlist_path, cell, corner, arguments.out / corner / f"{cell}_pins",
+                         read_fixture(arguments.config, cell))
+    return compare_pins(cell, simulated, characterised)
+
+
+def pin_report(rows, corner):
+    _, supply, temperature = CORNERS[corner]
+    lines = [f"data-pin capacitance at {corner} ({supply:.2f} V, {temperature} C) with PC low, charge over the swing "
+             f"0 to {supply:.2f} V, from small-signal runs at {AC_POINTS} levels", ""]
+    return "\n".join(lines + table(rows, "Second run"))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m jouleslice.crosscheck",
                                      description=f"Cross-check the characterised energy and output capacitance "
                                                  f"of {CELL}, the delays of {' and '.join(DELAY_CELLS)} and the "
-                                                 f"PC input capacitance of {' and '.join(PC_CELLS)}.")
+                                                 f"input capacitances of {' and '.join(PC_CELLS)}.")
     parser.add_argument("--corner", choices=sorted(CORNERS), default="tt")
     parser.add_argument("--char", type=Path, default=Path("build/char"),
                         help="folder of the characterisation data files, CORNER/CELL.json")
@@ -1245,6 +1358,16 @@ def main(argv=None):
         pc_rows = [item for cell in loads for item in compare_pc(cell, loads[cell], characterised[cell])]
         rows += pc_rows
         reports.append(pc_report(pc_rows, loads, characterised, arguments.corner))
+
+    pin_rows = []
+    for cell in PC_CELLS:
+        try:
+            pin_rows += pin_check(cell, arguments)
+        except (CrosscheckError, spice.SpiceError) as error:
+            errors.append(f"{cell}: {error}")
+    if pin_rows:
+        rows += pin_rows
+        reports.append(pin_report(pin_rows, arguments.corner))
 
     print("\n\n".join(reports))
     for error in errors:

@@ -11,7 +11,7 @@ from jouleslice.crosscheck import (AC_POINTS, DC_STEPS, DELAY_CELLS, DEVICE_CAPA
                                    SweepPoint, compare, compare_delays, compare_pc, cycle_energy, delay_report,
                                    delay_times, device_charge, equation_one, external_capacitances, fixture_copy,
                                    fixture_wells, hand_calculation, mean_capacitance, moving_nodes, net_capacitance,
-                                   output_net, parse_delays, parse_log, parse_netlist, parse_sweep, pc_report,
+                                   output_net, parse_delays, parse_pins, pin_check, pin_deck, pin_ramps, compare_pins, parse_log, parse_netlist, parse_sweep, pc_report,
                                    raised_cosine_loss, read_characterised, read_delays, read_fixture,
                                    read_pc_capacitance, run_simulation, slice_check, slice_deck, slope, spice_number,
                                    stored_energy, sweep_vectors, well_charge, well_resistance, wiring_charge)
@@ -511,8 +511,9 @@ def fake_hand(monkeypatch, hand=HAND):
     fake_slices(monkeypatch)
 
 
-def fake_slices(monkeypatch, pc_mean=None):
-    """Slice checks whose figures equal their references, or with a characterised mean PC capacitance."""
+def fake_slices(monkeypatch, pc_mean=None, pin_mean=None):
+    """Slice and pin checks whose figures equal their references, or with a characterised mean PC or A
+    capacitance."""
     def check(cell, arguments):
         rows = compare_delays(cell, DELAYS, DELAYS) if cell in DELAY_CELLS else []
         if cell not in PC_CELLS:
@@ -522,7 +523,13 @@ def fake_slices(monkeypatch, pc_mean=None):
         characterised = {"min": total, "max": total, "mean": total if pc_mean is None else pc_mean}
         return loads, characterised, rows
 
+    def pins(cell, arguments):
+        simulated = {pin: 2.0 for pin in ("A", "A_N", "B", "B_N")}
+        characterised = {pin: {"mean": 2.0 if pin_mean is None or pin != "A" else pin_mean} for pin in simulated}
+        return compare_pins(cell, simulated, characterised)
+
     monkeypatch.setattr(crosscheck, "slice_check", check)
+    monkeypatch.setattr(crosscheck, "pin_check", pins)
 
 
 def case_folders(tmp_path, change=None, text=None):
@@ -551,7 +558,7 @@ def test_command_fails_on_a_figure(tmp_path, monkeypatch, capsys):
     assert crosscheck.main(arguments) == 1
     error = capsys.readouterr().err
     assert "output capacitance of Y, PC low is 178071 fF" in error
-    assert "1 of 16 figures outside their tolerance" in error
+    assert "1 of 24 figures outside their tolerance" in error
 
 
 def test_command_without_a_data_file(tmp_path, monkeypatch, capsys):
@@ -590,7 +597,16 @@ def test_command_fails_on_the_pc_capacitance(tmp_path, monkeypatch, capsys):
     assert crosscheck.main(case_folders(tmp_path)) == 1
     error = capsys.readouterr().err
     assert "js_pfal_xor2 PC capacitance, mean of the states is 9.3 fF against 11.900 fF" in error
-    assert "2 of 16 figures outside their tolerance" in error
+    assert "2 of 24 figures outside their tolerance" in error
+
+
+def test_command_fails_on_a_data_pin_capacitance(tmp_path, monkeypatch, capsys):
+    fake_hand(monkeypatch, case_hand())
+    fake_slices(monkeypatch, pin_mean=4.0)
+    assert crosscheck.main(case_folders(tmp_path)) == 1
+    error = capsys.readouterr().err
+    assert "js_pfal_xor2 A capacitance, mean of the states is 4 fF against 2.000 fF" in error
+    assert "2 of 24 figures outside their tolerance" in error
 
 
 def test_command_prints_every_check(tmp_path, monkeypatch, capsys):
@@ -600,6 +616,8 @@ def test_command_prints_every_check(tmp_path, monkeypatch, capsys):
     for cell in SLICE_CELLS:
         assert (f"{cell} PC capacitance, mean of the states" in said) == (cell in PC_CELLS)
     assert PC_CELLS == ("js_pfal_xor2", "js_pfal_xor2_iso")
+    for cell in PC_CELLS:
+        assert f"{cell} B_N capacitance, mean of the states" in said
     for cell in DELAY_CELLS:
         assert f"{cell} enable delay, A=1 B=0" in said and f"{cell} disable delay, A=1 B=0" in said
 
@@ -610,8 +628,9 @@ def test_command_without_the_slice_files(tmp_path, monkeypatch, capsys):
     error = capsys.readouterr().err
     # the energy case holds 10 ns and 25 ns only
     assert "js_ecrl_xor2: " in error and "transition_ns holds 2.5 ns 0 times" in error
-    assert error.count("no characterisation data file") == 2
-    assert "3 checks could not run" in error
+    # the PC and the data-pin checks of both PFAL slices
+    assert error.count("no characterisation data file") == 4
+    assert "5 checks could not run" in error
 
 
 # one ngspice run, on the written netlist
@@ -1045,3 +1064,69 @@ def test_simulated_pc_load(sliced):
         assert load.pc_wiring_ff == pytest.approx(0.5 if crosscheck.true_output(state) == "Y" else 0.75, abs=1e-6)
         assert 1.0 < load.slice_wiring_ff < 2.0 and 0.5 < load.devices_ff < 3.0
     assert compare_pc("js_ecrl_xor2", loads, characterised)[0].passed
+
+
+# data-pin capacitance
+
+def pin_log(values=None, skip=None, extra=""):
+    """Log lines of the pin sweeps, each pin at a constant capacitance in fF."""
+    values = values or {"A": 1.0, "A_N": 1.5, "B": 0.5, "B_N": 0.75}
+    lines = []
+    for pin, state in pin_ramps():
+        for k in range(AC_POINTS):
+            if (pin, state, k) == skip:
+                continue
+            bias = 1.2 * k / (AC_POINTS - 1)
+            lines.append(f"crosscheck: cin pin={pin} A={state[0]} B={state[1]} v={bias:.6g} c={values[pin] * 1e-15:g}")
+    return "\n".join(lines) + extra
+
+
+def test_pins_are_swept_where_the_characteriser_ramps_them():
+    assert pin_ramps() == [("A", (1, 1)), ("A", (1, 0)), ("A_N", (0, 0)), ("A_N", (0, 1)),
+                           ("B", (0, 1)), ("B", (1, 1)), ("B_N", (0, 0)), ("B_N", (1, 0))]
+
+
+def test_pin_deck_drives_one_pin_at_a_time():
+    netlist = parse_netlist(CASE_NETLIST.read_text())
+    text = pin_deck(netlist, "js_ecrl_xor2", "tt", "js_ecrl_xor2.spice", FIXTURE)
+    assert text.count("alter @va[acmag]=1") == 2 and text.count("alter @va[acmag]=0") == 2
+    assert text.count('echo "crosscheck: cin pin=B_N') == 2 * AC_POINTS
+    assert "Vpc pc 0 dc 0 ac 0" in text and "Vy " not in text and "Rwell1_pc PC well1_n 1794.6" in text
+
+
+def test_pin_capacitances_from_a_log():
+    assert parse_pins(pin_log(), 1.2) == pytest.approx({"A": 1.0, "A_N": 1.5, "B": 0.5, "B_N": 0.75})
+
+
+@pytest.mark.parametrize("log, message", [
+    (pin_log(skip=("B", (1, 1), 3)), "12 capacitances of B at A=1 B=1, not 13 numbers"),
+    (pin_log(extra="\ncrosscheck: cin pin=A A=1 B=0 v=0.1 c=abc"), "a garbled capacitance line"),
+    (pin_log(extra="\ncrosscheck: cin pin=VBN A=1 B=0 v=0.1 c=1e-15"), "that no sweep asked for"),
+    ("", "0 capacitances of A at A=1 B=1"),
+])
+def test_bad_pin_log_fails(log, message):
+    with pytest.raises(CrosscheckError, match=message):
+        parse_pins(log, 1.2)
+
+
+@pytest.mark.parametrize("value, passed", [(2.19, True), (2.21, False), (1.81, True), (1.79, False), (4.0, False)])
+def test_pin_capacitance_tolerance(value, passed):
+    rows = compare_pins("js_pfal_xor2", {"A": 2.0}, {"A": {"mean": value}})
+    assert [row.passed for row in rows] == [passed]
+
+
+def test_swapped_pins_fail():
+    simulated = {"A": 1.0, "A_N": 1.5}
+    rows = compare_pins("js_pfal_xor2", simulated, {"A": {"mean": 1.5}, "A_N": {"mean": 1.0}})
+    assert [row.passed for row in rows] == [False, False]
+
+
+def test_simulated_pin_capacitances(tmp_path):
+    rows = pin_check("js_ecrl_xor2", slice_arguments(tmp_path))
+    assert [row.figure for row in rows if not row.passed] == []
+    assert [row.figure.split()[1] for row in rows] == ["A", "A_N", "B", "B_N"]
+
+
+def test_pin_check_without_a_data_file(tmp_path):
+    with pytest.raises(CrosscheckError, match="no characterisation data file"):
+        pin_check("js_pfal_xor2", slice_arguments(tmp_path))
