@@ -1,10 +1,8 @@
 """Characterisation of the slices on their extracted netlists, for the Liberty writer.
 
-Each cell and corner is one ngspice run in its own folder, whose deck ramps every pin once for the
-capacitances and then steps the arc bench through the grid with alterparam and reset. At each grid point
-the power-clock runs five cycles while the inputs walk through the legal states, and both benches carry the
-fixture that the sign-off configuration puts around the cell. The data file is written only when every
-measurement of the grid is there and possible.
+Each cell and corner is one ngspice run in its own folder. At every point of the grid the power-clock runs
+a cycle for each legal state of the cell table, with the well fixture of the sign-off configuration around the
+slice, and a data file is written only when every measurement is there and possible.
 """
 
 import argparse

@@ -1,11 +1,7 @@
 """Sizing sweep of a slice on its schematic netlist, js_ecrl_xor2 unless another netlist and deck are given.
 
-Each point gets its own run folder holding the sizing deck with the point's corner, temperature and
-parameters, the kit's .spiceinit, and a copy of the xschem netlist whose widths are {wn} and {wp}, and {wl}
-for the NMOS named as latch devices (the latch of a PFAL slice). The deck
-measures every cycle and prints its own summary on a 'sizing:' line. This module takes the lowest true and
-highest false rail again from the cycle measurements, checks the deck's summary against them, and collects
-the figures into a table.
+Each point runs the sizing deck on a copy of the xschem netlist whose widths are parameters. The lowest true
+and highest false rail are taken again from the deck's cycle measurements and must agree with its own summary.
 """
 
 import argparse

@@ -1,7 +1,8 @@
-"""This module makes the kit's SG13_dev transistors into gdsfactory components and draws the boxes, cuts and
-pins of the slices. The transistors come from the kit's own PCells, run in KLayout and copied shape by shape
-into a component, so Magic and the kit's decks see exactly what the kit draws. The PCells' pin and text
-shapes are left out, because every port of a slice is labelled on its own metal in the slice's top cell.
+"""The kit's SG13_dev transistors as gdsfactory components, and the boxes, cuts and pins that slices draw.
+
+The transistors come from the kit's own PCells, run in KLayout and copied shape by shape into a component,
+so Magic and the kit's decks see exactly what the kit draws. The PCells' pin and text shapes are left out,
+because every port of a slice is labelled on its own metal in the slice's top cell.
 """
 
 import os

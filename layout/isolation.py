@@ -1,7 +1,8 @@
-"""This module draws the isolated PWell of an _iso slice. nBuLay lies under the NMOS, an unbroken ring of
-NWell over nBuLay surrounds them with N+ ties wired to the PC bar, and a P+ tie joins the PWell to the VBN bar.
-Every box comes from the template's iso_boxes(), so a slice only chooses where its ties sit and adds the
-returned component at the origin of its own outline.
+"""The isolated PWell of an _iso slice.
+
+nBuLay lies under the NMOS, an unbroken ring of NWell over nBuLay surrounds them with N+ ties wired to the PC
+bar, and a P+ tie joins the PWell to the VBN bar. Every box comes from the template's iso_boxes(), so a slice
+only chooses where its ties sit.
 """
 
 import math

@@ -1,4 +1,4 @@
-"""The slice template holds every number that slices, the tap and the array generator share.
+"""The slice template: every number that slices, the tap and the array generator share.
 
 Each margin is kept against a rule of the SG13G2 Layout Rules, whose value is read by name from the kit's
 technology file, and the checks below report every rule that a set of template values or a floorplan breaks.
