@@ -2,8 +2,9 @@ Design review
 =============
 
 This table follows each finding of the design review of the first plan (R1 to R10), each case of the
-second review of the plan (S1 to S3) and each weakness that our own probes found (P1 and P2) into the
-project. For every one it gives the failing case, its
+second review of the plan (S1 to S3), each weakness that our own probes found (P1 and P2), each finding of the
+review of the plan's changes after the first landing (F1 to F5) and each finding of the review of the first
+landing itself (L1 to L7) into the project. For every one it gives the failing case, its
 severity, the fix or the reason there is none, and the test or run that covers it. Where that test or run
 does not exist yet, the row of signoff/pending that stands for it is named instead.
 
@@ -25,8 +26,9 @@ for the wrong reason, and low where only the budget or the report is affected.
      - medium
      - The logic check uses our own vectors. Inputs are set in a PC-low step marked ``?``, which is not
        judged, and the next step raises PC and is judged. No data arc is characterised with PC high.
-     - The vectors of every logic slice are in signoff/jouleslice.toml, and signoff's logic check passes
-       every logic slice with them at tt and ss. signoff's demand for data arcs stands as the 'tool:' row
+     - The vectors are written once under [library] in signoff/jouleslice.toml, tests/test_signoff_config.py
+       holds them equal to the legal states of the cell table, and signoff's logic check passes every logic
+       slice with them at tt and ss. signoff's demand for data arcs stands as the 'tool:' row
        ``jouleslice:liberty:*/complete``.
    * - R2
      - An ECRL output discharges only through its PMOS when PC falls, which turns off near abs(Vtp). No 10%
@@ -82,9 +84,9 @@ for the wrong reason, and low where only the budget or the report is affected.
      - nBuLay that reaches a side edge is 0.30 um from a neighbour's N+Activ where NBL.e needs 1.00 um.
      - medium
      - nBuLay stays 0.75 um and N+Activ 0.25 um inside the left and right edges of every slice.
-     - tests/test_template.py checks both margins, with a case just past each limit, and
-       tests/test_isolation.py checks the drawn nBuLay, ring and ties of js_ecrl_xor2_iso against the
-       template. signoff's drc passes on every central slice alone. DRC of the abutment array, which puts
+     - tests/test_template.py checks both margins, with a case just past each limit, until the abutment
+       array is signed off. signoff's drc, which runs the kit's nmosi rules, passes on every central slice
+       alone. DRC of the abutment array, which puts
        an isolated slice beside each other slice, stands as ``unbuilt:cell:array_abut``.
    * - R9
      - signoff's arcs check counts energy from the supplies, while a slice draws its energy through PC, an
@@ -120,8 +122,9 @@ for the wrong reason, and low where only the budget or the report is affected.
      - The characteriser places each slice's well junctions, as jouleslice.wells writes them, beside the
        extracted netlist, so Liberty's PC capacitance and energy include the wells. signoff's re-simulation
        takes the same lines as each cell's fixture, and its PC capacitance then agrees with ours.
-     - tests/test_fixtures.py holds the fixtures equal to jouleslice.wells, and signoff's arcs check compares
-       the PC capacitance of every slice. The comparison with the pipe bench stands in ``unbuilt:bench:pipe``.
+     - tests/test_fixtures.py holds the fixtures equal to jouleslice.wells. signoff's arcs check compares the
+       PC capacitance of the ECRL slices, and python3 -m jouleslice.crosscheck that of the PFAL slices (L3).
+       The comparison with the pipe bench stands in ``unbuilt:bench:pipe``.
    * - S3
      - Twelve random cycles hold at most eleven of the sixteen ordered input transitions of a two-input
        slice. The output of a chain of three AND2 slices is 1 with probability 1/16, so it never rises in
@@ -139,7 +142,8 @@ for the wrong reason, and low where only the budget or the report is affected.
        with 2 fF on the outputs it stayed between 16% and 19% for every width set tried.
      - high
      - None yet. Wider devices do not help, because the limit is a threshold and not a resistance. Forward
-       bias on VBN lowers the NMOS threshold of js_pfal_xor2_iso and is the first remedy to simulate.
+       bias on VBN is no remedy on paper (F2). The pass against latch ratio, the order of devices in the
+       tree, or removing the residue before evaluation are the remedies to simulate.
      - The PFAL rows of the specification stand as ``jouleslice:spec:pfal_xor2_*`` and
        ``jouleslice:spec:pfal_xor2_iso_*``, with this finding in their reasons.
    * - P2
@@ -150,3 +154,102 @@ for the wrong reason, and low where only the budget or the report is affected.
      - The logic deck drives its edges with a two-hundredth of its step, so every logic slice is given a step
        of 200 ns, which makes the PC transition 1 ns, inside the library's range. The circuit is unchanged.
      - signoff's logic items of js_pfal_xor2 and js_pfal_xor2_iso at tt and ss, which pass.
+   * - F1
+     - Both simulation faults were to be judged on array_errors, which also holds ss at 100 MHz and -40 C,
+       where a PFAL stage fails today. A fault counts only when it turns a passing row into a failing one, so
+       neither could ever be caught.
+     - high
+     - The specification adds the row array_errors_typical (tt, 27 C, VBN 0), the one point where every
+       slice kind works, and both faults name it.
+     - The locked limits hold the row. It stands as ``jouleslice:spec:array_errors_typical`` with the
+       array, and the faults as ``unbuilt:fault:wrong_phase`` and ``unbuilt:fault:swapped_rails``.
+   * - F2
+     - Forward VBN was named as a PFAL remedy. All NMOS of an isolated slice share one PWell, and at +0.30 V
+       the latch NMOS (source at VSS) gains about 8 times its current at 27 C while the pass NMOS (source on
+       the rising output) gains about 1.2 times, so the residue wins more often. The plain slice has no VBN.
+     - high
+     - The remedy is the pass against latch ratio or removing the residue before evaluation, and +0.30 V is
+       simulated before anything relies on it.
+     - ``jouleslice:spec:pfal_xor2_*`` and ``jouleslice:spec:pfal_xor2_iso_*``, whose reasons say so.
+   * - F3
+     - The CI list held no fault re-runs and no setup and hold runs, and counted twelve pipe decks a kind
+       where both frequencies share one deck.
+     - medium
+     - The faults re-run one point each, the constraint runs cover the two operating transitions and the
+       ends of the index, and the list counts both.
+     - doc/ci_budget.rst, which names what is measured and what is not built yet.
+   * - F4
+     - If the array bench took each stage's judging crest from the array description, the wrong_phase patch
+       would move the judging instant with the stage, and the moved stage would pass.
+     - medium
+     - Stage k is judged at the crest of PC(k mod 4) from its index, never from the description, and must
+       stay low through its designed wait quarter.
+     - ``unbuilt:bench:array`` and ``unbuilt:fault:wrong_phase``.
+   * - F5
+     - In the kit_xor2 chain the middle cell's A arrives about 140 ps after its B, so the four transitions
+       where both inputs change glitch, about 10.5 fJ a cycle against about 5.3 fJ with aligned inputs. The
+       static baseline and every break-even frequency could move by up to a factor of two.
+     - medium
+     - B of the middle kit cell arrives through an identical sg13g2_xor2_1, and the glitch energy of the
+       unaligned chain is a figure of its own.
+     - ``unbuilt:bench:kit_xor2``, whose reason says so.
+   * - L1
+     - The specification's limits were our own file, and the locked copy differs from it. Its corners carry no
+       Liberty and it adds array_errors_typical, so signoff's lock check failed on the first landing.
+     - medium
+     - The locked file is copied in unchanged, and each corner's Liberty moves to a [[corner]] entry of the
+       same name in signoff/jouleslice.toml.
+     - signoff's lock items pass (run of the commit that closes this list). The new row stands as
+       ``jouleslice:spec:array_errors_typical``.
+   * - L2
+     - Our tests checked again what signoff judges. tests/test_isolation.py checked nmosi.b, nmosi.c and
+       nmosi.d, which the kit's DRC deck runs inside signoff's drc. tests/test_library_views.py read the
+       libraries with Yosys and checked pin capacitances, which signoff's liberty and arcs checks do, and the
+       cross-check compared the PC capacitance of every slice, which signoff's arcs check compares for the
+       ECRL slices.
+     - low
+     - Those checks are removed. What remains stands in for a 'tool:' row or covers what signoff does not
+       judge: the OpenSTA read with exactly the listed warnings, energy per cycle, the disable delay, the
+       three-state output capacitance, the one tie per 50 um2 of isolated PWell, and the pin capacitances of
+       the PFAL slices (L3).
+     - signoff's drc, liberty and arcs items. tests/test_isolation.py keeps the tie-area note with a case
+       just past its limit.
+   * - L3
+     - signoff's arcs check compares no pin capacitance of the PFAL slices. It takes a pin capacitance only
+       from an input change between two logic steps at which every output is within 10% of a rail, and in
+       each PC-low step of our vectors the PFAL slice's old true output still holds 0.18 V at tt (15% of the
+       supply) and 0.14 to 0.15 V at ss, while the ECRL outputs fall to 0 V.
+     - medium
+     - The cross-check keeps the PC capacitance of the PFAL slices against the hand calculation, and adds
+       their data-pin capacitances against small-signal runs of our own.
+     - The 'tool:' row ``notsimulated:arcs:js_pfal_xor2*/capacitance``, python3 -m jouleslice.crosscheck at
+       tt and ss (doc/crosscheck.rst), and its tests in tests/test_crosscheck.py.
+   * - L4
+     - The list of cells was written in eight places, the transition and load grid in three, the legal input
+       states in three, and the edge share and hold timing in two, with six more cells coming.
+     - medium
+     - Each cell has one entry in cells/cells.toml, which both Python environments and the Makefile read
+       through jouleslice/cells.py. Every other list is derived from it, and signoff/jouleslice.toml writes
+       its shared values once under [library].
+     - tests/test_cells.py (both environments, make, and a garbled or missing entry of each kind) and
+       tests/test_signoff_config.py.
+   * - L5
+     - Layout rule values were copied as numbers into parts.py, devices.py, isolation.py and the slice files.
+     - low
+     - The layout reads each rule by name from the kit's sg13g2_tech.json, as the kit's PCells do.
+     - tests/test_rules.py. A KLayout XOR of every layer of every slice, drawn before and after the change,
+       was empty.
+   * - L6
+     - jouleslice.liberty imported jouleslice.verilog, which imported jouleslice.specify, which imported
+       jouleslice.liberty.
+     - low
+     - The cell table holds what the three shared. jouleslice.verilog writes models and imports neither of
+       the others, and jouleslice.specify writes the timed models from the typical Liberty.
+     - ``make views`` runs python3 -m jouleslice.specify. tests/test_verilog.py and tests/test_specify.py.
+   * - L7
+     - The README said that INV, AND2, end and fill slices exist, named a tests/fixtures/ folder that does not
+       exist, and its repository table left out benches/ and several layout modules.
+     - low
+     - The README lists the five built slices, names the planned ones as open rows of signoff/pending, and
+       its repository table follows the tree.
+     - None beyond reading the README against the tree.

@@ -1,15 +1,27 @@
 # jouleslice
 
 jouleslice is a library of charge-recovery (adiabatic) datapath slices for IHP SG13G2. A slice is one bit of
-one stage of a 4-bit, four-phase pipeline, clocked and powered by its power-clock PC. The library holds ECRL
-and PFAL XOR2, INV and AND2 slices, each with ordinary NMOS and with isolated NMOS whose body is the bias line
-VBN, plus tap, end and fill slices. Every figure it publishes comes from ngspice on the extracted layout, side
-by side with the kit's sg13g2_xor2_1 in the same run.
+one stage of a 4-bit, four-phase pipeline, clocked and powered by its power-clock PC. Every figure the library
+publishes comes from ngspice on the extracted layout, side by side with the kit's sg13g2_xor2_1 in the same run.
 
-The five central slices (js_ecrl_xor2, js_ecrl_xor2_iso, js_pfal_xor2, js_pfal_xor2_iso and js_tap) are
-drawn, pass signoff's drawn checks, and are characterised at tt (1.20 V, 27 C) and ss (1.08 V, 125 C) into
-lib/. signoff/pending lists every cell, bench, fault and study figure that is not built yet, and every check
-that signoff cannot serve for a slice powered by its clock.
+Five slices are built. They are drawn, pass signoff's drawn checks, and are characterised at tt (1.20 V, 27 C)
+and ss (1.08 V, 125 C) into lib/.
+
+| Cell | Logic (dual rail) | Circuit |
+|---|---|---|
+| js_ecrl_xor2 | Y = A xor B, Y_N = not Y | ECRL, NMOS body on the substrate (VSS) |
+| js_ecrl_xor2_iso | as above | ECRL, NMOS in an isolated PWell whose body is VBN |
+| js_pfal_xor2 | as above | PFAL, NMOS body on the substrate |
+| js_pfal_xor2_iso | as above | PFAL, NMOS in an isolated PWell on VBN |
+| js_tap | none | substrate ties, the power-clock trunks PC0 to PC3 and the VBN trunk |
+
+The ECRL and PFAL INV and AND2 slices, the end and fill slices, the 8-stage demonstrator array and the study
+are planned and not built yet. signoff/pending lists each of them, every bench and fault that is not built,
+and every check that signoff cannot serve for a slice powered by its clock.
+
+Each cell has one entry in cells/cells.toml (its kind, ports, dual-rail pairs, legal input states, function
+and layout function). The layout, the views, the characteriser, the tests and the Makefile read the cells
+from there through jouleslice/cells.py, and signoff/jouleslice.toml is held equal to it by a test.
 
 ## Set-up on a fresh machine
 
@@ -23,7 +35,7 @@ Both are made with uv, which the Makefile installs with pip if it is missing.
 
 ## Tools the project needs
 
-The kit IHP SG13G2 under $PDK_ROOT (ihp-sg13g2), xschem, KLayout, Magic, netgen, ngspice, Icarus Verilog,
+The kit IHP SG13G2 under $PDK_ROOT (ihp-sg13g2), xschem, KLayout, Magic, netgen, ngspice, OpenSTA, Icarus Verilog,
 Verilator, Python 3.11 and 3.12, GNU make, and `signoff`, the sign-off command. `signoff run
 signoff/jouleslice.toml` judges what the flow has built, and its last line decides. Only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, and CI prints that
@@ -35,11 +47,11 @@ list after each run.
 |---|---|
 | setup | the two virtual environments in build/ |
 | gds | every slice layout into build/gds (layout/build.py) |
-| netlists | xschem netlists of every schematic into build/netlist |
+| netlists | xschem netlists of every schematic into build/netlist, with the ports of the cell table |
 | lef | LEF of every slice into build/lef (layout/lef.py) |
 | extract | `signoff extract` for every cell and for sg13g2_xor2_1, into build/extracted |
 | lib | characterisation of the extracted slices at tt and ss (jouleslice.characterise), its cross-checks (jouleslice.crosscheck), and Liberty into build/lib (jouleslice.liberty) |
-| views | copies the rebuilt LEF and Liberty to lef/ and lib/, and writes the Verilog models with the delays of the typical library |
+| views | copies the rebuilt LEF and Liberty to lef/ and lib/, and writes the Verilog models with the delays of the typical library (jouleslice.specify) |
 | signoff | `signoff run signoff/jouleslice.toml`, whole |
 | test | the unit tests, then the build and sign-off above |
 
@@ -47,10 +59,12 @@ list after each run.
 
 | Path | Holds |
 |---|---|
-| cells/NAME/ | schematic, symbol and Verilog model of one slice |
-| layout/ | template.py (the template's numbers), devices.py (the kit's SG13_dev PCells), slices/, lef.py |
+| cells/cells.toml | the cell table, one entry for each cell |
+| cells/NAME/ | schematic, symbol and generated Verilog model of one slice |
+| layout/ | rules.py (rule values from the kit's technology file), template.py (the template's numbers), devices.py (the kit's SG13_dev PCells), parts.py (the frame and wiring pieces every slice shares), isolation.py (the isolated PWell), slices/ (one generator for each cell), build.py (writes the GDS), lef.py (writes the LEF) |
 | jouleslice/ | the flow's Python package |
-| signoff/ | jouleslice.toml, jouleslice.limits.toml, pending |
+| benches/ | ngspice decks of the sizing sweeps and of the tap's bench |
+| signoff/ | jouleslice.toml, jouleslice.limits.toml (the specification's locked part), pending |
 | lef/, lib/ | committed LEF and Liberty views, which signoff holds equal to the rebuilt ones |
-| doc/ | template, sizing, design review and CI budget |
-| tests/ | pytest; tests/cases/ for inputs we write, tests/fixtures/ for files from elsewhere, tests/faults/ for patches |
+| doc/ | template, sizing, cross-checks, design review and CI budget |
+| tests/ | pytest; tests/cases/ for inputs we write, tests/faults/ for the planted faults |
