@@ -7,7 +7,8 @@ flipping, so each slice carries a VSS half-rail along its top edge and another a
 enters on Metal2 at the bottom edge and leaves on Metal2 at the top edge, so an output lands on the input of
 the slice above. The power-clock PC and the bias VBN run through a row as Metal3 bars across every slice.
 
-The numbers below live in ``layout/template.py``, which also checks them against the SG13G2 Layout Rules.
+The numbers below live in ``layout/template.py``, which also checks them against the SG13G2 Layout Rules,
+whose values it reads by rule name from the kit's technology file (sg13g2_tech.json), as the kit's PCells do.
 Each margin names the rule it keeps. A margin counts from the slice's outline inwards, and where a rule
 sets a space between two neighbours each of them keeps half of it. The values were fixed from the floorplan
 of js_pfal_xor2_iso, the largest slice, which is given in a section of its own below.

@@ -422,20 +422,28 @@ class DcTable:
         return self.step / current
 
 
-def run_simulation(netlist_path, corner, folder, fixture=""):
+def run_deck(netlist_path, cell, folder, name, write):
+    """ngspice on the deck that write(netlist, netlist file name) gives, in a fresh run folder beside a copy of
+    the netlist; returns the parsed netlist, the folder and the log, or fails on any ngspice error."""
     text = netlist_path.read_text()
-    netlist = parse_netlist(text)
-    supply = CORNERS[corner][1]
-    well_ohm = well_resistance(fixture) if fixture.strip() else 0.0
+    netlist = parse_netlist(text, cell)
     folder = spice.run_folder(folder)
-    (folder / f"{CELL}.spice").write_text(text)
-    (folder / DECK).write_text(deck(netlist, corner, f"{CELL}.spice", fixture))
-    result = spice.run(DECK, folder, TIMEOUT_S)
+    (folder / f"{cell}.spice").write_text(text)
+    (folder / name).write_text(write(netlist, f"{cell}.spice"))
+    result = spice.run(name, folder, TIMEOUT_S)
     errors = [line.strip() for line in result.log.splitlines() if line.lower().startswith("error")]
     if result.returncode != 0 or errors:
         raise CrosscheckError(f"ngspice failed in {folder}: " + ("; ".join(errors[:3]) or
                                                                 f"status {result.returncode}"))
-    voltages, capacitances, output, well = parse_log(result.log, netlist, supply, bool(fixture.strip()))
+    return netlist, folder, result.log
+
+
+def run_simulation(netlist_path, corner, folder, fixture=""):
+    supply = CORNERS[corner][1]
+    well_ohm = well_resistance(fixture) if fixture.strip() else 0.0
+    netlist, folder, log = run_deck(netlist_path, CELL, folder, DECK,
+                                    lambda netlist, name: deck(netlist, corner, name, fixture))
+    voltages, capacitances, output, well = parse_log(log, netlist, supply, bool(fixture.strip()))
     table_path = folder / DC_TABLE
     if not table_path.is_file():
         raise CrosscheckError(f"ngspice wrote no {table_path}")
@@ -954,24 +962,16 @@ def parse_delays(log):
 
 
 def run_slice(netlist_path, cell, corner, folder, delay):
-    text = netlist_path.read_text()
-    netlist = parse_netlist(text, cell)
     supply = CORNERS[corner][1]
-    folder = spice.run_folder(folder)
-    (folder / f"{cell}.spice").write_text(text)
-    (folder / SLICE_DECK).write_text(slice_deck(netlist, cell, corner, f"{cell}.spice", delay))
-    result = spice.run(SLICE_DECK, folder, TIMEOUT_S)
-    errors = [line.strip() for line in result.log.splitlines() if line.lower().startswith("error")]
-    if result.returncode != 0 or errors:
-        raise CrosscheckError(f"ngspice failed in {folder}: " + ("; ".join(errors[:3]) or
-                                                                f"status {result.returncode}"))
+    netlist, folder, log = run_deck(netlist_path, cell, folder, SLICE_DECK,
+                                    lambda netlist, name: slice_deck(netlist, cell, corner, name, delay))
     sweeps = {}
     for state in LEGAL_STATES:
         path = folder / sweep_file(state)
         if not path.is_file():
             raise CrosscheckError(f"ngspice wrote no {path}")
         sweeps[state] = parse_sweep(path.read_text(), netlist, state, supply)
-    return netlist, SliceRun(sweeps, parse_delays(result.log) if delay else None)
+    return netlist, SliceRun(sweeps, parse_delays(log) if delay else None)
 
 
 def fixture_wells(fixture):
@@ -1184,17 +1184,9 @@ def parse_pins(log, supply):
 
 def run_pins(netlist_path, cell, corner, folder, fixture=""):
     """The data-pin capacitances of a cell from the small-signal runs, in fF."""
-    text = netlist_path.read_text()
-    netlist = parse_netlist(text, cell)
-    folder = spice.run_folder(folder)
-    (folder / f"{cell}.spice").write_text(text)
-    (folder / PIN_DECK).write_text(pin_deck(netlist, cell, corner, f"{cell}.spice", fixture))
-    result = spice.run(PIN_DECK, folder, TIMEOUT_S)
-    errors = [line.strip() for line in result.log.splitlines() if line.lower().startswith("error")]
-    if result.returncode != 0 or errors:
-        raise CrosscheckError(f"ngspice failed in {folder}: " + ("; ".join(errors[:3]) or
-                                                                f"status {result.returncode}"))
-    return parse_pins(result.log, CORNERS[corner][1])
+    _, _, log = run_deck(netlist_path, cell, folder, PIN_DECK,
+                         lambda netlist, name: pin_deck(netlist, cell, corner, name, fixture))
+    return parse_pins(log, CORNERS[corner][1])
 
 
 def compare_pins(cell, simulated, characterised, tolerances=TOLERANCES):
