@@ -237,6 +237,19 @@ def top_node(node, ports):
     return f"x1.{node.lower()}"
 
 
+def ac_sweep(source, supply, label):
+    """Control lines that set a source to AC_POINTS levels from 0 V to the supply and echo the small-signal
+    capacitance that it drives at each, on a 'crosscheck: LABEL v=... c=...' line."""
+    lines = []
+    for k in range(AC_POINTS):
+        bias = supply * k / (AC_POINTS - 1)
+        lines += [f"alter {source} dc={bias:.6g}",
+                  f"ac lin 1 {AC_FREQUENCY_HZ:g} {AC_FREQUENCY_HZ:g}",
+                  f"let cap = -imag(i({source})) / (2 * pi * {AC_FREQUENCY_HZ:g})",
+                  f'echo "crosscheck: {label} v={bias:.6g} c=$&cap"']
+    return lines
+
+
 def deck(netlist, corner, netlist_name, fixture=""):
     """Operating point at mid swing, DC table of Y against PC, and output capacitance of Y with PC low.
 
@@ -280,20 +293,10 @@ def deck(netlist, corner, netlist_name, fixture=""):
     for state in LEGAL_STATES:
         for pin, level in levels(state).items():
             lines.append(f"alter v{pin.lower()} dc={level * supply:g}")
-        for k in range(AC_POINTS):
-            bias = supply * k / (AC_POINTS - 1)
-            lines += [f"alter vy dc={bias:.6g}",
-                      f"ac lin 1 {AC_FREQUENCY_HZ:g} {AC_FREQUENCY_HZ:g}",
-                      f"let cap = -imag(i(vy)) / (2 * pi * {AC_FREQUENCY_HZ:g})",
-                      f'echo "crosscheck: cout A={state[0]} B={state[1]} v={bias:.6g} c=$&cap"']
+        lines += ac_sweep("vy", supply, f"cout A={state[0]} B={state[1]}")
     if fixture.strip():
         lines += ["", "* small-signal capacitance of the fixture from PC"]
-        for k in range(AC_POINTS):
-            bias = supply * k / (AC_POINTS - 1)
-            lines += [f"alter vwell dc={bias:.6g}",
-                      f"ac lin 1 {AC_FREQUENCY_HZ:g} {AC_FREQUENCY_HZ:g}",
-                      f"let cap = -imag(i(vwell)) / (2 * pi * {AC_FREQUENCY_HZ:g})",
-                      f'echo "crosscheck: well v={bias:.6g} c=$&cap"']
+        lines += ac_sweep("vwell", supply, "well")
     lines += [".endc", "", ".end", ""]
     return "\n".join(lines)
 
@@ -1146,12 +1149,7 @@ def pin_deck(netlist, cell, corner, netlist_name, fixture=""):
         lines += [f"alter v{other.lower()} dc={level * supply:g}" for other, level in levels(state).items()
                   if other != pin]
         lines.append(f"alter @{source}[acmag]=1")
-        for k in range(AC_POINTS):
-            bias = supply * k / (AC_POINTS - 1)
-            lines += [f"alter {source} dc={bias:.6g}",
-                      f"ac lin 1 {AC_FREQUENCY_HZ:g} {AC_FREQUENCY_HZ:g}",
-                      f"let cap = -imag(i({source})) / (2 * pi * {AC_FREQUENCY_HZ:g})",
-                      f'echo "crosscheck: cin pin={pin} A={state[0]} B={state[1]} v={bias:.6g} c=$&cap"']
+        lines += ac_sweep(source, supply, f"cin pin={pin} A={state[0]} B={state[1]}")
         lines.append(f"alter @{source}[acmag]=0")
     lines += [".endc", "", ".end", ""]
     return "\n".join(lines)
