@@ -237,6 +237,20 @@ def top_node(node, ports):
     return f"x1.{node.lower()}"
 
 
+def header(title, cell, corner, netlist_name, ports):
+    """Title, the kit's models of the corner, the cell on nodes named as its ports, and VSS at 0 V."""
+    section, supply, temperature = CORNERS[corner]
+    return [f"* {cell} {title} at {corner} ({supply:.2f} V, {temperature} C)",
+            "",
+            f".lib cornerMOSlv.lib {section}",
+            f".lib cornerDIO.lib dio_{corner}",
+            f".temp {temperature}",
+            f".include {netlist_name}",
+            "",
+            f"X1 {' '.join(port.lower() for port in ports)} {cell}",
+            "Vvss vss 0 0"]
+
+
 def ac_sweep(source, supply, label):
     """Control lines that set a source to AC_POINTS levels from 0 V to the supply and echo the small-signal
     capacitance that it drives at each, on a 'crosscheck: LABEL v=... c=...' line."""
@@ -255,22 +269,12 @@ def deck(netlist, corner, netlist_name, fixture=""):
 
     The fixture sits on PC as in the characterisation, and a copy of it on well_pc gives its capacitance.
     """
-    section, supply, temperature = CORNERS[corner]
+    supply = CORNERS[corner][1]
     middle = supply / 2
     inputs = levels(STATE)
     step = supply / DC_STEPS
-    lines = [f"* {CELL} cross-check at {corner} ({supply:.2f} V, {temperature} C)",
-             "",
-             f".lib cornerMOSlv.lib {section}",
-             f".lib cornerDIO.lib dio_{corner}",
-             f".temp {temperature}",
-             f".include {netlist_name}",
-             "",
-             "X1 a a_n b b_n y y_n pc vbn vss " + CELL,
-             "Vvss vss 0 0",
-             f"Vpc pc 0 {middle:g}",
-             f"Vy y 0 {middle:g} ac 1",
-             "Vvbn vbn 0 0"]
+    lines = header("cross-check", CELL, corner, netlist_name, PORTS)
+    lines += [f"Vpc pc 0 {middle:g}", f"Vy y 0 {middle:g} ac 1", "Vvbn vbn 0 0"]
     lines += [f"V{pin.lower()} {pin.lower()} 0 {level * supply:g}" for pin, level in inputs.items()]
     if fixture.strip():
         lines += ["", "* fixture of the sign-off configuration, and its copy"]
@@ -1128,17 +1132,9 @@ def pin_ramps():
 
 def pin_deck(netlist, cell, corner, netlist_name, fixture=""):
     """Small-signal capacitance of each data pin with PC low, its DC level swept from 0 V to the supply."""
-    section, supply, temperature = CORNERS[corner]
+    supply = CORNERS[corner][1]
     driven = [port for port in netlist.ports if port not in ("Y", "Y_N", "VSS")]
-    lines = [f"* {cell} data-pin capacitance cross-check at {corner} ({supply:.2f} V, {temperature} C)",
-             "",
-             f".lib cornerMOSlv.lib {section}",
-             f".lib cornerDIO.lib dio_{corner}",
-             f".temp {temperature}",
-             f".include {netlist_name}",
-             "",
-             f"X1 {' '.join(port.lower() for port in netlist.ports)} {cell}",
-             "Vvss vss 0 0"]
+    lines = header("data-pin capacitance cross-check", cell, corner, netlist_name, netlist.ports)
     lines += [f"V{port.lower()} {port.lower()} 0 dc 0 ac 0" for port in driven]
     if fixture.strip():
         lines += ["", "* fixture of the sign-off configuration"] + [line.strip() for line in fixture.strip().splitlines()]
