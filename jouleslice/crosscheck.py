@@ -823,8 +823,8 @@ def sweep_vectors(netlist):
     return nodes + [f"@{instance(device)}[{name}]" for device in netlist.devices for name in DEVICE_CAPACITANCES]
 
 
-def slice_deck(netlist, cell, corner, netlist_name, delay):
-    """Two power-clock cycles for the delays, then a DC sweep of PC in every legal state.
+def slice_deck(netlist, cell, corner, netlist_name, delay, sweep=True):
+    """Two power-clock cycles for the delays, then, unless sweep is false, a DC sweep of PC in every legal state.
 
     PC is a B-source that draws raised-cosine edges from the time itself, in series with a DC source that the
     sweep sets. Each input source has a DC value for the sweep and a PWL for the transient, which steps from
@@ -885,8 +885,9 @@ def slice_deck(netlist, cell, corner, netlist_name, delay):
     # sets; separate operating points can settle on the other side. A DC analysis after a transient takes
     # the B-source at the last time point, so its edges are switched off first.
     vectors = " ".join(sweep_vectors(netlist))
-    lines += ["", "alter vedges dc=0", f"save {vectors}", "set wr_singlescale", "set wr_vecnames"]
-    for state in LEGAL_STATES:
+    if sweep:
+        lines += ["", "alter vedges dc=0", f"save {vectors}", "set wr_singlescale", "set wr_vecnames"]
+    for state in LEGAL_STATES if sweep else ():
         lines.append(f"* PC swept with A={state[0]} B={state[1]}")
         lines += [f"alter v{pin.lower()} dc={level * supply:g}" for pin, level in levels(state).items()]
         lines += [f"dc vpc_dc 0 {supply:g} {supply / SWEEP_STEPS:.6g}",
@@ -968,12 +969,12 @@ def parse_delays(log):
     return delays
 
 
-def run_slice(netlist_path, cell, corner, folder, delay):
+def run_slice(netlist_path, cell, corner, folder, delay, sweep=True):
     supply = CORNERS[corner][1]
     netlist, folder, log = run_deck(netlist_path, cell, folder, SLICE_DECK,
-                                    lambda netlist, name: slice_deck(netlist, cell, corner, name, delay))
+                                    lambda netlist, name: slice_deck(netlist, cell, corner, name, delay, sweep))
     sweeps = {}
-    for state in LEGAL_STATES:
+    for state in LEGAL_STATES if sweep else ():
         path = folder / sweep_file(state)
         if not path.is_file():
             raise CrosscheckError(f"ngspice wrote no {path}")
@@ -1279,7 +1280,7 @@ def slice_check(cell, arguments, pc=None):
     found = fixture_wells(read_fixture(arguments.config, cell))
     supply = CORNERS[corner][1]
     wells_c = well_charge(found, supply) if found else 0.0
-    netlist, run = run_slice(netlist_path, cell, corner, arguments.out / corner / cell, delay)
+    netlist, run = run_slice(netlist_path, cell, corner, arguments.out / corner / cell, delay, sweep=pc)
     loads = {state: pc_load(netlist, points, wells_c, supply) for state, points in run.sweeps.items()} if pc else {}
     delay_rows = compare_delays(cell, run.delays, characterised_delays) if delay else []
     return loads, characterised, delay_rows

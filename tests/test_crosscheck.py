@@ -705,6 +705,12 @@ def test_deck_without_delays():
     assert text.count("dc vpc_dc 0 1.08 0.045") == len(LEGAL_STATES)
 
 
+def test_slice_deck_without_the_sweep():
+    text = slice_deck(parse_netlist(NETLIST), "js_ecrl_xor2", "tt", "js_ecrl_xor2.spice", delay=True, sweep=False)
+    assert "dc vpc_dc" not in text and "wrdata" not in text
+    assert "tran " in text
+
+
 DELAY_LOG = """crosscheck: delay
 pc_rise             =   5.27040e-08
 enable_delay        =  6.46345e-10
