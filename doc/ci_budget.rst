@@ -55,3 +55,10 @@ The whole of ``.ci/run`` on a fresh clone of the commit that added the character
 took 317 s of wall time on this 8-core machine (586 s user and 30 s system time), of which ``make test`` took
 309 s. On two cores the characterisation takes about 3.5 minutes of wall time instead of about one, so CI
 stays near 8 minutes, well inside its 60.
+
+The cell table and the review repairs that followed moved the cost only a little. The cross-checks now take
+about 25 s of one thread for both corners together (commit a9772a5), because they simulate the PC load and the
+data pins of the two PFAL slices and the delays of js_ecrl_xor2 and js_pfal_xor2, and no longer the PC load of
+the ECRL slices. The unit tests grew to 757. The whole of ``.ci/run`` on a fresh clone of commit 1ff2748, with
+an empty HOME, took 343 s of wall time on the same 8-core machine (690 s user and 35 s system time) while
+other runs shared it, and ``make test`` took 335 s of that.

@@ -199,8 +199,8 @@ for the wrong reason, and low where only the budget or the report is affected.
      - medium
      - The locked file is copied in unchanged, and each corner's Liberty moves to a [[corner]] entry of the
        same name in signoff/jouleslice.toml.
-     - signoff's lock items pass (run of the commit that closes this list). The new row stands as
-       ``jouleslice:spec:array_errors_typical``.
+     - signoff's lock items pass (``make signoff`` on commit b3cc3d4, beside the specification's lock). The
+       new row stands as ``jouleslice:spec:array_errors_typical``.
    * - L2
      - Our tests checked again what signoff judges. tests/test_isolation.py checked nmosi.b, nmosi.c and
        nmosi.d, which the kit's DRC deck runs inside signoff's drc. tests/test_library_views.py read the
