@@ -334,11 +334,6 @@ def _output(cell, pin, figures):
 def cell_text(figures, area):
     lines = [f"  cell ({figures.cell}) {{", f"    area : {figure(area)};"]
     cell = cell_table.entry(figures.cell)
-    if not cell.logic:
-        for pin in cell.ports:
-            lines += _input(pin, 0.0 if pin == GROUND else figures.input_capacitance[pin])
-        return [*lines, "  }"]
-
     for pin in cell.ports:
         if pin in cell.outputs:
             lines += _output(cell, pin, figures)

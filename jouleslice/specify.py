@@ -110,7 +110,7 @@ def main(argv=None):
                                                "typical Liberty library.")
     parser.add_argument("--lib", type=Path, metavar="LIBERTY", required=True, help="the typical Liberty library")
     arguments = parser.parse_args(argv)
-    cells = arguments.cells or verilog.known_cells()
+    cells = arguments.cells or cell_table.names()
     if verilog.unknown(cells):
         return 2
     logic = [cell for cell in cells if cell_table.entry(cell).logic]

@@ -9,7 +9,8 @@ from pathlib import Path
 import pytest
 
 from jouleslice import cells
-from jouleslice.cells import Cell, CellTableError, read, vectors
+from jouleslice.cells import CellTableError, read, vectors
+from test_verilog import logic_cell
 
 ROOT = Path(__file__).resolve().parents[1]
 VENV_PYTHON = ROOT / "build" / "venv" / "bin" / "python"
@@ -84,10 +85,7 @@ def test_vectors_visit_every_state_and_return():
     (("A", "B"), "A & B", ["Y_N", "Y_N", "Y", "Y_N"]),
 ])
 def test_other_functions(inputs, function, outputs):
-    pairs = (*((rail, f"{rail}_N") for rail in inputs), ("Y", "Y_N"))
-    legal = " & ".join(f"({rail} ^ {rail}_N)" for rail in inputs)
-    cell = Cell("nokit_gate", "pfal", False, (*(rail for pair in pairs for rail in pair), "PC", "VBN", "VSS"), pairs,
-                ("Y", "Y_N"), legal, function, "")
+    cell = logic_cell("nokit_gate", inputs, function)
     assert [state.output for state in cell.states()] == outputs
 
 
