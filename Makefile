@@ -24,7 +24,7 @@ endif
 PYTHON312 ?= $(firstword $(shell for v in $$(pyenv versions --bare 2>/dev/null | grep '^3\.12'); do PYENV_VERSION=$$v pyenv which python3.12 && break; done; command -v python3.12 2>/dev/null || true))
 UV := $(PYTHON311) -m uv
 
-.PHONY: all setup gds netlists lef views extract lib signoff test unit clean
+.PHONY: all setup gds netlists lef views benches extract lib signoff test unit clean
 
 all: extract lib signoff
 
@@ -93,6 +93,18 @@ build/lib/jouleslice_%.lib: $(CHARACTERISED) $(CELLS:%=lef/%.lef) $(CELL_TABLE) 
 
 lib: $(LIBS)
 
+# the pipe and kit benches, and the energy and rails of one of them against a second simulation
+BENCH_DECKS := $(wildcard benches/pipe_*.sp) benches/kit_xor2.sp
+PIPE_CHECK := build/pipe/check.txt
+
+benches: | build/py311/.done
+	$(PY) -m jouleslice.pipe write
+
+$(PIPE_CHECK): $(EXTRACTED) $(BENCH_DECKS) $(CONFIG) jouleslice/pipe.py jouleslice/spice.py | build/py311/.done
+	mkdir -p build/pipe
+	$(PY) -m jouleslice.pipe check --out build/pipe | tee $@.part
+	mv $@.part $@
+
 # copies the rebuilt views over the committed ones, which [[rebuilt]] then holds equal, and writes the
 # Verilog models with the delays of the committed typical library
 views: $(LEFS) $(LIBS)
@@ -100,7 +112,7 @@ views: $(LEFS) $(LIBS)
 	cp $(LIBS) lib/
 	$(PY) -m jouleslice.specify --lib lib/$(LIB_tt).lib
 
-signoff: $(GDS) $(NETLISTS) $(LEFS) $(LIBS)
+signoff: $(GDS) $(NETLISTS) $(LEFS) $(LIBS) $(PIPE_CHECK)
 	signoff run $(CONFIG)
 
 # tests

@@ -49,7 +49,9 @@ is missing or garbled. The decks and logs stay in build/crosscheck/tt. ``--corne
 The numbers below come from one run of ``python3 -m jouleslice.crosscheck --corner tt`` and ``--corner ss``
 on commit a9772a5, with the full-grid data files that ``python3 -m jouleslice.characterise`` wrote in
 build/char, the extracted netlists in build/extracted, ngspice-45 and the kit's PSP103 models. The two
-corners together took about 25 s of one thread.
+corners together took about 25 s of one thread. js_ecrl_xor2 of that commit had 0.30 um tree NMOS. It has 0.60 um
+trees since the pipe benches (doc/sizing.rst), and the figures below are not updated for it. Every
+``make`` still runs the cross-check and stops when a figure leaves its tolerance.
 
 The committed libraries themselves are checked by tests/test_library_views.py, which is described at the end.
 

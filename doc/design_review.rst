@@ -39,21 +39,26 @@ for the wrong reason, and low where only the budget or the report is affected.
        off. The leftover level is a bench figure.
      - tests/test_verilog.py checks z with PC low. The Liberty of both corners has the enable and disable
        arcs, and tests/test_library_views.py holds them in the committed libraries. OpenSTA's warning on the
-       missing slew of the disable arcs stands as the 'tool:' row ``jouleslice:liberty:*/opensta``, and the
-       leftover level as ``unbuilt:bench:pipe``.
+       missing slew of the disable arcs stands as the 'tool:' row ``jouleslice:liberty:*/opensta``. The pipe
+       benches print the leftover level (``leftover_pct_13m56`` and ``_100m``, doc/benches.rst).
    * - R3
      - A sinusoidal PC is at 85% of its peak at the edges of the hold quarter, so a 90% true-rail bound over
        the whole quarter cannot be met.
      - medium
      - The true rail is judged at the PC crest and the false rail over the whole hold quarter.
-     - The spec rows ``*_true_rail_*`` and ``*_false_rail_*`` in signoff/jouleslice.limits.toml. Their
-       benches stand as ``jouleslice:spec:*`` rows.
+     - The spec rows ``*_true_rail_*`` and ``*_false_rail_*`` in signoff/jouleslice.limits.toml, judged by
+       signoff on the pipe benches of the four XOR2 slices (doc/benches.rst). The rows of the INV and AND2
+       slices stand as ``jouleslice:spec:*`` rows with their cells.
    * - R4
      - The pipe bench drove B from the phase after the slice's own, so no tree conducted during evaluation
        and both outputs rose.
      - high
      - Every operand pair comes from a source on the phase before its slice's own.
-     - ``unbuilt:bench:r4_late_source`` (a bench test that moves one source a quarter late and must fail).
+     - The [[fault]] r4_late_source (tests/faults/r4_late_source.patch) drives the middle slice's B pair of
+       pipe_ecrl_xor2 from PC1, a quarter late, and signoff's faults check requires the row
+       ecrl_xor2_errors_13m56 to go from pass to fail. It does, at ss (3 errors at -40 and at 27 C). At tt
+       and 27 C the late source still gives correct outputs, at 3.5 times the energy, so the errors figure
+       alone would not show it at the typical point.
    * - R5
      - A and A_N of an inner stage meet Y and Y_N of the stage below by abutment in Metal2, so a swap of
        those rails cannot be drawn without shorting Y to Y_N.
@@ -77,9 +82,9 @@ for the wrong reason, and low where only the budget or the report is affected.
      - jouleslice/wells.py sizes the kit's junction models from the drawn wells of a slice and writes
        them behind their resistances. tests/test_wells.py compares the PC load capacitance it gives for
        js_ecrl_xor2_iso (55.2 fF at 0 V) with a hand calculation from the drawn areas and the kit's
-       junction parameters, and with an AC simulation of the written lines. The benches that place those
-       lines stand as ``unbuilt:bench:well_junctions``, and the well sheet resistance, which the kit does
-       not give, as ``unbuilt:check:well_sheet_resistance``.
+       junction parameters, and with an AC simulation of the written lines. Every pipe bench places those
+       lines beside each slice, and prints the PC load (pc_load_ff). The well sheet resistance, which the
+       kit does not give, stands as ``unbuilt:check:well_sheet_resistance``.
    * - R8
      - nBuLay that reaches a side edge is 0.30 um from a neighbour's N+Activ where NBL.e needs 1.00 um.
      - medium
@@ -134,7 +139,9 @@ for the wrong reason, and low where only the budget or the report is affected.
      - The pipe and kit benches drive the middle slice with a fixed closed sequence holding each of the
        sixteen ordered transitions once, after a warm-up cycle, and energy is averaged over those sixteen
        cycles.
-     - ``unbuilt:bench:transition_sequence``.
+     - tests/test_pipe.py reads the sources of every committed pipe deck, computes the first slice's output
+       from them and checks that the middle slice sees each of the sixteen ordered transitions once. The
+       pipe and kit benches average energy over those sixteen cycles.
    * - P1
      - In the schematic sizing study of js_pfal_xor2 the output that was true in the last evaluation keeps
        about abs(Vtp) after recovery, and the tree lifts the new true output only to its gate voltage less a
@@ -192,7 +199,10 @@ for the wrong reason, and low where only the budget or the report is affected.
      - medium
      - B of the middle kit cell arrives through an identical sg13g2_xor2_1, and the glitch energy of the
        unaligned chain is a figure of its own.
-     - ``unbuilt:bench:kit_xor2``, whose reason says so.
+     - benches/kit_xor2.sp holds the aligned chain and an unaligned one, and prints the glitch energy of
+       the unaligned middle cell (glitch_fj_13m56 and _100m). At tt and 27 C it is 1.27 fJ beside 5.74 fJ
+       for the aligned cell, a difference of 22%, so the skew of this chain moves the baseline far less
+       than the review's estimate.
    * - L1
      - The specification's limits were our own file, and the locked copy differs from it. Its corners carry no
        Liberty and it adds array_errors_typical, so signoff's lock check failed on the first landing.

@@ -3,8 +3,9 @@ Sizing of js_ecrl_xor2
 
 js_ecrl_xor2 has eight devices: two cross-coupled PMOS from PC to Y and Y_N, and two NMOS trees from the
 outputs to VSS that share their bottom devices. Every device has a channel length of 0.13 um, one gate and
-a multiplier of one. The widths below come from a short ngspice study on the schematic netlist, and they
-replace the first proposal of 0.50 um for every NMOS and 0.30 um for every PMOS.
+a multiplier of one. The PMOS width comes from a short ngspice study on the schematic netlist, and the NMOS
+width from the pipe benches of the extracted slices. They replace the first proposal of 0.50 um for every
+NMOS and 0.30 um for every PMOS.
 
 .. list-table::
    :header-rows: 1
@@ -23,13 +24,19 @@ replace the first proposal of 0.50 um for every NMOS and 0.30 um for every PMOS.
        of the output wiring.
    * - MN1 to MN6
      - sg13_lv_nmos
-     - 0.30
-     - The narrowest active that holds one contact (Cnt.a and Cnt.c of the SG13G2 Layout Rules), so the
-       trees keep a straight active strip. Energy fell with the NMOS width at every point. With 0.30-um
-       NMOS the false rail stayed at or below 1.74% of the supply. Narrower NMOS were not simulated.
+     - 0.60
+     - The study below chose 0.30 um, the narrowest active that holds one contact (Cnt.a and Cnt.c of the
+       SG13G2 Layout Rules), because energy fell with the NMOS width at every point. The pipe benches of
+       the extracted slices then showed one wrong output at ss, -40 C and 100 MHz, and more in
+       js_ecrl_xor2_iso with VBN at -0.60 V, where the tree cannot hold the new false rail low against
+       the PMOS that the old one drives. At 0.60 um every point of both slices that prints figures passes
+       (doc/benches.rst, which gives the mechanism and the widths tried). js_ecrl_xor2 uses 0.60 um.
+       js_ecrl_xor2_iso keeps 0.30 um for now. At 0.60 um its characterisation at ss failed at one point
+       (0.3 ns edge, 0.5 fF, A=1 B=1). The input change in the wait couples the floating Y_N up to 0.115 V,
+       above the 10% threshold of 0.108 V, so the transition has no 10% crossing to start from.
 
-With these widths the slice draws 0.686 fJ per cycle from PC at tt, 27 C and 13.56 MHz, against 1.280 fJ
-with the first proposal. The figures are from the schematic and from ideal inputs, so the extracted slice
+With the widths the study chose (0.30 um NMOS) the slice draws 0.686 fJ per cycle from PC at tt, 27 C and
+13.56 MHz in the study's bench, against 1.280 fJ with the first proposal; 0.50 um NMOS drew 0.956 fJ. The figures are from the schematic and from ideal inputs, so the extracted slice
 in the pipe bench will draw more (see the wiring check below).
 
 Below 0.30 um the kit's PCell widens the active at the source and drain contacts to 0.30 um. The model's

@@ -25,7 +25,7 @@ class Run:
 
 
 def run_folder(path):
-    """A fresh folder at path holding the kit's .spiceinit, which loads the PSP103 models."""
+    """A fresh folder at path holding the kit's .spiceinit, which loads the PSP103 models, and one thread."""
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise SpiceError("PDK_ROOT is not set")
@@ -38,6 +38,9 @@ def run_folder(path):
         shutil.rmtree(path)
     path.mkdir(parents=True)
     shutil.copy(spiceinit, path)
+    # ngspice runs two threads unless told otherwise, and a worker is one thread
+    with open(path / ".spiceinit", "a") as stream:
+        stream.write("\nset num_threads=1\n")
     return path
 
 

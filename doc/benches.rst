@@ -1,0 +1,271 @@
+Pipe benches
+============
+
+The pipe benches show each XOR2 slice working in the four-phase pipeline it is made for, on the extracted
+netlists, at both corners and at -40, 27 and 125 C. The kit_xor2 bench runs the kit's sg13g2_xor2_1 in the
+same chain with the same data, so the energy of a slice can be read beside that of a static gate. signoff
+runs every bench at every point of the locked spec rows (``signoff run signoff/jouleslice.toml``), and the
+rows judge the figures that the benches print.
+
+``python3 -m jouleslice.pipe write`` writes the five decks in benches/ from the cell table and from each
+slice's fixture in signoff/jouleslice.toml. tests/test_pipe.py holds the committed decks equal to its output.
+
+The pipe circuit
+----------------
+
+Four slices of one kind form a chain. Slice 0 runs on PC0, slice 1 (the middle slice, which is judged) on
+PC1, slice 2 on PC2, and slice 3 on PC3 as the load of slice 2. The output pair of each slice is the A pair
+of the next, so the middle slice is loaded by the A inputs of slice 2 exactly as in a pipeline.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Source
+     - Waveform
+   * - VPC0 to VPC3
+     - sinusoids from 0 V to vdd, PC(k) a quarter of a period behind PC(k-1); PC0 has its trough at t = 0
+   * - a0, a0_n, b0, b0_n
+     - the operands of slice 0, from PC3
+   * - b1, b1_n
+     - the B operand of the middle slice, from PC0
+   * - b2, b2_n and b3, b3_n
+     - the B operands of slices 2 and 3, from PC1 and PC2
+   * - Vvbn
+     - the corner's VBN (the row's ``vbn`` for the _iso slices, 0 V otherwise)
+
+Every operand pair comes from the phase before its slice's own, shaped as a slice output is: in each cycle
+the rail whose bit is 1 follows that phase and the other rail stays at 0 V. The bits change at the troughs of
+that phase, where both rails are at 0 V, with a ramp of 1/32 of a period. The operands therefore rise during
+the wait quarter of their slice, are high while it evaluates, and fall during its hold quarter.
+
+The middle slice is the only load of VPC1, so the energy drawn from VPC1 is that of the middle slice. The B
+operands on PC1 and PC2 are behavioural sources that read the phase voltage and draw nothing from it.
+
+Each slice is placed inside a wrapper subcircuit that adds the well junctions of its [[cell]] fixture (the
+NWell junction, or for an _iso slice the isolbox junctions of nBuLay and the isolated PWell, each behind its
+well resistance). jouleslice.wells writes these lines from the drawn layout, and tests/test_fixtures.py
+holds the fixture equal to its output. Magic's extraction carries neither the junctions nor the well
+resistance, so without them the PC load of an _iso slice would be about a third of its real value.
+
+The sequence
+------------
+
+The middle slice sees one warm-up cycle and then 16 judged cycles. Its (A, B) states in the judged cycles
+form a de Bruijn sequence of order 2 over the four states, and the warm-up state is the last of them, so the
+16 transitions from one cycle to the next are the 16 ordered pairs of states, each exactly once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycle
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+     - 9
+     - 10
+     - 11
+     - 12
+     - 13
+     - 14
+     - 15
+     - 16
+   * - A
+     - 1
+     - 0
+     - 0
+     - 0
+     - 0
+     - 1
+     - 0
+     - 1
+     - 0
+     - 0
+     - 1
+     - 0
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - B
+     - 1
+     - 0
+     - 0
+     - 1
+     - 0
+     - 0
+     - 0
+     - 1
+     - 1
+     - 1
+     - 0
+     - 1
+     - 1
+     - 0
+     - 0
+     - 1
+     - 1
+
+The A pair of the middle slice is the output of slice 0. The B operand of slices 0, 2 and 3 alternates
+between 0 and 1 from cycle to cycle, and the A operand of slice 0 is the XOR of that bit with the A that the
+middle slice must see. tests/test_pipe.py reads the sources of every committed deck, computes the output of
+slice 0 from them, and checks that the middle slice's inputs run through all 16 transitions.
+
+Both frequencies run in one deck. The first transient runs at 13.56 MHz, then ``alterparam freq=1e8`` and
+``reset`` give the second at 100 MHz. Each runs 17.25 periods, to the PC1 trough after the last judged
+cycle, with a time step of at most 1/400 of a period.
+
+Figures
+-------
+
+The deck prints its measurements (each rail of the middle slice at its PC crest and over its hold quarter,
+the energy and the rising-half charge of VPC1, and the supply). signoff then runs the bench's post command,
+``python3 -m jouleslice.pipe figures BENCH``, which reads the log and prints the figures of the locked rows.
+It fails when a measurement is missing, printed twice, not a finite number, or marked as failed by ngspice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Figure
+     - Definition
+   * - errors_13m56, errors_100m
+     - the number of judged cycles in which, at the crest of PC1, the rail that the XOR of the intended
+       operands makes true is not above vdd/2, or the other rail is not below vdd/2
+   * - true_rail_pct_13m56, _100m
+     - the lowest true rail at the crest of PC1 over the 16 judged cycles, in % of vdd
+   * - false_rail_pct_13m56, _100m
+     - the highest false rail over the hold quarter (a quarter of a period centred on the crest) over the
+       16 judged cycles, in % of vdd
+   * - energy_fj_13m56, _100m
+     - the energy drawn from VPC1 from the PC1 trough that ends the warm-up cycle to the trough 16 periods
+       later, divided by 16
+   * - pc_load_ff
+     - the mean charge that VPC1 delivers from trough to crest at 13.56 MHz, divided by vdd
+
+The true rail is judged at the crest because a sinusoid is only at 85% of its peak at the edges of the hold
+quarter. The crest of the middle slice in cycle c lies at (c + 3/4) periods.
+
+The kit chain
+-------------
+
+kit_xor2 holds two chains of four extracted sg13g2_xor2_1 on the same data as the pipe benches, with one new
+operand word each cycle at a quarter into the cycle and 100 ps edges. In the aligned chain the middle cell
+(on its own supply, Vddm) takes A from the first cell and B through an identical sg13g2_xor2_1 whose other
+input is low, so both inputs arrive one gate delay after the sources. In the unaligned chain the middle cell
+(on Vddu) takes B straight from its source, so A arrives a gate delay after B and the middle cell glitches on
+the four transitions in which both inputs change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Figure
+     - Definition
+   * - energy_fj_13m56, _100m
+     - the energy drawn from Vddm over the 16 judged cycles, divided by 16; leakage over the whole cycle is
+       included
+   * - glitch_fj_13m56, _100m
+     - the energy per cycle of the unaligned middle cell minus that of the aligned one
+   * - delay_ps
+     - the mean delay at 13.56 MHz of the aligned middle cell from the vdd/2 crossing of the input that
+       changes to the vdd/2 crossing of its output, over the eight transitions that change one input only
+
+The goals of the locked file name these figures, and signoff's goals check reads only the figures that its
+checks report (a spec row's worst value), so our config adds rows without bounds (``stretch = true``) that
+make signoff run the kit chain at -40, 27 and 125 C.
+
+Checks of the benches
+---------------------
+
+Two deliberate test bugs, each a [[fault]] patch that signoff plants in a copy of the project, must turn the
+row ecrl_xor2_errors_13m56 from pass to fail. It is the one errors row that the clean slices pass at every
+point. tests/faults/r4_late_source.patch drives the B pair of the middle slice from PC1, a quarter late.
+tests/faults/swapped_probes.patch swaps the probes of Y and Y_N.
+
+``python3 -m jouleslice.pipe check`` (run by ``make`` before the sign-off) compares the energy and both
+rails of pipe_ecrl_xor2 at tt, 27 C and 13.56 MHz with a second simulation of the same circuit at a quarter
+of the time step. Its waveforms are written out and reduced in Python (trapezoidal integration of the power
+of VPC1, interpolation at the crests, the largest sample over each hold quarter), not by ngspice's measures.
+The energy must agree within 10% and each rail within 2 points of the supply.
+
+Failures and the attempts made
+------------------------------
+
+The first sign-off run of the benches (on the slices of commit b20c579, before the change below) found the
+ECRL slices failing at ss and -40 C at 100 MHz, and js_ecrl_xor2_iso also with VBN at -0.60 V. In each case
+one judged cycle latched the wrong state (true rail near 0 V, false rail at the PC crest). The waveforms show
+the mechanism. The rail that was false in the previous cycle is left below VSS at the PC trough (-0.30 V
+in the first slice at ss, -40 C and 100 MHz, -0.44 V in the middle _iso slice with VBN at -0.60 V). When
+that rail must become true, it is the gate of the PMOS that charges the opposite rail, so that PMOS turns
+on early with 0.3 to 0.44 V of extra drive. The series pair of 0.30 um tree NMOS holds the new false rail
+low only until about 0.35 of the period after the trough, when the operands already fall from their crest,
+and the wrong PMOS then pulls that rail up to PC.
+
+A probe on copies of the extracted netlists with every tree NMOS widened (wiring and wells as drawn, the
+junction areas and perimeters scaled with the width) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tree NMOS
+     - js_ecrl_xor2
+     - js_ecrl_xor2_iso
+     - Energy at tt, 27 C (13.56 / 100 MHz)
+   * - 0.30 um (drawn)
+     - 1 error at ss, -40 C, 100 MHz
+     - errors at ss, -40 C with VBN -0.60 and 0 V, and at ss, 27 C with -0.60 V
+     - 2.00 / 2.87 fJ, _iso 2.28 / 5.77 fJ
+   * - 0.45 um
+     - the three points run pass
+     - 1 error at ss, -40 C, VBN -0.60 V, 100 MHz
+     - 2.01 / 2.87 fJ
+   * - 0.60 um
+     - all six points pass
+     - the 16 points that print figures pass (lowest margin: false rail 7.6% at ss, -40 C, VBN -0.60 V)
+     - 2.05 / 2.96 fJ, _iso 2.40 / 6.03 fJ
+   * - 0.90 um
+     - the points run pass
+     - the points run pass
+     - 2.19 / 3.30 fJ, _iso 2.60 / 6.42 fJ
+
+js_ecrl_xor2 is now drawn with 0.60 um tree NMOS (doc/sizing.rst), at a cost of 2.5% and 3.1% at tt,
+27 C and 13.56 and 100 MHz in the probe. js_ecrl_xor2_iso keeps 0.30 um and its failing rows. With 0.60 um
+its characterisation at ss failed at one grid point (0.3 ns edge, 0.5 fF, A=1 B=1), because the input change
+in the wait couples its floating Y_N up to 0.115 V, above the 10% slew threshold, so the rising transition
+has no 10% crossing to start from. The characteriser needs a rule for an output that starts above the lower
+threshold before the wider trees can be drawn there. The results below are those of the slices as drawn
+now.
+
+The PFAL slices keep the previous cycle's state at ss and -40 C at both frequencies, at ss and 27 C and
+ss and 125 C at 100 MHz, and at tt and -40 C at 100 MHz. The old true output still holds 0.30 to 0.35 V at
+the trough at 13.56 MHz and 0.40 to 0.46 V at 100 MHz, because its PMOS stops conducting near its
+threshold during recovery. As PC rises, the pass pair carries the new true output up with PC to only about
+0.45 V, where the pass NMOS reaches its threshold with its gates already falling from the crest. The old
+output floats and is coupled up to about 0.55 V, so when PC reaches about 0.9 V the latch resolves towards
+it and the slice keeps its previous output. The same probe tried wider pass NMOS (0.45 to 1.2 um), longer
+latch NMOS (0.20 and 0.26 um), a 0.60 um latch NMOS and 0.60 um PMOS, alone and together. None passes ss,
+-40 C at 100 MHz (8 errors in every variant). The best, 1.2 um pass NMOS with 0.20 um latch NMOS, passes
+tt at -40 and 27 C but still fails ss at every temperature at 100 MHz, and costs 2.69 / 3.70 fJ at tt,
+27 C against 1.07 / 1.92 fJ. A fix needs more than sizing, most likely clearing the old output before
+the next evaluation, and the rows stay in signoff/pending with their measured values.
+
+At 125 C with VBN at +0.30 V no _iso bench prints a figure. When PC falls below about 0.03 V, the isolated
+PWell is forward-biased by about 0.27 V over nBuLay, and ngspice's time step collapses (about 4e-18 s per
+point at 4.73 ns into the 13.56 MHz run). The kit's isolbox model alone, driven the same way, shows it. Of
+its junctions only dincaparea_mod, the junction capacitance, fails, and with its sidewall capacitance set to
+zero the run completes. The same happens at 100 C. Each transient of the benches stops after 10,000 time
+points (a normal run takes 6,908), so these points fail in about four minutes with "stopped at its limit"
+and not after signoff's 30-minute time-out.
+
+Results
+-------
+
+.. include:: pipe_results.rst
