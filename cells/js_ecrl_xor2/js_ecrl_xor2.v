@@ -26,25 +26,25 @@ module js_ecrl_xor2 (A, A_N, B, B_N, Y, Y_N, PC, VBN, VSS);
 
 	specify
 		if ((A == 1'b0) && (A_N == 1'b1) && (B == 1'b0) && (B_N == 1'b1))
-			(posedge PC => (Y_N : PC)) = (0.621);
+			(posedge PC => (Y_N : PC)) = (0.666);
 		if ((A == 1'b0) && (A_N == 1'b1) && (B == 1'b0) && (B_N == 1'b1))
-			(negedge PC => (Y_N : PC)) = (0.284);
+			(negedge PC => (Y_N : PC)) = (0.347);
 		if ((A == 1'b0) && (A_N == 1'b1) && (B == 1'b1) && (B_N == 1'b0))
-			(posedge PC => (Y : PC)) = (0.633);
+			(posedge PC => (Y : PC)) = (0.669);
 		if ((A == 1'b0) && (A_N == 1'b1) && (B == 1'b1) && (B_N == 1'b0))
-			(negedge PC => (Y : PC)) = (0.273);
+			(negedge PC => (Y : PC)) = (0.333);
 		if ((A == 1'b1) && (A_N == 1'b0) && (B == 1'b1) && (B_N == 1'b0))
-			(posedge PC => (Y_N : PC)) = (0.607);
+			(posedge PC => (Y_N : PC)) = (0.653);
 		if ((A == 1'b1) && (A_N == 1'b0) && (B == 1'b1) && (B_N == 1'b0))
-			(negedge PC => (Y_N : PC)) = (0.282);
+			(negedge PC => (Y_N : PC)) = (0.344);
 		if ((A == 1'b1) && (A_N == 1'b0) && (B == 1'b0) && (B_N == 1'b1))
-			(posedge PC => (Y : PC)) = (0.633);
+			(posedge PC => (Y : PC)) = (0.670);
 		if ((A == 1'b1) && (A_N == 1'b0) && (B == 1'b0) && (B_N == 1'b1))
-			(negedge PC => (Y : PC)) = (0.272);
+			(negedge PC => (Y : PC)) = (0.333);
 		ifnone
-			(PC => Y) = (0.633,0.633,0.273,0.633,0.273,0.633);
+			(PC => Y) = (0.670,0.670,0.333,0.670,0.333,0.670);
 		ifnone
-			(PC => Y_N) = (0.621,0.621,0.284,0.621,0.284,0.621);
+			(PC => Y_N) = (0.666,0.666,0.347,0.666,0.347,0.666);
 	endspecify
 
 endmodule
