@@ -125,8 +125,9 @@ cycle, with a time step of at most 1/400 of a period.
 Figures
 -------
 
-The deck prints its measurements (each rail of the middle slice at its PC crest and over its hold quarter,
-the energy and the rising-half charge of VPC1, and the supply). signoff then runs the bench's post command,
+The deck prints its measurements (each rail of the middle slice at its PC crest, over its hold quarter and
+at the trough that ends the cycle, the energy and the rising-half charge of VPC1, the supply, and the number
+of time points of each transient). signoff then runs the bench's post command,
 ``python3 -m jouleslice.pipe figures BENCH``, which reads the log and prints the figures of the locked rows.
 It fails when a measurement is missing, printed twice, not a finite number, or marked as failed by ngspice.
 
@@ -144,6 +145,9 @@ It fails when a measurement is missing, printed twice, not a finite number, or m
    * - false_rail_pct_13m56, _100m
      - the highest false rail over the hold quarter (a quarter of a period centred on the crest) over the
        16 judged cycles, in % of vdd
+   * - leftover_pct_13m56, _100m
+     - the highest level of either output rail at the PC1 trough that ends each judged cycle, in % of vdd
+       (the charge that recovery leaves behind, which a PMOS stops returning near its threshold)
    * - energy_fj_13m56, _100m
      - the energy drawn from VPC1 from the PC1 trough that ends the warm-up cycle to the trough 16 periods
        later, divided by 16
@@ -185,16 +189,89 @@ make signoff run the kit chain at -40, 27 and 125 C.
 Checks of the benches
 ---------------------
 
-Two deliberate test bugs, each a [[fault]] patch that signoff plants in a copy of the project, must turn the
-row ecrl_xor2_errors_13m56 from pass to fail. It is the one errors row that the clean slices pass at every
-point. tests/faults/r4_late_source.patch drives the B pair of the middle slice from PC1, a quarter late.
-tests/faults/swapped_probes.patch swaps the probes of Y and Y_N.
+Three deliberate test bugs, each a [[fault]] patch that signoff plants in a copy of the project, must turn
+the row ecrl_xor2_errors_13m56 from pass to fail. It is the one errors row that the clean slices pass at
+every point.
 
-``python3 -m jouleslice.pipe check`` (run by ``make`` before the sign-off) compares the energy and both
-rails of pipe_ecrl_xor2 at tt, 27 C and 13.56 MHz with a second simulation of the same circuit at a quarter
-of the time step. Its waveforms are written out and reduced in Python (trapezoidal integration of the power
-of VPC1, interpolation at the crests, the largest sample over each hold quarter), not by ngspice's measures.
-The energy must agree within 10% and each rail within 2 points of the supply.
+.. list-table::
+   :header-rows: 1
+   :widths: 25 50 25
+
+   * - Patch
+     - Change
+     - Caught
+   * - r4_wait_source
+     - the middle slice's B pair from PC2, the phase after its own, so the operand is in its wait quarter
+       while the slice evaluates
+     - yes
+   * - r4_late_source
+     - the middle slice's B pair from PC1, a quarter late, its bits changing at the PC1 troughs
+     - no: with 0.60 um trees js_ecrl_xor2 evaluates correctly with the late operand at every point, and
+       only its energy rises (3.56 fJ against 2.13 fJ at tt, 27 C, 13.56 MHz). With 0.30 um trees it gave
+       3 errors at ss. The miss stands in signoff/pending.
+   * - swapped_probes
+     - the probes of Y and Y_N swapped at both frequencies
+     - yes
+
+``python3 -m jouleslice.pipe check`` (run by ``make`` before the sign-off) compares every figure of
+pipe_ecrl_xor2 and kit_xor2 at tt, 27 C and 13.56 MHz with a second simulation of the same circuit at a
+quarter of the time step. Its waveforms are written out and reduced in Python (trapezoidal integration of
+the power and charge, interpolation at the crests, troughs and vdd/2 crossings, the largest sample over
+each hold quarter), not by ngspice's measures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - Bench value
+     - Second simulation
+     - Tolerance
+   * - pipe_ecrl_xor2
+     - errors
+     - 0
+     - 0
+     - equal
+   * - pipe_ecrl_xor2
+     - true / false rail (% of vdd)
+     - 100.1 / 0.448
+     - 100.1 / 0.449
+     - 2 points
+   * - pipe_ecrl_xor2
+     - leftover (% of vdd)
+     - 18.79
+     - 18.79
+     - 2 points
+   * - pipe_ecrl_xor2
+     - energy (fJ)
+     - 2.125
+     - 2.129
+     - 10%
+   * - pipe_ecrl_xor2
+     - PC load (fF)
+     - 16.19
+     - 16.20
+     - 10%
+   * - kit_xor2
+     - energy (fJ)
+     - 5.737
+     - 5.794
+     - 10%
+   * - kit_xor2
+     - glitch energy (fJ)
+     - 1.274
+     - 1.212
+     - 20%
+   * - kit_xor2
+     - delay (ps)
+     - 104.4
+     - 97.5
+     - 10%
+
+The numbers are those of ``make signoff`` on commit 5cfadeb. The kit's delay reads 7% above the second
+simulation, because the bench's largest step at 13.56 MHz (184 ps) is longer than the gate delay, and
+ngspice interpolates the crossings between coarser points. A factor of two in any figure, or a rail judged
+at the wrong instant, falls outside its tolerance.
 
 Failures and the attempts made
 ------------------------------

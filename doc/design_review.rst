@@ -54,11 +54,13 @@ for the wrong reason, and low where only the budget or the report is affected.
        and both outputs rose.
      - high
      - Every operand pair comes from a source on the phase before its slice's own.
-     - The [[fault]] r4_late_source (tests/faults/r4_late_source.patch) drives the middle slice's B pair of
-       pipe_ecrl_xor2 from PC1, a quarter late, and signoff's faults check requires the row
-       ecrl_xor2_errors_13m56 to go from pass to fail. It does, at ss (3 errors at -40 and at 27 C). At tt
-       and 27 C the late source still gives correct outputs, at 3.5 times the energy, so the errors figure
-       alone would not show it at the typical point.
+     - Two [[fault]] patches move the middle slice's B pair of pipe_ecrl_xor2, and signoff's faults check
+       requires the row ecrl_xor2_errors_13m56 to go from pass to fail. r4_wait_source puts it on PC2, the
+       phase after the slice's own, as the review found it, and is caught (7 to 9 errors at every point
+       run by hand). r4_late_source puts it on PC1, a quarter late, and is not caught. With 0.60 um trees
+       js_ecrl_xor2 still evaluates correctly with the late operand at every point, and only its energy
+       shows it (3.56 fJ against 2.13 fJ at tt, 27 C, 13.56 MHz). The miss stands as
+       ``jouleslice:faults:r4_late_source``.
    * - R5
      - A and A_N of an inner stage meet Y and Y_N of the stage below by abutment in Metal2, so a swap of
        those rails cannot be drawn without shorting Y to Y_N.

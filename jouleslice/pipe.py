@@ -969,7 +969,8 @@ def limits(path=LIMITS):
 
 
 def run_points(run, bench):
-    """{(corner, temp, vbn): figures} of every point of a bench in a sign-off run folder."""
+    """{(corner, temp, vbn): figures} of every point of a bench in a sign-off run folder, None for a point
+    whose run printed no figures."""
     folder = Path(run) / "spec" / bench
     if not folder.is_dir():
         raise PipeError(f"the run {run} has no folder spec/{bench}")
@@ -978,11 +979,11 @@ def run_points(run, bench):
         match = _POINT.fullmatch(point.name)
         if not match:
             raise PipeError(f"{point} is no point of the form CORNER_temp_T or CORNER_temp_T_vbn_V")
-        log = point / "post.log"
-        if not log.is_file():
-            raise PipeError(f"{point} has no post.log")
+        if not (point / "run.log").is_file():
+            raise PipeError(f"{point} has no run.log")
         key = (match[1], float(match[2]), float(match[3] or 0.0))
-        found[key] = read_log(log.read_text(errors="replace"))[0]
+        log = point / "post.log"
+        found[key] = read_log(log.read_text(errors="replace"))[0] if log.is_file() else None
     if not found:
         raise PipeError(f"{folder} holds no point")
     return found
@@ -1011,11 +1012,14 @@ def results_table(run, commit, date, limits_path=LIMITS):
         lines += [f"   * - {heads[0]}"] + [f"     - {head}" for head in heads[1:]]
         for (corner, temp, vbn), values in points.items():
             cells = [corner, f"{temp:g}", f"{vbn:g}"]
-            for suffix, _ in FREQUENCIES:
-                for name in PIPE_COLUMNS:
-                    figure = f"{name}_{suffix}"
-                    cells.append(cell_text(need(values, figure), bounds.get(f"{bench}.{figure}", (None, None))))
-            cells.append(cell_text(need(values, "pc_load_ff"), (None, None)))
+            if values is None:
+                cells += ["no figure"] * (len(heads) - 3)
+            else:
+                for suffix, _ in FREQUENCIES:
+                    for name in PIPE_COLUMNS:
+                        figure = f"{name}_{suffix}"
+                        cells.append(cell_text(need(values, figure), bounds.get(f"{bench}.{figure}", (None, None))))
+                cells.append(cell_text(need(values, "pc_load_ff"), (None, None)))
             lines += [f"   * - {cells[0]}"] + [f"     - {text}" for text in cells[1:]]
         lines.append("")
     points = run_points(run, KIT_BENCH)
@@ -1023,6 +1027,8 @@ def results_table(run, commit, date, limits_path=LIMITS):
               "   * - Corner", "     - T (C)"] + [f"     - {name.replace('_fj', ' fJ').replace('_ps', ' ps').replace('_', ' ')}"
                                                  for name in KIT_COLUMNS]
     for (corner, temp, _), values in points.items():
+        if values is None:
+            raise PipeError(f"the {KIT_BENCH} run at {corner}, {temp:g} C printed no figures")
         lines += [f"   * - {corner}", f"     - {temp:g}"] + [f"     - {need(values, name):.3g}" for name in KIT_COLUMNS]
     return "\n".join(lines + [""])
 
@@ -1061,6 +1067,7 @@ def main(argv=None):
     table = commands.add_parser("table", help="write the results table of a sign-off run")
     table.add_argument("--run", type=Path, default=Path("build/signoff/jouleslice"))
     table.add_argument("--out", type=Path, default=RESULTS)
+    table.add_argument("--commit", help="the commit that the run judged, where it is not the working tree's")
     args = parser.parse_args(argv)
     try:
         if args.command == "table":
@@ -1068,7 +1075,8 @@ def main(argv=None):
             if not report.is_file():
                 raise PipeError(f"no {report}")
             date = datetime.datetime.fromtimestamp(report.stat().st_mtime, datetime.timezone.utc).strftime("%Y-%m-%d")
-            args.out.write_text(results_table(args.run, run_commit(args.out), date))
+            commit = args.commit or run_commit(args.out)
+            args.out.write_text(results_table(args.run, commit, date))
             return 0
         if args.command == "write":
             args.out.mkdir(parents=True, exist_ok=True)

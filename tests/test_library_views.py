@@ -269,6 +269,15 @@ def replace_once(old, new):
     return TEXT.replace(old, new, 1)
 
 
+def first_value(timing_type, table, change):
+    """The library with the first value of the first `table` under a `timing_type` arc (js_ecrl_xor2, Y)
+    changed, from its old text to change(old)."""
+    match = re.search(rf'timing_type : {timing_type};.*?{table} \(pc_load\) \{{\s*values \( \\\s*"([0-9.e+-]+), ', TEXT,
+                      re.S)
+    assert match, f"no {timing_type} arc with a {table} table"
+    return TEXT[:match.start(1)] + change(match[1]) + TEXT[match.end(1):]
+
+
 LOGIC_EDITS = {
     "a disable arc removed": (
         lambda: without_group("js_ecrl_xor2_iso", "timing () {", DISABLE),
@@ -294,10 +303,10 @@ LOGIC_EDITS = {
         lambda: replace_once('index_2 ("0.5, 1, 2, 5, 10, 20");', 'index_2 ("0.5, 1, 2, 5, 10, 21");'),
         r"cell_rise is on .* by \[0.5, 1.0, 2.0, 5.0, 10.0, 21.0\], not the full grid"),
     "a zero delay": (
-        lambda: replace_once('"0.070475, ', '"0, '),
+        lambda: first_value("three_state_disable", "cell_fall", lambda old: "0"),
         r"js_ecrl_xor2 Y three_state_disable when !A&A_N&B&!B_N cell_fall holds a value that is not positive: 0"),
     "a negative transition": (
-        lambda: replace_once('"0.15593, ', '"-0.15593, '),
+        lambda: first_value("three_state_enable", "rise_transition", lambda old: "-" + old),
         r"three_state_enable when !A&A_N&B&!B_N rise_transition holds a value that is not positive"),
     "an arc in an illegal state": (
         lambda: replace_once('when : "A&!A_N&B&!B_N";', 'when : "A&A_N&B&!B_N";'),
@@ -329,7 +338,7 @@ def test_edited_library_fails(name, tmp_path):
 
 def test_small_positive_delay_passes(tmp_path):
     path = tmp_path / "edited.lib"
-    path.write_text(replace_once('"0.070475, ', '"1e-06, '))
+    path.write_text(first_value("three_state_disable", "cell_fall", lambda old: "1e-06"))
     assert view_problems(path) == []
 
 

@@ -13,16 +13,16 @@ CASES = ROOT / "tests" / "cases" / "netlist"
 TABLE = ROOT / "cells" / "cells.toml"
 PORTS = "A A_N B B_N Y Y_N PC VBN VSS".split()
 
-# name: drain, gate, source, body, model, width
+# name: drain, gate, source, body, model, width of js_ecrl_xor2
 XOR2_DEVICES = {
     "XMP1": ("Y", "Y_N", "PC", "PC", "sg13_lv_pmos", "w=0.15u"),
     "XMP2": ("Y_N", "Y", "PC", "PC", "sg13_lv_pmos", "w=0.15u"),
-    "XMN1": ("Y_N", "A", "n2", "VSS", "sg13_lv_nmos", "w=0.30u"),
-    "XMN2": ("Y_N", "A_N", "n1", "VSS", "sg13_lv_nmos", "w=0.30u"),
-    "XMN3": ("Y", "A", "n1", "VSS", "sg13_lv_nmos", "w=0.30u"),
-    "XMN4": ("Y", "A_N", "n2", "VSS", "sg13_lv_nmos", "w=0.30u"),
-    "XMN5": ("n1", "B", "VSS", "VSS", "sg13_lv_nmos", "w=0.30u"),
-    "XMN6": ("n2", "B_N", "VSS", "VSS", "sg13_lv_nmos", "w=0.30u"),
+    "XMN1": ("Y_N", "A", "n2", "VSS", "sg13_lv_nmos", "w=0.60u"),
+    "XMN2": ("Y_N", "A_N", "n1", "VSS", "sg13_lv_nmos", "w=0.60u"),
+    "XMN3": ("Y", "A", "n1", "VSS", "sg13_lv_nmos", "w=0.60u"),
+    "XMN4": ("Y", "A_N", "n2", "VSS", "sg13_lv_nmos", "w=0.60u"),
+    "XMN5": ("n1", "B", "VSS", "VSS", "sg13_lv_nmos", "w=0.60u"),
+    "XMN6": ("n2", "B_N", "VSS", "VSS", "sg13_lv_nmos", "w=0.60u"),
 }
 
 

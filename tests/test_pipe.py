@@ -471,7 +471,7 @@ def test_the_check_needs_every_figure():
 
 # the deliberate test bugs of the bench faults
 
-@pytest.mark.parametrize("patch", ["r4_late_source", "swapped_probes"])
+@pytest.mark.parametrize("patch", ["r4_late_source", "r4_wait_source", "swapped_probes"])
 def test_each_bench_fault_applies_to_the_committed_deck(tmp_path, patch):
     if shutil.which("patch") is None:
         pytest.fail("patch is not installed")
@@ -483,7 +483,61 @@ def test_each_bench_fault_applies_to_the_committed_deck(tmp_path, patch):
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     text = (tmp_path / "benches" / "pipe_ecrl_xor2.sp").read_text()
-    if patch == "r4_late_source":
-        assert deck_sources(text)["b1"][0] == 1 and deck_sources(text)["b1_n"][0] == 1
+    if patch.startswith("r4_"):
+        phase = {"r4_late_source": 1, "r4_wait_source": 2}[patch]
+        assert deck_sources(text)["b1"][0] == phase and deck_sources(text)["b1_n"][0] == phase
     else:
         assert text.count("let y_probe = v(y1_n)") == 2 and text.count("let yn_probe = v(y1)\n") == 2
+
+
+# the results table
+
+def fake_run(tmp_path, post=True, name="tt_temp_27"):
+    run = tmp_path / "run"
+    figures = pipe.figures("pipe_ecrl_xor2", log_of(pipe_values()))
+    for bench, text in (("pipe_ecrl_xor2", "\n".join(f"{key} = {value:.6g}" for key, value in figures.items())),
+                        ("kit_xor2", "\n".join(f"{key} = {value:.6g}"
+                                                for key, value in pipe.figures("kit_xor2", log_of(kit_values())).items()))):
+        folder = run / "spec" / bench / name
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text("")
+        if post or bench == "kit_xor2":
+            (folder / "post.log").write_text(text + "\n")
+    return run
+
+
+def test_the_results_table_marks_a_value_past_its_row():
+    bounds = pipe.limits(ROOT / pipe.LIMITS)
+    assert bounds["pipe_ecrl_xor2.errors_13m56"] == (None, 0)
+    assert pipe.cell_text(0, (None, 0)) == "0" and pipe.cell_text(1, (None, 0)) == "**1**"
+    assert pipe.cell_text(89.9, (90, None)) == "**89.9**" and pipe.cell_text(90.0, (90, None)) == "90"
+
+
+def test_the_results_table_of_a_run(tmp_path):
+    text = pipe.results_table(fake_run(tmp_path), "abc1234", "2026-12-20", ROOT / pipe.LIMITS)
+    assert "commit abc1234, 2026-12-20" in text
+    assert "   * - tt\n     - 27\n     - 0\n     - 0\n     - 91.7\n" in text
+    assert "kit_xor2\n~~~~~~~~" in text
+
+
+def test_a_point_without_figures_is_written_as_such(tmp_path):
+    text = pipe.results_table(fake_run(tmp_path, post=False), "abc1234", "2026-12-20", ROOT / pipe.LIMITS)
+    assert text.count("no figure") == 2 * len(pipe.PIPE_COLUMNS) + 1
+
+
+@pytest.mark.parametrize("name, message", [("tt_27", "is no point"), ("tt_temp_27_vbn_x", "is no point")])
+def test_a_garbled_point_folder_fails(tmp_path, name, message):
+    with pytest.raises(pipe.PipeError, match=message):
+        pipe.run_points(fake_run(tmp_path, name=name), "pipe_ecrl_xor2")
+
+
+def test_a_point_without_a_run_log_fails(tmp_path):
+    run = fake_run(tmp_path)
+    (run / "spec" / "pipe_ecrl_xor2" / "tt_temp_27" / "run.log").unlink()
+    with pytest.raises(pipe.PipeError, match="has no run.log"):
+        pipe.run_points(run, "pipe_ecrl_xor2")
+
+
+def test_a_run_without_the_bench_fails(tmp_path):
+    with pytest.raises(pipe.PipeError, match="has no folder spec/kit_xor2"):
+        pipe.run_points(tmp_path, "kit_xor2")
