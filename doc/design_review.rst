@@ -56,8 +56,8 @@ for the wrong reason, and low where only the budget or the report is affected.
      - Every operand pair comes from a source on the phase before its slice's own.
      - Two [[fault]] patches move the middle slice's B pair of pipe_ecrl_xor2, and signoff's faults check
        requires the row ecrl_xor2_errors_13m56 to go from pass to fail. r4_wait_source puts it on PC2, the
-       phase after the slice's own, as the review found it, and is caught (7 to 9 errors at every point
-       run by hand). r4_late_source puts it on PC1, a quarter late, and is not caught. With 0.60 um trees
+       phase after the slice's own, as the review found it, and is caught (7 to 9 errors at each of the
+       four points run before it was added: tt at -40 and 27 C, ss at -40 and 125 C). r4_late_source puts it on PC1, a quarter late, and is not caught. With 0.60 um trees
        js_ecrl_xor2 still evaluates correctly with the late operand at every point, and only its energy
        shows it (3.56 fJ against 2.13 fJ at tt, 27 C, 13.56 MHz). The miss stands as
        ``jouleslice:faults:r4_late_source``.

@@ -15,6 +15,20 @@ and ss (1.08 V, 125 C) into lib/.
 | js_pfal_xor2_iso | as above | PFAL, NMOS in an isolated PWell on VBN |
 | js_tap | none | substrate ties, the power-clock trunks PC0 to PC3 and the VBN trunk |
 
+The pipe benches (doc/benches.rst) run each XOR2 slice in a four-phase chain on its extracted netlist at
+both corners, at -40, 27 and 125 C, at 13.56 and 100 MHz, and for the _iso slices at VBN -0.60, 0 and +0.30 V,
+beside four sg13g2_xor2_1 in the same chain. js_ecrl_xor2 meets every spec row at every point. The other three
+still fail at slow or cold points, and signoff/pending gives each row with its measured values. Energy per
+cycle at tt and 27 C, from the run named in doc/pipe_results.rst:
+
+| Cell | 13.56 MHz (fJ) | 100 MHz (fJ) |
+|---|---|---|
+| js_ecrl_xor2 | 2.13 | 3.04 |
+| js_ecrl_xor2_iso | 2.28 | 5.77 |
+| js_pfal_xor2 | 1.07 | 1.92 |
+| js_pfal_xor2_iso | 1.55 | 5.18 |
+| sg13g2_xor2_1 (aligned inputs, leakage included) | 5.74 | 5.82 |
+
 The ECRL and PFAL INV and AND2 slices, the end and fill slices, the 8-stage demonstrator array and the study
 are planned and not built yet. signoff/pending lists each of them, every bench and fault that is not built,
 and every check that signoff cannot serve for a slice powered by its clock.
