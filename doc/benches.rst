@@ -268,9 +268,10 @@ each hold quarter), not by ngspice's measures.
      - 97.5
      - 10%
 
-The numbers are those of ``make signoff`` on commit 5cfadeb. The kit's delay reads 7% above the second
-simulation, because the bench's largest step at 13.56 MHz (184 ps) is longer than the gate delay, and
-ngspice interpolates the crossings between coarser points. A factor of two in any figure, or a rail judged
+The numbers are those of ``make signoff`` on commit 5cfadeb, and the CI run of a clean clone of bf2f440
+gave the same. The kit's delay reads 7% above the second simulation, because the bench's largest step at
+13.56 MHz (184 ps) is longer than the gate delay, and ngspice interpolates the crossings between coarser
+points. A factor of two in any figure, or a rail judged
 at the wrong instant, falls outside its tolerance.
 
 Failures and the attempts made

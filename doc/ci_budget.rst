@@ -62,3 +62,46 @@ data pins of the two PFAL slices and the delays of js_ecrl_xor2 and js_pfal_xor2
 the ECRL slices. The unit tests grew to 757. The whole of ``.ci/run`` on a fresh clone of commit 1ff2748, with
 an empty HOME, took 343 s of wall time on the same 8-core machine (690 s user and 35 s system time) while
 other runs shared it, and ``make test`` took 335 s of that.
+
+The pipe benches
+----------------
+
+The pipe benches made signoff's spec and faults checks the largest part of CI. signoff runs every pipe bench
+at every point of the locked rows: 6 points for each plain slice and 18 for each _iso slice, 48 in all,
+and the kit_xor2 bench at 6 points for its stretch rows. Each run simulates two transients of 6,908 time
+points and takes 15 to 25 s of one thread. The four _iso points at 125 C with VBN +0.30 V stop at their
+limit of 10,000 time points after about 4.3 minutes each, and print no figure (doc/benches.rst). The faults
+check repeats the row ecrl_xor2_errors_13m56 (6 points) in a copy for each of the three bench faults.
+``python3 -m jouleslice.pipe check`` runs four simulations before the sign-off, in 139 s of one thread.
+
+Two clean-clone runs of ``.ci/run`` with an empty HOME on this 8-core machine, each held to some of its
+cores with taskset, give the time on a small machine directly.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 15 15 15 15
+
+   * - Run
+     - Cores
+     - Wall (min)
+     - CPU-minutes
+     - spec check (s)
+     - faults check (s)
+   * - commit 589cfc0
+     - 2
+     - 30.9
+     - 53.7
+     - 1120
+     - 196
+   * - commit bf2f440
+     - 6
+     - 19.0
+     - 55.1
+     - 549
+     - 150
+
+The two commits run the same benches and faults (bf2f440 only removes a repeated copy of the deck code and
+changes documents). On two cores CI ends in about 31 minutes, inside its 60. Should it head past the limit,
+the cut by count that eases no row is the kit_xor2 stretch rows to 27 C alone (four runs fewer, about two
+CPU-minutes) and then a limit of 8,000 time points (the stalled _iso points would stop about a fifth
+sooner). Neither is needed now.
