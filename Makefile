@@ -93,7 +93,7 @@ build/lib/jouleslice_%.lib: $(CHARACTERISED) $(CELLS:%=lef/%.lef) $(CELL_TABLE) 
 
 lib: $(LIBS)
 
-# the pipe and kit benches, and the energy and rails of one of them against a second simulation
+# the pipe and kit benches, and every figure of pipe_ecrl_xor2 and kit_xor2 at one point against a second simulation
 BENCH_DECKS := $(wildcard benches/pipe_*.sp) benches/kit_xor2.sp
 PIPE_CHECK := build/pipe/check.txt
 

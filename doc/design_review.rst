@@ -203,8 +203,8 @@ for the wrong reason, and low where only the budget or the report is affected.
        unaligned chain is a figure of its own.
      - benches/kit_xor2.sp holds the aligned chain and an unaligned one, and prints the glitch energy of
        the unaligned middle cell (glitch_fj_13m56 and _100m). At tt and 27 C it is 1.27 fJ beside 5.74 fJ
-       for the aligned cell, a difference of 22%, so the skew of this chain moves the baseline far less
-       than the review's estimate.
+       for the aligned cell, a difference of 22% (doc/pipe_results.rst), so the skew of this chain moves
+       the baseline far less than the review's estimate.
    * - L1
      - The specification's limits were our own file, and the locked copy differs from it. Its corners carry no
        Liberty and it adds array_errors_typical, so signoff's lock check failed on the first landing.

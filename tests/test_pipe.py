@@ -541,3 +541,13 @@ def test_a_point_without_a_run_log_fails(tmp_path):
 def test_a_run_without_the_bench_fails(tmp_path):
     with pytest.raises(pipe.PipeError, match="has no folder spec/kit_xor2"):
         pipe.run_points(tmp_path, "kit_xor2")
+
+
+# the run folder of our own runs
+
+def test_a_run_folder_holds_ngspice_to_one_thread(tmp_path):
+    from jouleslice import spice
+    folder = spice.run_folder(tmp_path / "run")
+    lines = (folder / ".spiceinit").read_text().splitlines()
+    assert lines[-1] == "set num_threads=1"
+    assert any(line.startswith("osdi") for line in lines)

@@ -67,7 +67,7 @@ list after each run.
 | lib | characterisation of the extracted slices at tt and ss (jouleslice.characterise), its cross-checks (jouleslice.crosscheck), and Liberty into build/lib (jouleslice.liberty) |
 | benches | writes the pipe and kit_xor2 decks into benches/ (jouleslice.pipe) |
 | views | copies the rebuilt LEF and Liberty to lef/ and lib/, and writes the Verilog models with the delays of the typical library (jouleslice.specify) |
-| signoff | the energy and rails of one pipe bench against a second simulation (`python3 -m jouleslice.pipe check`), then `signoff run signoff/jouleslice.toml`, whole |
+| signoff | every figure of pipe_ecrl_xor2 and kit_xor2 at one point against a second simulation (`python3 -m jouleslice.pipe check`), then `signoff run signoff/jouleslice.toml`, whole |
 | test | the unit tests, then the build and sign-off above |
 
 ## Repository
