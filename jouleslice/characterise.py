@@ -553,8 +553,7 @@ class Summary:
 
 
 def ngspice_errors(log):
-    lines = [line.strip() for line in log.splitlines()
-             if line.lower().startswith("error") and "no such vector" not in line]
+    lines = [line for line in spice.error_lines(log) if "no such vector" not in line]
     return "; ".join(lines[:3])
 
 

@@ -438,7 +438,7 @@ def run_deck(netlist_path, cell, folder, name, write):
     (folder / f"{cell}.spice").write_text(text)
     (folder / name).write_text(write(netlist, f"{cell}.spice"))
     result = spice.run(name, folder, TIMEOUT_S)
-    errors = [line.strip() for line in result.log.splitlines() if line.lower().startswith("error")]
+    errors = spice.error_lines(result.log)
     if result.returncode != 0 or errors:
         raise CrosscheckError(f"ngspice failed in {folder}: " + ("; ".join(errors[:3]) or
                                                                 f"status {result.returncode}"))

@@ -370,9 +370,6 @@ def decks(config=CONFIG):
 # our own runs of a deck, as signoff runs it: the kit's models, the point's temperature and parameters, and
 # the extracted netlists of the cells it holds
 
-DIODE_SECTIONS = {"tt": "dio_tt", "ss": "dio_ss"}
-
-
 def deck_cells(text):
     """The extracted cells that a deck instantiates: ours and the kit's."""
     names = set(re.findall(r"(?im)^X\S*\s.*?\s(js_\w+|sg13g2_\w+)\s*$", text))
@@ -388,7 +385,7 @@ def own_deck(text, corner, temp=None, vbn=0.0, netlists=Path("build/extracted"))
             raise PipeError(f"no extracted netlist {path}")
     body = text.split("\n", 1)[1]
     lines = [f"* {text.splitlines()[0].lstrip('* ')} at {corner}",
-             f".lib cornerMOSlv.lib {section}", f".lib cornerDIO.lib {DIODE_SECTIONS[corner]}",
+             f".lib cornerMOSlv.lib {section}", f".lib cornerDIO.lib dio_{corner}",
              f".temp {default_temp if temp is None else temp}"]
     lines += [f".include {path.resolve()}" for path in files]
     return "\n".join(lines) + "\n" + body.replace(".end\n", f".param vdd={volts} vbn={vbn}\n.end\n")
@@ -403,7 +400,7 @@ def run_own(text, corner, folder, temp=None, vbn=0.0, netlists=Path("build/extra
         run = spice.run(deck, folder, timeout_s)
     except spice.SpiceError as error:
         raise PipeError(str(error)) from None
-    problems = [line for line in run.log.splitlines() if re.match(r"\s*(error|fatal)\b", line, re.I)]
+    problems = spice.error_lines(run.log)
     if run.returncode or problems:
         raise PipeError(f"ngspice failed on {deck}: {(problems or ['exit status ' + str(run.returncode)])[0]}")
     return run.log
@@ -527,6 +524,8 @@ WAVEFORMS = "waveforms.txt"
 PIPE_WAVEFORMS = ("time", "v(pc1)", "i(vpc1)", "v(y1)", "v(y1_n)")
 KIT_WAVEFORMS = ("time", "v(vddm)", "i(vddm)", "v(vddu)", "i(vddu)", "v(kx0)", "v(kb1m)", "v(kx1)")
 SECOND_STEPS = 4 * MAX_STEPS
+# figures that a bench prints once, not once for each frequency
+SINGLE_FIGURES = ("pc_load_ff", "delay_ps")
 
 
 @dataclass(frozen=True)
@@ -685,20 +684,25 @@ def second_run(text, folder, columns, netlists):
     return read_waveforms(path.read_text(), columns)
 
 
+def checked_name(name):
+    """The bench figure that a checked figure is: its name at the check's frequency, unless only one is printed."""
+    return name if name in SINGLE_FIGURES else f"{name}_{CHECK_SUFFIX}"
+
+
 def check(out, netlists=Path("build/extracted"), config=CONFIG):
     """Both benches and their second simulations at the check's point; {bench: compared rows}."""
     out, frequency, volts = Path(out), dict(FREQUENCIES)[CHECK_SUFFIX], CORNERS[CHECK_CORNER][1]
     pipe_bench = f"pipe_{CHECK_CELL[3:]}"
     found = figures(pipe_bench, run_own((BENCHES / f"{pipe_bench}.sp").read_text(), CHECK_CORNER, out / "pipe",
                                         temp=CHECK_TEMP, netlists=netlists))
-    bench = {name: found[name if name == "pc_load_ff" else f"{name}_{CHECK_SUFFIX}"] for name in PIPE_TOLERANCES}
+    bench = {name: found[checked_name(name)] for name in PIPE_TOLERANCES}
     waves = second_run(second_pipe_deck(CHECK_CELL, configuration.fixture(config, CHECK_CELL)), out / "pipe_second",
                        PIPE_WAVEFORMS, netlists)
     rows = {pipe_bench: compare_check(bench, pipe_waveform_figures(waves, frequency, volts), PIPE_TOLERANCES)}
 
     found = figures(KIT_BENCH, run_own((BENCHES / f"{KIT_BENCH}.sp").read_text(), CHECK_CORNER, out / "kit",
                                        temp=CHECK_TEMP, netlists=netlists))
-    bench = {name: found[name if name == "delay_ps" else f"{name}_{CHECK_SUFFIX}"] for name in KIT_TOLERANCES}
+    bench = {name: found[checked_name(name)] for name in KIT_TOLERANCES}
     waves = second_run(second_kit_deck(), out / "kit_second", KIT_WAVEFORMS, netlists)
     rows[KIT_BENCH] = compare_check(bench, kit_waveform_figures(waves, frequency, volts), KIT_TOLERANCES)
     return rows

@@ -1,6 +1,7 @@
 """ngspice with the kit's models: run folders and batch runs on one thread."""
 
 import os
+import re
 import resource
 import shutil
 import subprocess
@@ -61,3 +62,8 @@ def run(deck, folder, timeout_s):
     (Path(folder) / "ngspice.log").write_text(log)
     cpu_s = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     return Run(result.returncode, log, cpu_s)
+
+
+def error_lines(log):
+    """The lines of an ngspice log that report an error or a fatal error."""
+    return [line.strip() for line in log.splitlines() if re.match(r"\s*(error|fatal)\b", line, re.I)]

@@ -551,3 +551,10 @@ def test_a_run_folder_holds_ngspice_to_one_thread(tmp_path):
     lines = (folder / ".spiceinit").read_text().splitlines()
     assert lines[-1] == "set num_threads=1"
     assert any(line.startswith("osdi") for line in lines)
+
+
+def test_the_error_lines_of_a_log():
+    from jouleslice import spice
+    log = "errors_13m56 = 0\nError: no such vector\n  ERROR, library file not found\nfatal error in ngspice\nerror_free\n"
+    assert spice.error_lines(log) == ["Error: no such vector", "ERROR, library file not found", "fatal error in ngspice"]
+    assert spice.error_lines("errors_100m = 3\n") == []
