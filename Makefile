@@ -81,26 +81,29 @@ extract: $(EXTRACTED)
 $(EXTRACTED) &: $(GDS) $(NETLISTS)
 	signoff extract $(CONFIG) $(CELLS) $(KIT_CELLS)
 
-# the benches take each slice's well fixture from the configuration
-$(CHARACTERISED) &: $(EXTRACTED) $(CONFIG) $(CELL_TABLE) jouleslice/cells.py jouleslice/characterise.py jouleslice/spice.py jouleslice/crosscheck.py jouleslice/wells.py | build/py311/.done
+# the benches take each slice's well fixture from the configuration; setup and hold join each data file
+$(CHARACTERISED) &: $(EXTRACTED) $(CONFIG) $(CELL_TABLE) jouleslice/cells.py jouleslice/characterise.py jouleslice/constraints.py jouleslice/spice.py jouleslice/crosscheck.py jouleslice/wells.py | build/py311/.done
 	$(PY) -m jouleslice.characterise $(CORNERS:%=--corner %) --out build/char --workers $(WORKERS) $(CELLS)
+	$(PY) -m jouleslice.constraints $(CORNERS:%=--corner %) --out build/char --workers $(WORKERS) $(CELLS)
+	$(PY) -m jouleslice.constraints --check --out build/char
 	$(PY) -m jouleslice.crosscheck --corner tt
 	$(PY) -m jouleslice.crosscheck --corner ss
 
-build/lib/jouleslice_%.lib: $(CHARACTERISED) $(CELLS:%=lef/%.lef) $(CELL_TABLE) jouleslice/liberty.py
+build/lib/jouleslice_%.lib: $(CHARACTERISED) $(CELLS:%=lef/%.lef) $(CELL_TABLE) jouleslice/liberty.py jouleslice/pipe.py
 	mkdir -p build/lib
 	$(PY) -m jouleslice.liberty --corner $(firstword $(subst _, ,$*)) --char build/char --lef lef --out $@ $(CELLS)
 
 lib: $(LIBS)
 
-# the pipe and kit benches, and every figure of pipe_ecrl_xor2 and kit_xor2 at one point against a second simulation
+# the pipe and kit benches; every figure of pipe_ecrl_xor2 and kit_xor2 at one point against a second simulation,
+# and the energy of pipe_ecrl_xor2 against the characteriser's pipeline bench at its transition and load
 BENCH_DECKS := $(wildcard benches/pipe_*.sp) benches/kit_xor2.sp
 PIPE_CHECK := build/pipe/check.txt
 
 benches: | build/py311/.done
 	$(PY) -m jouleslice.pipe write
 
-$(PIPE_CHECK): $(EXTRACTED) $(BENCH_DECKS) $(CONFIG) jouleslice/pipe.py jouleslice/spice.py | build/py311/.done
+$(PIPE_CHECK): $(EXTRACTED) $(CHARACTERISED) $(BENCH_DECKS) $(CONFIG) jouleslice/pipe.py jouleslice/characterise.py jouleslice/spice.py | build/py311/.done
 	mkdir -p build/pipe
 	$(PY) -m jouleslice.pipe check --out build/pipe | tee $@.part
 	mv $@.part $@

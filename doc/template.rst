@@ -302,16 +302,20 @@ Floorplan of js_pfal_xor2_iso
 -----------------------------
 
 js_pfal_xor2_iso is the largest slice. It has a latch of two cross-coupled inverters, PMOS MP1 and MP2 to PC
-and NMOS MN7 and MN8 to VSS, and a tree of six NMOS between PC and the outputs (MN5 and MN6 on B and B_N from
-PC, MN1 to MN4 on A and A_N to the outputs). All eight NMOS sit in the isolated PWell, whose body is VBN, and
-every device is 0.30 um wide (see Sizing of js_pfal_xor2). The rows below are the active boxes of the drawn
-slice, whose floorplan fixed the template.
+and NMOS MN7 and MN8 to VSS, a tree of six NMOS between PC and the outputs (MN5 and MN6 on B and B_N from
+PC, MN1 to MN4 on A and A_N to the outputs), and two clamps MN9 and MN10, which pull the tree node that B or
+B_N cuts off from PC to VSS. All ten NMOS sit in the isolated PWell, whose body is VBN, and every device is
+0.30 um wide (see Sizing of js_pfal_xor2). The rows below are the active boxes of the drawn slice, whose
+floorplan fixed the template.
 
-The tree top sits 0.38 um above the VBN tie, so its gates keep 0.35 um from the tie's pSD (pSD.j), and the
-gate contacts of B and B_N sit left of the tie. Each NMOS strip keeps 1.02 um to the next for a poly bridge
-and its gate contact, as in js_ecrl_xor2, and the gate contacts of the latch sit above it. Above them about
-1.5 um of the window stays free for wider NMOS. js_pfal_xor2 draws the same rows without the VBN tie and the
-ring ties.
+The tree top holds MN9, MN5, MN6 and MN10 on VSS, m1, PC, m2 and VSS, so its gates alternate between B_N and
+B. B_N is joined by a poly bridge below the strip and B by one above it. The strip sits 0.38 um above the VBN
+tie, so its gates keep 0.35 um from the tie's pSD (pSD.j), and the gate contacts of B and B_N sit left of the
+tie. The left VSS source drops on Metal1 to the bottom rail, and the right one runs on Metal1 above the tie to
+the latch's VSS drop at the right edge. The tree top keeps 1.415 um to the tree for the B bridge and the A
+bridge above it, the tree keeps 1.02 um to the latch for the A_N bridge and its gate contact, as in
+js_ecrl_xor2, and the gate contacts of the latch sit above it. Above them about 1.1 um of the window stays
+free for wider NMOS. js_pfal_xor2 draws the same rows without the VBN tie and the ring ties.
 
 .. list-table::
    :header-rows: 1
@@ -326,17 +330,17 @@ ring ties.
      - 3.90 to 4.70
      - 2.84 to 3.14
    * - Tree top
-     - MN5, MN6 on a shared PC drain
-     - 2.73 to 4.05
+     - MN9, MN5, MN6, MN10, sharing m1, PC and m2
+     - 2.22 to 4.56
      - 3.52 to 3.82
    * - Tree
      - MN3, MN2, MN1, MN4, sharing m1 and m2
      - 2.22 to 4.56
-     - 4.84 to 5.14
+     - 5.235 to 5.535
    * - Latch
      - MN7, MN8 on a shared VSS source
      - 3.24 to 4.56
-     - 6.16 to 6.46
+     - 6.555 to 6.855
    * - Ring ties
      - two N+ ties of the ring to PC
      - 0.77 to 1.43 and 5.27 to 5.93

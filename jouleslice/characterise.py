@@ -41,6 +41,9 @@ RELTOL = 1e-6
 CAP_TRANSITION_NS = 1.2
 SMALL_SWING = 0.1
 
+# the library's slew thresholds, as shares of the supply
+SLEW_LOW = 0.1
+
 # a full grid takes under a minute
 TIMEOUT_BASE_S = 120
 TIMEOUT_PER_POINT_S = 20
@@ -48,6 +51,7 @@ TIMEOUT_PER_POINT_S = 20
 CONFIG = Path("signoff/jouleslice.toml")
 DECK = "char.sp"
 ARC_BENCH = "arcs.sp"
+PIPELINE_BENCH = "pipeline.sp"
 CAP_BENCH = "caps.sp"
 MEASUREMENTS = "measurements.txt"
 
@@ -56,11 +60,10 @@ class CharacteriseError(Exception):
     pass
 
 
-def waveform():
+def waveform(segments=WAVEFORM_SEGMENTS):
     """The power-clock edge as [time, share of swing] pairs, time in units of the 10-90 transition time."""
-    return [[round(k / WAVEFORM_SEGMENTS / EDGE_SHARE, 6),
-             round(0.5 * (1 - math.cos(math.pi * k / WAVEFORM_SEGMENTS)), 6)]
-            for k in range(WAVEFORM_SEGMENTS + 1)]
+    return [[round(k / segments / EDGE_SHARE, 6), round(0.5 * (1 - math.cos(math.pi * k / segments)), 6)]
+            for k in range(segments + 1)]
 
 
 def edge_ns(transition_ns):
@@ -141,10 +144,10 @@ def pwl_lines(name, plus, minus, points, per_line=6):
     return lines
 
 
-def edge_points(start, low, high):
+def edge_points(start, low, high, segments=WAVEFORM_SEGMENTS):
     """A raised-cosine edge from low to high that starts at the time expression start, in units of {te}."""
-    shares = waveform()
-    return [(f"{{{start}+{k / WAVEFORM_SEGMENTS:.6f}*te}}", f"{{{low}+({high}-{low})*{share:.6f}}}")
+    shares = waveform(segments)
+    return [(f"{{{start}+{k / segments:.6f}*te}}", f"{{{low}+({high}-{low})*{share:.6f}}}")
             for k, (_, share) in enumerate(shares)]
 
 
@@ -176,6 +179,15 @@ def bench_header(title, cell, corner, params, fixture):
     return lines + [""]
 
 
+def power_clock_lines(cycles, segments=WAVEFORM_SEGMENTS):
+    """The power-clock source over the given number of cycles."""
+    points = []
+    for cycle in range(cycles):
+        points += edge_points(f"{cycle}*per", 0, "vdd", segments)
+        points += edge_points(f"{cycle}*per+te+th", "vdd", 0, segments)
+    return pwl_lines("Vpc", "pc", "0", points)
+
+
 def arc_netlist(cell, corner, fixture=""):
     """The arc bench: the power-clock runs five cycles while the inputs step through the states."""
     edge, hold, wait, _ = cycle_times(TRANSITIONS_NS[0])
@@ -185,14 +197,8 @@ def arc_netlist(cell, corner, fixture=""):
               "Cy y 0 {cl}",
               "Cy_n y_n 0 {cl}",
               ""]
-
-    # power-clock, five cycles
-    points = []
     states = sequence(cell)
-    for cycle in range(len(states)):
-        points += edge_points(f"{cycle}*per", 0, "vdd")
-        points += edge_points(f"{cycle}*per+te+th", "vdd", 0)
-    lines += pwl_lines("Vpc", "pc", "0", points) + [""]
+    lines += power_clock_lines(len(states)) + [""]
 
     # inputs, changed in the middle of each wait
     for pin in entry(cell).rails:
@@ -208,6 +214,61 @@ def arc_netlist(cell, corner, fixture=""):
     return "\n".join(lines)
 
 
+def shift_name(kind, rail):
+    """The parameter that moves the arrival or the withdrawal of a rail's pair, arrive_a for A and A_N."""
+    return f"{kind}_{rail.removesuffix('_N').lower()}"
+
+
+def pipeline_sequence(cell):
+    """The warm-up state, then every legal state twice: entered from the state before it, which flips the
+    true output, and entered again from itself, which keeps it. Random operands do each half the time."""
+    states = entry(cell).states()
+    return [states[-1], *(state for state in states for _ in range(2))]
+
+
+def pulse_points(cycle, offset, shift, low, high, segments):
+    """A raised-cosine edge of an input that starts offset edges after the start of the cycle, moved by the
+    time parameter shift. Where it overlaps an edge of PC at no shift, its breakpoints are written as PC's,
+    so ngspice sees the same times and not two a rounding error apart."""
+    shares = waveform(segments)
+    return [(f"{{{cycle}*per{offset + k / segments:+.6f}*te{shift}}}", f"{{{low}+({high}-{low})*{share:.6f}}}")
+            for k, (_, share) in enumerate(shares)]
+
+
+def pipeline_netlist(cell, corner, fixture="", states=None, segments=WAVEFORM_SEGMENTS):
+    """The pipeline bench: the inputs of a cycle arrive from the phase before, 90 degrees ahead of PC in a
+    sinusoidal four-phase supply, so each true rail rises during the edge centred on the start of PC's rise.
+    It falls during the first edge of the hold, as the phase before recovers. arrive_X delays the rise of
+    pair X and withdraw_X advances its fall; the warm-up cycle keeps both."""
+    states = pipeline_sequence(cell) if states is None else states
+    edge, hold, wait, _ = cycle_times(TRANSITIONS_NS[0])
+    described = entry(cell)
+    shifts = " ".join(f"{shift_name(kind, rail)}=0" for rail in described.inputs for kind in ("arrive", "withdraw"))
+    params = f"vbn={VBN_V} te={edge:.6e} th={hold:.6e} tw={wait:.6e} cl=0.5f per={{2*te+th+tw}} {shifts}"
+    lines = bench_header("energy and constraints with pipeline inputs", cell, corner, params, fixture)
+    lines += ["Vvbn vbn 0 {vbn}",
+              "Cy y 0 {cl}",
+              "Cy_n y_n 0 {cl}",
+              ""]
+    lines += power_clock_lines(len(states), segments) + [""]
+
+    # inputs, one pulse of the phase before for each true rail of a cycle
+    for pin in described.rails:
+        node = pin.lower()
+        arrive, withdraw = shift_name("arrive", pin), shift_name("withdraw", pin)
+        levels = [when(state)[pin] for state in states]
+        points = [("0", f"{{{levels[0]}*vdd}}")]
+        if levels[0]:
+            points += pulse_points("0", 1.0, "", "vdd", 0, segments)
+        for cycle in range(1, len(states)):
+            if levels[cycle]:
+                points += pulse_points(cycle, -0.5, f"+{arrive}", 0, "vdd", segments)
+                points += pulse_points(cycle, 1.0, f"-{withdraw}", "vdd", 0, segments)
+        lines += pwl_lines(f"V{node}", node, "0", points)
+    lines += ["", ".save v(pc) v(y) v(y_n) i(vpc)", ".end", ""]
+    return "\n".join(lines)
+
+
 def arc_control(cell, corner, transitions_ns, loads_ff):
     """Control lines that run every grid point of the arc bench and write one 'arc' line per state.
 
@@ -215,7 +276,7 @@ def arc_control(cell, corner, transitions_ns, loads_ff):
     two microseconds is a picosecond. The parser rejects a crossing that falls outside its own cycle.
     """
     _, supply, _ = CORNERS[corner]
-    half, low, high = 0.5 * supply, 0.1 * supply, 0.9 * supply
+    half, low, high = 0.5 * supply, SLEW_LOW * supply, (1 - SLEW_LOW) * supply
     states = sequence(cell)
     lines = [f"source {ARC_BENCH}"]
     for i, transition in enumerate(transitions_ns):
@@ -239,6 +300,9 @@ def arc_control(cell, corner, transitions_ns, loads_ff):
                     f"targ v({output}) val={half:.6g} rise=1 td={start:.6e}",
                     f"meas tran tr{cycle} trig v({output}) val={low:.6g} rise=1 td={start:.6e} "
                     f"targ v({output}) val={high:.6g} rise=1 td={start:.6e}",
+                    f"meas tran up{cycle} trig v({output}) val={half:.6g} rise=1 td={start:.6e} "
+                    f"targ v({output}) val={high:.6g} rise=1 td={start:.6e}",
+                    f"meas tran vs{cycle} find v({output}) at={start:.6e}",
                     f"meas tran dis{cycle} trig v(pc) val={half:.6g} fall=1 td={fall:.6e} "
                     f"targ v({output}) val={half:.6g} fall=1 td={fall:.6e}",
                     f"meas tran er{cycle} integ ppc from={start:.6e} to={fall:.6e}",
@@ -246,13 +310,52 @@ def arc_control(cell, corner, transitions_ns, loads_ff):
                     f"meas tran vf{cycle} find v({other}) at={fall:.6e}",
                     f"let en{cycle} = en{cycle} * 1e9",
                     f"let tr{cycle} = tr{cycle} * 1e9",
+                    f"let up{cycle} = up{cycle} * 1e9",
                     f"let dis{cycle} = dis{cycle} * 1e9",
                     f"let er{cycle} = er{cycle} * 1e15",
                     f"let ef{cycle} = ef{cycle} * 1e15",
                     f'echo "arc i={i} j={j} {state.label()} enable_ns=$&en{cycle} '
-                    f'transition_ns=$&tr{cycle} disable_ns=$&dis{cycle} rise_fj=$&er{cycle} '
-                    f'fall_fj=$&ef{cycle} false_v=$&vf{cycle}" >> {MEASUREMENTS}',
+                    f'transition_ns=$&tr{cycle} upper_ns=$&up{cycle} start_v=$&vs{cycle} '
+                    f'disable_ns=$&dis{cycle} rise_fj=$&er{cycle} fall_fj=$&ef{cycle} false_v=$&vf{cycle}" '
+                    f'>> {MEASUREMENTS}',
                 ]
+    return lines
+
+
+def energy_control(cell, corner, transitions_ns, loads_ff):
+    """Control lines that run every grid point of the pipeline bench and write one 'energy' line per state,
+    with the energy of the cycle that flips the true output and of the cycle that keeps it."""
+    states = pipeline_sequence(cell)
+    lines = [f"source {PIPELINE_BENCH}"]
+    for i, transition in enumerate(transitions_ns):
+        edge, hold, wait, period = cycle_times(transition)
+        step = edge / STEPS_PER_EDGE
+        stop = len(states) * period
+        for j, load in enumerate(loads_ff):
+            lines += [f"* T = {transition:g} ns, C = {load:g} fF",
+                      f"alterparam te={edge:.6e}", f"alterparam th={hold:.6e}", f"alterparam tw={wait:.6e}",
+                      f"alterparam cl={load * 1e-15:.6e}", "reset",
+                      f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
+                      "let ppc = -v(pc) * i(vpc)"]
+            for first in range(1, len(states), 2):
+                state = states[first]
+                output = state.output.lower()
+                other = entry(cell).complement(state.output).lower()
+                fields = []
+                for cycle, name in ((first, ""), (first + 1, "_kept")):
+                    start = cycle * period
+                    fall = start + edge + hold
+                    end = start + period
+                    lines += [
+                        f"meas tran pr{cycle} integ ppc from={start:.6e} to={fall:.6e}",
+                        f"meas tran pf{cycle} integ ppc from={fall:.6e} to={end:.6e}",
+                        f"meas tran pt{cycle} find v({output}) at={fall:.6e}",
+                        f"meas tran po{cycle} find v({other}) at={fall:.6e}",
+                        f"let pr{cycle} = pr{cycle} * 1e15",
+                        f"let pf{cycle} = pf{cycle} * 1e15"]
+                    fields.append(f"rise{name}_fj=$&pr{cycle} fall{name}_fj=$&pf{cycle} true{name}_v=$&pt{cycle} "
+                                  f"false{name}_v=$&po{cycle}")
+                lines.append(f'echo "energy i={i} j={j} {state.label()} {" ".join(fields)}" >> {MEASUREMENTS}')
     return lines
 
 
@@ -360,11 +463,14 @@ def deck(cell, corner, transitions_ns, loads_ff):
     lines += cap_control(cell, corner)
     if entry(cell).logic:
         lines += arc_control(cell, corner, transitions_ns, loads_ff)
+        lines += energy_control(cell, corner, transitions_ns, loads_ff)
     lines += [".endc", "", ".end", ""]
     return "\n".join(lines)
 
 
-ARC_KEYS = ("enable_ns", "transition_ns", "disable_ns", "rise_fj", "fall_fj", "false_v")
+ARC_KEYS = ("enable_ns", "transition_ns", "upper_ns", "start_v", "disable_ns", "rise_fj", "fall_fj", "false_v")
+ENERGY_KEYS = ("rise_fj", "fall_fj", "true_v", "false_v", "rise_kept_fj", "fall_kept_fj", "true_kept_v",
+               "false_kept_v")
 
 
 def number(text):
@@ -397,6 +503,22 @@ def arc_problems(values, state, other, transition_ns, supply):
     return problems
 
 
+def energy_problems(values, state, other, supply):
+    """What is impossible about an energy point of the pipeline bench: the slice must have evaluated in both
+    cycles of the state."""
+    problems = []
+    for name, cycle in (("", "flipped"), ("_kept", "kept")):
+        if values[f"true{name}_v"] <= 0.5 * supply:
+            problems.append(f"the true output {state.output} is at {values[f'true{name}_v']:.3g} V at the end of "
+                            f"the hold in the cycle that {cycle} it")
+        if values[f"false{name}_v"] >= 0.5 * supply:
+            problems.append(f"the false output {other} is at {values[f'false{name}_v']:.3g} V at the end of the "
+                            f"hold in the cycle that {cycle} the true output")
+    if problems:
+        problems[-1] += ", so the slice did not evaluate with pipeline inputs"
+    return problems
+
+
 def read_line(line):
     """The key and fields of one measurement line, or None for a line that is no measurement.
 
@@ -406,8 +528,8 @@ def read_line(line):
     fields = dict(word.partition("=")[::2] for word in words[1:])
     try:
         state = " ".join(f"{rail}={fields.pop(rail)}" for rail in [key for key in fields if key[:1].isupper()])
-        if words[0] == "arc":
-            return ("arc", int(fields.pop("i")), int(fields.pop("j")), state), fields
+        if words[0] in ("arc", "energy"):
+            return (words[0], int(fields.pop("i")), int(fields.pop("j")), state), fields
         if words[0] == "cap":
             return ("cap", fields.pop("pin"), state), fields
     except (KeyError, ValueError):
@@ -429,6 +551,7 @@ def parse_measurements(text, cell, corner, transitions_ns, loads_ff):
         for j, load in enumerate(loads_ff):
             for label in states:
                 wanted["arc", i, j, label] = f"T={transition:g} ns C={load:g} fF {label}"
+                wanted["energy", i, j, label] = f"T={transition:g} ns C={load:g} fF {label} with pipeline inputs"
     for ramp in cap_ramps(cell):
         wanted["cap", ramp.pin, ramp.label().strip()] = f"capacitance of {ramp.pin}{ramp.label()}"
 
@@ -449,7 +572,14 @@ def parse_measurements(text, cell, corner, transitions_ns, loads_ff):
             found.pop(key, None)
             continue
 
-        names = ARC_KEYS if key[0] == "arc" else ("ff",)
+        names = {"arc": ARC_KEYS, "energy": ENERGY_KEYS}.get(key[0], ("ff",))
+        # An output that a coupled input has lifted above the lower slew threshold before PC rises never
+        # rises through it, so its transition is taken as twice the time from 50% to 90%, which is exact
+        # for the raised-cosine edge that it follows.
+        lifted = key[0] == "arc" and number(fields.get("start_v", "")) is not None \
+            and number(fields["start_v"]) >= SLEW_LOW * supply
+        if lifted:
+            names = tuple(name for name in names if name != "transition_ns")
         values, bad = {}, []
         for name in names:
             if name not in fields:
@@ -462,9 +592,14 @@ def parse_measurements(text, cell, corner, transitions_ns, loads_ff):
                 values[name] = number(fields[name])
         if key[0] == "arc" and "enable_ns" not in values and "enable_ns" in fields:
             bad.append(f"the true output {states[key[3]].output} never rose through 50% after PC")
+        if not bad and lifted:
+            values["transition_ns"] = 2 * values["upper_ns"]
         if not bad and key[0] == "arc":
             state = states[key[3]]
             bad = arc_problems(values, state, described.complement(state.output), transitions_ns[key[1]], supply)
+        if not bad and key[0] == "energy":
+            state = states[key[3]]
+            bad = energy_problems(values, state, described.complement(state.output), supply)
         if not bad and key[0] == "cap" and values["ff"] <= 0:
             bad = [f"ff is {values['ff']:g}, which cannot be"]
         if bad:
@@ -476,16 +611,21 @@ def parse_measurements(text, cell, corner, transitions_ns, loads_ff):
         if key not in found and key not in problems:
             problems[key] = ["no measurement line"]
     if problems or stray:
-        arcs = [key for key in wanted if key[0] == "arc"]
-        failed_arcs = [key for key in arcs if key in problems]
-        failed_caps = [key for key in problems if key[0] == "cap"]
-        report = [f"{cell} {corner}: {len(failed_arcs)} of {len(arcs)} arc points and {len(failed_caps)} of "
-                  f"{len(wanted) - len(arcs)} capacitance runs failed"]
+        counts = []
+        for kind, name in (("arc", "arc points"), ("energy", "pipeline energy points"), ("cap", "capacitance runs")):
+            keys = [key for key in wanted if key[0] == kind]
+            if keys:
+                counts.append(f"{sum(key in problems for key in keys)} of {len(keys)} {name}")
+        report = [f"{cell} {corner}: {', '.join(counts[:-1])} and {counts[-1]} failed" if len(counts) > 1
+                  else f"{cell} {corner}: {counts[0]} failed"]
         report += [f"{wanted[key]}: {'; '.join(problems[key])}" for key in wanted if key in problems]
         raise CharacteriseError("\n  ".join(report + stray))
 
     arcs = {(i, j, states[label]): values for (kind, i, j, label), values in
             ((key, values) for key, values in found.items() if key[0] == "arc")}
+    for (kind, i, j, label), values in [(key, values) for key, values in found.items() if key[0] == "energy"]:
+        arcs[i, j, states[label]].update(pipeline_rise_fj=(values["rise_fj"] + values["rise_kept_fj"]) / 2,
+                                         pipeline_fall_fj=(values["fall_fj"] + values["fall_kept_fj"]) / 2)
     caps = {(pin, states.get(label)): values for (kind, pin, label), values in
             ((key, values) for key, values in found.items() if key[0] == "cap")}
     return arcs, caps
@@ -527,6 +667,14 @@ def figures(cell, corner, transitions_ns, loads_ff, arcs, caps, netlist):
         cycle = [[significant(a + b) for a, b in zip(row_rise, row_fall)] for row_rise, row_fall in zip(rise, fall)]
         data["energy"].append({"when": when(state), "output": output, "cycle_fj": cycle, "rise_fj": rise,
                                "fall_fj": fall})
+    data["pipeline_energy"] = []
+    for state in described.states():
+        rise, fall = table(state, "pipeline_rise_fj"), table(state, "pipeline_fall_fj")
+        cycle = [[significant(a + b) for a, b in zip(row_rise, row_fall)] for row_rise, row_fall in zip(rise, fall)]
+        data["pipeline_energy"].append({"when": when(state), "output": state.output, "cycle_fj": cycle,
+                                        "rise_fj": rise, "fall_fj": fall})
+    data["transitions_from_upper_half"] = sum(
+        1 for values in arcs.values() if values.get("start_v", 0) >= SLEW_LOW * supply)
     data["waveform"] = waveform()
     return data
 
@@ -580,6 +728,7 @@ def characterise(cell, corner, out, transitions_ns=TRANSITIONS_NS, loads_ff=LOAD
         (folder / CAP_BENCH).write_text(cap_netlist(cell, corner, fixture))
         if logic:
             (folder / ARC_BENCH).write_text(arc_netlist(cell, corner, fixture))
+            (folder / PIPELINE_BENCH).write_text(pipeline_netlist(cell, corner, fixture))
         (folder / DECK).write_text(deck(cell, corner, transitions_ns, loads_ff))
 
         points = len(transitions_ns) * len(loads_ff) if logic else 0
@@ -609,6 +758,55 @@ def characterise(cell, corner, out, transitions_ns=TRANSITIONS_NS, loads_ff=LOAD
     partial.write_text(dump(data))
     os.replace(partial, result_path)
     return Summary(cell, corner, points, wall_s, run.cpu_s)
+
+
+def pipeline_energy_point(cell, corner, transition_ns, load_ff, folder, extracted=Path("build/extracted"),
+                          config=CONFIG):
+    """Energy per PC cycle of the pipeline bench at one point, which need not be on the grid: the mean over
+    the states of the flipping and the keeping cycle, in fJ."""
+    extracted = Path(extracted)
+    try:
+        if not entry(cell).logic:
+            raise CharacteriseError(f"{cell} has no logic")
+        text = check_netlist(extracted / f"{cell}.spice", cell)
+        fixture = read_fixture(Path(config), cell)
+        folder = spice.run_folder(folder)
+        (folder / f"{cell}.spice").write_text(text)
+        (folder / PIPELINE_BENCH).write_text(pipeline_netlist(cell, corner, fixture))
+        lines = [f"* {cell} energy at {corner}, {transition_ns:g} ns, {load_ff:g} fF", "", ".control",
+                 "set num_threads=1", *energy_control(cell, corner, [transition_ns], [load_ff]), ".endc", "",
+                 ".end", ""]
+        (folder / DECK).write_text("\n".join(lines))
+        run = spice.run(DECK, folder, TIMEOUT_BASE_S)
+        if run.returncode != 0:
+            raise CharacteriseError(f"ngspice ended with status {run.returncode}: {ngspice_errors(run.log)}")
+        measurements = folder / MEASUREMENTS
+        if not measurements.is_file():
+            raise CharacteriseError(f"ngspice wrote no {measurements}: {ngspice_errors(run.log)}")
+    except spice.SpiceError as error:
+        raise CharacteriseError(f"{cell} {corner}: {error}") from None
+
+    supply = CORNERS[corner][1]
+    states = {state.label(): state for state in entry(cell).states()}
+    energies = {}
+    for line in measurements.read_text().splitlines():
+        key, fields = read_line(line)
+        if key is None or key[0] != "energy" or key[3] not in states:
+            raise CharacteriseError(f"{cell} {corner}: {line.strip()!r} is no energy measurement")
+        values = {name: number(fields.get(name, "")) for name in ENERGY_KEYS}
+        if any(value is None for value in values.values()):
+            raise CharacteriseError(f"{cell} {corner}: a measurement failed or is garbled in {line.strip()!r}")
+        state = states[key[3]]
+        problems = energy_problems(values, state, entry(cell).complement(state.output), supply)
+        if problems:
+            raise CharacteriseError(f"{cell} {corner} {key[3]}: {'; '.join(problems)}")
+        if key[3] in energies:
+            raise CharacteriseError(f"{cell} {corner}: {key[3]} is measured twice")
+        energies[key[3]] = sum(values[name] for name in ("rise_fj", "fall_fj", "rise_kept_fj", "fall_kept_fj")) / 2
+    if set(energies) != set(states):
+        missing = sorted(set(states) - set(energies))
+        raise CharacteriseError(f"{cell} {corner}: no energy measurement of {missing[0]}")
+    return sum(energies.values()) / len(energies)
 
 
 def numbers(text):

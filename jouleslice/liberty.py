@@ -1,9 +1,11 @@
 """Liberty libraries of the slices, written from their characterisation, and read back.
 
-The characteriser leaves one JSON file per cell and corner. The writer checks each file against the fixed grid
-and the legal input states of the cell's function, and writes one library per corner: on the true output of
-every legal state, PC rising is a three-state enable arc, PC falling a disable arc, and the energy drawn from
-PC in each half of its cycle is internal power. The reader parses that form back and nothing else.
+The characteriser leaves one JSON file per cell and corner. The writer checks each file against the fixed grids
+and the legal input states of the cell's function, and writes one library per corner. A slice is a flip-flop
+clocked by PC whose outputs float while PC is low: on the true output of every legal state, PC rising is a
+three-state enable arc, PC falling a disable arc, and the energy drawn from PC in each half of its cycle is
+internal power, and every input rail has a setup and a hold to PC rising. The reader parses that form back
+and nothing else.
 """
 
 import argparse
@@ -16,18 +18,24 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from jouleslice import cells as cell_table
+from jouleslice.pipe import FREQUENCIES
 from jouleslice.spice import CORNERS
 
 COMMAND = "python3 -m jouleslice.liberty"
 TRANSITIONS_NS = cell_table.characterisation().transitions_ns
 LOADS_FF = cell_table.characterisation().loads_ff
+EDGE_SHARE = cell_table.characterisation().edge_share
 GRID_TOLERANCE = 1e-9
 DELAY_TEMPLATE = "pc_load"
 ENERGY_TEMPLATE = "pc_energy"
+CONSTRAINT_TEMPLATE = "pc_constraint"
 CLOCK = "PC"
 GROUND = "VSS"
 ENABLE = "three_state_enable"
 DISABLE = "three_state_disable"
+SETUP = "setup_rising"
+HOLD = "hold_rising"
+STATE = ("IQ", "IQN")
 
 
 class LibertyError(Exception):
@@ -44,6 +52,23 @@ def corner_name(corner):
 
 def library_name(corner):
     return f"jouleslice_{corner_name(corner)}"
+
+
+def figure(value):
+    """A number as Liberty gets it: five significant digits."""
+    text = f"{value:.5g}"
+    return "0" if text == "-0" else text
+
+
+def pc_transition_ns(frequency):
+    """The 10% to 90% transition of a sinusoidal power-clock, whose edge lasts half a period."""
+    return EDGE_SHARE * 0.5e9 / frequency
+
+
+# The constraint tables run from end to end of the characterisation grid through the PC transition of each
+# operating frequency, each point as the library writes it.
+CONSTRAINT_TRANSITIONS_NS = tuple(float(figure(value)) for value in (
+    TRANSITIONS_NS[0], *sorted(pc_transition_ns(frequency) for _, frequency in FREQUENCIES), TRANSITIONS_NS[-1]))
 
 
 def function(cell, output):
@@ -75,10 +100,14 @@ class Arcs:
 
 @dataclass
 class Characterisation:
+    """setup and hold map each input rail to its figures along CONSTRAINT_TRANSITIONS_NS."""
+
     cell: str
     input_capacitance: dict[str, float]
     output_capacitance: dict[str, float] = field(default_factory=dict)
     states: dict[cell_table.State, Arcs] = field(default_factory=dict)
+    setup: dict[str, tuple] = field(default_factory=dict)
+    hold: dict[str, tuple] = field(default_factory=dict)
 
 
 def _refuse_constant(name):
@@ -123,6 +152,32 @@ def _grid(data, key, grid, where):
     values = [_number(item, f"{where}: {key}") for item in _key(data, key, list, where)]
     if len(values) != len(grid) or any(abs(a - b) > GRID_TOLERANCE * max(1.0, b) for a, b in zip(values, grid)):
         raise LibertyError(f"{where}: {key} is {values}, not the fixed grid {list(grid)}")
+
+
+def _constraints(data, rails, where):
+    """Setup and hold of each input rail along the constraint index, each a map of rail to figures."""
+    constraints = _key(data, "constraints", dict, where)
+    place = f"{where}: constraints"
+    index = [_number(item, f"{place} transition_ns") for item in _key(constraints, "transition_ns", list, place)]
+    if [figure(value) for value in index] != [figure(value) for value in CONSTRAINT_TRANSITIONS_NS]:
+        raise LibertyError(f"{place} transition_ns is {index}, not the constraint index "
+                           f"{list(CONSTRAINT_TRANSITIONS_NS)}")
+    found = []
+    for key in ("setup_ns", "hold_ns"):
+        figures = _key(constraints, key, dict, place)
+        unknown = sorted(set(figures) - set(rails))
+        if unknown:
+            raise LibertyError(f"{place} {key} names {', '.join(unknown)}, which are no input rails "
+                               f"({' '.join(rails)})")
+        rows = {}
+        for rail in rails:
+            values = _key(figures, rail, list, f"{place} {key}")
+            if len(values) != len(CONSTRAINT_TRANSITIONS_NS):
+                raise LibertyError(f"{place} {key} {rail} holds {len(values)} values, not one for each of the "
+                                   f"{len(CONSTRAINT_TRANSITIONS_NS)} points of the constraint index")
+            rows[rail] = tuple(_number(item, f"{place} {key} {rail}[{number}]") for number, item in enumerate(values))
+        found.append(rows)
+    return tuple(found)
 
 
 def _by_state(data, key, states, where):
@@ -209,19 +264,27 @@ def read_characterisation(path, cell, corner):
         pin: _number(_key(outputs, pin, object, f"{where}: output_capacitance_ff"),
                      f"{where}: output_capacitance_ff {pin}", "zero") for pin in entry.outputs})
 
+    # The library takes its internal power from pipeline_energy. The energy list, measured with the inputs
+    # changed while PC is low, stays in the file for the cross-check and is checked as well.
     states = entry.states()
     enable = _by_state(data, "enable", states, where)
     disable = _by_state(data, "disable", states, where)
-    energy = _by_state(data, "energy", states, where)
+    energies = {key: _by_state(data, key, states, where) for key in ("energy", "pipeline_energy")}
     for state in states:
-        (rise, place), (fall, fall_place), (drawn, drawn_place) = enable[state], disable[state], energy[state]
-        _matrix(drawn, "cycle_fj", drawn_place)
+        for found in energies.values():
+            for name in ("cycle_fj", "rise_fj", "fall_fj"):
+                _matrix(found[state][0], name, found[state][1])
+        (rise, place), (fall, fall_place) = enable[state], disable[state]
+        drawn, drawn_place = energies["pipeline_energy"][state]
         result.states[state] = Arcs(
             _matrix(rise, "delay_ns", place, "positive"),
             _matrix(rise, "transition_ns", place, "positive"),
             _matrix(fall, "delay_ns", fall_place, "positive"),
             _matrix(drawn, "rise_fj", drawn_place),
             _matrix(drawn, "fall_fj", drawn_place))
+
+    # constraints
+    result.setup, result.hold = _constraints(data, entry.rails, where)
     return result
 
 
@@ -249,12 +312,6 @@ def lef_area(folder, cell):
 
 # writer
 
-def figure(value):
-    """A number as Liberty gets it: five significant digits."""
-    text = f"{value:.5g}"
-    return "0" if text == "-0" else text
-
-
 def _row(values):
     return ", ".join(figure(value) for value in values)
 
@@ -266,13 +323,12 @@ def _table(kind, template, matrix, indent):
             *[f"{row}, \\" for row in rows[:-1]], f"{rows[-1]} \\", f"{pad}  );", f"{pad}}}"]
 
 
-def _template(kind, name, variables):
-    return [f"  {kind} ({name}) {{",
-            f"    variable_1 : {variables[0]};",
-            f"    variable_2 : {variables[1]};",
-            f'    index_1 ("{_row(TRANSITIONS_NS)}");',
-            f'    index_2 ("{_row(LOADS_FF)}");',
-            "  }"]
+def _template(kind, name, indices):
+    """A table template of one or two (variable, index) pairs."""
+    lines = [f"  {kind} ({name}) {{"]
+    lines += [f"    variable_{number} : {variable};" for number, (variable, _) in enumerate(indices, 1)]
+    lines += [f'    index_{number} ("{_row(index)}");' for number, (_, index) in enumerate(indices, 1)]
+    return [*lines, "  }"]
 
 
 def _header(corner):
@@ -300,17 +356,38 @@ def _header(corner):
         lines += [f"  input_threshold_pct_{edge} : 50;", f"  output_threshold_pct_{edge} : 50;"]
     for edge in ("rise", "fall"):
         lines += [f"  slew_lower_threshold_pct_{edge} : 10;", f"  slew_upper_threshold_pct_{edge} : 90;"]
-    lines += _template("lu_table_template", DELAY_TEMPLATE, ("input_net_transition", "total_output_net_capacitance"))
-    lines += _template("power_lut_template", ENERGY_TEMPLATE, ("input_transition_time", "total_output_net_capacitance"))
+    lines += _template("lu_table_template", DELAY_TEMPLATE, (("input_net_transition", TRANSITIONS_NS),
+                                                             ("total_output_net_capacitance", LOADS_FF)))
+    lines += ["  /* Internal power is the energy of one PC cycle, drawn as PC rises and as it falls, with the inputs",
+              "     arriving with the phase before and withdrawn during the slice's hold. */"]
+    lines += _template("power_lut_template", ENERGY_TEMPLATE, (("input_transition_time", TRANSITIONS_NS),
+                                                               ("total_output_net_capacitance", LOADS_FF)))
+    # An input rail changes with the PC of the phase before, so its edge has the transition of PC itself.
+    lines += _template("lu_table_template", CONSTRAINT_TEMPLATE,
+                       (("related_pin_transition", CONSTRAINT_TRANSITIONS_NS),))
     return lines
 
 
-def _input(pin, capacitance):
-    return [f"    pin ({pin}) {{", "      direction : input;", f"      capacitance : {figure(capacitance)};", "    }"]
+def _constraint(kind, table, values):
+    return ["      timing () {", f'        related_pin : "{CLOCK}";', f"        timing_type : {kind};",
+            f"        {table} ({CONSTRAINT_TEMPLATE}) {{", f'          values ("{_row(values)}");', "        }",
+            "      }"]
+
+
+def _input(pin, capacitance, figures=None):
+    lines = [f"    pin ({pin}) {{", "      direction : input;"]
+    if figures and pin == CLOCK:
+        lines.append("      clock : true;")
+    lines.append(f"      capacitance : {figure(capacitance)};")
+    if figures and pin in figures.setup:
+        lines += _constraint(SETUP, "rise_constraint", figures.setup[pin])
+        lines += _constraint(HOLD, "fall_constraint", figures.hold[pin])
+    return [*lines, "    }"]
 
 
 def _output(cell, pin, figures):
-    lines = [f"    pin ({pin}) {{", "      direction : output;", f'      function : "{function(cell, pin)}";',
+    state = STATE[0] if pin == cell.outputs[0] else STATE[1]
+    lines = [f"    pin ({pin}) {{", "      direction : output;", f'      function : "{state}";',
              f'      three_state : "!{CLOCK}";', f"      capacitance : {figure(figures.output_capacitance[pin])};"]
     for state, arcs in figures.states.items():
         if state.output != pin:
@@ -338,7 +415,11 @@ def cell_text(figures, area):
         if pin in cell.outputs:
             lines += _output(cell, pin, figures)
         else:
-            lines += _input(pin, 0.0 if pin == GROUND else figures.input_capacitance[pin])
+            lines += _input(pin, 0.0 if pin == GROUND else figures.input_capacitance[pin],
+                            figures if cell.logic else None)
+    if cell.logic:
+        lines += [f"    ff ({', '.join(STATE)}) {{", f'      clocked_on : "{CLOCK}";',
+                  f'      next_state : "{function(cell, cell.outputs[0])}";', "    }"]
     return [*lines, "  }"]
 
 
@@ -373,6 +454,8 @@ def _tokens(text, path):
     tokens, position, line = [], 0, 1
     while position < len(text):
         match = TOKEN.match(text, position)
+        if not match and text[position] == '"' and not re.search(r'["\n]', text[position + 1:]):
+            raise LibertyError(f'{path}, line {line}: the file ends where the closing " of a string belongs')
         if not match:
             raise LibertyError(f"{path}, line {line}: cannot read {text[position:position + 20]!r}")
         if match.lastgroup == "string":
@@ -443,20 +526,33 @@ class _Parser:
         return top.groups[0]
 
 
+def _place(index, value):
+    return next((number for number, point in enumerate(index) if abs(point - value) <= 1e-9), None)
+
+
 @dataclass
 class Table:
+    """A table over one index or two; one over index_1 alone has an empty index_2 and one row of values."""
+
     index_1: tuple[float, ...]
     index_2: tuple[float, ...]
     values: tuple[tuple[float, ...], ...]
 
-    def at(self, transition, load):
-        """The entry at a grid point of both indices."""
-        try:
-            row = next(number for number, value in enumerate(self.index_1) if abs(value - transition) <= 1e-9)
-            column = next(number for number, value in enumerate(self.index_2) if abs(value - load) <= 1e-9)
-        except StopIteration:
+    def at(self, transition, load=None):
+        """The entry at a grid point of both indices, or at a point of the index of a table of one."""
+        row = _place(self.index_1, transition)
+        if not self.index_2:
+            if load is not None:
+                raise LibertyError(f"a table of one index takes no load, and {load:g} fF was given")
+            if row is None:
+                raise LibertyError(f"{transition:g} ns is not a point of the index {list(self.index_1)}")
+            return self.values[0][row]
+        if load is None:
+            raise LibertyError(f"a table of two indices takes a load with the transition {transition:g} ns")
+        column = _place(self.index_2, load)
+        if row is None or column is None:
             raise LibertyError(f"{transition:g} ns, {load:g} fF is not a point of the grid "
-                               f"{list(self.index_1)} by {list(self.index_2)}") from None
+                               f"{list(self.index_1)} by {list(self.index_2)}")
         return self.values[row][column]
 
     def range(self):
@@ -480,8 +576,18 @@ class Pin:
     capacitance: float
     function: str | None = None
     three_state: str | None = None
+    clock: bool = False
     timings: list[Timing] = field(default_factory=list)
     powers: list[Timing] = field(default_factory=list)
+
+
+@dataclass
+class Storage:
+    """An ff or statetable group: its names and its attributes."""
+
+    kind: str
+    names: tuple[str, ...]
+    attributes: dict[str, str]
 
 
 @dataclass
@@ -489,6 +595,7 @@ class Cell:
     name: str
     area: float
     pins: dict[str, Pin]
+    storage: list[Storage] = field(default_factory=list)
 
 
 @dataclass
@@ -497,8 +604,11 @@ class Library:
     cells: dict[str, Cell]
 
 
-TABLE_KINDS = {"timing": ("cell_rise", "cell_fall", "rise_transition", "fall_transition"),
+TABLE_KINDS = {"timing": ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_constraint",
+                          "fall_constraint"),
                "internal_power": ("rise_power", "fall_power")}
+CONSTRAINT_KINDS = ("setup_rising", "hold_rising", "setup_falling", "hold_falling")
+STORAGE_KINDS = ("ff", "statetable")
 
 
 def _numbers(text, where):
@@ -519,9 +629,13 @@ def _single(group, name, where, required=True):
 
 
 def _indices(group, where):
+    """index_1 and index_2 of a template, the second empty for a template of one variable."""
     indices = []
     for name in ("index_1", "index_2"):
         arguments = group.complex.get(name)
+        if name == "index_2" and arguments is None and "variable_2" not in group.attributes:
+            indices.append(())
+            continue
         if not arguments or len(arguments) != 1:
             raise LibertyError(f"{where} has no single {name}")
         indices.append(_numbers(arguments[0], f"{where} {name}"))
@@ -536,7 +650,10 @@ def _read_table(group, templates, where):
     if not rows:
         raise LibertyError(f"{where}: {group.kind} has no values")
     values = tuple(_numbers(row, f"{where} {group.kind}") for row in rows)
-    if len(values) != len(index_1) or any(len(row) != len(index_2) for row in values):
+    if not index_2:
+        if len(values) != 1 or len(values[0]) != len(index_1):
+            raise LibertyError(f"{where}: {group.kind} is not one row of {len(index_1)} values")
+    elif len(values) != len(index_1) or any(len(row) != len(index_2) for row in values):
         raise LibertyError(f"{where}: {group.kind} is not {len(index_1)} rows of {len(index_2)} values")
     return Table(index_1, index_2, values)
 
@@ -553,7 +670,8 @@ def _read_arc(group, templates, where):
     related = _single(group, "related_pin", where)
     if group.kind == "internal_power":
         return Timing(related, "", "", _single(group, "when", where, False) or "", tables)
-    return Timing(related, _single(group, "timing_type", where), _single(group, "timing_sense", where),
+    kind = _single(group, "timing_type", where)
+    return Timing(related, kind, _single(group, "timing_sense", where, kind not in CONSTRAINT_KINDS) or "",
                   _single(group, "when", where, False) or "", tables)
 
 
@@ -592,20 +710,29 @@ def read_library(path):
             raise LibertyError(f"{path}, line {group.line}: a cell group has no single name")
         name = group.arguments[0]
         where = f"{path}: cell {name}"
-        pins = {}
+        pins, storage = {}, []
         for block in group.groups:
+            if block.kind in STORAGE_KINDS:
+                if block.groups:
+                    raise LibertyError(f"{where}, line {block.line}: {block.kind} holds a {block.groups[0].kind} group")
+                storage.append(Storage(block.kind, tuple(block.arguments), dict(block.attributes)))
+                continue
             if block.kind != "pin" or len(block.arguments) != 1:
                 raise LibertyError(f"{where}, line {block.line}: {block.kind} is not a pin group of one name")
             place = f"{where} pin {block.arguments[0]}"
+            clock = _single(block, "clock", place, False)
+            if clock not in (None, "true", "false"):
+                raise LibertyError(f"{place}: clock {clock!r} is neither true nor false")
             pin = Pin(block.arguments[0], _single(block, "direction", place),
                       _number_attribute(block, "capacitance", place),
-                      _single(block, "function", place, False), _single(block, "three_state", place, False))
+                      _single(block, "function", place, False), _single(block, "three_state", place, False),
+                      clock == "true")
             for arc in block.groups:
                 if arc.kind not in TABLE_KINDS:
                     raise LibertyError(f"{place}, line {arc.line}: a {arc.kind} group")
                 (pin.timings if arc.kind == "timing" else pin.powers).append(_read_arc(arc, templates, place))
             pins[pin.name] = pin
-        cells[name] = Cell(name, _number_attribute(group, "area", where), pins)
+        cells[name] = Cell(name, _number_attribute(group, "area", where), pins, storage)
     if not cells:
         raise LibertyError(f"{path} holds no cell")
     return Library(top.arguments[0], cells)

@@ -9,6 +9,7 @@ figures of the locked rows; `check` compares them at one point with a second sim
 
 import argparse
 import datetime
+import json
 import math
 import os
 import re
@@ -18,6 +19,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from jouleslice import cells as cell_table
+from jouleslice import characterise
 from jouleslice import config as configuration
 from jouleslice import spice
 from jouleslice.spice import CORNERS
@@ -550,6 +552,9 @@ PIPE_TOLERANCES = {"errors": Tolerance(0), "true_rail_pct": Tolerance(2.0), "fal
                    "pc_load_ff": Tolerance(0.10, True)}
 KIT_TOLERANCES = {"energy_fj": Tolerance(0.10, True), "glitch_fj": Tolerance(0.20, True),
                   "delay_ps": Tolerance(0.10, True)}
+# The characteriser loads the slice with a capacitor, the pipe with the next slice. For js_ecrl_xor2 the two
+# agree within 2%; a PFAL slice draws less behind a live slice, which returns charge to it (doc/benches.rst).
+LIBERTY_TOLERANCE = Tolerance(0.10, True)
 
 
 def waveform_control(frequency, columns):
@@ -689,8 +694,34 @@ def checked_name(name):
     return name if name in SINGLE_FIGURES else f"{name}_{CHECK_SUFFIX}"
 
 
-def check(out, netlists=Path("build/extracted"), config=CONFIG):
-    """Both benches and their second simulations at the check's point; {bench: compared rows}."""
+def transition_ns(frequency):
+    """The 10-90 transition of a sinusoidal PC, whose half period is the raised-cosine edge of the library."""
+    return round(cell_table.characterisation().edge_share / (2 * frequency) * 1e9, 4)
+
+
+def characterised_load(char, cell=CHECK_CELL, corner=CHECK_CORNER):
+    """The load of the pipe's middle slice in the characterised figures: the mean of the next slice's A and
+    A_N capacitance, which its Y and Y_N drive."""
+    path = Path(char) / corner / f"{cell}.json"
+    try:
+        pins = json.loads(path.read_text())["input_capacitance_ff"]
+        values = [float(pins[pin]["mean"]) for pin in cell_table.entry(cell).input_pairs[0]]
+    except FileNotFoundError:
+        raise PipeError(f"no data file {path}") from None
+    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+        raise PipeError(f"{path} gives no capacitance of the first input pair ({type(error).__name__}: {error})") from None
+    if not all(value > 0 for value in values):
+        raise PipeError(f"{path} gives a capacitance that is not positive")
+    return sum(values) / len(values)
+
+
+def check_title(bench):
+    return f"{bench} at {CHECK_CORNER}, {CHECK_TEMP} C, {CHECK_SUFFIX}: bench against a second simulation"
+
+
+def check(out, netlists=Path("build/extracted"), config=CONFIG, char=Path("build/char")):
+    """Both benches and their second simulations at the check's point, and the pipe's energy against the
+    characteriser's pipeline bench at the pipe's transition and load; {title: compared rows}."""
     out, frequency, volts = Path(out), dict(FREQUENCIES)[CHECK_SUFFIX], CORNERS[CHECK_CORNER][1]
     pipe_bench = f"pipe_{CHECK_CELL[3:]}"
     found = figures(pipe_bench, run_own((BENCHES / f"{pipe_bench}.sp").read_text(), CHECK_CORNER, out / "pipe",
@@ -698,21 +729,33 @@ def check(out, netlists=Path("build/extracted"), config=CONFIG):
     bench = {name: found[checked_name(name)] for name in PIPE_TOLERANCES}
     waves = second_run(second_pipe_deck(CHECK_CELL, configuration.fixture(config, CHECK_CELL)), out / "pipe_second",
                        PIPE_WAVEFORMS, netlists)
-    rows = {pipe_bench: compare_check(bench, pipe_waveform_figures(waves, frequency, volts), PIPE_TOLERANCES)}
+    rows = {check_title(pipe_bench): compare_check(bench, pipe_waveform_figures(waves, frequency, volts),
+                                                   PIPE_TOLERANCES)}
+
+    transition, load = transition_ns(frequency), characterised_load(char)
+    try:
+        characterised = characterise.pipeline_energy_point(CHECK_CELL, CHECK_CORNER, transition, load,
+                                                           out / "characterised", netlists, config)
+    except characterise.CharacteriseError as error:
+        raise PipeError(str(error)) from None
+    title = (f"{pipe_bench} at {CHECK_CORNER}, {CHECK_TEMP} C, {CHECK_SUFFIX}: bench against the characteriser's "
+             f"pipeline bench at {transition:g} ns and {load:.3g} fF")
+    rows[title] = compare_check({"energy_fj": bench["energy_fj"]}, {"energy_fj": characterised},
+                                {"energy_fj": LIBERTY_TOLERANCE})
 
     found = figures(KIT_BENCH, run_own((BENCHES / f"{KIT_BENCH}.sp").read_text(), CHECK_CORNER, out / "kit",
                                        temp=CHECK_TEMP, netlists=netlists))
     bench = {name: found[checked_name(name)] for name in KIT_TOLERANCES}
     waves = second_run(second_kit_deck(), out / "kit_second", KIT_WAVEFORMS, netlists)
-    rows[KIT_BENCH] = compare_check(bench, kit_waveform_figures(waves, frequency, volts), KIT_TOLERANCES)
+    rows[check_title(KIT_BENCH)] = compare_check(bench, kit_waveform_figures(waves, frequency, volts),
+                                                 KIT_TOLERANCES)
     return rows
 
 
 def check_report(rows):
     lines = []
-    for bench, compared in rows.items():
-        lines += [f"{bench} at {CHECK_CORNER}, {CHECK_TEMP} C, {CHECK_SUFFIX}: bench against a second simulation",
-                  f"{'figure':16} {'bench':>10} {'second':>10} {'tolerance':>10}  verdict"]
+    for title, compared in rows.items():
+        lines += [title, f"{'figure':16} {'bench':>10} {'second':>10} {'tolerance':>10}  verdict"]
         lines += [f"{name:16} {first:10.4g} {other:10.4g} {text:>10}  {'within' if within else 'OUTSIDE'}"
                   for name, first, other, text, within in compared]
         lines.append("")
@@ -830,6 +873,7 @@ def main(argv=None):
     second = commands.add_parser("check", help="compare pipe_ecrl_xor2 and kit_xor2 at one point with second simulations")
     second.add_argument("--out", type=Path, default=Path("build/pipe"))
     second.add_argument("--netlists", type=Path, default=Path("build/extracted"))
+    second.add_argument("--char", type=Path, default=Path("build/char"), help="folder of the data files")
     table = commands.add_parser("table", help="write the results table of a sign-off run")
     table.add_argument("--run", type=Path, default=Path("build/signoff/jouleslice"))
     table.add_argument("--out", type=Path, default=RESULTS)
@@ -850,7 +894,7 @@ def main(argv=None):
                 (args.out / name).write_text(text)
             return 0
         if args.command == "check":
-            rows = check(args.out, args.netlists)
+            rows = check(args.out, args.netlists, char=args.char)
             print(check_report(rows), end="")
             return 0 if all(row[-1] for compared in rows.values() for row in compared) else 1
         log = args.log

@@ -1,4 +1,5 @@
-"""Verilog models of the cells with the specify paths of the logic slices, from the typical Liberty library."""
+"""Verilog models of the cells with the specify paths and limits of the logic slices, from the typical Liberty
+library."""
 
 import math
 import sys
@@ -6,8 +7,10 @@ from pathlib import Path
 
 from jouleslice import cells as cell_table
 from jouleslice import verilog
-from jouleslice.liberty import DISABLE, ENABLE, LibertyError, library_name, read_library
-from jouleslice.verilog import EDGES, Arc
+from jouleslice.liberty import (DISABLE, ENABLE, HOLD, SETUP, LibertyError, figure, library_name, pc_transition_ns,
+                                 read_library)
+from jouleslice.pipe import FREQUENCIES
+from jouleslice.verilog import EDGES, Arc, SetupHold
 
 COMMAND = "python3 -m jouleslice.specify"
 
@@ -21,6 +24,11 @@ EDGE_ARCS = {"posedge": (ENABLE, "cell_rise"), "negedge": (DISABLE, "cell_fall")
 # therefore lies within the table's range.
 TRANSITION_NS = 2.5
 LOAD_FF = 5.0
+
+# The setup and hold limits are those of the same power-clock, whose transition is a point of the constraint
+# index.
+CONSTRAINT_TRANSITION_NS = float(figure(pc_transition_ns(dict(FREQUENCIES)["100m"])))
+LIMIT_TABLES = {SETUP: "rise_constraint", HOLD: "fall_constraint"}
 
 
 class SpecifyError(Exception):
@@ -93,15 +101,56 @@ def cell_arcs(library, cell):
     return arcs
 
 
-def library_arcs(path, cells):
-    """The arcs of each of the cells from the typical library at path."""
+def _limit(cell, pin, kind):
+    name = LIMIT_TABLES[kind]
+    found = [timing for timing in pin.timings if timing.related_pin == SOURCE and timing.timing_type == kind]
+    where = f"{cell}: {pin.name}"
+    if len(found) != 1:
+        raise SpecifyError(f"{where} has {len(found)} {kind} arcs to {SOURCE}, not one")
+    if name not in found[0].tables:
+        raise SpecifyError(f"{where}: the {kind} arc has no {name} table")
+    table = found[0].tables[name]
+    try:
+        value = table.at(CONSTRAINT_TRANSITION_NS)
+    except LibertyError as error:
+        raise SpecifyError(f"{where}: {kind} {name}: {error}") from None
+    return _rounded(value, table, f"{where}: {kind}")
+
+
+def cell_limits(library, cell):
+    """The setup and hold of every input rail to PC rising."""
+    if cell not in library.cells:
+        raise SpecifyError(f"{library.name} has no cell {cell}")
+    pins = library.cells[cell].pins
+    limits = []
+    for rail in cell_table.entry(cell).rails:
+        if rail not in pins:
+            raise SpecifyError(f"{cell} has no pin {rail} in {library.name}")
+        limits.append(SetupHold("posedge", SOURCE, rail, _limit(cell, pins[rail], SETUP),
+                                _limit(cell, pins[rail], HOLD)))
+    return limits
+
+
+def typical_library(path):
     try:
         library = read_library(path)
     except LibertyError as error:
         raise SpecifyError(str(error)) from None
     if library.name != library_name(CORNER):
         raise SpecifyError(f"{path} holds library {library.name}; the delays come from {library_name(CORNER)}")
+    return library
+
+
+def library_arcs(path, cells):
+    """The arcs of each of the cells from the typical library at path."""
+    library = typical_library(path)
     return {cell: cell_arcs(library, cell) for cell in cells}
+
+
+def library_limits(path, cells):
+    """The setup and hold limits of each of the cells from the typical library at path."""
+    library = typical_library(path)
+    return {cell: cell_limits(library, cell) for cell in cells}
 
 
 def main(argv=None):
@@ -115,12 +164,14 @@ def main(argv=None):
         return 2
     logic = [cell for cell in cells if cell_table.entry(cell).logic]
     try:
-        arcs = library_arcs(arguments.lib, logic)
+        library = typical_library(arguments.lib)
+        arcs = {cell: cell_arcs(library, cell) for cell in logic}
+        limits = {cell: cell_limits(library, cell) for cell in logic}
     except SpecifyError as error:
         print(f"verilog: {error}", file=sys.stderr)
         return 1
     command = f"{COMMAND} --lib {arguments.lib}"
-    return 1 if verilog.write(cells, arguments.cells_dir, arcs, arguments.check, command) else 0
+    return 1 if verilog.write(cells, arguments.cells_dir, arcs, arguments.check, command, limits) else 0
 
 
 if __name__ == "__main__":

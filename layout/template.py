@@ -136,13 +136,13 @@ class Row:
     y1: float
 
 
-# js_pfal_xor2_iso as drawn: tree NMOS MN1 to MN6 from PC and latch NMOS MN7 and MN8 to VSS, all in one
-# isolated PWell
+# js_pfal_xor2_iso as drawn: tree NMOS MN1 to MN6 from PC, clamps MN9 and MN10 and latch NMOS MN7 and MN8
+# to VSS, all in one isolated PWell
 PFAL_XOR2_ISO_ROWS = (
     Row("VBN tie", "ptap", "p+ tie", True, 3.90, 2.84, 4.70, 3.14),
-    Row("tree top", "MN5, MN6, PC drain shared", "n+", True, 2.73, 3.52, 4.05, 3.82),
-    Row("tree", "MN3, MN2, MN1, MN4, m1 and m2 shared", "n+", True, 2.22, 4.84, 4.56, 5.14),
-    Row("latch", "MN7, MN8, VSS source shared", "n+", True, 3.24, 6.16, 4.56, 6.46),
+    Row("tree top", "MN9, MN5, MN6, MN10, m1, PC and m2 shared", "n+", True, 2.22, 3.52, 4.56, 3.82),
+    Row("tree", "MN3, MN2, MN1, MN4, m1 and m2 shared", "n+", True, 2.22, 5.235, 4.56, 5.535),
+    Row("latch", "MN7, MN8, VSS source shared", "n+", True, 3.24, 6.555, 4.56, 6.855),
     Row("ring tie left", "ntap to PC", "n+ tie", False, 0.77, 9.515, 1.43, 9.815),
     Row("ring tie right", "ntap to PC", "n+ tie", False, 5.27, 9.515, 5.93, 9.815),
     Row("PMOS", "MP1, MP2, PC source shared", "p+", False, 2.73, 10.35, 4.05, 10.65),

@@ -22,7 +22,8 @@ SUB_LOADS = (0.5, 5)
 # the legal states of js_ecrl_xor2 by (A, B)
 STATES = {(state.level("A"), state.level("B")): state for state in cell_table.entry("js_ecrl_xor2").states()}
 KEYS = {"cell", "corner", "process", "vdd", "temp", "netlist", "transition_ns", "load_ff", "input_capacitance_ff",
-        "output_capacitance_ff", "enable", "disable", "energy", "waveform"}
+        "output_capacitance_ff", "enable", "disable", "energy", "pipeline_energy", "transitions_from_upper_half",
+        "waveform"}
 
 
 def parse(text, cell="js_ecrl_xor2"):
@@ -147,18 +148,22 @@ ARC = "arc i=1 j=0 A=0 B=1 "
 @pytest.mark.parametrize("text, message", [
     (replace_line(GOOD, ARC, None), "T=2.5 ns C=0.5 fF A=0 B=1: no measurement line"),
     (replace_line(GOOD, "cap pin=Y_N A=1 B=1", None), "capacitance of Y_N A=1 B=1: no measurement line"),
-    (replace_line(GOOD, ARC, ARC + "enable_ns=0.40O transition_ns=1.22 disable_ns=0.16 rise_fj=9.5 "
+    (replace_line(GOOD, ARC, ARC + "enable_ns=0.40O transition_ns=1.22 upper_ns=0.87 start_v=0.01 disable_ns=0.16 rise_fj=9.5 "
                              "fall_fj=-7.6 false_v=1e-7"), "enable_ns is not a number: '0.40O'"),
-    (replace_line(GOOD, ARC, ARC + "enable_ns=nan transition_ns=1.22 disable_ns=0.16 rise_fj=9.5 "
+    (replace_line(GOOD, ARC, ARC + "enable_ns=nan transition_ns=1.22 upper_ns=0.87 start_v=0.01 disable_ns=0.16 rise_fj=9.5 "
                              "fall_fj=-7.6 false_v=1e-7"), "enable_ns is not a number: 'nan'"),
     (replace_line(GOOD, "cap pin=PC A=0 B=0", "cap pin=PC A=0 B=0 ff=NaN"), "ff is not a number: 'NaN'"),
-    (GOOD[:GOOD.rindex("rise_fj=")] + "\n", "T=2.5 ns C=5 fF A=1 B=0: no rise_fj; no fall_fj; no false_v"),
-    (GOOD[:GOOD.rindex("false_v=") + 12], "T=2.5 ns C=5 fF A=1 B=0: no measurement line(.|\n)*line 40 is cut short, "
-                                          "so the file is truncated: 'arc i=1 j=1 A=1 B=0 .* false_v=3.52'"),
-    (GOOD + GOOD.splitlines()[-1] + "\n", "T=2.5 ns C=5 fF A=1 B=0: measured twice"),
-    (GOOD + "arc i=2 j=0 A=0 B=1 enable_ns=0.4\n", "line 41 is no measurement of this run"),
+    (GOOD[:GOOD.rindex("rise_fj=")] + "\n", "T=2.5 ns C=5 fF A=1 B=0 with pipeline inputs: no rise_fj; no fall_fj; "
+                                            "no true_v; no false_v; no rise_kept_fj"),
+    (replace_line(GOOD, "arc i=1 j=1 A=1 B=0", "arc i=1 j=1 A=1 B=0 enable_ns=0.64"),
+     "T=2.5 ns C=5 fF A=1 B=0: no transition_ns; no upper_ns; no start_v; no disable_ns"),
+    (GOOD[:GOOD.rindex("false_v=") + 12], "T=2.5 ns C=5 fF A=1 B=0 with pipeline inputs: no measurement line(.|\n)*"
+                                          "line 56 is cut short, so the file is truncated: "
+                                          "'energy i=1 j=1 A=1 B=0 .* false_v=-0.0'"),
+    (GOOD + GOOD.splitlines()[-1] + "\n", "T=2.5 ns C=5 fF A=1 B=0 with pipeline inputs: measured twice"),
+    (GOOD + "arc i=2 j=0 A=0 B=1 enable_ns=0.4\n", "line 57 is no measurement of this run"),
     (GOOD + "ngspice went on\n", "is no measurement of this run: 'ngspice went on'"),
-    ("", "16 of 16 arc points and 24 of 24 capacitance runs failed"),
+    ("", "16 of 16 arc points, 16 of 16 pipeline energy points and 24 of 24 capacitance runs failed"),
 ])
 def test_bad_measurements(text, message):
     with pytest.raises(CharacteriseError, match=message) as error:
@@ -167,15 +172,15 @@ def test_bad_measurements(text, message):
 
 
 @pytest.mark.parametrize("fields, message", [
-    ("enable_ns= transition_ns= disable_ns=0.16 rise_fj=9.5 fall_fj=-7.6 false_v=0.54",
+    ("enable_ns= transition_ns= upper_ns= start_v=0.01 disable_ns=0.16 rise_fj=9.5 fall_fj=-7.6 false_v=0.54",
      "enable_ns has no value.*the true output Y never rose through 50% after PC"),
-    ("enable_ns=-0.01 transition_ns=1.22 disable_ns=0.16 rise_fj=9.5 fall_fj=-7.6 false_v=1e-7",
+    ("enable_ns=-0.01 transition_ns=1.22 upper_ns=0.87 start_v=0.01 disable_ns=0.16 rise_fj=9.5 fall_fj=-7.6 false_v=1e-7",
      "enable_ns is -0.01, which cannot be"),
-    ("enable_ns=0.4 transition_ns=1.22 disable_ns=0 rise_fj=9.5 fall_fj=-7.6 false_v=1e-7",
+    ("enable_ns=0.4 transition_ns=1.22 upper_ns=0.87 start_v=0.01 disable_ns=0 rise_fj=9.5 fall_fj=-7.6 false_v=1e-7",
      "disable_ns is 0, which cannot be"),
-    ("enable_ns=40.3 transition_ns=1.22 disable_ns=0.16 rise_fj=9.5 fall_fj=-7.6 false_v=1e-7",
+    ("enable_ns=40.3 transition_ns=1.22 upper_ns=0.87 start_v=0.01 disable_ns=0.16 rise_fj=9.5 fall_fj=-7.6 false_v=1e-7",
      "enable_ns is 40.3, so Y rose through 50% after PC only in a later cycle"),
-    ("enable_ns=0.4 transition_ns=1.22 disable_ns=0.16 rise_fj=9.5 fall_fj=-7.6 false_v=0.61",
+    ("enable_ns=0.4 transition_ns=1.22 upper_ns=0.87 start_v=0.01 disable_ns=0.16 rise_fj=9.5 fall_fj=-7.6 false_v=0.61",
      "the false output Y_N is at 0.61 V at the end of the hold, so the slice did not evaluate"),
 ])
 def test_impossible_figures(fields, message):
@@ -185,20 +190,91 @@ def test_impossible_figures(fields, message):
 
 def test_figures_just_inside_the_limits():
     # the hold of a 2.5-ns edge ends 5 edges + 2 ns after its rise, so an enable at 25 ns is in its cycle
-    fields = "enable_ns=25 transition_ns=1.22 disable_ns=0.16 rise_fj=9.5 fall_fj=-7.6 false_v=0.59"
+    fields = "enable_ns=25 transition_ns=1.22 upper_ns=0.87 start_v=0.01 disable_ns=0.16 rise_fj=9.5 fall_fj=-7.6 false_v=0.59"
     arcs, _ = parse(replace_line(GOOD, ARC, ARC + fields))
     assert arcs[1, 0, STATES[0, 1]]["false_v"] == 0.59
 
 
 def test_every_failed_point_is_named():
-    text = replace_line(GOOD, ARC, ARC + "enable_ns= transition_ns= disable_ns=0.16 rise_fj=9.5 fall_fj=-7.6 "
+    text = replace_line(GOOD, ARC, ARC + "enable_ns= transition_ns= upper_ns= start_v=0.01 disable_ns=0.16 rise_fj=9.5 fall_fj=-7.6 "
                                          "false_v=0.5")
     text = replace_line(text, "arc i=1 j=1 A=1 B=1", None)
     with pytest.raises(CharacteriseError) as error:
         parse(text)
     message = str(error.value)
-    assert "2 of 16 arc points and 0 of 24 capacitance runs failed" in message
+    assert "2 of 16 arc points, 0 of 16 pipeline energy points and 0 of 24 capacitance runs failed" in message
     assert "T=2.5 ns C=0.5 fF A=0 B=1:" in message and "T=2.5 ns C=5 fF A=1 B=1: no measurement line" in message
+
+
+# an output lifted above the lower slew threshold before PC rises
+
+LIFTED = ARC + "enable_ns=0.4 transition_ns={transition} upper_ns=0.87 start_v={start} disable_ns=0.16 rise_fj=9.5 " \
+               "fall_fj=-7.6 false_v=1e-7"
+
+
+def test_a_lifted_output_takes_twice_its_upper_half():
+    arcs, _ = parse(replace_line(GOOD, ARC, LIFTED.format(transition="", start=0.12)))
+    assert arcs[1, 0, STATES[0, 1]]["transition_ns"] == pytest.approx(1.74)
+    data = figures("js_ecrl_xor2", "tt", SUB_TRANSITIONS, SUB_LOADS, arcs, parse(GOOD)[1], "x.spice")
+    assert data["transitions_from_upper_half"] == 1
+
+
+def test_an_output_just_below_the_threshold_needs_its_own_transition():
+    # 10% of 1.20 V is 0.12 V
+    with pytest.raises(CharacteriseError, match="transition_ns has no value"):
+        parse(replace_line(GOOD, ARC, LIFTED.format(transition="", start=0.1199)))
+    arcs, _ = parse(replace_line(GOOD, ARC, LIFTED.format(transition=1.22, start=0.1199)))
+    assert arcs[1, 0, STATES[0, 1]]["transition_ns"] == 1.22
+
+
+def test_a_lifted_output_needs_its_upper_half():
+    with pytest.raises(CharacteriseError, match="upper_ns has no value"):
+        parse(replace_line(GOOD, ARC, LIFTED.format(transition="", start=0.12).replace("upper_ns=0.87", "upper_ns=")))
+
+
+# pipeline energy
+
+ENERGY = "energy i=1 j=0 A=0 B=1 "
+ENERGY_FIELDS = ("rise_fj=14.0 fall_fj=-10.0 true_v={true} false_v=0.01 rise_kept_fj=12.0 fall_kept_fj=-10.0 "
+                 "true_kept_v=1.2 false_kept_v={false}")
+
+
+@pytest.mark.parametrize("true, false, message", [
+    (0.6, 0.01, "the true output Y is at 0.6 V at the end of the hold in the cycle that flipped it, so the slice "
+                "did not evaluate with pipeline inputs"),
+    (1.2, 0.6, "the false output Y_N is at 0.6 V at the end of the hold in the cycle that kept the true output, "
+               "so the slice did not evaluate"),
+])
+def test_a_pipeline_cycle_that_did_not_evaluate_fails(true, false, message):
+    with pytest.raises(CharacteriseError, match=message):
+        parse(replace_line(GOOD, ENERGY, ENERGY + ENERGY_FIELDS.format(true=true, false=false)))
+
+
+def test_levels_just_inside_half_the_supply_evaluate():
+    arcs, _ = parse(replace_line(GOOD, ENERGY, ENERGY + ENERGY_FIELDS.format(true=0.601, false=0.599)))
+    assert arcs[1, 0, STATES[0, 1]]["pipeline_rise_fj"] == pytest.approx(13.0)
+
+
+def test_pipeline_energy_is_the_mean_of_the_flipping_and_the_keeping_cycle():
+    arcs, caps = parse(replace_line(GOOD, ENERGY, ENERGY + ENERGY_FIELDS.format(true=1.2, false=0.0)))
+    data = figures("js_ecrl_xor2", "tt", SUB_TRANSITIONS, SUB_LOADS, arcs, caps, "x.spice")
+    entry = next(item for item in data["pipeline_energy"] if item["when"] == {"A": 0, "A_N": 1, "B": 1, "B_N": 0})
+    assert entry["rise_fj"][1][0] == pytest.approx(13.0) and entry["fall_fj"][1][0] == pytest.approx(-10.0)
+    assert entry["cycle_fj"][1][0] == pytest.approx(3.0)
+
+
+def test_the_pipeline_sequence_flips_then_keeps_every_state():
+    states = characterise.pipeline_sequence("js_ecrl_xor2")
+    assert len(states) == 9 and states[0] == states[-1]
+    for first in range(1, 9, 2):
+        assert states[first] == states[first + 1] and states[first].output != states[first - 1].output
+
+
+def test_a_pipeline_pulse_rises_about_the_start_of_pc_on_its_breakpoints():
+    text = characterise.pipeline_netlist("js_ecrl_xor2", "tt")
+    assert "{1*per-0.500000*te+arrive_a}" in text and "{1*per+1.000000*te-withdraw_a}" in text
+    assert "{1*per+0.031250*te+arrive_a}" in text and "{1*per+0.031250*te}" in text
+    assert "arrive_b=0" in text and "withdraw_b=0" in text
 
 
 # data file
@@ -226,7 +302,7 @@ def test_data_file_from_good_measurements():
     assert json.loads(characterise.dump(data)) == data
     energy = data["energy"][1]
     assert energy["when"] == {"A": 0, "A_N": 1, "B": 1, "B_N": 0} and energy["output"] == "Y"
-    assert energy["cycle_fj"][1][0] == pytest.approx(9.48374 - 7.55433)
+    assert energy["cycle_fj"][1][0] == pytest.approx(9.48403 - 7.55444)
 
 
 # runs, with a stand-in for ngspice
@@ -360,13 +436,45 @@ def test_real_run_on_a_sub_grid(tmp_path, monkeypatch):
     assert set(data["output_capacitance_ff"]) == {"Y", "Y_N"}
     assert data["waveform"] == waveform()
 
-    for key in ("enable", "disable", "energy"):
+    for key in ("enable", "disable", "energy", "pipeline_energy"):
         assert sorted(tuple(entry["when"][pin] for pin in ("A", "B")) for entry in data[key]) == sorted(STATES)
     for entry in data["enable"] + data["disable"]:
         for row in entry["delay_ns"]:
             assert len(row) == 2 and 0 < row[0] < row[1], f"{entry['output']} {entry['when']}: {row}"
     for entry in data["enable"]:
         assert all(value > 0 for row in entry["transition_ns"] for value in row)
-    for entry in data["energy"]:
+    for entry in data["energy"] + data["pipeline_energy"]:
         for cycle, rise, fall in zip(entry["cycle_fj"], entry["rise_fj"], entry["fall_fj"]):
             assert all(math.isclose(c, r + f, rel_tol=1e-5) and c > 0 for c, r, f in zip(cycle, rise, fall))
+
+
+# the pipeline energy at one point off the grid
+
+POINT = "".join(f"energy i=0 j=0 {label} rise_fj=14.0 fall_fj=-10.0 true_v=1.2 false_v=0.0 rise_kept_fj=12.0 "
+                f"fall_kept_fj=-10.0 true_kept_v=1.2 false_kept_v=0.0\n"
+                for label in ("A=0 B=0", "A=0 B=1", "A=1 B=1", "A=1 B=0"))
+
+
+def point_with(tmp_path, monkeypatch, text):
+    measurements = tmp_path / "given.txt"
+    measurements.write_text(text)
+    monkeypatch.setenv("FAKE_MEASUREMENTS", str(measurements))
+    return characterise.pipeline_energy_point("js_ecrl_xor2", "tt", 21.7662, 2.5, tmp_path / "point",
+                                              extracted=CASES, config=CONFIG)
+
+
+def test_pipeline_energy_at_a_point_is_the_mean_over_the_states(fake_ngspice, monkeypatch):
+    text = POINT.replace("energy i=0 j=0 A=1 B=0 rise_fj=14.0", "energy i=0 j=0 A=1 B=0 rise_fj=18.0")
+    assert point_with(fake_ngspice, monkeypatch, text) == pytest.approx(3.5)
+
+
+@pytest.mark.parametrize("text, message", [
+    (POINT.replace("energy i=0 j=0 A=1 B=0", "energy i=0 j=0 A=1 B=1"), "A=1 B=1 is measured twice"),
+    ("".join(POINT.splitlines(True)[:3]), "no energy measurement of A=1 B=0"),
+    (POINT.replace("rise_kept_fj=12.0", "rise_kept_fj=", 1), "a measurement failed or is garbled"),
+    (POINT + "ngspice went on\n", "'ngspice went on' is no energy measurement"),
+    (POINT.replace("true_kept_v=1.2", "true_kept_v=0.3", 1), "A=0 B=0: the true output Y_N is at 0.3 V"),
+])
+def test_a_bad_point_fails(fake_ngspice, monkeypatch, text, message):
+    with pytest.raises(CharacteriseError, match=message):
+        point_with(fake_ngspice, monkeypatch, text)

@@ -10,11 +10,12 @@ from pathlib import Path
 import pytest
 
 from jouleslice import liberty
-from jouleslice.liberty import LOADS_FF, TRANSITIONS_NS, LibertyError, figure, read_library
+from jouleslice.liberty import CONSTRAINT_TRANSITIONS_NS, LOADS_FF, TRANSITIONS_NS, LibertyError, figure, read_library
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "liberty"
 SLICE, TAP = "js_ecrl_xor2", "js_tap"
+RAILS = ("A", "A_N", "B", "B_N")
 CORNERS = {"tt": ("tt", 1.2, 27, "jouleslice_tt_1p20V_27C"), "ss": ("ss", 1.08, 125, "jouleslice_ss_1p08V_125C")}
 DISABLE_ARCS = 4
 
@@ -147,8 +148,10 @@ def test_same_input_same_bytes(characterised, tmp_path, capsys):
 
     # the same figures with the states and keys of the file in another order
     data = case()
-    for key in ("enable", "disable", "energy"):
+    for key in ("enable", "disable", "energy", "pipeline_energy"):
         data[key].reverse()
+    for key in ("setup_ns", "hold_ns"):
+        data["constraints"][key] = dict(reversed(list(data["constraints"][key].items())))
     shuffled = dict(reversed(list(data.items())))
     save(characterised, shuffled)
     _, second = write(characterised)
@@ -164,8 +167,10 @@ def test_cell_contents(written):
         assert (cell.pins[pin].direction, cell.pins[pin].capacitance) == (
             "input", data["input_capacitance_ff"][pin]["mean"])
     assert (cell.pins["VSS"].direction, cell.pins["VSS"].capacitance) == ("input", 0)
-    assert cell.pins["Y"].function == "(A&!B)|(!A&B)"
-    assert cell.pins["Y_N"].function == "(A&B)|(!A&!B)"
+    assert [name for name, pin in cell.pins.items() if pin.clock] == ["PC"]
+    assert cell.storage == [liberty.Storage("ff", ("IQ", "IQN"), {"clocked_on": "PC", "next_state": "(A&!B)|(!A&B)"})]
+    assert cell.pins["Y"].function == "IQ"
+    assert cell.pins["Y_N"].function == "IQN"
     for pin in ("Y", "Y_N"):
         assert (cell.pins[pin].direction, cell.pins[pin].three_state) == ("output", "!PC")
         assert cell.pins[pin].capacitance == data["output_capacitance_ff"][pin]
@@ -186,8 +191,8 @@ def test_cell_contents(written):
         assert enable[0].tables["cell_rise"].values == rounded(entry(data, "enable", a, b)["delay_ns"])
         assert enable[0].tables["rise_transition"].values == rounded(entry(data, "enable", a, b)["transition_ns"])
         assert disable[0].tables["cell_fall"].values == rounded(entry(data, "disable", a, b)["delay_ns"])
-        assert power[0].tables["rise_power"].values == rounded(entry(data, "energy", a, b)["rise_fj"])
-        assert power[0].tables["fall_power"].values == rounded(entry(data, "energy", a, b)["fall_fj"])
+        assert power[0].tables["rise_power"].values == rounded(entry(data, "pipeline_energy", a, b)["rise_fj"])
+        assert power[0].tables["fall_power"].values == rounded(entry(data, "pipeline_energy", a, b)["fall_fj"])
         assert min(min(row) for row in power[0].tables["fall_power"].values) < 0
         assert enable[0].tables["cell_rise"].index_1 == TRANSITIONS_NS
         assert enable[0].tables["cell_rise"].index_2 == LOADS_FF
@@ -198,10 +203,66 @@ def test_cell_contents(written):
 
     tap_cell = read_library(written).cells[TAP]
     assert tap_cell.area == pytest.approx(4.8 * 12.6)
-    assert {name: (pin.direction, pin.capacitance, pin.timings) for name, pin in tap_cell.pins.items()} == {
-        **{pin: ("input", tap["input_capacitance_ff"][pin]["mean"], []) for pin in ("PC", "PC0", "PC1", "PC2",
-                                                                                     "PC3", "VBN")},
-        "VSS": ("input", 0, [])}
+    assert {name: (pin.direction, pin.capacitance, pin.timings, pin.clock) for name, pin in tap_cell.pins.items()} == {
+        **{pin: ("input", tap["input_capacitance_ff"][pin]["mean"], [], False) for pin in ("PC", "PC0", "PC1", "PC2",
+                                                                                            "PC3", "VBN")},
+        "VSS": ("input", 0, [], False)}
+    assert tap_cell.storage == []
+
+
+def test_setup_and_hold(written):
+    data = case()["constraints"]
+    cell = read_library(written).cells[SLICE]
+    for rail in RAILS:
+        timings = cell.pins[rail].timings
+        assert [(arc.related_pin, arc.timing_type, arc.timing_sense, arc.when, sorted(arc.tables))
+                for arc in timings] == [("PC", "setup_rising", "", "", ["rise_constraint"]),
+                                        ("PC", "hold_rising", "", "", ["fall_constraint"])]
+        setup, hold = timings[0].tables["rise_constraint"], timings[1].tables["fall_constraint"]
+        for table in (setup, hold):
+            assert (table.index_1, table.index_2) == (CONSTRAINT_TRANSITIONS_NS, ())
+        assert setup.values == (tuple(float(figure(value)) for value in data["setup_ns"][rail]),)
+        assert hold.values == (tuple(float(figure(value)) for value in data["hold_ns"][rail]),)
+    assert setup.at(2.9515) == -0.2103 and hold.at(21.766) == -0.8533
+    assert cell.pins["A"].timings[0].tables["rise_constraint"].at(2.9515) == 0.5234
+    for pin in ("Y", "Y_N", "PC", "VBN", "VSS"):
+        assert not [arc for arc in cell.pins[pin].timings if "setup" in arc.timing_type or "hold" in arc.timing_type]
+
+
+def test_constraint_index():
+    assert CONSTRAINT_TRANSITIONS_NS == (0.3, 2.9515, 21.766, 25.0)
+    assert liberty.pc_transition_ns(100e6) == pytest.approx(2.9515)
+    assert liberty.pc_transition_ns(13.56e6) == pytest.approx(21.76622, abs=1e-5)
+
+
+def test_constraint_template_and_energy_note(written):
+    text = written.read_text()
+    assert ("  lu_table_template (pc_constraint) {\n    variable_1 : related_pin_transition;\n"
+            '    index_1 ("0.3, 2.9515, 21.766, 25");\n  }\n') in text
+    assert ("  /* Internal power is the energy of one PC cycle, drawn as PC rises and as it falls, with the inputs\n"
+            "     arriving with the phase before and withdrawn during the slice's hold. */\n"
+            "  power_lut_template (pc_energy) {\n") in text
+
+
+def test_power_from_pipeline_energy(characterised, capsys):
+    data = case()
+    entry(data, "pipeline_energy", 1, 1)["rise_fj"][3][3] = 7.25
+    entry(data, "energy", 1, 1)["rise_fj"][3][3] = 1.5
+    save(characterised, data)
+    status, out = write(characterised)
+    assert status == 0, capsys.readouterr().err
+    power = [arc for arc in read_library(out).cells[SLICE].pins["Y_N"].powers if arc.when == "A&!A_N&B&!B_N"]
+    assert power[0].tables["rise_power"].at(2.5, 5.0) == 7.25
+
+
+def test_index_that_rounds_to_the_same_figures(characterised, capsys):
+    data = case()
+    data["constraints"]["transition_ns"] = [0.3, 2.95151, 21.76622, 25]
+    save(characterised, data)
+    status, out = write(characterised)
+    assert status == 0, capsys.readouterr().err
+    assert read_library(out).cells[SLICE].pins["B"].timings[0].tables["rise_constraint"].index_1 == (
+        CONSTRAINT_TRANSITIONS_NS)
 
 
 @pytest.mark.parametrize("value, text", [
@@ -312,6 +373,48 @@ BROKEN = {
     "missing pin capacitance": (lambda data: data["input_capacitance_ff"].pop("PC"),
                                 "input_capacitance_ff has no 'PC'"),
     "mean outside its range": (_set(["input_capacitance_ff", "A", "mean"], 0.7), "A has a mean outside min to max"),
+    "missing pipeline energy": (lambda data: data.pop("pipeline_energy"), "has no 'pipeline_energy'"),
+    "pipeline energy of no list": (_set(["pipeline_energy"], {"rise_fj": []}),
+                                   "'pipeline_energy' is a dict, not a list"),
+    "missing pipeline energy state": (lambda data: data["pipeline_energy"].pop(1),
+                                      "pipeline_energy has no entry for A=0 B=1"),
+    "missing pipeline matrix": (lambda data: data["pipeline_energy"][0].pop("cycle_fj"),
+                                "pipeline_energy A=0 B=0 cycle_fj is missing"),
+    "pipeline row short": (_set(["pipeline_energy", 3, "fall_fj"], _without_column),
+                           "pipeline_energy A=1 B=0 fall_fj, row 3 does not hold 6 values"),
+    "null pipeline figure": (_set(["pipeline_energy", 2, "fall_fj", 6, 5], None),
+                             "pipeline_energy A=1 B=1 fall_fj[6][5] is not a finite number: None"),
+    "missing constraints": (lambda data: data.pop("constraints"), "has no 'constraints'"),
+    "constraints of no object": (_set(["constraints"], [0.3, 2.9515]), "'constraints' is a list, not a dict"),
+    "missing constraint index": (lambda data: data["constraints"].pop("transition_ns"),
+                                 "constraints has no 'transition_ns'"),
+    "constraint index past 25 ns": (_set(["constraints", "transition_ns", 3], 25.001),
+                                    "constraints transition_ns is [0.3, 2.9515, 21.766, 25.001], not the constraint "
+                                    "index [0.3, 2.9515, 21.766, 25.0]"),
+    "constraint index below 0.3 ns": (_set(["constraints", "transition_ns", 0], 0.29999),
+                                      "transition_ns is [0.29999, 2.9515, 21.766, 25.0], not the constraint index"),
+    "100 MHz point just past": (_set(["constraints", "transition_ns", 1], 2.95156), "not the constraint index"),
+    "13.56 MHz point just past": (_set(["constraints", "transition_ns", 2], 21.7666), "not the constraint index"),
+    "constraint index of the delay grid": (_set(["constraints", "transition_ns"], TRANSITIONS_NS),
+                                           "not the constraint index"),
+    "constraint index of three points": (_set(["constraints", "transition_ns"], lambda index: index[:3]),
+                                         "transition_ns is [0.3, 2.9515, 21.766], not the constraint index"),
+    "constraint index of text": (_set(["constraints", "transition_ns", 2], "21.766"),
+                                 "constraints transition_ns is not a finite number: '21.766'"),
+    "missing setup": (lambda data: data["constraints"].pop("setup_ns"), "constraints has no 'setup_ns'"),
+    "hold of no object": (_set(["constraints", "hold_ns"], [1, 2, 3, 4]), "'hold_ns' is a list, not a dict"),
+    "setup of a rail missing": (lambda data: data["constraints"]["setup_ns"].pop("B_N"),
+                                "constraints setup_ns has no 'B_N'"),
+    "hold of a rail missing": (lambda data: data["constraints"]["hold_ns"].pop("A"), "constraints hold_ns has no 'A'"),
+    "setup of PC": (lambda data: data["constraints"]["setup_ns"].update(PC=[0, 0, 0, 0]),
+                    "constraints setup_ns names PC, which are no input rails (A A_N B B_N)"),
+    "setup of three values": (_set(["constraints", "setup_ns", "A"], lambda values: values[:3]),
+                              "constraints setup_ns A holds 3 values, not one for each of the 4 points"),
+    "hold of five values": (_set(["constraints", "hold_ns", "B"], lambda values: values + [1.0]),
+                            "constraints hold_ns B holds 5 values, not one for each of the 4 points"),
+    "null setup": (_set(["constraints", "setup_ns", "A_N", 2], None),
+                   "constraints setup_ns A_N[2] is not a finite number: None"),
+    "hold of text": (_set(["constraints", "hold_ns", "B_N"], "0.1, 0.2"), "'B_N' is a str, not a list"),
 }
 
 
@@ -335,6 +438,13 @@ def test_broken_input(characterised, capsys, name):
     change(data)
     save(characterised, data, cell=SLICE)
     _refused(characterised, capsys, message)
+
+
+def test_infinite_hold(characterised, capsys):
+    text = json.dumps(case()).replace('"hold_ns": {"A": [0.2146,', '"hold_ns": {"A": [-Infinity,', 1)
+    assert "-Infinity" in text
+    save(characterised, None, cell=SLICE, text=text)
+    _refused(characterised, capsys, "js_ecrl_xor2.json: -Infinity is not a number")
 
 
 def test_nan(characterised, capsys):
@@ -442,6 +552,34 @@ def test_reader_refuses(written, tmp_path, change, message):
         read_library(garbled)
 
 
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace('values ("0.0813, 0.5234, 3.612, 4.127");',
+                               'values ("0.0813, 0.5234, 3.612, 4.127", "1, 2, 3, 4");'),
+     r"rise_constraint is not one row of 4 values"),
+    (lambda text: text.replace('values ("0.0813, 0.5234, 3.612, 4.127");', 'values ("0.0813, 0.5234, 3.612");'),
+     r"rise_constraint is not one row of 4 values"),
+    (lambda text: text.replace('    index_1 ("0.3, 2.9515, 21.766, 25");\n', ""), r"lu_table_template has no single index_1"),
+    (lambda text: text.replace("      clock : true;", "      clock : yes;"), r"pin PC: clock 'yes' is neither"),
+    (lambda text: text.replace('      clocked_on : "PC";', '      clocked_on : "PC";\n      pin (Q) { }', 1),
+     r"ff holds a pin group"),
+    (lambda text: text.replace("        timing_type : setup_rising;\n", "", 1), r"pin A has no timing_type"),
+    (lambda text: text[: text.index('values ("0.0813') + 14], r'the file ends where the closing " of a string belongs'),
+])
+def test_reader_refuses_constraints(written, tmp_path, change, message):
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text(change(written.read_text()))
+    assert garbled.read_text() != written.read_text()
+    with pytest.raises(LibertyError, match=message):
+        read_library(garbled)
+
+
+def test_reader_needs_a_sense_on_delay_arcs_only(written, tmp_path):
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text(written.read_text().replace("        timing_sense : positive_unate;\n", "", 1))
+    with pytest.raises(LibertyError, match="pin Y has no timing_sense"):
+        read_library(garbled)
+
+
 def test_reader_missing_file(tmp_path):
     with pytest.raises(LibertyError, match="nokit.lib does not exist"):
         read_library(tmp_path / "nokit.lib")
@@ -454,3 +592,15 @@ def test_reader_grid_point(written):
         table.at(2.95, 5.0)
     with pytest.raises(LibertyError, match="2.5 ns, 4 fF is not a point of the grid"):
         table.at(2.5, 4.0)
+    with pytest.raises(LibertyError, match="a table of two indices takes a load with the transition 2.5 ns"):
+        table.at(2.5)
+
+
+def test_reader_index_point(written):
+    table = read_library(written).cells[SLICE].pins["A_N"].timings[1].tables["fall_constraint"]
+    assert [table.at(point) for point in CONSTRAINT_TRANSITIONS_NS] == [0.2201, 0.9712, 6.912, 7.903]
+    assert table.range() == (0.2201, 7.903)
+    with pytest.raises(LibertyError, match=r"2.95 ns is not a point of the index \[0.3, 2.9515, 21.766, 25.0\]"):
+        table.at(2.95)
+    with pytest.raises(LibertyError, match="a table of one index takes no load, and 5 fF was given"):
+        table.at(2.9515, 5.0)

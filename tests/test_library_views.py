@@ -89,6 +89,40 @@ def logic_problems(cell):
     return problems
 
 
+CONSTRAINTS = {"setup_rising": "rise_constraint", "hold_rising": "fall_constraint"}
+CONSTRAINT_INDEX = (0.3, 2.9515, 21.766, 25.0)
+
+
+def clocked_problems(cell):
+    """The slice as a flip-flop clocked by PC: its ff group, PC as clock, and a setup and a hold on every rail."""
+    entry = cell_table.entry(cell.name)
+    problems = []
+    if [(storage.kind, storage.attributes.get("clocked_on")) for storage in cell.storage] != [("ff", "PC")]:
+        problems.append(f"{cell.name} holds {[(item.kind, item.attributes) for item in cell.storage]}, not one ff "
+                        "clocked on PC")
+    if "PC" in cell.pins and not cell.pins["PC"].clock:
+        problems.append(f"{cell.name} PC is no clock")
+    for rail in entry.rails:
+        if rail not in cell.pins:
+            continue
+        timings = cell.pins[rail].timings
+        kinds = sorted(timing.timing_type for timing in timings)
+        if kinds != sorted(CONSTRAINTS):
+            problems.append(f"{cell.name} {rail} has the timing groups {kinds}, not {sorted(CONSTRAINTS)}")
+            continue
+        for timing in timings:
+            where = f"{cell.name} {rail} {timing.timing_type}"
+            if timing.related_pin != "PC" or list(timing.tables) != [CONSTRAINTS[timing.timing_type]]:
+                problems.append(f"{where} is related to {timing.related_pin} with {list(timing.tables)}")
+                continue
+            table = timing.tables[CONSTRAINTS[timing.timing_type]]
+            if [round(value, 3) for value in table.index_1] != [round(value, 3) for value in CONSTRAINT_INDEX]:
+                problems.append(f"{where} is on {list(table.index_1)}, not {list(CONSTRAINT_INDEX)}")
+            if table.index_2 or len(table.values[0]) != len(CONSTRAINT_INDEX):
+                problems.append(f"{where} does not hold one figure for each PC transition")
+    return problems
+
+
 def tap_problems(cell):
     problems = []
     if sorted(cell.pins) != sorted(cell_table.entry(cell.name).ports):
@@ -112,6 +146,7 @@ def view_problems(path):
     for name in LOGIC_CELLS:
         if name in library.cells:
             problems += logic_problems(library.cells[name])
+            problems += clocked_problems(library.cells[name])
     if TAP in library.cells:
         problems += tap_problems(library.cells[TAP])
     return problems
@@ -322,6 +357,18 @@ LOGIC_EDITS = {
         lambda: in_cell(TAP, "    pin (PC2) {\n      direction : input;", "    pin (PC2) {\n      direction : output;"),
         r"js_tap PC2: direction output"),
     "a library cut short": (lambda: "".join(TEXT.splitlines(keepends=True)[:700]), r"the file ends where"),
+    "no hold on a rail": (
+        lambda: without_group("js_pfal_xor2", "timing () {", "timing_type : hold_rising;"),
+        r"js_pfal_xor2 A has the timing groups \['setup_rising'\], not \['hold_rising', 'setup_rising'\]"),
+    "a setup on the fall": (
+        lambda: in_cell("js_ecrl_xor2", "rise_constraint (pc_constraint)", "fall_constraint (pc_constraint)"),
+        r"js_ecrl_xor2 A setup_rising is related to PC with \['fall_constraint'\]"),
+    "PC no clock": (
+        lambda: in_cell("js_ecrl_xor2_iso", "clock : true;", "clock : false;"),
+        r"js_ecrl_xor2_iso PC is no clock"),
+    "the ff clocked on another pin": (
+        lambda: in_cell("js_pfal_xor2_iso", 'clocked_on : "PC";', 'clocked_on : "B";'),
+        r"js_pfal_xor2_iso holds .*, not one ff clocked on PC"),
 }
 
 

@@ -1,6 +1,7 @@
 """Tests of the pipe benches: the committed decks, their input sequence, and the figures read from their logs."""
 
 import itertools
+import json
 import re
 import shutil
 import subprocess
@@ -467,6 +468,46 @@ def test_the_check_needs_every_figure():
         pipe.compare_check({"energy_fj": 2.0, "glitch_fj": 1.0}, second, pipe.KIT_TOLERANCES)
     with pytest.raises(pipe.PipeError, match="no glitch_fj from the second simulation"):
         pipe.compare_check(second, {"energy_fj": 2.0, "delay_ps": 100.0}, pipe.KIT_TOLERANCES)
+
+
+
+# the pipe's energy against the characteriser's pipeline bench
+
+def test_the_characterised_energy_tolerance():
+    assert pipe.LIBERTY_TOLERANCE.within(2.0 * 1.099, 2.0) and pipe.LIBERTY_TOLERANCE.within(2.0 * 0.901, 2.0)
+    for value in (2.0 * 1.101, 2.0 * 0.899, 4.0, 1.0):
+        assert not pipe.LIBERTY_TOLERANCE.within(value, 2.0)
+
+
+def test_the_check_transitions_are_those_of_the_sinusoids():
+    assert pipe.transition_ns(13.56e6) == 21.7662 and pipe.transition_ns(100e6) == 2.9515
+
+
+def data_file(tmp_path, pins):
+    (tmp_path / "tt").mkdir(exist_ok=True)
+    (tmp_path / "tt" / "js_ecrl_xor2.json").write_text(json.dumps({"input_capacitance_ff": pins}))
+    return tmp_path
+
+
+@pytest.mark.parametrize("order", [(2.0, 3.0), (3.0, 2.0)])
+def test_the_characterised_load_is_the_mean_of_the_first_pair(tmp_path, order):
+    pins = {"A": {"mean": order[0]}, "A_N": {"mean": order[1]}, "B": {"mean": 9.0}, "B_N": {"mean": 9.0}}
+    assert pipe.characterised_load(data_file(tmp_path, pins)) == 2.5
+
+
+@pytest.mark.parametrize("pins, message", [
+    ({"A": {"mean": 2.0}}, "gives no capacitance of the first input pair .*A_N"),
+    ({"A": {"mean": 2.0}, "A_N": {"mean": "x"}}, "gives no capacitance of the first input pair"),
+    ({"A": {"mean": 2.0}, "A_N": {"mean": 0.0}}, "gives a capacitance that is not positive"),
+])
+def test_a_bad_data_file_gives_no_load(tmp_path, pins, message):
+    with pytest.raises(pipe.PipeError, match=message):
+        pipe.characterised_load(data_file(tmp_path, pins))
+
+
+def test_no_data_file_gives_no_load(tmp_path):
+    with pytest.raises(pipe.PipeError, match="no data file"):
+        pipe.characterised_load(tmp_path)
 
 
 # the deliberate test bugs of the bench faults

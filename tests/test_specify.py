@@ -10,10 +10,11 @@ import pytest
 
 from jouleslice import liberty, specify, verilog
 from jouleslice.liberty import Table, figure
-from jouleslice.specify import SpecifyError, library_arcs, picoseconds
-from jouleslice.verilog import Arc
+from jouleslice.specify import SpecifyError, library_arcs, library_limits, picoseconds
+from jouleslice.verilog import Arc, SetupHold
 
-from test_verilog import OPERANDS, WORDS, pipeline_errors, read_hex, rows, simulate, verilator_warnings
+from test_verilog import (OPERANDS, TIMING_CHECK_WARNING, WORDS, compiler_complaints, pipeline_errors, read_hex, rows,
+                          simulate, verilator_warnings)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "liberty"
@@ -21,6 +22,9 @@ VERILOG_CASES = ROOT / "tests" / "cases" / "verilog"
 SLICE = "js_ecrl_xor2"
 LIBRARY = "jouleslice_tt_1p20V_27C.lib"
 POINT = (3, 3)
+RAILS = ("A", "A_N", "B", "B_N")
+# the 100 MHz point of the constraint index
+LIMIT_POINT = 1
 
 # the true output of each legal state of XOR2
 STATES = {(0, 0): "Y_N", (0, 1): "Y", (1, 1): "Y_N", (1, 0): "Y"}
@@ -54,6 +58,11 @@ def delay(data, key, a, b):
     return round(float(figure(entry(data, key, a, b)["delay_ns"][POINT[0]][POINT[1]])), 3)
 
 
+def limit(data, key, rail):
+    """The figure at the 100 MHz point as the library holds it, in whole ps."""
+    return round(float(figure(data["constraints"][key][rail][LIMIT_POINT])), 3)
+
+
 def ifnone(arcs, output):
     found = [arc for arc in arcs if arc.ifnone and arc.output == output]
     assert len(found) == 1
@@ -65,6 +74,7 @@ def ifnone(arcs, output):
 def test_grid_point():
     assert liberty.TRANSITIONS_NS[POINT[0]] == specify.TRANSITION_NS
     assert liberty.LOADS_FF[POINT[1]] == specify.LOAD_FF
+    assert liberty.CONSTRAINT_TRANSITIONS_NS[LIMIT_POINT] == specify.CONSTRAINT_TRANSITION_NS == 2.9515
 
 
 def test_arcs_of_every_state(tmp_path, capsys):
@@ -84,6 +94,55 @@ def test_arcs_of_every_state(tmp_path, capsys):
         rise = max(delay(data, "enable", *state) for state in states)
         fall = max(delay(data, "disable", *state) for state in states)
         assert ifnone(arcs, output) == Arc("", "PC", output, (rise, rise, fall, rise, fall, rise), ifnone=True)
+
+
+def test_limits_of_every_rail(tmp_path, capsys):
+    data = case()
+    limits = library_limits(library(tmp_path, data), [SLICE])[SLICE]
+    capsys.readouterr()
+    assert limits == [SetupHold("posedge", "PC", rail, limit(data, "setup_ns", rail), limit(data, "hold_ns", rail))
+                      for rail in RAILS]
+    # negative figures of the case, rounded to the nearest ps
+    assert [(item.setup_ns, item.hold_ns) for item in limits if item.data == "B"] == [(-0.217, -0.133)]
+
+
+@pytest.mark.parametrize("values, rounded", [
+    ([0.1, 0.5236, 0.3, 0.2], 0.523),
+    ([0.6, 0.5234, 0.7, 0.8], 0.524),
+    ([-0.9, -0.2104, -0.5, -0.3], -0.211),
+    ([-0.1, -0.2106, -0.15, -0.2], -0.21),
+    ([-0.9, -0.2104, -0.1, -0.3], -0.21),
+])
+def test_limit_within_its_table(tmp_path, capsys, values, rounded):
+    data = case()
+    data["constraints"]["hold_ns"]["A_N"] = values
+    limits = library_limits(library(tmp_path, data), [SLICE])[SLICE]
+    capsys.readouterr()
+    assert [item.hold_ns for item in limits if item.data == "A_N"] == [rounded]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("timing_type : setup_rising;", "timing_type : hold_rising;", 1),
+     "js_ecrl_xor2: A has 0 setup_rising arcs to PC, not one"),
+    (lambda text: text.replace("timing_type : hold_rising;", "timing_type : setup_rising;", 1),
+     "js_ecrl_xor2: A has 2 setup_rising arcs to PC, not one"),
+    (lambda text: text.replace("        fall_constraint (pc_constraint)", "        rise_constraint (pc_constraint)", 1),
+     "js_ecrl_xor2: A: the hold_rising arc has no fall_constraint table"),
+    (lambda text: text.replace('index_1 ("0.3, 2.9515, 21.766, 25");', 'index_1 ("0.3, 2.9516, 21.766, 25");'),
+     "js_ecrl_xor2: A: setup_rising rise_constraint: 2.9515 ns is not a point of the index "
+     "[0.3, 2.9516, 21.766, 25.0]"),
+    (lambda text: text.replace("pin (B_N)", "pin (C)"), "js_ecrl_xor2 has no pin B_N"),
+])
+def test_limits_from_a_faulty_library(tmp_path, capsys, change, message):
+    path = library(tmp_path)
+    path.write_text(change(path.read_text()))
+    with pytest.raises(SpecifyError, match=re.escape(message)):
+        library_limits(path, [SLICE])
+
+
+def test_limits_need_the_typical_library(tmp_path, capsys):
+    with pytest.raises(SpecifyError, match="the delays come from jouleslice_tt_1p20V_27C"):
+        library_limits(library(tmp_path, case("ss"), "ss"), [SLICE])
 
 
 @pytest.mark.parametrize("worse", [(0, 1), (1, 0)])
@@ -176,10 +235,21 @@ def test_model_carries_the_arcs(timed):
     path, cells = timed
     text = model(cells).read_text()
     arcs = library_arcs(path, [SLICE])[SLICE]
-    assert text == verilog.model(SLICE, arcs)
+    limits = library_limits(path, [SLICE])[SLICE]
+    assert text == verilog.model(SLICE, arcs, limits)
     assert text.count("\t\tif ((A == 1'b") == 8
     assert "\t\tifnone\n\t\t\t(PC => Y) = (" in text and "\t\tifnone\n\t\t\t(PC => Y_N) = (" in text
     assert "// Timing" not in model(cells, "js_tap").read_text()
+
+
+def test_model_carries_the_limits(timed):
+    _, cells = timed
+    data = case()
+    lines = [line for line in model(cells).read_text().splitlines() if "$setuphold" in line]
+    assert lines == [f"\t\t$setuphold (posedge PC, {rail}, {limit(data, 'setup_ns', rail):.3f}, "
+                     f"{limit(data, 'hold_ns', rail):.3f});" for rail in RAILS]
+    assert lines[0] == "\t\t$setuphold (posedge PC, A, 0.523, 0.958);"
+    assert lines[2] == "\t\t$setuphold (posedge PC, B, -0.217, -0.133);"
 
 
 def test_check_compares_the_arcs(timed, capsys):
@@ -194,6 +264,27 @@ def test_check_compares_the_arcs(timed, capsys):
     changed = library(path.parent / "changed", data)
     assert specify.main(["--check", "--cells-dir", str(cells), "--lib", str(changed), SLICE]) == 1
     assert f"run python3 -m jouleslice.specify --lib {changed} js_ecrl_xor2" in capsys.readouterr().err
+
+    # another hold in the library
+    data = case()
+    data["constraints"]["hold_ns"]["B_N"][LIMIT_POINT] = -0.25
+    changed = library(path.parent / "hold", data)
+    assert specify.main(["--check", "--cells-dir", str(cells), "--lib", str(changed), SLICE]) == 1
+    line = next(number for number, text in enumerate(model(cells).read_text().splitlines(), 1)
+                if text.startswith("\t\t$setuphold (posedge PC, B_N,"))
+    assert f"js_ecrl_xor2.v differs from the generated model from line {line}" in capsys.readouterr().err
+
+
+def test_library_without_limits_writes_nothing(tmp_path, capsys):
+    path = library(tmp_path)
+    text = path.read_text()
+    start = text.index("      timing () {\n        related_pin : \"PC\";\n        timing_type : hold_rising;")
+    end = text.index("\n      }\n", start) + len("\n      }\n")
+    path.write_text(text[:start] + text[end:])
+    cells = tmp_path / "cells"
+    assert specify.main(["--cells-dir", str(cells), "--lib", str(path), SLICE]) == 1
+    assert capsys.readouterr().err == "verilog: js_ecrl_xor2: A has 0 hold_rising arcs to PC, not one\n"
+    assert not cells.exists()
 
 
 def test_garbled_library_writes_nothing(tmp_path, capsys):
@@ -219,7 +310,10 @@ def test_timed_model_compiles_cleanly(timed, tmp_path):
     for flags in ((), ("-gspecify",)):
         done = subprocess.run(["iverilog", "-g2012", "-Wall", *flags, "-o", str(tmp_path / "model.vvp"),
                                str(model(cells))], capture_output=True, text=True, timeout=60)
-        assert done.returncode == 0 and not (done.stdout + done.stderr).strip(), done.stdout + done.stderr
+        said = done.stdout + done.stderr
+        assert done.returncode == 0 and compiler_complaints(said, model(cells), flags) == [], said
+        warned = [line for line in said.splitlines() if TIMING_CHECK_WARNING.match(line)]
+        assert len(warned) == (len(RAILS) if flags else 0)
 
 
 def test_timed_model_under_verilator(timed, tmp_path):

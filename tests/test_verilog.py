@@ -10,7 +10,7 @@ import pytest
 from jouleslice import cells as cell_table
 from jouleslice import verilog
 from jouleslice.cells import Cell
-from jouleslice.verilog import Arc, VerilogError as GeneratorError
+from jouleslice.verilog import Arc, SetupHold, VerilogError as GeneratorError
 
 ROOT = Path(__file__).resolve().parents[1]
 XOR2_CELLS = tuple(cell_table.names("logic"))
@@ -44,6 +44,27 @@ def _run(argv, what, folder):
         raise VerilogError(f"{what} ran for more than 120 s") from None
 
 
+# Icarus Verilog parses timing checks without running them, and under -gspecify it warns once for each.
+TIMING_CHECK_WARNING = re.compile(r"^(?P<path>.+):(?P<line>\d+): warning: Timing checks are not supported\.\s*$")
+
+
+def compiler_complaints(said, model, flags=()):
+    """What iverilog said of a model beyond the one warning under -gspecify for each $setuphold line."""
+    lines = [line for line in said.splitlines() if line.strip()]
+    if "-gspecify" not in flags:
+        return lines
+    checks = [number for number, line in enumerate(Path(model).read_text().splitlines(), 1)
+              if line.lstrip().startswith("$setuphold")]
+    warned = [int(match["line"]) for line in lines
+              if (match := TIMING_CHECK_WARNING.match(line)) and match["path"] == str(model)]
+    complaints = [line for line in lines if not ((match := TIMING_CHECK_WARNING.match(line))
+                                                 and match["path"] == str(model) and int(match["line"]) in checks)]
+    if sorted(warned) != checks:
+        complaints.append(f"iverilog warned of timing checks at lines {sorted(warned)} of {Path(model).name}, "
+                          f"whose $setuphold lines are {checks}")
+    return complaints
+
+
 def simulate(bench, folder, model=MODEL, cell=None, plusargs=(), flags=()):
     """Compiles a testbench with a model under iverilog -Wall, runs it in vvp and returns what it printed."""
     bench, model = Path(bench), Path(model)
@@ -56,7 +77,7 @@ def simulate(bench, folder, model=MODEL, cell=None, plusargs=(), flags=()):
         argv.append(f"-DCELL={cell}")
     compiled = _run([*argv, str(model), str(bench)], f"iverilog on {bench.name}", folder)
     said = (compiled.stdout + compiled.stderr).strip()
-    if compiled.returncode or said:
+    if compiled.returncode or compiler_complaints(said, model, flags):
         raise VerilogError(f"{bench.name} with {model.name} does not compile cleanly under iverilog -Wall "
                            f"(exit status {compiled.returncode}):\n{said}")
 
@@ -589,3 +610,95 @@ def test_tap_takes_no_arcs(tmp_path, capsys):
     assert verilog.main(["--cells-dir", str(tmp_path), "js_tap"], {"js_tap": ARCS}) == 1
     assert "takes no timing arcs" in capsys.readouterr().err
     assert not model_path("js_tap", tmp_path).exists()
+
+
+# setup and hold limits
+
+LIMITS = (SetupHold("posedge", "PC", "A", 0.523, -0.1), SetupHold("posedge", "PC", "B_N", -0.2104, 1.25))
+RAILS_AND_CLOCK = ("A", "A_N", "B", "B_N", "PC")
+
+
+def test_setuphold_lines():
+    assert verilog.timing("js_ecrl_xor2", ARCS[1:], RAILS_AND_CLOCK, ("Y", "Y_N"), LIMITS) == [
+        "", "\t// Timing", "", "\tspecify",
+        "\t\t(negedge PC => (Y_N : PC)) = (0.500);",
+        "\t\t$setuphold (posedge PC, A, 0.523, -0.100);",
+        "\t\t$setuphold (posedge PC, B_N, -0.210, 1.250);",
+        "\tendspecify"]
+
+
+def test_limits_without_arcs():
+    limits = (SetupHold("posedge", "PC", "B", -0.0004, 0),)
+    assert verilog.timing("js_ecrl_xor2", (), RAILS_AND_CLOCK, ("Y", "Y_N"), limits) == [
+        "", "\t// Timing", "", "\tspecify", "\t\t$setuphold (posedge PC, B, 0.000, 0.000);", "\tendspecify"]
+
+
+@pytest.mark.parametrize("limit, message", [
+    (SetupHold("anyedge", "PC", "A", 0.1, 0.1), "edge 'anyedge' is neither posedge nor negedge"),
+    (SetupHold("posedge", "Q", "A", 0.1, 0.1), "'Q' is not an input (A A_N B B_N PC)"),
+    (SetupHold("posedge", "PC", "Y", 0.1, 0.1), "'Y' is not an input"),
+    (SetupHold("posedge", "PC", "PC", 0.1, 0.1), "checks a pin against itself"),
+    (SetupHold("posedge", "PC", "A", float("nan"), 0.1), "has a limit that is no finite number: (nan, 0.1)"),
+    (SetupHold("posedge", "PC", "A", 0.1, float("-inf")), "has a limit that is no finite number"),
+    (SetupHold("posedge", "PC", "A", True, 0.1), "has a limit that is no finite number"),
+    (SetupHold("posedge", "PC", "A", "0.1", 0.1), "has a limit that is no finite number"),
+])
+def test_bad_limit(limit, message):
+    with pytest.raises(GeneratorError, match=re.escape(f"js_ecrl_xor2: $setuphold of {limit.data} to ")):
+        verilog.model("js_ecrl_xor2", ARCS, (limit,))
+    with pytest.raises(GeneratorError, match=re.escape(message)):
+        verilog.model("js_ecrl_xor2", (), (limit,))
+
+
+def test_tap_takes_no_limits():
+    with pytest.raises(GeneratorError, match="js_tap: a tap has no function, so it takes no timing arcs or limits"):
+        verilog.model("js_tap", (), LIMITS)
+
+
+@pytest.fixture
+def limited(tmp_path):
+    model = tmp_path / "js_ecrl_xor2.v"
+    model.write_text(verilog.model("js_ecrl_xor2", ARCS, LIMITS))
+    return model
+
+
+def test_model_with_limits_compiles(limited, tmp_path):
+    image = str(tmp_path / "model.vvp")
+    done = _run(["iverilog", "-g2012", "-Wall", "-o", image, str(limited)], "iverilog", tmp_path)
+    assert done.returncode == 0 and not (done.stdout + done.stderr).strip(), done.stdout + done.stderr
+
+    done = _run(["iverilog", "-g2012", "-Wall", "-gspecify", "-o", image, str(limited)], "iverilog", tmp_path)
+    said = done.stdout + done.stderr
+    assert done.returncode == 0
+    assert len([line for line in said.splitlines() if TIMING_CHECK_WARNING.match(line)]) == len(LIMITS)
+    assert compiler_complaints(said, limited, ("-gspecify",)) == []
+
+
+def test_model_with_limits_evaluates(limited, tmp_path):
+    found = rows(simulate(CASES / "tb_evaluate.v", tmp_path, limited, "js_ecrl_xor2", flags=("-gspecify",)),
+                 r"^EVALUATE A=(?P<a>\S) B=(?P<b>\S) Y=(?P<y>\S) Y_N=(?P<y_n>\S)$", "tb_evaluate")
+    assert len(found) == 4
+    for row in found:
+        y = int(row["a"]) ^ int(row["b"])
+        assert (row["y"], row["y_n"]) == (str(y), str(1 - y)), row
+    assert verilator_warnings(limited, tmp_path, ("-Wno-SPECIFYIGN",)) == ["UNUSEDSIGNAL VBN", "UNUSEDSIGNAL VSS"]
+
+
+def test_compiler_complaints(limited):
+    lines = limited.read_text().splitlines()
+    first, second = (number for number, line in enumerate(lines, 1) if "$setuphold" in line)
+    warning = f"{limited}:{{}}: warning: Timing checks are not supported."
+    both = f"{warning.format(first)}\n{warning.format(second)} \n"
+    assert compiler_complaints(both, limited, ("-gspecify",)) == []
+    assert compiler_complaints(both, limited) == [warning.format(first), f"{warning.format(second)} "]
+
+    # a warning of another kind, one too few, and one at a line that holds no check
+    other = f"{limited}:3: warning: Port declaration of Y inherits its type."
+    assert compiler_complaints(f"{both}{other}\n", limited, ("-gspecify",)) == [other]
+    assert compiler_complaints(warning.format(second), limited, ("-gspecify",)) == [
+        f"iverilog warned of timing checks at lines [{second}] of js_ecrl_xor2.v, whose $setuphold lines are "
+        f"[{first}, {second}]"]
+    stray = warning.format(first - 1)
+    assert compiler_complaints(f"{both}{stray}", limited, ("-gspecify",)) == [
+        stray, f"iverilog warned of timing checks at lines [{first - 1}, {first}, {second}] of js_ecrl_xor2.v, "
+               f"whose $setuphold lines are [{first}, {second}]"]

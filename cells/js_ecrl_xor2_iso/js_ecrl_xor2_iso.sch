@@ -76,7 +76,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN3
 l=0.13u
-w=0.30u
+w=0.60u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -84,7 +84,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MN4
 l=0.13u
-w=0.30u
+w=0.60u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -92,7 +92,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MN1
 l=0.13u
-w=0.30u
+w=0.60u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -100,7 +100,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MN2
 l=0.13u
-w=0.30u
+w=0.60u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -108,7 +108,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MN5
 l=0.13u
-w=0.30u
+w=0.60u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -116,7 +116,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MN6
 l=0.13u
-w=0.30u
+w=0.60u
 ng=1
 m=1
 model=sg13_lv_nmos

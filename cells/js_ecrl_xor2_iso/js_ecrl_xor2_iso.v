@@ -26,25 +26,29 @@ module js_ecrl_xor2_iso (A, A_N, B, B_N, Y, Y_N, PC, VBN, VSS);
 
 	specify
 		if ((A == 1'b0) && (A_N == 1'b1) && (B == 1'b0) && (B_N == 1'b1))
-			(posedge PC => (Y_N : PC)) = (0.596);
+			(posedge PC => (Y_N : PC)) = (0.644);
 		if ((A == 1'b0) && (A_N == 1'b1) && (B == 1'b0) && (B_N == 1'b1))
-			(negedge PC => (Y_N : PC)) = (0.265);
+			(negedge PC => (Y_N : PC)) = (0.326);
 		if ((A == 1'b0) && (A_N == 1'b1) && (B == 1'b1) && (B_N == 1'b0))
-			(posedge PC => (Y : PC)) = (0.607);
+			(posedge PC => (Y : PC)) = (0.648);
 		if ((A == 1'b0) && (A_N == 1'b1) && (B == 1'b1) && (B_N == 1'b0))
-			(negedge PC => (Y : PC)) = (0.255);
+			(negedge PC => (Y : PC)) = (0.315);
 		if ((A == 1'b1) && (A_N == 1'b0) && (B == 1'b1) && (B_N == 1'b0))
-			(posedge PC => (Y_N : PC)) = (0.583);
+			(posedge PC => (Y_N : PC)) = (0.632);
 		if ((A == 1'b1) && (A_N == 1'b0) && (B == 1'b1) && (B_N == 1'b0))
-			(negedge PC => (Y_N : PC)) = (0.265);
+			(negedge PC => (Y_N : PC)) = (0.326);
 		if ((A == 1'b1) && (A_N == 1'b0) && (B == 1'b0) && (B_N == 1'b1))
-			(posedge PC => (Y : PC)) = (0.604);
+			(posedge PC => (Y : PC)) = (0.645);
 		if ((A == 1'b1) && (A_N == 1'b0) && (B == 1'b0) && (B_N == 1'b1))
-			(negedge PC => (Y : PC)) = (0.253);
+			(negedge PC => (Y : PC)) = (0.312);
 		ifnone
-			(PC => Y) = (0.607,0.607,0.255,0.607,0.255,0.607);
+			(PC => Y) = (0.648,0.648,0.315,0.648,0.315,0.648);
 		ifnone
-			(PC => Y_N) = (0.596,0.596,0.265,0.596,0.265,0.596);
+			(PC => Y_N) = (0.644,0.644,0.326,0.644,0.326,0.644);
+		$setuphold (posedge PC, A, 0.195, 0.273);
+		$setuphold (posedge PC, A_N, 0.195, 0.273);
+		$setuphold (posedge PC, B, 0.195, 0.195);
+		$setuphold (posedge PC, B_N, 0.195, 0.195);
 	endspecify
 
 endmodule

@@ -8,6 +8,7 @@ E {}
 T {PFAL XOR2: Y = A xor B, Y_N = not Y, on the power-clock PC} -360 -460 0 0 0.4 0.4 {}
 T {A latch of two inverters between PC and VSS, and an NMOS tree from PC to each output} -360 -420 0 0 0.25 0.25 {}
 T {VBN is a port of every logic slice and connects to no device here} -360 -390 0 0 0.25 0.25 {}
+T {MN9 and MN10 pull the tree node that is cut off from PC to VSS} -360 -360 0 0 0.25 0.25 {}
 N 40 -320 120 -320 {lab=PC}
 N 120 -320 420 -320 {lab=PC}
 N 420 -320 720 -320 {lab=PC}
@@ -66,6 +67,14 @@ N 620 -180 720 -180 {lab=m1}
 N 720 -180 840 -180 {lab=m1}
 N 1060 -180 1160 -180 {lab=m2}
 N 1160 -180 1280 -180 {lab=m2}
+N 1500 -180 1500 -130 {lab=m1}
+N 1420 -100 1460 -100 {lab=B_N}
+N 1500 -100 1540 -100 {lab=VSS}
+N 1500 -70 1500 -30 {lab=VSS}
+N 1720 -180 1720 -130 {lab=m2}
+N 1640 -100 1680 -100 {lab=B}
+N 1720 -100 1760 -100 {lab=VSS}
+N 1720 -70 1720 -30 {lab=VSS}
 C {ipin.sym} -320 -220 0 0 {name=p1 lab=A}
 C {ipin.sym} -320 -180 0 0 {name=p2 lab=A_N}
 C {ipin.sym} -320 -140 0 0 {name=p3 lab=B}
@@ -155,6 +164,22 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 -100 0 0 {name=MN9
+l=0.13u
+w=0.30u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -100 0 0 {name=MN10
+l=0.13u
+w=0.30u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
 C {lab_pin.sym} 40 -320 0 0 {name=l1 sig_type=std_logic lab=PC}
 C {lab_pin.sym} 40 -40 0 0 {name=l2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 160 -260 0 1 {name=l3 sig_type=std_logic lab=PC}
@@ -183,3 +208,11 @@ C {lab_pin.sym} 1320 -100 0 1 {name=l25 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1280 -30 3 0 {name=l26 sig_type=std_logic lab=Y_N}
 C {lab_pin.sym} 620 -180 0 0 {name=l27 sig_type=std_logic lab=m1}
 C {lab_pin.sym} 1060 -180 0 0 {name=l28 sig_type=std_logic lab=m2}
+C {lab_pin.sym} 1500 -180 0 0 {name=l29 sig_type=std_logic lab=m1}
+C {lab_pin.sym} 1420 -100 0 0 {name=l30 sig_type=std_logic lab=B_N}
+C {lab_pin.sym} 1540 -100 0 1 {name=l31 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1500 -30 3 0 {name=l32 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1720 -180 0 0 {name=l33 sig_type=std_logic lab=m2}
+C {lab_pin.sym} 1640 -100 0 0 {name=l34 sig_type=std_logic lab=B}
+C {lab_pin.sym} 1760 -100 0 1 {name=l35 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1720 -30 3 0 {name=l36 sig_type=std_logic lab=VSS}

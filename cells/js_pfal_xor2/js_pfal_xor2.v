@@ -26,25 +26,29 @@ module js_pfal_xor2 (A, A_N, B, B_N, Y, Y_N, PC, VBN, VSS);
 
 	specify
 		if ((A == 1'b0) && (A_N == 1'b1) && (B == 1'b0) && (B_N == 1'b1))
-			(posedge PC => (Y_N : PC)) = (0.310);
+			(posedge PC => (Y_N : PC)) = (0.210);
 		if ((A == 1'b0) && (A_N == 1'b1) && (B == 1'b0) && (B_N == 1'b1))
-			(negedge PC => (Y_N : PC)) = (0.182);
+			(negedge PC => (Y_N : PC)) = (0.191);
 		if ((A == 1'b0) && (A_N == 1'b1) && (B == 1'b1) && (B_N == 1'b0))
-			(posedge PC => (Y : PC)) = (0.293);
+			(posedge PC => (Y : PC)) = (0.203);
 		if ((A == 1'b0) && (A_N == 1'b1) && (B == 1'b1) && (B_N == 1'b0))
-			(negedge PC => (Y : PC)) = (0.176);
+			(negedge PC => (Y : PC)) = (0.186);
 		if ((A == 1'b1) && (A_N == 1'b0) && (B == 1'b1) && (B_N == 1'b0))
-			(posedge PC => (Y_N : PC)) = (0.301);
+			(posedge PC => (Y_N : PC)) = (0.211);
 		if ((A == 1'b1) && (A_N == 1'b0) && (B == 1'b1) && (B_N == 1'b0))
-			(negedge PC => (Y_N : PC)) = (0.182);
+			(negedge PC => (Y_N : PC)) = (0.192);
 		if ((A == 1'b1) && (A_N == 1'b0) && (B == 1'b0) && (B_N == 1'b1))
-			(posedge PC => (Y : PC)) = (0.290);
+			(posedge PC => (Y : PC)) = (0.202);
 		if ((A == 1'b1) && (A_N == 1'b0) && (B == 1'b0) && (B_N == 1'b1))
-			(negedge PC => (Y : PC)) = (0.175);
+			(negedge PC => (Y : PC)) = (0.184);
 		ifnone
-			(PC => Y) = (0.293,0.293,0.176,0.293,0.176,0.293);
+			(PC => Y) = (0.203,0.203,0.186,0.203,0.186,0.203);
 		ifnone
-			(PC => Y_N) = (0.310,0.310,0.182,0.310,0.182,0.310);
+			(PC => Y_N) = (0.211,0.211,0.192,0.211,0.192,0.211);
+		$setuphold (posedge PC, A, 1.836, 1.914);
+		$setuphold (posedge PC, A_N, 1.836, 1.914);
+		$setuphold (posedge PC, B, 2.070, 1.992);
+		$setuphold (posedge PC, B_N, 2.070, 1.992);
 	endspecify
 
 endmodule

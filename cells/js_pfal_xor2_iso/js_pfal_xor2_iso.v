@@ -26,25 +26,29 @@ module js_pfal_xor2_iso (A, A_N, B, B_N, Y, Y_N, PC, VBN, VSS);
 
 	specify
 		if ((A == 1'b0) && (A_N == 1'b1) && (B == 1'b0) && (B_N == 1'b1))
-			(posedge PC => (Y_N : PC)) = (0.318);
+			(posedge PC => (Y_N : PC)) = (0.208);
 		if ((A == 1'b0) && (A_N == 1'b1) && (B == 1'b0) && (B_N == 1'b1))
-			(negedge PC => (Y_N : PC)) = (0.178);
+			(negedge PC => (Y_N : PC)) = (0.188);
 		if ((A == 1'b0) && (A_N == 1'b1) && (B == 1'b1) && (B_N == 1'b0))
-			(posedge PC => (Y : PC)) = (0.295);
+			(posedge PC => (Y : PC)) = (0.200);
 		if ((A == 1'b0) && (A_N == 1'b1) && (B == 1'b1) && (B_N == 1'b0))
-			(negedge PC => (Y : PC)) = (0.172);
+			(negedge PC => (Y : PC)) = (0.182);
 		if ((A == 1'b1) && (A_N == 1'b0) && (B == 1'b1) && (B_N == 1'b0))
-			(posedge PC => (Y_N : PC)) = (0.309);
+			(posedge PC => (Y_N : PC)) = (0.208);
 		if ((A == 1'b1) && (A_N == 1'b0) && (B == 1'b1) && (B_N == 1'b0))
-			(negedge PC => (Y_N : PC)) = (0.178);
+			(negedge PC => (Y_N : PC)) = (0.189);
 		if ((A == 1'b1) && (A_N == 1'b0) && (B == 1'b0) && (B_N == 1'b1))
-			(posedge PC => (Y : PC)) = (0.292);
+			(posedge PC => (Y : PC)) = (0.199);
 		if ((A == 1'b1) && (A_N == 1'b0) && (B == 1'b0) && (B_N == 1'b1))
-			(negedge PC => (Y : PC)) = (0.171);
+			(negedge PC => (Y : PC)) = (0.181);
 		ifnone
-			(PC => Y) = (0.295,0.295,0.172,0.295,0.172,0.295);
+			(PC => Y) = (0.200,0.200,0.182,0.200,0.182,0.200);
 		ifnone
-			(PC => Y_N) = (0.318,0.318,0.178,0.318,0.178,0.318);
+			(PC => Y_N) = (0.208,0.208,0.189,0.208,0.189,0.208);
+		$setuphold (posedge PC, A, 1.836, 1.914);
+		$setuphold (posedge PC, A_N, 1.836, 1.914);
+		$setuphold (posedge PC, B, 2.070, 1.992);
+		$setuphold (posedge PC, B_N, 2.070, 1.992);
 	endspecify
 
 endmodule

@@ -15,7 +15,7 @@ PWELL_TIE_VIA_X = 4.30
 
 
 @gf.cell
-def js_ecrl_xor2_iso(nmos_width_um: float = 0.3, pmos_width_um: float = 0.15,
+def js_ecrl_xor2_iso(nmos_width_um: float = 0.6, pmos_width_um: float = 0.15,
                      length_um: float = 0.13) -> gf.Component:
     """ECRL XOR2 slice with isolated NMOS."""
     c = gf.Component()

@@ -1,7 +1,9 @@
 """The PFAL XOR2 slice js_pfal_xor2 has its NMOS bodies on the substrate, in three strips of shared diffusion
 that stay inside the active window of the isolated PWell. js_pfal_xor2_iso therefore draws the same devices
-and wiring with draw_pfal_xor2() and adds the isolation around them. The tree's PC drain rises to the PC bar
-on Metal3, and the latch's VSS source leaves on Metal2 to a Metal1 drop at the right.
+and wiring with draw_pfal_xor2() and adds the isolation around them. The bottom strip holds the tree top and
+the two clamps that hold its idle node at VSS. Its B and B_N gates interleave, so B_N is joined below the
+strip and B above it. The tree's PC drain rises to the PC bar on Metal3, and the VSS sources leave on Metal1
+to the bottom rail, straight down or over to the drop at the right that the latch's VSS source also reaches.
 """
 
 import gdsfactory as gf
@@ -19,7 +21,7 @@ T = template.TEMPLATE
 WINDOW = template.iso_boxes(T)["active_window"]
 
 SPARE = 0.05                # kept beyond a rule where the rows leave room for it
-VSS_DROP_X = 5.90           # Metal1 from the latch's VSS source down to the bottom rail
+VSS_DROP_X = 5.90           # Metal1 from the latch's and the right clamp's VSS sources down to the rail
 STACK_HALF_HEIGHT = 0.25    # Metal2 under a Via1 and Via2 stack, for the Metal2 minimum area
 
 
@@ -51,37 +53,42 @@ def draw_pfal_xor2(c, nmos_width_um, pmos_width_um, length_um):
     gate_below = -ni["poly_y0_um"]
     gate_above = ni["poly_y1_um"] - activ_height
 
-    # y of rows, from the bottom: the tree top clears the VBN tie's pSD by pSD.j, the B pad sits under it
-    # and the B_N pad under that, each strip is one bridge row above the one before
+    # y of rows, from the bottom: the tree top clears the VBN tie's pSD by pSD.j, with the B_N pad under it
+    # and the B bridge over it, the A bridge passes over the B pad, and each strip above is one bridge row
+    # above the one before
     y1 = WINDOW[1] + TIE_HEIGHT + PSD_C1 + PSD_J + SPARE - ni["activ_y0_um"]
-    pad_b_y = y1 - gate_below - POLY_PAD_HALF
-    pad_bn_y = pad_b_y - 2 * POLY_PAD_HALF - GAT_B - SPARE
+    pad_bn_y = y1 - gate_below - GAT_B - POLY_PAD_HALF
     bridge = gate_above + GAT_B + POLY_PAD_HALF
-    bridge_a_y = y1 + activ_height + bridge
+    bridge_b_y = y1 + activ_height + bridge
+    bridge_a_y = bridge_b_y + POLY_PAD_HALF + GAT_B + POLY_BAR_HALF
     y2 = bridge_a_y + POLY_PAD_HALF + GAT_B + gate_below
     bridge_an_y = y2 + activ_height + bridge
     y3 = bridge_an_y + POLY_PAD_HALF + GAT_B + gate_below
 
-    # NMOS: MN5 and MN6 below, MN3 MN2 MN1 MN4 in the middle, MN7 and MN8 above
-    for k in (1, 2):
+    # NMOS: MN9 MN5 MN6 MN10 below, MN3 MN2 MN1 MN4 in the middle, MN7 and MN8 above
+    for k in range(4):
         device(c, n, x0 + k * pitch, y1)
     for k in range(4):
         device(c, n, x0 + k * pitch, y2)
     for k in (2, 3):
         device(c, n, x0 + k * pitch, y3)
 
-    # B: poly from MN5's gate left to a contact under the pin, right below the tree top strip
-    gate_b, gate_bn = g[1], g[2]
-    add_box(c, LAYER.GatPolydrawing, T.pin_b_x_um - POLY_PAD_HALF, pad_b_y - POLY_PAD_HALF, gate_b[1],
-            pad_b_y + POLY_PAD_HALF)
-    add_box(c, LAYER.GatPolydrawing, gate_b[0], pad_b_y, gate_b[1], y1 - gate_below + OVERLAP)
-    gate_contact(c, T.pin_b_x_um, pad_b_y)
-    add_box(c, LAYER.Metal2drawing, T.pin_b_x_um - WIRE_HALF, 0, T.pin_b_x_um + WIRE_HALF, pad_b_y + PAD_HALF_Y)
+    # B: bridge above the tree top strip from G1 to G3, out to a contact under the pin left of the strip
+    gate_bn = g[2]
+    add_box(c, LAYER.GatPolydrawing, T.pin_b_x_um - POLY_PAD_HALF, bridge_b_y - POLY_BAR_HALF, g[3][1],
+            bridge_b_y + POLY_BAR_HALF)
+    poly_pad(c, T.pin_b_x_um, bridge_b_y, [])
+    for gate in (g[1], g[3]):
+        add_box(c, LAYER.GatPolydrawing, gate[0], y1 + activ_height + gate_above - OVERLAP, gate[1], bridge_b_y)
+    gate_contact(c, T.pin_b_x_um, bridge_b_y)
+    add_box(c, LAYER.Metal2drawing, T.pin_b_x_um - WIRE_HALF, 0, T.pin_b_x_um + WIRE_HALF,
+            bridge_b_y + PAD_HALF_Y)
 
-    # B_N: MN6's gate down past the B pad to a contact under the pin, below the B pad
-    add_box(c, LAYER.GatPolydrawing, T.pin_b_n_x_um - POLY_PAD_HALF, pad_bn_y - POLY_PAD_HALF, gate_bn[1],
-            pad_bn_y + POLY_PAD_HALF)
-    add_box(c, LAYER.GatPolydrawing, gate_bn[0], pad_bn_y, gate_bn[1], y1 - gate_below + OVERLAP)
+    # B_N: bridge below the tree top strip from G0 to G2, with its contact under the pin
+    add_box(c, LAYER.GatPolydrawing, g[0][0], pad_bn_y - POLY_BAR_HALF, gate_bn[1], pad_bn_y + POLY_BAR_HALF)
+    poly_pad(c, T.pin_b_n_x_um, pad_bn_y, [gate_bn])
+    for gate in (g[0], gate_bn):
+        add_box(c, LAYER.GatPolydrawing, gate[0], pad_bn_y, gate[1], y1 - gate_below + OVERLAP)
     gate_contact(c, T.pin_b_n_x_um, pad_bn_y)
     add_box(c, LAYER.Metal2drawing, T.pin_b_n_x_um - WIRE_HALF, 0, T.pin_b_n_x_um + WIRE_HALF,
             pad_bn_y + PAD_HALF_Y)
@@ -105,6 +112,12 @@ def draw_pfal_xor2(c, nmos_width_um, pmos_width_um, length_um):
     gate_contact(c, T.pin_a_n_x_um, bridge_an_y)
     add_box(c, LAYER.Metal2drawing, T.pin_a_n_x_um - WIRE_HALF, 0, T.pin_a_n_x_um + WIRE_HALF,
             bridge_an_y + PAD_HALF_Y)
+
+    # VSS: the left clamp's source down to the rail, the right one's over to the drop, clear of the VBN tie
+    add_box(c, LAYER.Metal1drawing, d[0] - CONT_HALF, T.vss_rail_height_um / 2, d[0] + CONT_HALF,
+            y1 + strip_bottom + OVERLAP)
+    add_box(c, LAYER.Metal1drawing, d[4] - CONT_HALF, y1 + strip_bottom, VSS_DROP_X + CONT_HALF,
+            y1 + strip_top)
 
     # m1 and m2 up from the tree top strip to the input strip
     for k in (1, 3):
@@ -171,6 +184,7 @@ def draw_pfal_xor2(c, nmos_width_um, pmos_width_um, length_um):
             height)
 
     pmos_pair(c, p, pi)
-    return {"tree_top_y_um": round(y1, 3), "b_n_poly_x1_um": round(gate_bn[1], 3),
+    return {"tree_top_y_um": round(y1, 3), "b_poly_y0_um": round(y1 - gate_below, 3),
+            "vss_metal1_y0_um": round(y1 + strip_bottom, 3), "b_n_poly_x1_um": round(gate_bn[1], 3),
             "b_n_metal1_x1_um": round(T.pin_b_n_x_um + PAD_HALF_X, 3),
             "b_n_metal2_x1_um": round(T.pin_b_n_x_um + WIRE_HALF, 3)}

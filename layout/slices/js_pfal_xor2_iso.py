@@ -28,7 +28,7 @@ def js_pfal_xor2_iso(nmos_width_um: float = 0.3, pmos_width_um: float = 0.3,
     c.add_ref(isolation)
     tie = isolation.info
 
-    # the tie against the B_N contact and the tree top strip that draw_pfal_xor2 placed
+    # the tie against the B_N contact and the tree top strip above it, as draw_pfal_xor2 placed them
     if nmos["b_n_poly_x1_um"] + GAT_D > PWELL_TIE_X0:
         raise ValueError("the B_N poly comes closer than Gat.d to the VBN tie")
     if nmos["b_n_metal1_x1_um"] + M1_B > PWELL_TIE_X0:
@@ -37,6 +37,10 @@ def js_pfal_xor2_iso(nmos_width_um: float = 0.3, pmos_width_um: float = 0.3,
         raise ValueError("B_N's Metal2 comes closer than Mn.b to the VBN via's Metal2")
     if tie["pwell_tie_psd_top_um"] + PSD_J > nmos["tree_top_y_um"]:
         raise ValueError("the tree top strip comes closer than pSD.j to the VBN tie's pSD")
+    if tie["pwell_tie_um"][3] + GAT_D > nmos["b_poly_y0_um"]:
+        raise ValueError("the B gate over the VBN tie comes closer than Gat.d to its Activ")
+    if tie["pwell_tie_metal1_top_um"] + M1_B > nmos["vss_metal1_y0_um"]:
+        raise ValueError("the right clamp's VSS Metal1 comes closer than M1.b to the VBN tie's Metal1")
 
     frame(c)
     return c
