@@ -82,14 +82,14 @@ $(EXTRACTED) &: $(GDS) $(NETLISTS)
 	signoff extract $(CONFIG) $(CELLS) $(KIT_CELLS)
 
 # the benches take each slice's well fixture from the configuration; setup and hold join each data file
-$(CHARACTERISED) &: $(EXTRACTED) $(CONFIG) $(CELL_TABLE) jouleslice/cells.py jouleslice/characterise.py jouleslice/constraints.py jouleslice/spice.py jouleslice/crosscheck.py jouleslice/wells.py | build/py311/.done
+$(CHARACTERISED) &: $(EXTRACTED) $(CONFIG) $(CELL_TABLE) jouleslice/cells.py jouleslice/characterise.py jouleslice/constraints.py jouleslice/spice.py jouleslice/crosscheck.py jouleslice/pipe.py | build/py311/.done
 	$(PY) -m jouleslice.characterise $(CORNERS:%=--corner %) --out build/char --workers $(WORKERS) $(CELLS)
 	$(PY) -m jouleslice.constraints $(CORNERS:%=--corner %) --out build/char --workers $(WORKERS) $(CELLS)
 	$(PY) -m jouleslice.constraints --check --out build/char
 	$(PY) -m jouleslice.crosscheck --corner tt
 	$(PY) -m jouleslice.crosscheck --corner ss
 
-build/lib/jouleslice_%.lib: $(CHARACTERISED) $(CELLS:%=lef/%.lef) $(CELL_TABLE) jouleslice/liberty.py jouleslice/pipe.py
+build/lib/jouleslice_%.lib: $(CHARACTERISED) $(CELLS:%=lef/%.lef) $(CELL_TABLE) jouleslice/liberty.py jouleslice/constraints.py jouleslice/pipe.py
 	mkdir -p build/lib
 	$(PY) -m jouleslice.liberty --corner $(firstword $(subst _, ,$*)) --char build/char --lef lef --out $@ $(CELLS)
 

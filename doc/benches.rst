@@ -208,14 +208,17 @@ every point.
      - the middle slice's B pair from PC1, a quarter late, its bits changing at the PC1 troughs
      - no: with 0.60 um trees js_ecrl_xor2 evaluates correctly with the late operand at every point, and
        only its energy rises (3.56 fJ against 2.13 fJ at tt, 27 C, 13.56 MHz). With 0.30 um trees it gave
-       3 errors at ss. The miss stands in signoff/pending.
+       3 errors at ss. The same patch on pipe_pfal_xor2, run at the six points of VBN 0 after the clamp
+       NMOS were drawn, gave no error either (1.43 against 0.84 fJ at tt, 27 C, 13.56 MHz), because the
+       late B pair still rises with PC1 and the tree resolves with it. The miss stands in signoff/pending.
    * - swapped_probes
      - the probes of Y and Y_N swapped at both frequencies
      - yes
 
 ``python3 -m jouleslice.pipe check`` (run by ``make`` before the sign-off) compares every figure of
 pipe_ecrl_xor2 and kit_xor2 at tt, 27 C and 13.56 MHz with a second simulation of the same circuit at a
-quarter of the time step. Its waveforms are written out and reduced in Python (trapezoidal integration of
+quarter of the time step, and the energy of pipe_ecrl_xor2 with the characteriser's pipeline bench, from
+which the Liberty's energy comes. Its waveforms are written out and reduced in Python (trapezoidal integration of
 the power and charge, interpolation at the crests, troughs and vdd/2 crossings, the largest sample over
 each hold quarter), not by ngspice's measures.
 
@@ -252,6 +255,11 @@ each hold quarter), not by ngspice's measures.
      - 16.19
      - 16.20
      - 10%
+   * - pipe_ecrl_xor2
+     - energy (fJ) against the characteriser's pipeline bench at 21.7662 ns and 2.45 fF
+     - 2.125
+     - 2.249
+     - 10%
    * - kit_xor2
      - energy (fJ)
      - 5.737
@@ -268,8 +276,11 @@ each hold quarter), not by ngspice's measures.
      - 97.5
      - 10%
 
-The numbers are those of ``make signoff`` on commit 5cfadeb, and the CI run of a clean clone of bf2f440
-gave the same. The kit's delay reads 7% above the second simulation, because the bench's largest step at
+The numbers are those of ``make signoff`` on the tree of commit fe23a01. The energy row against the
+characteriser's pipeline bench runs that bench at the PC transition of a 13.56 MHz sinusoid and with the mean
+of the characterised A and A_N capacitance as its load, which is the load that the next slice puts on the
+middle slice. It is the one point at which the Liberty's energy is set against a pipe bench, and
+doc/crosscheck.rst says why the PFAL slices are not compared there. The kit's delay reads 7% above the second simulation, because the bench's largest step at
 13.56 MHz (184 ps) is longer than the gate delay, and ngspice interpolates the crossings between coarser
 points. A factor of two in any figure, or a rail judged
 at the wrong instant, falls outside its tolerance.
@@ -277,15 +288,14 @@ at the wrong instant, falls outside its tolerance.
 Failures and the attempts made
 ------------------------------
 
-The first sign-off run of the benches (on the slices of commit b20c579, before the change below) found the
-ECRL slices failing at ss and -40 C at 100 MHz, and js_ecrl_xor2_iso also with VBN at -0.60 V. In each case
-one judged cycle latched the wrong state (true rail near 0 V, false rail at the PC crest). The waveforms show
-the mechanism. The rail that was false in the previous cycle is left below VSS at the PC trough (-0.30 V
-in the first slice at ss, -40 C and 100 MHz, -0.44 V in the middle _iso slice with VBN at -0.60 V). When
-that rail must become true, it is the gate of the PMOS that charges the opposite rail, so that PMOS turns
-on early with 0.3 to 0.44 V of extra drive. The series pair of 0.30 um tree NMOS holds the new false rail
-low only until about 0.35 of the period after the trough, when the operands already fall from their crest,
-and the wrong PMOS then pulls that rail up to PC.
+The first sign-off run of the benches (on the slices of commit b20c579) found the ECRL slices failing at ss
+and -40 C at 100 MHz, and js_ecrl_xor2_iso also with VBN at -0.60 V. In each case one judged cycle latched
+the wrong state (true rail near 0 V, false rail at the PC crest). The rail that was false in the previous
+cycle is left below VSS at the PC trough (-0.30 V in the first slice at ss, -40 C and 100 MHz, -0.44 V in
+the middle _iso slice with VBN at -0.60 V). When that rail must become true, it is the gate of the PMOS that
+charges the opposite rail, so that PMOS turns on early with 0.3 to 0.44 V of extra drive. The series pair of
+0.30 um tree NMOS holds the new false rail low only until about 0.35 of the period after the trough, when the
+operands already fall from their crest, and the wrong PMOS then pulls that rail up to PC.
 
 A probe on copies of the extracted netlists with every tree NMOS widened (wiring and wells as drawn, the
 junction areas and perimeters scaled with the width) gave:
@@ -297,7 +307,7 @@ junction areas and perimeters scaled with the width) gave:
      - js_ecrl_xor2
      - js_ecrl_xor2_iso
      - Energy at tt, 27 C (13.56 / 100 MHz)
-   * - 0.30 um (drawn)
+   * - 0.30 um
      - 1 error at ss, -40 C, 100 MHz
      - errors at ss, -40 C with VBN -0.60 and 0 V, and at ss, 27 C with -0.60 V
      - 2.00 / 2.87 fJ, _iso 2.28 / 5.77 fJ
@@ -314,34 +324,58 @@ junction areas and perimeters scaled with the width) gave:
      - the points run pass
      - 2.19 / 3.30 fJ, _iso 2.60 / 6.42 fJ
 
-js_ecrl_xor2 is now drawn with 0.60 um tree NMOS (doc/sizing.rst), at a cost of 2.5% and 3.1% at tt,
-27 C and 13.56 and 100 MHz in the probe. js_ecrl_xor2_iso keeps 0.30 um and its failing rows. With 0.60 um
-its characterisation at ss failed at one grid point (0.3 ns edge, 0.5 fF, A=1 B=1), because the input change
-in the wait couples its floating Y_N up to 0.115 V, above the 10% slew threshold, so the rising transition
-has no 10% crossing to start from. The characteriser needs a rule for an output that starts above the lower
-threshold before the wider trees can be drawn there. The results below are those of the slices as drawn
-now.
+Both ECRL slices are now drawn with 0.60 um tree NMOS (doc/sizing.rst). js_ecrl_xor2_iso waited one step
+longer, because with 0.60 um its characterisation at ss failed at one grid point (0.3 ns edge, 0.5 fF,
+A=1 B=1). The input change in the wait couples its floating Y_N up to 0.115 V, above the 10% slew threshold,
+so the rising transition had no 10% crossing to start from. The characteriser now takes the transition of
+such an output as twice its time from 50% to 90%, as for a raised-cosine edge, and counts the points where
+it does so in the data file. This is one point of js_ecrl_xor2_iso at ss, where the rule gives 0.26 ns; the
+same output at the same point, entered from the state A=0 B=0 (starting at 0.077 V), rises in 0.43 ns. Over
+the 1,343 arc points of the characterisation where both times are measured, twice the 50-90% time lies
+between 0.40 and 1.64 times the 10-90% time, so the rule is no bound either way. In the sign-off run named in
+doc/pipe_results.rst the redrawn slice passes every row at every point that prints figures. Its energy at
+tt, 27 C and VBN 0 rose from 2.28 to 2.47 fJ at 13.56 MHz and from 5.77 to 6.11 fJ at 100 MHz.
 
-The PFAL slices keep the previous cycle's state at ss and -40 C at both frequencies, at ss and 27 C and
-ss and 125 C at 100 MHz, and at tt and -40 C at 100 MHz. The old true output still holds 0.30 to 0.35 V at
-the trough at 13.56 MHz and 0.40 to 0.46 V at 100 MHz, because its PMOS stops conducting near its
-threshold during recovery. As PC rises, the pass pair carries the new true output up with PC to only about
-0.45 V, where the pass NMOS reaches its threshold with its gates already falling from the crest. The old
-output floats and is coupled up to about 0.55 V, so when PC reaches about 0.9 V the latch resolves towards
-it and the slice keeps its previous output. The same probe tried wider pass NMOS (0.45 to 1.2 um), longer
-latch NMOS (0.20 and 0.26 um), a 0.60 um latch NMOS and 0.60 um PMOS, alone and together. None passes ss,
--40 C at 100 MHz (8 errors in every variant). The best, 1.2 um pass NMOS with 0.20 um latch NMOS, passes
-tt at -40 and 27 C but still fails ss at every temperature at 100 MHz, and costs 2.69 / 3.70 fJ at tt,
-27 C against 1.07 / 1.92 fJ. A fix needs more than sizing, most likely clearing the old output before
-the next evaluation, and the rows stay in signoff/pending with their measured values.
+The PFAL slices, as first drawn with ten devices, kept the previous cycle's state at ss and -40 C at both
+frequencies, at ss and 27 C and ss and 125 C at 100 MHz, and at tt and -40 C at 100 MHz. The old true output
+still held 0.30 to 0.35 V at the trough at 13.56 MHz and 0.40 to 0.46 V at 100 MHz, because its PMOS stops
+conducting near its threshold during recovery and nothing else discharges it. As PC rises, the pass pair
+carries the new true output up with PC to only about 0.45 V, where the pass NMOS work as source followers a
+threshold below their gates. The new false output is the old true one, and it floats at its residue. With
+both outputs near 0.45 V when PC reaches about 0.9 V, the latch resolves towards the old state. A wider pass
+NMOS does not raise the follower's limit. A probe tried wider pass NMOS (0.45 to 1.2 um), longer latch NMOS
+(0.20 and 0.26 um), a 0.60 um latch NMOS and 0.60 um PMOS, alone and together, and none passed ss, -40 C at
+100 MHz (8 errors in every variant). The best, 1.2 um pass NMOS with 0.20 um latch NMOS, cost 2.69 / 3.70 fJ
+at tt, 27 C against 1.07 / 1.92 fJ.
+
+The fix removes the residue before the evaluation. Two NMOS (MN9 and MN10) tie the B-level node of the tree
+that is not connected to PC to VSS: m1 through a device gated by B_N, m2 through one gated by B. Each output
+is then connected through its A-level device either to PC or to VSS, so while the operands arrive (PC still
+near 0 V) both outputs are pulled to 0 V, and during the evaluation the new false output is held at VSS while
+the new true one follows PC. A probe on edited netlists (the two devices added without wiring) compared
+this with a full pull-down tree of six NMOS, as in ECRL. Both passed every point tried (ss at -40 and 27 C,
+tt at 27 C), and at tt, 27 C and 13.56 MHz the two devices drew 0.83 fJ, the pull-down tree 1.07 fJ
+and the ten-device slice 1.07 fJ. In the
+sign-off run of the redrawn slices (doc/pipe_results.rst), js_pfal_xor2 passes every row at every point,
+and js_pfal_xor2_iso at every point that prints figures, with false rails of at most 0.42% of the supply.
+At tt, 27 C (VBN 0) the energy fell from 1.07 to 0.84 fJ at 13.56 MHz and from 1.92 to 1.32 fJ at 100 MHz
+for js_pfal_xor2, and from 1.55 to 1.32 fJ and 5.18 to 4.57 fJ for js_pfal_xor2_iso, because the charge
+that the residue held is now released while PC is still low instead of being fought by the latch. The probe
+also ran VBN at -0.60, 0 and +0.30 V on the clamped js_pfal_xor2_iso at -40 and 27 C. Forward bias did not
+help the ten-device slice on paper, because all NMOS share the isolated PWell and the latch NMOS gains more
+than the pass NMOS whose source rides on the output. With the clamps every VBN passes, and +0.30 V costs
+energy (1.41 against 1.32 fJ at tt, 27 C and 13.56 MHz).
 
 At 125 C with VBN at +0.30 V no _iso bench prints a figure. When PC falls below about 0.03 V, the isolated
 PWell is forward-biased by about 0.27 V over nBuLay, and ngspice's time step collapses (about 4e-18 s per
-point at 4.73 ns into the 13.56 MHz run). The kit's isolbox model alone, driven the same way, shows it. Of
-its junctions only dincaparea_mod, the junction capacitance, fails, and with its sidewall capacitance set to
-zero the run completes. The same happens at 100 C. Each transient of the benches stops after 10,000 time
-points (a normal run takes 6,908), so these points fail in about four minutes with "stopped at its limit"
-and not after signoff's 30-minute time-out.
+point at 4.73 ns into the 13.56 MHz run of the ECRL slice, and 'timestep too small' at the PWell node of the
+PFAL slice). The kit's isolbox model alone, driven the same way, shows it. Of its junctions only
+dincaparea_mod, the junction capacitance, fails, and with its sidewall capacitance set to zero the run
+completes. The same happens at 100 C. Gear integration (``.options method=gear``, also with maxord=2) let
+the 13.56 MHz transient of pipe_pfal_xor2_iso finish but not its 100 MHz one, and not the 13.56 MHz one of
+pipe_ecrl_xor2_iso; a 1e12 ohm shunt on every node changed nothing. Each transient of the benches stops after
+10,000 time points (a normal run takes 6,908), so these points fail in about four minutes with "stopped at
+its limit" and not after signoff's 30-minute time-out. They stay in signoff/pending.
 
 Results
 -------

@@ -1,20 +1,15 @@
 Cross-checks of the characterised figures
 =========================================
 
-signoff reads our Liberty with OpenSTA and Yosys, and its arcs check compares the pin capacitances (A, A_N,
-B, B_N and PC) of the two ECRL slices with the charge over swing of ngspice runs of its own. It does not
-check the energy per power-clock cycle or the three-state output capacitance, and its arcs check cannot
-simulate our enable and disable arcs, because our vectors mark every PC-low step as not judged.
+signoff reads our Liberty with OpenSTA and Yosys. Its arcs check compares the pin capacitances (A, A_N, B,
+B_N and PC) of all four logic slices with the charge over swing of ngspice runs of its own. The PFAL slices
+joined the ECRL slices there when they gained their clamp NMOS (MN9 and MN10), because their old true output
+no longer holds a residue in the PC-low step in which the inputs change. signoff does not check the energy
+per power-clock cycle or the three-state output capacitance, and its arcs check cannot simulate our enable
+and disable arcs, because our vectors mark every PC-low step as not judged.
 
-For the two PFAL slices (js_pfal_xor2 and js_pfal_xor2_iso) signoff compares no pin capacitance at all. Its
-arcs check takes a pin capacitance only from an input change between two logic steps at which ngspice shows
-every output within 10% of a rail. Every input of our vectors changes in a PC-low step. There the previously
-true output of a PFAL slice still holds 0.18 V at tt (15% of 1.20 V) and 0.14 to 0.15 V at ss (about 13.5%
-of 1.08 V), while the ECRL outputs fall to 0 V. signoff's report therefore lists those pins as "not
-simulated, since no allowed input sequence shows them". Our checks of the PFAL pins stand in for the 'tool:'
-row ``notsimulated:arcs:js_pfal_xor2*/capacitance`` in signoff/pending.
-
-We check these figures against calculations and simulations of our own.
+We check these figures against calculations and simulations of our own. No check of ours compares a pin
+capacitance that signoff judges.
 
 .. list-table::
    :header-rows: 1
@@ -32,26 +27,20 @@ We check these figures against calculations and simulations of our own.
    * - Enable delay, rise transition and disable delay
      - js_ecrl_xor2, js_pfal_xor2
      - a second transient deck
-   * - PC input capacitance
-     - js_pfal_xor2, js_pfal_xor2_iso
-     - a hand calculation of the wells, the wiring and the devices that PC charges
-   * - Data-pin capacitance (A, A_N, B, B_N)
-     - js_pfal_xor2, js_pfal_xor2_iso
-     - small-signal runs with PC low
 
 ``python3 -m jouleslice.crosscheck --corner tt`` reads the data files in build/char/tt and the netlists in
-build/extracted, takes each slice's fixture (the well junctions on PC) from signoff/jouleslice.toml, and
-prints every figure beside its reference. It runs ngspice once for the energy, once for each slice whose
-delays or PC capacitance it checks, and once more for the data pins of each PFAL slice. It exits with status
-1 when a figure is outside its tolerance, or when a check cannot run because a data file, netlist or fixture
-is missing or garbled. The decks and logs stay in build/crosscheck/tt. ``--corner ss`` does the same at ss.
+build/extracted, takes the fixture of js_ecrl_xor2 (the well junction on PC) from signoff/jouleslice.toml,
+and prints every figure beside its reference. It runs ngspice once for the energy and once for the delays
+of each of the two slices. It exits with status 1 when a figure is outside its tolerance, or when a check
+cannot run because a data file, netlist or fixture is missing or garbled. The decks and logs stay in
+build/crosscheck/tt. ``--corner ss`` does the same at ss.
 
-The numbers below come from one run of ``python3 -m jouleslice.crosscheck --corner tt`` and ``--corner ss``
-on commit a9772a5, with the full-grid data files that ``python3 -m jouleslice.characterise`` wrote in
-build/char, the extracted netlists in build/extracted, ngspice-45 and the kit's PSP103 models. The two
-corners together took about 25 s of one thread. js_ecrl_xor2 of that commit had 0.30 um tree NMOS. It has 0.60 um
-trees since the pipe benches (doc/sizing.rst), and the figures below are not updated for it. Every
-``make`` still runs the cross-check and stops when a figure leaves its tolerance.
+The numbers below come from one run of ``python3 -m jouleslice.crosscheck --corner tt`` and one of
+``--corner ss`` on the characterisation of commit fe23a01, in which js_ecrl_xor2 and js_ecrl_xor2_iso have
+0.60 um tree NMOS and the PFAL slices have their clamp NMOS. The runs read the full-grid data files that
+``python3 -m jouleslice.characterise`` wrote in build/char and the extracted netlists in build/extracted,
+with ngspice-45 and the kit's PSP103 models. The tt run took 7.2 s and the ss run 7.5 s, each on one
+thread. Every ``make`` still runs the cross-check and stops when a figure leaves its tolerance.
 
 The committed libraries themselves are checked by tests/test_library_views.py, which is described at the end.
 
@@ -59,20 +48,21 @@ Energy per cycle
 ----------------
 
 The energy point is state A=1 B=0, whose true output is Y, with 5 fF on each output and PC transitions of
-10 ns and 25 ns. A characterisation of the two points alone (``--transitions-ns 10,25 --loads-ff 5``) gives
-the same figures as the full grid.
+10 ns and 25 ns. The check reads the "energy" list of the data file, which comes from the bench that holds
+the inputs flat through the cycle. The Liberty takes its internal power from another bench, which is
+described under "Energy and setup and hold with pipeline inputs" below.
 
 Equation 1 gives 2 (RC/t_r) C V^2 per cycle for an RC circuit driven by linear ramps of t_r much longer
-than RC. At tt, with C = 8.20 fF on Y, R = 7.44 kohm for the charging PMOS with PC at 1.20 V and t_r equal to the
-edge time (T/0.5903), it gives 0.085 fJ at 10 ns and 0.034 fJ at 25 ns. The characterised cycle energy is
-2.83 fJ and 2.22 fJ, and its slope against 1/T is 10.2 fJ ns against 0.85 fJ ns from the equation. A
+than RC. At tt, with C = 9.38 fF on Y, R = 7.44 kohm for the charging PMOS with PC at 1.20 V and t_r equal to the
+edge time (T/0.5903), it gives 0.111 fJ at 10 ns and 0.045 fJ at 25 ns. The characterised cycle energy is
+3.49 fJ and 2.73 fJ, and its slope against 1/T is 12.7 fJ ns against 1.11 fJ ns from the equation. A
 constant R therefore describes only a few percent of the energy, and neither a point nor the slope between
 two points can be judged with it.
 
 Most of the energy is the threshold loss that Scaling Trends in Adiabatic Logic lists beside the adiabatic
 loss ("Sources of Energy Dissipation"). The PMOS does not conduct until PC is about abs(Vtp) = 0.46 V above
 Y, so Y catches up with PC in a step, and on the falling edge the PMOS turns off with Y still near abs(Vtp).
-C Vtp^2 is 1.7 fJ with our C. Near threshold R follows (V_GS - V_th)^-1 (Scaling Trends, "Technology"), so
+C Vtp^2 is 2.0 fJ with our C. Near threshold R follows (V_GS - V_th)^-1 (Scaling Trends, "Technology"), so
 the loss depends on how fast PC passes that region, and the energy falls with T more slowly than 1/T.
 
 The hand calculation keeps the equivalent circuit of Fig. 1(a) and takes R at every bias from a DC run.
@@ -108,17 +98,17 @@ With a fixed R the same integration gives equation 1 times pi^2/8, and the unit 
      - 5.000 fF
      - 5.000 fF
    * - Extracted capacitors on Y and n1
-     - 1.922 fF
-     - 1.922 fF
+     - 1.987 fF
+     - 1.987 fF
    * - Device capacitances on Y and n1
-     - 1.282 fF
-     - 1.265 fF
+     - 2.393 fF
+     - 2.367 fF
    * - C of Y
-     - 8.204 fF
-     - 8.188 fF
+     - 9.379 fF
+     - 9.354 fF
    * - Capacitors and devices on PC directly
      - 1.085 fF
-     - 1.093 fF
+     - 1.094 fF
    * - Fixture, mean capacitance over the swing
      - 7.745 fF
      - 8.171 fF
@@ -130,7 +120,7 @@ With a fixed R the same integration gives equation 1 times pi^2/8, and the unit 
      - 1794.6 ohm
    * - R of the charging path with PC at the supply
      - 7.44 kohm
-     - 12.50 kohm
+     - 12.51 kohm
 
 .. list-table::
    :header-rows: 1
@@ -142,39 +132,39 @@ With a fixed R the same integration gives equation 1 times pi^2/8, and the unit 
      - Ratio
      - Tolerance
    * - Energy, rising half, 10 ns (fJ)
-     - 13.891
-     - 13.579
-     - 0.978
+     - 15.104
+     - 14.653
+     - 0.970
      - 15%
    * - Energy, rising half, 25 ns (fJ)
-     - 13.441
-     - 13.161
-     - 0.979
+     - 14.564
+     - 14.143
+     - 0.971
      - 15%
    * - Energy, falling half, 10 ns (fJ)
-     - -11.108
-     - -10.744
-     - 0.967
+     - -11.800
+     - -11.161
+     - 0.946
      - 15%
    * - Energy, falling half, 25 ns (fJ)
-     - -11.285
-     - -10.938
-     - 0.969
+     - -12.012
+     - -11.411
+     - 0.950
      - 15%
    * - Energy, cycle, 10 ns (fJ)
-     - 2.783
-     - 2.835
-     - 1.019
+     - 3.303
+     - 3.493
+     - 1.057
      - 15%
    * - Energy, cycle, 25 ns (fJ)
-     - 2.156
-     - 2.223
-     - 1.031
+     - 2.552
+     - 2.733
+     - 1.071
      - 15%
    * - Slope of cycle energy against 1/T, 10 to 25 ns (fJ ns)
-     - 10.439
-     - 10.185
-     - 0.976
+     - 12.522
+     - 12.665
+     - 1.011
      - 20%
 
 .. list-table::
@@ -187,55 +177,56 @@ With a fixed R the same integration gives equation 1 times pi^2/8, and the unit 
      - Ratio
      - Tolerance
    * - Energy, rising half, 10 ns (fJ)
-     - 12.039
-     - 11.893
-     - 0.988
+     - 13.144
+     - 12.862
+     - 0.979
      - 15%
    * - Energy, rising half, 25 ns (fJ)
-     - 11.526
-     - 11.326
-     - 0.983
+     - 12.548
+     - 12.273
+     - 0.978
      - 15%
    * - Energy, falling half, 10 ns (fJ)
-     - -8.917
-     - -8.625
-     - 0.967
+     - -9.427
+     - -8.918
+     - 0.946
      - 15%
    * - Energy, falling half, 25 ns (fJ)
-     - -9.124
-     - -8.857
-     - 0.971
+     - -9.673
+     - -9.210
+     - 0.952
      - 15%
    * - Energy, cycle, 10 ns (fJ)
-     - 3.122
-     - 3.267
-     - 1.047
+     - 3.717
+     - 3.944
+     - 1.061
      - 15%
    * - Energy, cycle, 25 ns (fJ)
-     - 2.402
-     - 2.469
-     - 1.028
+     - 2.875
+     - 3.064
+     - 1.066
      - 15%
    * - Slope of cycle energy against 1/T, 10 to 25 ns (fJ ns)
-     - 11.995
-     - 13.307
-     - 1.109
+     - 14.036
+     - 14.672
+     - 1.045
      - 20%
 
 The rising and falling halves are mostly stored energy, so they rest on the capacitance sums. The hand
 values take every capacitance at a single bias, and n1 follows Y only up to about V(A) - Vtn, so they come
-out 1 to 3.5% high. A swapped pair of halves changes the sign of both, and a factor of two is far outside
+out 2 to 6% high. A swapped pair of halves changes the sign of both, and a factor of two is far outside
 15%. The cycle energy and the slope are mostly threshold loss, which the table gives directly. What the
-circuit leaves out is the level that Y starts from (the input edges before the evaluation pull Y about
-10 mV below 0 V, which costs about 0.1 fJ), the capacitance that changes over the swing, and the
-capacitance between Y and PC. The cycle energy is within 4% at tt and 5% at ss, and the slope within 3% at
-tt and 11% at ss, which sets 15% and 20%.
+circuit leaves out is the level that Y starts from (the input edges before the evaluation pull Y slightly
+below 0 V), the capacitance that changes over the swing, and the capacitance between Y and PC. The cycle
+energy is within 7.1% at tt and 6.6% at ss, and the slope within 1.1% at tt and 4.5% at ss, against
+tolerances of 15% and 20%.
 
-To see what the check catches, a bench like the characteriser's but without the fixture was run with edges
-of T instead of T/0.5903 (the transition time taken for the edge time). Against the hand values without the
-fixture (2.760 fJ and 2.146 fJ) it draws 1.21 and 1.16 times as much, with 1.39 times the slope, and fails.
-With edges of T/0.5903^2 the slope is 0.78 times the hand slope and fails too, while the cycle energies
-(0.87 and 0.90 times) stay inside.
+To see what the check catches, a bench like the characteriser's but without the fixture was run, when the
+slice still had 0.30 um trees, with edges of T instead of T/0.5903 (the transition time taken for the edge
+time). Against the hand values of that slice without the fixture (2.760 fJ and 2.146 fJ) it drew 1.21 and
+1.16 times as much, with 1.39 times the slope, and failed. With edges of T/0.5903^2 the slope was 0.78
+times the hand slope and failed too, while the cycle energies (0.87 and 0.90 times) stayed inside. The unit
+tests keep both cases.
 
 Output capacitance
 ------------------
@@ -244,9 +235,10 @@ With PC low and the inputs at a legal state, Y is set to 13 DC levels from 0 V t
 capacitance is the imaginary part of the admittance of Y at 10 MHz divided by 2 pi f. The mean over the
 swing is the charge over swing. The real part is left out. When Y is false its tree holds it to VSS. When Y
 is true the PMOS on Y conducts into PC above about 0.5 V, and above about 0.9 V its drain junction is
-forward-biased into the NWell on PC (0.09 S at 1.20 V). A charge measured with a full-swing ramp would
-therefore be mostly conduction. The characteriser ramps Y over the first tenth of the supply only, and the
-library keeps the least value over the four states.
+forward-biased into the NWell on PC. A small-signal run of the same tt deck that prints the real part gives
+0.09 S at 1.20 V in state A=1 B=0. A charge measured with a full-swing ramp would therefore be mostly
+conduction. The characteriser ramps Y over the first tenth of the supply only, and the library keeps the
+least value over the four states.
 
 .. list-table::
    :header-rows: 1
@@ -256,26 +248,27 @@ library keeps the least value over the four states.
      - Y at tt (fF)
      - Y at ss (fF)
    * - A=0 B=0
-     - 2.654
-     - 2.595
+     - 3.171
+     - 3.108
    * - A=0 B=1
-     - 3.267
-     - 3.322
+     - 4.332
+     - 4.398
    * - A=1 B=0
-     - 3.271
-     - 3.324
+     - 4.338
+     - 4.404
    * - A=1 B=1
-     - 2.654
-     - 2.594
+     - 3.171
+     - 3.107
    * - Characterised
-     - 3.801
-     - 3.870
+     - 5.117
+     - 5.218
 
 The states in which Y is true carry the tree node behind the device that A or B holds on. The data file
 holds one value and does not say for which state, so the figure must lie between 0.8 times the least and
 1.2 times the greatest of the four. A factor of two falls outside from every state. The characterised
-figure is 1.16 times the greatest at both corners. It is the capacitance near 0 V, where the small-signal
-value at tt is 3.81 fF in the states with Y true, and the capacitance falls to 2.33 fF at the supply.
+figure is 1.18 times the greatest at tt and 1.19 times at ss, close to the edge of the band. It is the
+capacitance near 0 V, where the small-signal value at tt is 5.14 fF in the states with Y true, and the
+capacitance falls to 2.92 fF at the supply.
 
 Delays from a second simulation
 -------------------------------
@@ -326,239 +319,213 @@ each output. The second cycle of the deck is measured.
      - Characterised, ss
      - Ratio, ss
    * - js_ecrl_xor2 enable delay
-     - 0.6463
-     - 0.6331
-     - 0.980
-     - 0.9929
-     - 0.9840
-     - 0.991
+     - 0.6901
+     - 0.6695
+     - 0.970
+     - 1.0437
+     - 1.0262
+     - 0.983
    * - js_ecrl_xor2 rise transition
-     - 1.0955
-     - 1.1331
-     - 1.034
-     - 0.9843
-     - 1.0041
-     - 1.020
+     - 1.0626
+     - 1.1211
+     - 1.055
+     - 0.9726
+     - 1.0104
+     - 1.039
    * - js_ecrl_xor2 disable delay
-     - 0.2732
-     - 0.2724
-     - 0.997
-     - 0.5834
-     - 0.5830
-     - 0.999
+     - 0.3354
+     - 0.3333
+     - 0.994
+     - 0.7199
+     - 0.7174
+     - 0.996
    * - js_pfal_xor2 enable delay
-     - 0.2942
-     - 0.2899
-     - 0.985
-     - 0.5264
-     - 0.5273
-     - 1.002
+     - 0.2026
+     - 0.2022
+     - 0.998
+     - 0.3753
+     - 0.3751
+     - 1.000
    * - js_pfal_xor2 rise transition
-     - 2.5087
-     - 2.5117
+     - 2.5062
+     - 2.5091
      - 1.001
-     - 2.5243
-     - 2.5270
+     - 2.5112
+     - 2.5137
      - 1.001
    * - js_pfal_xor2 disable delay
-     - 0.1752
-     - 0.1749
-     - 0.999
-     - 0.3156
-     - 0.3150
+     - 0.1846
+     - 0.1842
+     - 0.998
+     - 0.3373
+     - 0.3364
      - 0.998
 
-The delays agree within 2% and the transitions within 4%, which sets a tolerance of 10% for both. The enable
-delay is 1.7 to 2.4 times the disable delay in both cells at both corners, so a rise delay reported as the
-fall delay, or the other way round, fails, and so does a factor of two. A delay taken from the 50% point of
-the wrong PC edge is off by a hold or a wait, and one taken from the middle of an edge of T instead of
-T/0.5903 is off by 0.87 ns. The rise transition of js_pfal_xor2 follows PC, so an edge time mixed up with
-the transition time shows there as a ratio of 0.59 or 1.69.
+The delays agree within 3% and the transitions within 5.5%, which sets a tolerance of 10% for both. The
+enable delay of js_ecrl_xor2 is 2.0 times its disable delay at tt and 1.4 times at ss, so a rise delay
+reported as the fall delay, or the other way round, fails there, and so does a factor of two. The two delays
+of js_pfal_xor2 lie only 10% apart at tt and 11% at ss, so a swap would hardly show on that cell, and the
+js_ecrl_xor2 rows are the ones that catch it. A delay taken from the 50% point of the wrong PC edge is off
+by a hold or a wait, and one taken from the middle of an edge of T instead of T/0.5903 is off by 0.87 ns.
+The rise transition of js_pfal_xor2 follows PC, so an edge time mixed up with the transition time shows
+there as a ratio of 0.59 or 1.69.
 
-PC input capacitance of the PFAL slices
----------------------------------------
+Energy and setup and hold with pipeline inputs
+----------------------------------------------
 
-The characteriser ramps PC from 0 V to the supply with the outputs unloaded and the inputs at a legal
-state, holds it, and divides the charge drawn from PC by the swing. The library keeps the mean over the
-four states.
+The bench of the checks above changes the inputs in the middle of the wait and holds them flat through the
+cycle. In a pipeline the operands come from the phase before, which is 90 degrees ahead of PC in a
+sinusoidal four-phase supply. The characteriser's pipeline bench draws them that way. Each true rail rises
+during the edge centred on the start of PC's rise, and it falls during the first edge of the hold, as the
+phase before recovers. The false rail stays at 0 V, and a rail that is true in two cycles in a row returns
+to 0 V between them. PC, the fixture, the output loads and the cycle (edge, hold of five edges and 2 ns,
+edge, wait of two edges and 2 ns) are those of the held-input bench.
 
-Charge that goes into capacitances depends only on where each node starts and ends, so the hand calculation
-follows PC from 0 V to the supply through operating points, one DC sweep of 24 steps for each legal state.
-A DC sweep starts each point from the one before, which keeps the PFAL latch on the side that its tree sets.
-Separate operating points can let it settle on the other side. The parts are these.
+After a warm-up cycle the bench enters every legal state twice, first from the state before it, which
+flips the true output, and then from itself, which keeps it. Random operands do each half the time. The
+energy of a cycle is the integral of the power drawn from PC, from the start of the rise to the start of the
+fall (rising half) and from there to the end of the cycle (falling half). The energy of a state is the mean
+of its two cycles. Every grid point is run on this bench, and the data file holds the result as the
+"pipeline_energy" list beside the "energy" list of the held-input bench.
 
-1. Wells. The fixture of each slice is the kit's junction model (ddnwpsub, or isolbox around the isolated
-   PWell) sized from the drawn layout. jouleslice.wells gives its small-signal capacitance at any PC level
-   from the kit's junction parameters (pc_load_farads), and its integral from 0 V to the supply is the
-   charge, with VBN and VSS at 0 V. The well resistance only delays that charge.
-2. Nodes with PC. A node of the slice that rises by more than a tenth of the supply in the sweep is charged
-   from PC. These are the true output and the tree node behind the device that the inputs hold on (m1 or
-   m2). The false output stays at VSS.
-3. Wiring. Every extracted capacitor from a node with PC to one without takes the difference of their
-   swings. Those on PC itself (PC wiring) are listed apart from those on the other nodes (slice wiring). A
-   capacitor between two nodes with PC only moves charge inside the slice and is left out.
-4. Devices. The charge into each device terminal on a node with PC is integrated along the sweep from the
-   op capacitances (the intrinsic matrix, the overlaps and the junctions), with drain and source traded as
-   in the energy check.
-
-What the sum leaves out is the current from PC to VSS while the outputs settle, and the change of the well
-junctions with temperature, which jouleslice.wells does not model.
+The Liberty's internal power comes from "pipeline_energy". The energy check above keeps the held-input
+bench, because its hand calculation models exactly that circuit, so it checks the characteriser's own
+circuit and integration, which the pipeline bench shares. The two lists differ as the table shows (the mean
+over the four states at 25 ns and 5 fF, from the data files of the characterisation of commit fe23a01).
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 8 10 10 10 10 10 12 10
+   :widths: 28 18 18 18 18
 
-   * - Cell (fF, mean of the states)
-     - Corner
-     - Wells
-     - PC wiring
-     - Slice wiring
-     - Devices
-     - Hand
-     - Characterised
+   * - Cell (fJ)
+     - Held inputs, tt
+     - Pipeline inputs, tt
+     - Held inputs, ss
+     - Pipeline inputs, ss
+   * - js_ecrl_xor2
+     - 2.703
+     - 2.782
+     - 3.053
+     - 2.774
+   * - js_ecrl_xor2_iso
+     - 2.861
+     - 3.189
+     - 3.173
+     - 3.125
+   * - js_pfal_xor2
+     - 0.196
+     - 1.774
+     - 0.320
+     - 1.624
+   * - js_pfal_xor2_iso
+     - 0.597
+     - 2.307
+     - 0.701
+     - 2.115
+
+For the ECRL slices the two benches agree within 12%. The PFAL slices draw several times as much with
+pipeline inputs, and we attribute this to the recovery. With held inputs the operands are still high while
+PC falls, so the input NMOS carry the true output down with PC. With pipeline inputs the operands have gone
+by then, and the output is recovered through its PMOS alone, which stops conducting near its threshold.
+
+The pipeline bench is compared with the pipe benches (described in Pipe benches, "The pipe circuit") by
+``python3 -m jouleslice.pipe check``, which ``make`` runs before the sign-off. It runs pipe_ecrl_xor2 at
+tt, 27 C and 13.56 MHz, and the characteriser's pipeline bench at the same corner with the pipe's PC
+transition of 21.7662 ns (the 10-90% time of a 13.56 MHz sinusoid, whose half period is the raised-cosine
+edge) and a load of 2.45 fF on each output. That load is the mean of the characterised A and A_N
+capacitance of js_ecrl_xor2 (2.537 and 2.364 fF at tt), because the outputs of the judged slice drive the A
+pair of the next one. The figures below are those that ``make`` recorded from it on the characterisation
+of commit fe23a01. We did not run it again for this page.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - pipe_ecrl_xor2
+     - Pipeline bench
      - Ratio
-   * - js_pfal_xor2
-     - tt
-     - 7.642
-     - 1.617
-     - 2.208
-     - 2.745
-     - 14.212
-     - 14.091
-     - 0.992
-   * - js_pfal_xor2_iso
-     - tt
-     - 45.335
-     - 2.641
-     - 2.069
-     - 2.745
-     - 52.791
-     - 52.672
-     - 0.998
-   * - js_pfal_xor2
-     - ss
-     - 7.748
-     - 1.611
-     - 2.197
-     - 2.745
-     - 14.301
-     - 14.500
-     - 1.014
-   * - js_pfal_xor2_iso
-     - ss
-     - 45.970
-     - 2.635
-     - 2.058
-     - 2.745
-     - 53.407
-     - 54.620
-     - 1.023
+     - Tolerance
+     - Result
+   * - Energy per cycle (fJ)
+     - 2.125
+     - 2.249
+     - 1.058
+     - 10%
+     - within
 
-Over the four states the hand figures at tt spread by 0.27 fF for js_pfal_xor2 and 0.37 fF for
-js_pfal_xor2_iso, as the characterised ones do (14.07 to 14.34 fF against 13.95 to 14.22 fF for
-js_pfal_xor2, for example). The check compares the means, which the Liberty keeps. At ss the characterised
-figures are 1.4% and 2.3% above the hand values, because the junction capacitance grows at 125 C. The
-tolerance is 10%. Without the wells the figure would be 0.46 of the hand value for js_pfal_xor2 and 0.14
-for js_pfal_xor2_iso, and a factor of two fails in both.
+The PFAL slices are not the comparison point. A probe of the pipe bench at the same point found that the
+next PFAL slice, whose A-pair gates follow its own PC, returns about 0.4 fJ a cycle into the outputs of the
+judged slice, which gives it back to PC1. A capacitor cannot return charge. At that point the
+characteriser's pipeline bench gives 1.56 fJ for js_pfal_xor2 against 0.83 fJ in the pipe bench, and
+0.89 fJ when the probe replaced the bench's capacitor with a live next slice. The PFAL energy of the
+Liberty is therefore that of a slice driving a passive load, and an upper bound for a slice inside a
+pipeline.
 
-Data-pin capacitance of the PFAL slices
----------------------------------------
+``python3 -m jouleslice.constraints`` searches the setup and hold of every input pair of every logic slice
+on the pipeline bench, at tt and ss and at four PC transitions: 0.3 and 25 ns (the ends of the grid), and
+2.9515 and 21.7662 ns (the PC transitions at 100 and 13.56 MHz). It runs the states in the order of the
+cell table after a warm-up cycle, so every judged cycle flips the true output, with 2 fF on each output.
+Setup is the time from the arrival's 50% crossing to PC's, and hold the time from PC's 50% crossing to the
+withdrawal's. With the nominal timing they are half an edge and one edge. A setup run delays the arrival
+of the searched pair and keeps its withdrawal two edges late, so that the pulse stays whole. A hold run
+advances the withdrawal and brings the arrival one and a half edges early. The other pair keeps the
+nominal timing.
 
-The characteriser ramps each data pin from 0 V to the supply with PC and VBN at 0 V, in each legal state
-that ends with the pin high, and divides the charge drawn from the pin by the swing. For an XOR2 these are
-two states for each pin (A in A=1 B=1 and A=1 B=0, for example), and the library keeps the mean of the two.
+A run passes when every judged cycle evaluates:
 
-We take the same charge from small-signal runs. In each of those states the pin's DC level is set to 13
-points from 0 V to the supply, with an AC source of 1 V on that pin alone (``alter @vX[acmag]``), the
-other inputs at the levels of the state, and PC and VBN at 0 V. At each point the capacitance is
--imag(i)/(2 pi f) of the pin's source at 10 MHz. Its integral over the swing by trapezoids, divided by the
-swing, is the charge over swing, and the mean over the states is compared with the characterised mean. The
-fixture sits on PC as in the characterisation, and the outputs are left free.
+- The true output crosses 50% after PC does, so the enable delay can be measured.
+- The true output is above 90% of the supply at the end of the hold.
+- The false output stays below 10% of the supply through the hold.
+- The enable delay is no more than 10% over that of the same cycle with the nominal timing.
+
+The nominal timing must pass and the far end of the range (a shift of two edges for setup, one and a half for
+hold) must fail, or the search stops with an error. The shifts lie on a grid of 1/64 edge, offset by half a
+step, so a shift is (k + 1/2)/64 of an edge. The bench draws its edges in 16 straight pieces (the largest
+departure from the raised cosine is 0.25% of the swing). A shift of a whole number of pieces would put an
+input's breakpoints a rounding error away from PC's, where ngspice stops with 'timestep too small', and the
+half step keeps them at least 1/128 edge apart. The search is a bisection with a fixed count of seven, which
+takes a range of 128 steps (setup) or 96 steps (hold) down to one step. Every open search of a cell and corner
+goes into one ngspice run, so a cell and corner take eight runs (one for the nominal timing and the ends of
+the ranges, and one for each bisection). The search runs at reltol 1e-4, because a verdict needs no
+picosecond, with at most half an edge per step. The figure is taken at the last shift that passed, so it is
+pessimistic by less than 1/64 edge (0.58 ns at 21.7662 ns). Both rails of a pair get the figures of the pair.
+The Liberty holds them as setup_rising and hold_rising groups on every rail, related to PC.
+
+``python3 -m jouleslice.constraints --check --out build/char``, which ``make`` runs after the search, takes
+the setup and hold of js_pfal_xor2, pair B, at tt and 21.7662 ns from the data file and simulates the bench
+again with 32 pieces an edge, reltol 1e-6 and a quarter of the step. For each figure it runs the nominal
+timing, a shift 3/64 edge inside the figure (1.73 ns at this transition) and one 3/64 edge past it. The
+slice must work inside and fail past. We ran it on the characterisation of commit fe23a01, and it took 7.3 s
+on one thread.
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 12 12 8 12 12 8
 
-   * - Pin (fF, mean of the states)
-     - Second run, tt
-     - Characterised, tt
-     - Ratio, tt
-     - Second run, ss
-     - Characterised, ss
-     - Ratio, ss
-   * - js_pfal_xor2 A
-     - 2.086
-     - 2.088
-     - 1.001
-     - 2.045
-     - 2.048
-     - 1.001
-   * - js_pfal_xor2 A_N
-     - 2.746
-     - 2.754
-     - 1.003
-     - 2.708
-     - 2.716
-     - 1.003
-   * - js_pfal_xor2 B
-     - 1.816
-     - 1.820
-     - 1.002
-     - 1.793
-     - 1.795
-     - 1.001
-   * - js_pfal_xor2 B_N
-     - 1.266
-     - 1.270
-     - 1.003
-     - 1.243
-     - 1.245
-     - 1.001
-   * - js_pfal_xor2_iso A
-     - 2.087
-     - 2.089
-     - 1.001
-     - 2.047
-     - 2.049
-     - 1.001
-   * - js_pfal_xor2_iso A_N
-     - 2.751
-     - 2.758
-     - 1.003
-     - 2.712
-     - 2.720
-     - 1.003
-   * - js_pfal_xor2_iso B
-     - 1.817
-     - 1.821
-     - 1.002
-     - 1.795
-     - 1.797
-     - 1.001
-   * - js_pfal_xor2_iso B_N
-     - 1.273
-     - 1.277
-     - 1.003
-     - 1.250
-     - 1.252
-     - 1.001
-
-A data pin drives only gates of the tree, so the charge that the ramp draws is capacitive and the two
-methods agree within 0.3% at both corners. The tolerance is 10%, as for the PC capacitance. The four pins of
-a slice differ from each other by at least 14% (A and B), so two pins swapped fail, and so does a factor of
-two.
+   * - Figure
+     - Value (ns)
+     - Works 3/64 edge inside
+     - Fails 3/64 edge past
+   * - Setup of B
+     - 14.69
+     - yes
+     - yes
+   * - Hold of B
+     - 14.69
+     - yes
+     - yes
 
 Library views
 -------------
 
 signoff's liberty check fails on two items that a slice cannot pass. OpenSTA warns "missing
 fall_transition" on every disable arc, because an ECRL output stalls near abs(Vtp) and has no fall
-transition. Its completeness item asks for data arcs from A, A_N, B and B_N and for a PC arc to the output
-that stays low. tests/test_library_views.py stands in for both on the committed libraries of tt and ss
+transition. With each slice modelled as an ff clocked by PC, its completeness item asks only for 'PC rise to
+Y fall, PC rise to Y_N fall', arcs from PC to the output that stays low, which has no edge to time.
+tests/test_library_views.py stands in for both on the committed libraries of tt and ss
 (lib/jouleslice_tt_1p20V_27C.lib and lib/jouleslice_ss_1p08V_125C.lib), read with jouleslice.liberty's
 reader. The cell list, the legal states and the grid come from the cell table (cells/cells.toml, read by
 jouleslice.cells). The reading with Yosys is left to signoff's liberty check, and the pin capacitances to its
-arcs check and to the cross-checks above.
+arcs check.
 
 - The library holds the cells of the cell table, each with the pins of its entry. The inputs are input
   pins, and the outputs of a logic slice are output pins, three-state with "!PC".
@@ -566,7 +533,11 @@ arcs check and to the cross-checks above.
   unate, cell_rise and rise_transition) and one three_state_disable arc (negative unate, cell_fall only) on
   the state's true output, one internal_power group from PC (rise_power and fall_power) on the same output,
   and no arc of that state on the false output. No arc names a state that is not legal.
-- Every table is on the full grid of 7 transitions by 6 loads, and every delay and transition is positive.
+- Every logic slice holds one ff clocked on PC, and PC is a clock pin. Every rail has one setup_rising
+  group (rise_constraint) and one hold_rising group (fall_constraint), related to PC, each with one figure
+  for each of the four PC transitions of the search.
+- Every table of an arc is on the full grid of 7 transitions by 6 loads, and every delay and transition is
+  positive.
 - js_tap has its seven pins, all inputs, and no arcs or power groups.
 - OpenSTA reads the cells and prints one "missing fall_transition" warning at the line of each disable arc,
   four for each logic slice, and nothing else.
@@ -574,11 +545,12 @@ arcs check and to the cross-checks above.
 Each rule has a case just past it, on an edited copy of the tt library (a disable arc removed or doubled, an
 enable arc on the false output, a rise_transition removed, a fall_transition added, no internal power, a
 grid point moved, a delay of 0 where 1e-6 passes, a negative transition, an arc in an illegal state, an
-input as an output, the tap left out or with an output pin, a library cut short). For OpenSTA the cases are
-one more warning and one fewer, a fifth disable arc, a library it cannot read, and OpenSTA missing from the
-PATH. OpenSTA reads the negative fall_power values (the energy returned to PC) without a warning.
+input as an output, the tap left out or with an output pin, a library cut short, a rail without its hold, a
+setup on the fall, PC no clock, the ff clocked on another pin). For OpenSTA the cases are one more warning
+and one fewer, a fifth disable arc, a library it cannot read, and OpenSTA missing from the PATH. OpenSTA
+reads the negative fall_power values (the energy returned to PC) without a warning.
 
 The tests run with ``python3 -m pytest -q tests/test_crosscheck.py tests/test_library_views.py``. The
-cross-check tests run ngspice three times on the netlist of js_ecrl_xor2 written for them in
-tests/cases/crosscheck: once for the energy, once for the delays and the PC sweep, and once for the data
-pins. tests/cases/crosscheck/point holds that netlist characterised at 2.5 ns and 5 fF.
+cross-check tests run ngspice twice on the netlist of js_ecrl_xor2 written for them in
+tests/cases/crosscheck, once for the energy and once for the delays. tests/cases/crosscheck/point holds
+that netlist characterised at 2.5 ns and 5 fF.

@@ -3,8 +3,9 @@ Design review
 
 This table follows each finding of the design review of the first plan (R1 to R10), each case of the
 second review of the plan (S1 to S3), each weakness that our own probes found (P1 and P2), each finding of the
-review of the plan's changes after the first landing (F1 to F5) and each finding of the review of the first
-landing itself (L1 to L7) into the project. For every one it gives the failing case, its
+review of the plan's changes after the first landing (F1 to F5), each finding of the review of the first
+landing itself (L1 to L7) and each failure that the pipe benches and an independent four-phase bench found
+(B1 and B2) into the project. For every one it gives the failing case, its
 severity, the fix or the reason there is none, and the test or run that covers it. Where that test or run
 does not exist yet, the row of signoff/pending that stands for it is named instead.
 
@@ -130,8 +131,9 @@ for the wrong reason, and low where only the budget or the report is affected.
        extracted netlist, so Liberty's PC capacitance and energy include the wells. signoff's re-simulation
        takes the same lines as each cell's fixture, and its PC capacitance then agrees with ours.
      - tests/test_fixtures.py holds the fixtures equal to jouleslice.wells. signoff's arcs check compares the
-       PC capacitance of the ECRL slices, and python3 -m jouleslice.crosscheck that of the PFAL slices (L3).
-       The comparison with the pipe bench stands in ``unbuilt:bench:pipe``.
+       PC capacitance of every slice (of the PFAL slices since their clamp NMOS, L3). ``python3 -m
+       jouleslice.pipe check`` compares the energy of pipe_ecrl_xor2 with the characteriser's pipeline
+       bench at the pipe's PC transition and load (B2).
    * - S3
      - Twelve random cycles hold at most eleven of the sixteen ordered input transitions of a two-input
        slice. The output of a chain of three AND2 slices is 1 with probability 1/16, so it never rises in
@@ -222,8 +224,8 @@ for the wrong reason, and low where only the budget or the report is affected.
      - low
      - Those checks are removed. What remains stands in for a 'tool:' row or covers what signoff does not
        judge: the OpenSTA read with exactly the listed warnings, energy per cycle, the disable delay, the
-       three-state output capacitance, the one tie per 50 um2 of isolated PWell, and the pin capacitances of
-       the PFAL slices (L3).
+       three-state output capacitance and the one tie per 50 um2 of isolated PWell. The pin capacitances of
+       the PFAL slices stayed until signoff could compare them (L3).
      - signoff's drc, liberty and arcs items. tests/test_isolation.py keeps the tie-area note with a case
        just past its limit.
    * - L3
@@ -232,10 +234,12 @@ for the wrong reason, and low where only the budget or the report is affected.
        each PC-low step of our vectors the PFAL slice's old true output still holds 0.18 V at tt (15% of the
        supply) and 0.14 to 0.15 V at ss, while the ECRL outputs fall to 0 V.
      - medium
-     - The cross-check keeps the PC capacitance of the PFAL slices against the hand calculation, and adds
-       their data-pin capacitances against small-signal runs of our own.
-     - The 'tool:' row ``notsimulated:arcs:js_pfal_xor2*/capacitance``, python3 -m jouleslice.crosscheck at
-       tt and ss (doc/crosscheck.rst), and its tests in tests/test_crosscheck.py.
+     - The cross-check kept the PC capacitance of the PFAL slices against the hand calculation, and their
+       data-pin capacitances against small-signal runs of our own, under a 'tool:' row. The clamp NMOS of
+       B1 take the old true output to 0 V in the PC-low step, so signoff's arcs check now compares every pin
+       of the PFAL slices, and the cross-check's own comparisons and the row are removed.
+     - signoff's arcs items js_pfal_xor2*/CORNER/capacitance/PIN pass at tt and ss in ``make signoff`` on
+       commit fe23a01's tree.
    * - L4
      - The list of cells was written in eight places, the transition and load grid in three, the legal input
        states in three, and the edge share and hold timing in two, with six more cells coming.
@@ -265,3 +269,32 @@ for the wrong reason, and low where only the budget or the report is affected.
      - The README lists the five built slices, names the planned ones as open rows of signoff/pending, and
        its repository table follows the tree.
      - None beyond reading the README against the tree.
+   * - B1
+     - The PFAL slices kept the previous cycle's state at ss and -40 C at both frequencies, at ss and 27 or
+       125 C at 100 MHz and at tt and -40 C at 100 MHz, also in a first stage fed by ideal sources. The old true output kept 0.30 to 0.46 V after
+       the recovery, because its PMOS stops near its threshold, and the pass pair lifts the new true output
+       only to a threshold below its gates, so the latch resolved towards the old state. No width of pass,
+       latch or PMOS devices fixed it.
+     - high
+     - Two clamp NMOS (MN9, MN10) tie the B-level node of the tree that is off PC to VSS, so both outputs
+       are at 0 V when PC starts to rise and the new false output is held at VSS while the true one follows
+       PC. The slices are redrawn with them, which also lowers their energy at tt, 27 C (js_pfal_xor2 from
+       1.07 to 0.84 fJ at 13.56 MHz).
+     - The pipe benches in ``make signoff`` on commit fe23a01's tree (doc/pipe_results.rst): every row of
+       both PFAL slices passes at every point that prints figures. The points at 125 C with VBN +0.30 V
+       print none and stand as ``jouleslice:spec:pfal_xor2_iso_*``.
+   * - B2
+     - The Liberty's energy per PC cycle came from a bench that held the inputs through the whole cycle,
+       and an independent four-phase bench drew 1.2 to 4.3 times that figure at tt, 27 C. With the inputs
+       held, a PFAL output recovers through its tree as well as its PMOS, and an ECRL output is never
+       disturbed by its operands leaving.
+     - high
+     - The Liberty's internal power comes from a pipeline bench whose inputs arrive with the phase before
+       (rising about the start of PC's rise) and are withdrawn during the hold, with each state entered
+       once flipping and once keeping its output. The held-input bench stays as the characteriser's own
+       circuit, which the hand calculation checks. A PFAL slice behind a live next slice draws less than
+       behind a capacitor, because the next slice returns charge to it, so for the PFAL slices the
+       Liberty's energy is an upper bound inside a pipeline (doc/crosscheck.rst).
+     - ``python3 -m jouleslice.pipe check``: pipe_ecrl_xor2 at tt, 27 C, 13.56 MHz draws 2.125 fJ, and the
+       pipeline bench at the same PC transition and load 2.249 fJ, inside the 10% tolerance. For
+       js_pfal_xor2 the same point gives 0.84 fJ against 1.56 fJ.

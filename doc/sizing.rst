@@ -30,10 +30,10 @@ NMOS and 0.30 um for every PMOS.
        the extracted slices then showed one wrong output at ss, -40 C and 100 MHz, and more in
        js_ecrl_xor2_iso with VBN at -0.60 V, where the tree cannot hold the new false rail low against
        the PMOS that the old one drives. At 0.60 um every point of both slices that prints figures passes
-       (doc/benches.rst, which gives the mechanism and the widths tried). js_ecrl_xor2 uses 0.60 um.
-       js_ecrl_xor2_iso keeps 0.30 um for now. At 0.60 um its characterisation at ss failed at one point
-       (0.3 ns edge, 0.5 fF, A=1 B=1). The input change in the wait couples the floating Y_N up to 0.115 V,
-       above the 10% threshold of 0.108 V, so the transition has no 10% crossing to start from.
+       (doc/benches.rst, which gives the mechanism and the widths tried). Both js_ecrl_xor2 and
+       js_ecrl_xor2_iso use 0.60 um, and both pass every spec row at every point that prints figures in the
+       sign-off run of commit fe23a01's tree (doc/pipe_results.rst). The wider trees cost 0.19 fJ per cycle
+       in js_ecrl_xor2_iso at tt, 27 C and 13.56 MHz (2.28 to 2.47 fJ) and 0.34 fJ at 100 MHz.
 
 With the widths the study chose (0.30 um NMOS) the slice draws 0.686 fJ per cycle from PC at tt, 27 C and
 13.56 MHz in the study's bench, against 1.280 fJ with the first proposal; 0.50 um NMOS drew 0.956 fJ. The figures are from the schematic and from ideal inputs, so the extracted slice
@@ -170,12 +170,14 @@ With the wiring load the chosen widths still draw 36% less energy than the first
 Sizing of js_pfal_xor2
 ======================
 
-js_pfal_xor2 has ten devices. A latch of two cross-coupled inverters sits between PC and VSS (MP1 with MN7
-on Y, MP2 with MN8 on Y_N), and two NMOS trees from PC, in parallel with the PMOS, pull the true output up
-(MN5 and MN6 at PC, MN1 to MN4 at the outputs). Every device has a channel length of 0.13 um, one gate and a
-multiplier of one. The widths below come from a short ngspice study on the schematic netlist, and they
-replace the first proposal of 0.50 um for the tree NMOS and 0.30 um for the latch NMOS and the PMOS.
-js_pfal_xor2_iso uses the same widths.
+js_pfal_xor2 has twelve devices. A latch of two cross-coupled inverters sits between PC and VSS (MP1 with
+MN7 on Y, MP2 with MN8 on Y_N), and two NMOS trees from PC, in parallel with the PMOS, pull the true output
+up (MN5 and MN6 at PC, MN1 to MN4 at the outputs). MN9 and MN10 tie the B-level node that is off PC to VSS,
+so the new false output is discharged while the operands arrive (doc/benches.rst). Every device has a
+channel length of 0.13 um, one gate and a multiplier of one. The tree, latch and PMOS widths below come from
+a short ngspice study on the schematic netlist of the ten-device slice, and they replace the first proposal
+of 0.50 um for the tree NMOS and 0.30 um for the latch NMOS and the PMOS. js_pfal_xor2_iso uses the same
+widths.
 
 .. list-table::
    :header-rows: 1
@@ -199,6 +201,12 @@ js_pfal_xor2_iso uses the same widths.
        100 MHz was the worst of the sets tried (18.6% against 16.0%). These devices pull the losing output
        down, which is where the slice is weakest (see the limits below). At 0.30 um the latch also keeps a
        straight active strip.
+   * - MN9, MN10
+     - sg13_lv_nmos
+     - 0.30
+     - The narrowest active that holds one contact. They only have to take the residue of the old true
+       output (0.3 to 0.46 V on a few fF) to VSS before PC rises, and with 0.30 um both PFAL slices pass
+       every spec row at every point that prints figures in the sign-off run of commit fe23a01's tree.
    * - MP1, MP2
      - sg13_lv_pmos
      - 0.30
@@ -306,4 +314,7 @@ threshold, raised by body effect, below their gate, at 0.48 V here. With 1.08 V 
 side is far enough above the other for the latch to resolve, and both outputs stay between 0.38 and
 0.65 V at the PC crest in every cycle that must flip the latch. Wider trees do not raise the follower's
 limit, and we expect the latch's trip point to move little with the width ratio while its devices work
-near threshold. A remedy is a change of circuit, not of widths. js_pfal_xor2_iso may gain from forward bias on VBN, which was not simulated here.
+near threshold. A remedy is a change of circuit, not of widths. The clamp NMOS MN9 and MN10 are that
+change: with them both outputs start the evaluation at 0 V, and the extracted slices pass ss at -40 C and
+100 MHz in the pipe benches (doc/benches.rst, which also gives the widths that the probe of the ten-device
+slice tried and the forward bias on VBN).

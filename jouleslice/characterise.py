@@ -574,8 +574,8 @@ def parse_measurements(text, cell, corner, transitions_ns, loads_ff):
 
         names = {"arc": ARC_KEYS, "energy": ENERGY_KEYS}.get(key[0], ("ff",))
         # An output that a coupled input has lifted above the lower slew threshold before PC rises never
-        # rises through it, so its transition is taken as twice the time from 50% to 90%, which is exact
-        # for the raised-cosine edge that it follows.
+        # rises through it, so its transition is taken as twice the time from 50% to 90%, as for a
+        # raised-cosine edge. A real output departs from that shape either way.
         lifted = key[0] == "arc" and number(fields.get("start_v", "")) is not None \
             and number(fields["start_v"]) >= SLEW_LOW * supply
         if lifted:

@@ -3,9 +3,7 @@
 The energy per power-clock cycle of js_ecrl_xor2 is set against the RC circuit of Energy-Efficient Adiabatic
 Circuits (Section II), with C summed from the extracted netlist and R taken at every bias from a DC table, and
 its three-state output capacitance against the small-signal capacitance of Y with PC low. The delays of
-js_ecrl_xor2 and js_pfal_xor2 at one point come from a second transient deck of our own, and the PC input
-capacitance of the PFAL slices, which signoff does not compare, is set against a hand calculation of the wells, the
-wiring and the devices that PC charges, and that of their data pins against small-signal runs of our own.
+js_ecrl_xor2 and js_pfal_xor2 at one point come from a second transient deck of our own.
 """
 
 import argparse
@@ -18,7 +16,7 @@ from pathlib import Path
 
 from jouleslice import cells as cell_table
 from jouleslice import config as configuration
-from jouleslice import spice, wells
+from jouleslice import spice
 from jouleslice.spice import CORNERS
 
 CELL = "js_ecrl_xor2"
@@ -37,7 +35,7 @@ SETTLE_NS = cell_table.characterisation().settle_ns
 
 # relative tolerances of the figures
 TOLERANCES = {"rise": 0.15, "fall": 0.15, "cycle": 0.15, "slope": 0.20, "output_capacitance": 0.20,
-              "delay": 0.10, "transition": 0.10, "pc_capacitance": 0.10, "pin_capacitance": 0.10}
+              "delay": 0.10, "transition": 0.10}
 
 # DC table and small-signal runs
 DC_STEPS = 120
@@ -54,12 +52,6 @@ DEVICE_CAPACITANCES = tuple(f"c{x}{y}" for x in "dgsb" for y in "dgsb") + ("cgdo
 # two-terminal parts of a device: terminals and op variable
 EXTRINSIC = (("g", "d", "cgdol"), ("g", "s", "cgsol"), ("d", "b", "cjd"), ("s", "b", "cjs"))
 
-# The pin capacitances are checked on the PFAL slices alone. signoff's arcs check compares those of the
-# ECRL slices, and finds no input change of a PFAL slice to measure them on, because its old true output
-# still holds 13 to 15% of the supply at the end of each PC-low step of the logic vectors.
-PC_CELLS = tuple(cell_table.names("pfal"))
-SLICE_CELLS = tuple(cell_table.names("logic"))
-
 # the delay point
 DELAY_CELLS = ("js_ecrl_xor2", "js_pfal_xor2")
 DELAY_STATE = (1, 0)
@@ -75,17 +67,9 @@ DELAY_SETTLE_NS = 2.0
 INPUT_RAMP_NS = 0.1
 DELAY_STEPS_PER_EDGE = 400
 
-# PC load: steps of the DC sweep of PC and of the well integral
-SWEEP_STEPS = 24
-WELL_STEPS = 240
-SOURCE_PINS = ("A", "A_N", "B", "B_N", "VBN", "VSS")
-# a node that rises by more than this share of the supply with PC is charged from PC
-RISE_SHARE = 0.1
-
 CONFIG = Path("signoff/jouleslice.toml")
 DECK = "crosscheck.sp"
-SLICE_DECK = "slice.sp"
-PIN_DECK = "pins.sp"
+DELAY_DECK = "delays.sp"
 DC_TABLE = "dc.txt"
 TIMEOUT_S = 300
 
@@ -714,7 +698,9 @@ class DataFile:
 def read_characterised(path, corner):
     """Energies of the checked point and the output capacitance of Y from a characterisation data file.
 
-    Energies are {"rise", "fall", "cycle": {T: fJ}}, and "output_capacitance" is in fF.
+    Energies are {"rise", "fall", "cycle": {T: fJ}}, and "output_capacitance" is in fF. They come from the
+    "energy" list of the held-input bench, whose circuit the hand calculation models, and not from the
+    "pipeline_energy" list that the Liberty takes.
     """
     file = DataFile(path, CELL, corner)
     rows = [file.place(transition, LOAD_FF)[0] for transition in TRANSITIONS_NS]
@@ -795,7 +781,7 @@ def report(rows, hand, corner):
     return "\n".join(lines + table(rows))
 
 
-# delays from a second simulation, and the PC load from a hand calculation
+# delays from a second simulation
 
 
 def delay_times(corner):
@@ -806,29 +792,11 @@ def delay_times(corner):
     return edge, hold, wait, 2 * edge + hold + wait
 
 
-def slice_nodes(netlist):
-    """Every node of the cell: its ports, then the inner nodes of its devices and capacitors."""
-    inner = ({node for device in netlist.devices for node in device.terminals().values()}
-             | {node for first, second, _ in netlist.capacitors for node in (first, second)}) - set(netlist.ports)
-    return list(netlist.ports) + sorted(inner)
+def delay_deck(netlist, cell, corner, netlist_name):
+    """Two power-clock cycles, the second of which is measured.
 
-
-def sweep_file(state):
-    return f"sweep_{state[0]}{state[1]}.txt"
-
-
-def sweep_vectors(netlist):
-    """Vectors of a sweep point: every node voltage, then every op capacitance of every device."""
-    nodes = [f"v({top_node(node, netlist.ports)})" for node in slice_nodes(netlist)]
-    return nodes + [f"@{instance(device)}[{name}]" for device in netlist.devices for name in DEVICE_CAPACITANCES]
-
-
-def slice_deck(netlist, cell, corner, netlist_name, delay, sweep=True):
-    """Two power-clock cycles for the delays, then, unless sweep is false, a DC sweep of PC in every legal state.
-
-    PC is a B-source that draws raised-cosine edges from the time itself, in series with a DC source that the
-    sweep sets. Each input source has a DC value for the sweep and a PWL for the transient, which steps from
-    the state before DELAY_STATE to it while PC is low.
+    PC is a B-source that draws raised-cosine edges from the time itself. Each input source is a PWL that
+    steps from the state before DELAY_STATE to it while PC is low.
     """
     section, supply, temperature = CORNERS[corner]
     edge, hold, wait, period = delay_times(corner)
@@ -840,7 +808,7 @@ def slice_deck(netlist, cell, corner, netlist_name, delay, sweep=True):
     phase = "(time-per*floor(time/per))"
     shape = (f"{phase} < te ? 0.5*(1-cos(pi*{phase}/te)) : {phase} < te+th ? 1 : "
              f"{phase} < 2*te+th ? 0.5*(1+cos(pi*({phase}-te-th)/te)) : 0")
-    lines = [f"* {cell} delays and PC load cross-check at {corner} ({supply:.2f} V, {temperature} C)",
+    lines = [f"* {cell} delays cross-check at {corner} ({supply:.2f} V, {temperature} C)",
              "",
              f".lib cornerMOSlv.lib {section}",
              f".temp {temperature}",
@@ -851,98 +819,36 @@ def slice_deck(netlist, cell, corner, netlist_name, delay, sweep=True):
              f"X1 {' '.join(port.lower() for port in netlist.ports)} {cell}",
              "Vvss vss 0 0",
              "Vvbn vbn 0 0",
-             "Vpc_dc pc pc_edge dc 0",
-             "Vedges edges 0 dc 1",
-             f"Bpc pc_edge 0 v = v(edges) * vdd * ({shape})"]
+             f"Bpc pc 0 v = vdd * ({shape})"]
     before, after = levels(DELAY_PREVIOUS), levels(DELAY_STATE)
     for pin in before:
         first, second = before[pin] * supply, after[pin] * supply
-        lines.append(f"V{pin.lower()} {pin.lower()} 0 dc 0 pwl(0 {first:g} {change:.6e} {first:g} "
+        lines.append(f"V{pin.lower()} {pin.lower()} 0 pwl(0 {first:g} {change:.6e} {first:g} "
                      f"{change + ramp:.6e} {second:g})")
     lines += [f"Cload_y y 0 {DELAY_LOAD_FF:g}f", f"Cload_y_n y_n 0 {DELAY_LOAD_FF:g}f"]
 
-    if delay:
-        # the second cycle evaluates DELAY_STATE
-        lines += ["",
-                  f".meas tran pc_rise when v(pc)={half:g} rise=2",
-                  f".meas tran out_rise when v({output})={half:g} rise=1 td={period:.6e}",
-                  f".meas tran out_low when v({output})={0.1 * supply:g} rise=1 td={period:.6e}",
-                  f".meas tran out_high when v({output})={0.9 * supply:g} rise=1 td={period:.6e}",
-                  f".meas tran pc_fall when v(pc)={half:g} fall=2",
-                  f".meas tran out_fall when v({output})={half:g} fall=1 td={period + edge + hold:.6e}",
-                  ".meas tran enable_delay param='out_rise-pc_rise'",
-                  ".meas tran rise_transition param='out_high-out_low'",
-                  ".meas tran disable_delay param='out_fall-pc_fall'"]
+    # the second cycle evaluates DELAY_STATE
+    lines += ["",
+              f".meas tran pc_rise when v(pc)={half:g} rise=2",
+              f".meas tran out_rise when v({output})={half:g} rise=1 td={period:.6e}",
+              f".meas tran out_low when v({output})={0.1 * supply:g} rise=1 td={period:.6e}",
+              f".meas tran out_high when v({output})={0.9 * supply:g} rise=1 td={period:.6e}",
+              f".meas tran pc_fall when v(pc)={half:g} fall=2",
+              f".meas tran out_fall when v({output})={half:g} fall=1 td={period + edge + hold:.6e}",
+              ".meas tran enable_delay param='out_rise-pc_rise'",
+              ".meas tran rise_transition param='out_high-out_low'",
+              ".meas tran disable_delay param='out_fall-pc_fall'"]
 
-    lines += ["", ".control", "set num_threads=1"]
-    if delay:
-        step = edge / DELAY_STEPS_PER_EDGE
-        lines += ["", "* two cycles, the first with the state before",
-                  'echo "crosscheck: delay"',
-                  f"tran {step:.4e} {2 * period:.6e} 0 {step:.4e}"]
-
-    # A DC sweep starts each point from the one before, which keeps a PFAL latch on the side that its tree
-    # sets; separate operating points can settle on the other side. A DC analysis after a transient takes
-    # the B-source at the last time point, so its edges are switched off first.
-    vectors = " ".join(sweep_vectors(netlist))
-    if sweep:
-        lines += ["", "alter vedges dc=0", f"save {vectors}", "set wr_singlescale", "set wr_vecnames"]
-    for state in LEGAL_STATES if sweep else ():
-        lines.append(f"* PC swept with A={state[0]} B={state[1]}")
-        lines += [f"alter v{pin.lower()} dc={level * supply:g}" for pin, level in levels(state).items()]
-        lines += [f"dc vpc_dc 0 {supply:g} {supply / SWEEP_STEPS:.6g}",
-                  f"wrdata {sweep_file(state)} {vectors}"]
-    lines += [".endc", "", ".end", ""]
+    step = edge / DELAY_STEPS_PER_EDGE
+    lines += ["", ".control", "set num_threads=1",
+              "", "* two cycles, the first with the state before",
+              'echo "crosscheck: delay"',
+              f"tran {step:.4e} {2 * period:.6e} 0 {step:.4e}",
+              ".endc", "", ".end", ""]
     return "\n".join(lines)
 
 
-@dataclass
-class SweepPoint:
-    pc: float
-    voltages: dict
-    capacitances: dict
-
-
-@dataclass
-class SliceRun:
-    """Sweep points by state, from PC at 0 V to the supply, and the delays in ns (None without the tran)."""
-    sweeps: dict
-    delays: dict | None = None
-
-
 DELAY_MEASURES = {"enable": "enable_delay", "transition": "rise_transition", "disable": "disable_delay"}
-
-
-def parse_sweep(text, netlist, state, supply):
-    """The points of one sweep file that wrdata wrote with a header of vector names and one scale."""
-    lines = [line.split() for line in text.splitlines() if line.strip()]
-    names = [name.lower() for name in sweep_vectors(netlist)]
-    where = f"the sweep of PC at A={state[0]} B={state[1]}"
-    if not lines or [name.lower() for name in lines[0][1:]] != names:
-        raise CrosscheckError(f"{where} does not name the vectors it should")
-    rows = []
-    for words in lines[1:]:
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError:
-            raise CrosscheckError(f"{where} has a garbled line: {' '.join(words)!r}") from None
-        if len(rows[-1]) != len(names) + 1:
-            raise CrosscheckError(f"{where} has a line of {len(rows[-1])} values, not {len(names) + 1}")
-    wanted = [supply * k / SWEEP_STEPS for k in range(SWEEP_STEPS + 1)]
-    if len(rows) != len(wanted) or any(abs(row[0] - bias) > 1e-6 for row, bias in zip(rows, wanted)):
-        raise CrosscheckError(f"{where} has {len(rows)} points, not {len(wanted)} from 0 V to {supply:g} V")
-
-    nodes = slice_nodes(netlist)
-    points = []
-    for row in rows:
-        voltages = dict(zip(nodes, row[1:]))
-        if abs(voltages["PC"] - row[0]) > 1e-6:
-            raise CrosscheckError(f"{where}: PC is at {voltages['PC']:g} V where the sweep sets {row[0]:g} V")
-        values = iter(row[1 + len(nodes):])
-        capacitances = {device.name: {name: next(values) for name in DEVICE_CAPACITANCES}
-                        for device in netlist.devices}
-        points.append(SweepPoint(row[0], voltages, capacitances))
-    return points
 
 
 def parse_delays(log):
@@ -969,130 +875,10 @@ def parse_delays(log):
     return delays
 
 
-def run_slice(netlist_path, cell, corner, folder, delay, sweep=True):
-    supply = CORNERS[corner][1]
-    netlist, folder, log = run_deck(netlist_path, cell, folder, SLICE_DECK,
-                                    lambda netlist, name: slice_deck(netlist, cell, corner, name, delay, sweep))
-    sweeps = {}
-    for state in LEGAL_STATES if sweep else ():
-        path = folder / sweep_file(state)
-        if not path.is_file():
-            raise CrosscheckError(f"ngspice wrote no {path}")
-        sweeps[state] = parse_sweep(path.read_text(), netlist, state, supply)
-    return netlist, SliceRun(sweeps, parse_delays(log) if delay else None)
-
-
-def fixture_wells(fixture):
-    """The well junctions of a fixture as jouleslice.wells describes them, each behind a resistor from PC."""
-    elements = fixture_elements(fixture)
-    resistors = {}
-    for name, nodes, rest in elements:
-        if name[0].lower() == "r":
-            lowered = [node.lower() for node in nodes]
-            if "pc" in lowered:
-                resistors[nodes[1 - lowered.index("pc")]] = spice_number(rest[0])
-
-    found = []
-    for name, nodes, rest in elements:
-        if name[0].lower() == "r":
-            continue
-        if name[0].lower() != "x":
-            raise CrosscheckError(f"a fixture element that the PC load does not count: {name}")
-        kind = rest[0].lower()
-        sizes = {}
-        for word in rest[1:]:
-            key, _, value = word.partition("=")
-            sizes[key.lower()] = spice_number(value)
-        wanted = {"ddnwpsub": (2, ("ab", "pb")), "isolbox": (3, ("aw", "pw", "ab", "pb"))}
-        if kind not in wanted:
-            raise CrosscheckError(f"a fixture instance that is no well junction: {name} of {rest[0]}")
-        count, keys = wanted[kind]
-        if len(nodes) != count or any(key not in sizes for key in keys):
-            raise CrosscheckError(f"the fixture instance {name} has not the nodes and sizes of {kind} "
-                                  f"({', '.join(keys)})")
-        well = nodes[count - 2]
-        if well not in resistors:
-            raise CrosscheckError(f"the well {well} of {name} hangs on no resistor from PC")
-        found.append(wells.Well(name, sizes["ab"] * 1e12, sizes["pb"] * 1e6, 0, resistors[well],
-                                iso_area_um2=sizes.get("aw", 0.0) * 1e12, iso_perimeter_um=sizes.get("pw", 0.0) * 1e6))
-    return found
-
-
-def well_charge(found, supply):
-    """Charge that the wells take while PC rises from 0 V to the supply, VBN and VSS at 0 V (C)."""
-    step = supply / WELL_STEPS
-    try:
-        values = [wells.pc_load_farads(found, step * k) for k in range(WELL_STEPS + 1)]
-    except wells.WellError as error:
-        raise CrosscheckError(f"no well capacitance: {error}") from None
-    return step * (sum(values) - (values[0] + values[-1]) / 2)
-
-
-@dataclass
-class PcLoad:
-    """Charge over swing of PC in one state, by part, in fF."""
-    wells_ff: float
-    pc_wiring_ff: float
-    slice_wiring_ff: float
-    devices_ff: float
-    moving: tuple
-
-    @property
-    def total_ff(self):
-        return self.wells_ff + self.pc_wiring_ff + self.slice_wiring_ff + self.devices_ff
-
-
-def moving_nodes(netlist, points, supply):
-    """PC and the nodes of the slice that rise with it by more than RISE_SHARE of the supply."""
-    first, last = points[0].voltages, points[-1].voltages
-    candidates = set(slice_nodes(netlist)) - set(SOURCE_PINS) - {"PC"}
-    return {"PC"} | {node for node in candidates if last[node] - first[node] > RISE_SHARE * supply}
-
-
-def wiring_charge(netlist, points, moving):
-    """Charge through the capacitors from the moving nodes to the others, from PC and from the rest (C)."""
-    first, last = points[0].voltages, points[-1].voltages
-    from_pc, from_slice = 0.0, 0.0
-    for a, b, value in netlist.capacitors:
-        for here, there in ((a, b), (b, a)):
-            if here in moving and there not in moving:
-                charge = value * ((last[here] - first[here]) - (last[there] - first[there]))
-                if here == "PC":
-                    from_pc += charge
-                else:
-                    from_slice += charge
-    return from_pc, from_slice
-
-
-def device_charge(netlist, points, moving):
-    """Charge into the device terminals on moving nodes along the sweep, from the op capacitances (C).
-
-    Each step takes the mean of the capacitances at its ends (trapezoids).
-    """
-    total = 0.0
-    for before, after in zip(points, points[1:]):
-        for device in netlist.devices:
-            terminals = device.terminals()
-            change = {x: after.voltages[terminals[x]] - before.voltages[terminals[x]] for x in "dgsb"}
-            low = external_capacitances(device, before.capacitances[device.name], before.voltages)
-            high = external_capacitances(device, after.capacitances[device.name], after.voltages)
-            value = {name: (low[name] + high[name]) / 2 for name in DEVICE_CAPACITANCES}
-            for x in "dgsb":
-                if terminals[x] in moving:
-                    total += value[f"c{x}{x}"] * change[x] - sum(value[f"c{x}{y}"] * change[y]
-                                                                 for y in "dgsb" if y != x)
-            for a, b, name in EXTRINSIC:
-                step = value[name] * (change[a] - change[b])
-                total += step * (terminals[a] in moving) - step * (terminals[b] in moving)
-    return total
-
-
-def pc_load(netlist, points, wells_c, supply):
-    moving = moving_nodes(netlist, points, supply)
-    from_pc, from_slice = wiring_charge(netlist, points, moving)
-    devices = device_charge(netlist, points, moving)
-    return PcLoad(wells_c / supply * 1e15, from_pc / supply * 1e15, from_slice / supply * 1e15,
-                  devices / supply * 1e15, tuple(sorted(moving)))
+def run_delays(netlist_path, cell, corner, folder):
+    _, _, log = run_deck(netlist_path, cell, folder, DELAY_DECK,
+                         lambda netlist, name: delay_deck(netlist, cell, corner, name))
+    return parse_delays(log)
 
 
 def read_delays(path, cell, corner):
@@ -1110,90 +896,6 @@ def read_delays(path, cell, corner):
     return figures
 
 
-def read_pc_capacitance(path, cell, corner, pin="PC"):
-    """Least, greatest and mean characterised input capacitance of a pin over the states, in fF."""
-    file = DataFile(path, cell, corner)
-    capacitances = file.item(file.data, "input_capacitance_ff", dict, "input_capacitance_ff")
-    figures = file.item(capacitances, pin, dict, f"input_capacitance_ff of {pin}")
-    found = {}
-    for key in ("min", "max", "mean"):
-        if key not in figures:
-            raise CrosscheckError(f"{path}: no {key} of the input_capacitance_ff of {pin}")
-        found[key] = file.number(figures[key], f"the {key} of the input_capacitance_ff of {pin}")
-    if not 0 < found["min"] <= found["mean"] <= found["max"]:
-        raise CrosscheckError(f"{path}: the input_capacitance_ff of {pin} is not 0 < min <= mean <= max: {figures}")
-    return found
-
-
-def pin_ramps():
-    """The data pins and the states in which each is swept: those that end with it high, as it is ramped in the
-    characterisation."""
-    return [(pin, state) for pin in cell_table.entry(CELL).rails for state in LEGAL_STATES if levels(state)[pin] == 1]
-
-
-def pin_deck(netlist, cell, corner, netlist_name, fixture=""):
-    """Small-signal capacitance of each data pin with PC low, its DC level swept from 0 V to the supply."""
-    supply = CORNERS[corner][1]
-    driven = [port for port in netlist.ports if port not in ("Y", "Y_N", "VSS")]
-    lines = header("data-pin capacitance cross-check", cell, corner, netlist_name, netlist.ports)
-    lines += [f"V{port.lower()} {port.lower()} 0 dc 0 ac 0" for port in driven]
-    if fixture.strip():
-        lines += ["", "* fixture of the sign-off configuration"] + [line.strip() for line in fixture.strip().splitlines()]
-    lines += ["", ".control", "set num_threads=1"]
-    for pin, state in pin_ramps():
-        source = f"v{pin.lower()}"
-        lines.append(f"* {pin} swept with A={state[0]} B={state[1]}")
-        lines += [f"alter v{other.lower()} dc={level * supply:g}" for other, level in levels(state).items()
-                  if other != pin]
-        lines.append(f"alter @{source}[acmag]=1")
-        lines += ac_sweep(source, supply, f"cin pin={pin} A={state[0]} B={state[1]}")
-        lines.append(f"alter @{source}[acmag]=0")
-    lines += [".endc", "", ".end", ""]
-    return "\n".join(lines)
-
-
-def parse_pins(log, supply):
-    """Charge over swing of each data pin, the mean over its states, in fF, from the 'cin' lines of a log."""
-    points = {}
-    for line in log.splitlines():
-        words = line.split()
-        if words[:2] != ["crosscheck:", "cin"]:
-            continue
-        fields = dict(word.partition("=")[::2] for word in words[2:])
-        try:
-            key = (fields["pin"], (int(fields["A"]), int(fields["B"])))
-            points.setdefault(key, []).append((float(fields["v"]), float(fields["c"])))
-        except (KeyError, ValueError):
-            raise CrosscheckError(f"a garbled capacitance line: {line.strip()!r}") from None
-    by_pin = {}
-    for pin, state in pin_ramps():
-        found = points.pop((pin, state), [])
-        if len(found) != AC_POINTS or not all(math.isfinite(c) for _, c in found):
-            raise CrosscheckError(f"{len(found)} capacitances of {pin} at A={state[0]} B={state[1]}, "
-                                  f"not {AC_POINTS} numbers")
-        by_pin.setdefault(pin, []).append(mean_capacitance(found, supply) * 1e15)
-    if points:
-        raise CrosscheckError(f"capacitances of a pin or state that no sweep asked for: {sorted(points)[0]}")
-    return {pin: sum(values) / len(values) for pin, values in by_pin.items()}
-
-
-def run_pins(netlist_path, cell, corner, folder, fixture=""):
-    """The data-pin capacitances of a cell from the small-signal runs, in fF."""
-    _, _, log = run_deck(netlist_path, cell, folder, PIN_DECK,
-                         lambda netlist, name: pin_deck(netlist, cell, corner, name, fixture))
-    return parse_pins(log, CORNERS[corner][1])
-
-
-def compare_pins(cell, simulated, characterised, tolerances=TOLERANCES):
-    """The characterised mean of each data pin against the second simulation's mean over the same states."""
-    rows = []
-    for pin, reference in simulated.items():
-        value, tolerance = characterised[pin]["mean"], tolerances["pin_capacitance"]
-        rows.append(Row(f"{cell} {pin} capacitance, mean of the states", "fF", f"{reference:.3f}", value,
-                        value / reference, tolerance, within(value, reference, tolerance)))
-    return rows
-
-
 DELAY_LABELS = {"enable": "enable delay", "transition": "rise transition", "disable": "disable delay"}
 
 
@@ -1205,14 +907,6 @@ def compare_delays(cell, simulated, characterised, tolerances=TOLERANCES):
         rows.append(Row(f"{cell} {label}, A={DELAY_STATE[0]} B={DELAY_STATE[1]}", "ns", f"{reference:.4f}",
                         value, value / reference, tolerance, within(value, reference, tolerance)))
     return rows
-
-
-def compare_pc(cell, loads, characterised, tolerances=TOLERANCES):
-    """The characterised mean against the mean of the hand figures over the legal states."""
-    reference = sum(load.total_ff for load in loads.values()) / len(loads)
-    value, tolerance = characterised["mean"], tolerances["pc_capacitance"]
-    return [Row(f"{cell} PC capacitance, mean of the states", "fF", f"{reference:.3f}", value, value / reference,
-                tolerance, within(value, reference, tolerance))]
 
 
 def table(rows, reference="Hand"):
@@ -1232,25 +926,6 @@ def delay_report(rows, corner):
     return "\n".join(lines + table(rows, "Second run"))
 
 
-def pc_report(rows, loads, characterised, corner):
-    _, supply, temperature = CORNERS[corner]
-    lines = [f"PC input capacitance at {corner} ({supply:.2f} V, {temperature} C), charge over the swing 0 to "
-             f"{supply:.2f} V with the outputs unloaded, hand calculation"]
-    header = ("Cell", "State", "Wells", "PC wiring", "Slice wiring", "Devices", "Total", "Nodes with PC")
-    cells = [header]
-    for cell, by_state in loads.items():
-        for state, load in sorted(by_state.items()):
-            cells.append((cell, f"A={state[0]} B={state[1]}", f"{load.wells_ff:.3f}", f"{load.pc_wiring_ff:.3f}",
-                          f"{load.slice_wiring_ff:.3f}", f"{load.devices_ff:.3f}", f"{load.total_ff:.3f}",
-                          " ".join(node for node in load.moving if node != "PC")))
-        figures = characterised[cell]
-        cells.append((cell, "characterised", "", "", "", "", f"{figures['mean']:.3f}",
-                      f"min {figures['min']:.3f}, max {figures['max']:.3f}"))
-    widths = [max(len(cell[column]) for cell in cells) for column in range(len(header))]
-    lines += ["  " + "  ".join(text.ljust(width) for text, width in zip(cell, widths)).rstrip() for cell in cells]
-    return "\n".join(lines + [""] + table(rows))
-
-
 def energy_check(arguments):
     """Rows and report of the energy and output capacitance of CELL."""
     characterised = read_characterised(arguments.char / arguments.corner / f"{CELL}.json", arguments.corner)
@@ -1265,53 +940,21 @@ def energy_check(arguments):
     return rows, report(rows, hand, arguments.corner)
 
 
-def slice_check(cell, arguments, pc=None):
-    """The PC loads by state and the characterised PC capacitance of a cell, or empty ones where pc is false,
-    and its delay rows if it is a cell of DELAY_CELLS. pc is true by default for a cell of PC_CELLS."""
+def delay_check(cell, arguments):
+    """The delay rows of a cell against the second simulation."""
     corner = arguments.corner
-    path = arguments.char / corner / f"{cell}.json"
-    pc = cell in PC_CELLS if pc is None else pc
-    characterised = read_pc_capacitance(path, cell, corner) if pc else {}
-    delay = cell in DELAY_CELLS
-    characterised_delays = read_delays(path, cell, corner) if delay else None
+    characterised = read_delays(arguments.char / corner / f"{cell}.json", cell, corner)
     netlist_path = arguments.extracted / f"{cell}.spice"
     if not netlist_path.is_file():
         raise CrosscheckError(f"no extracted netlist {netlist_path}")
-    found = fixture_wells(read_fixture(arguments.config, cell))
-    supply = CORNERS[corner][1]
-    wells_c = well_charge(found, supply) if found else 0.0
-    netlist, run = run_slice(netlist_path, cell, corner, arguments.out / corner / cell, delay, sweep=pc)
-    loads = {state: pc_load(netlist, points, wells_c, supply) for state, points in run.sweeps.items()} if pc else {}
-    delay_rows = compare_delays(cell, run.delays, characterised_delays) if delay else []
-    return loads, characterised, delay_rows
-
-
-def pin_check(cell, arguments):
-    """The rows of the data-pin capacitances of a cell against the second simulation."""
-    corner = arguments.corner
-    path = arguments.char / corner / f"{cell}.json"
-    pins = cell_table.entry(cell).rails
-    characterised = {pin: read_pc_capacitance(path, cell, corner, pin) for pin in pins}
-    netlist_path = arguments.extracted / f"{cell}.spice"
-    if not netlist_path.is_file():
-        raise CrosscheckError(f"no extracted netlist {netlist_path}")
-    simulated = run_pins(netlist_path, cell, corner, arguments.out / corner / f"{cell}_pins",
-                         read_fixture(arguments.config, cell))
-    return compare_pins(cell, simulated, characterised)
-
-
-def pin_report(rows, corner):
-    _, supply, temperature = CORNERS[corner]
-    lines = [f"data-pin capacitance at {corner} ({supply:.2f} V, {temperature} C) with PC low, charge over the swing "
-             f"0 to {supply:.2f} V, from small-signal runs at {AC_POINTS} levels", ""]
-    return "\n".join(lines + table(rows, "Second run"))
+    simulated = run_delays(netlist_path, cell, corner, arguments.out / corner / cell)
+    return compare_delays(cell, simulated, characterised)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m jouleslice.crosscheck",
                                      description=f"Cross-check the characterised energy and output capacitance "
-                                                 f"of {CELL}, the delays of {' and '.join(DELAY_CELLS)} and the "
-                                                 f"input capacitances of {' and '.join(PC_CELLS)}.")
+                                                 f"of {CELL} and the delays of {' and '.join(DELAY_CELLS)}.")
     parser.add_argument("--corner", choices=sorted(CORNERS), default="tt")
     parser.add_argument("--char", type=Path, default=Path("build/char"),
                         help="folder of the characterisation data files, CORNER/CELL.json")
@@ -1329,32 +972,15 @@ def main(argv=None):
     except (CrosscheckError, spice.SpiceError) as error:
         errors.append(str(error))
 
-    loads, characterised, delay_rows = {}, {}, []
-    for cell in dict.fromkeys(PC_CELLS + DELAY_CELLS):
+    delay_rows = []
+    for cell in DELAY_CELLS:
         try:
-            pc_loads, pc_capacitance, found = slice_check(cell, arguments)
-            if pc_loads:
-                loads[cell], characterised[cell] = pc_loads, pc_capacitance
-            delay_rows += found
+            delay_rows += delay_check(cell, arguments)
         except (CrosscheckError, spice.SpiceError) as error:
             errors.append(f"{cell}: {error}")
     if delay_rows:
         rows += delay_rows
         reports.append(delay_report(delay_rows, arguments.corner))
-    if loads:
-        pc_rows = [item for cell in loads for item in compare_pc(cell, loads[cell], characterised[cell])]
-        rows += pc_rows
-        reports.append(pc_report(pc_rows, loads, characterised, arguments.corner))
-
-    pin_rows = []
-    for cell in PC_CELLS:
-        try:
-            pin_rows += pin_check(cell, arguments)
-        except (CrosscheckError, spice.SpiceError) as error:
-            errors.append(f"{cell}: {error}")
-    if pin_rows:
-        rows += pin_rows
-        reports.append(pin_report(pin_rows, arguments.corner))
 
     print("\n\n".join(reports))
     for error in errors:

@@ -18,13 +18,12 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from jouleslice import cells as cell_table
-from jouleslice.pipe import FREQUENCIES
+from jouleslice import constraints
 from jouleslice.spice import CORNERS
 
 COMMAND = "python3 -m jouleslice.liberty"
 TRANSITIONS_NS = cell_table.characterisation().transitions_ns
 LOADS_FF = cell_table.characterisation().loads_ff
-EDGE_SHARE = cell_table.characterisation().edge_share
 GRID_TOLERANCE = 1e-9
 DELAY_TEMPLATE = "pc_load"
 ENERGY_TEMPLATE = "pc_energy"
@@ -60,15 +59,8 @@ def figure(value):
     return "0" if text == "-0" else text
 
 
-def pc_transition_ns(frequency):
-    """The 10% to 90% transition of a sinusoidal power-clock, whose edge lasts half a period."""
-    return EDGE_SHARE * 0.5e9 / frequency
-
-
-# The constraint tables run from end to end of the characterisation grid through the PC transition of each
-# operating frequency, each point as the library writes it.
-CONSTRAINT_TRANSITIONS_NS = tuple(float(figure(value)) for value in (
-    TRANSITIONS_NS[0], *sorted(pc_transition_ns(frequency) for _, frequency in FREQUENCIES), TRANSITIONS_NS[-1]))
+# the constraint index of the setup and hold search, each point as the library writes it
+CONSTRAINT_TRANSITIONS_NS = tuple(float(figure(value)) for value in constraints.TRANSITIONS_NS)
 
 
 def function(cell, output):

@@ -552,8 +552,9 @@ PIPE_TOLERANCES = {"errors": Tolerance(0), "true_rail_pct": Tolerance(2.0), "fal
                    "pc_load_ff": Tolerance(0.10, True)}
 KIT_TOLERANCES = {"energy_fj": Tolerance(0.10, True), "glitch_fj": Tolerance(0.20, True),
                   "delay_ps": Tolerance(0.10, True)}
-# The characteriser loads the slice with a capacitor, the pipe with the next slice. For js_ecrl_xor2 the two
-# agree within 2%; a PFAL slice draws less behind a live slice, which returns charge to it (doc/benches.rst).
+# The characteriser loads the slice with a capacitor and the pipe with the next slice, and its hold and wait
+# are longer. js_ecrl_xor2 reads 6% higher there; a PFAL slice draws much less behind a live slice, which
+# returns charge to it, so it is not the slice compared.
 LIBERTY_TOLERANCE = Tolerance(0.10, True)
 
 

@@ -7,9 +7,8 @@ from pathlib import Path
 
 from jouleslice import cells as cell_table
 from jouleslice import verilog
-from jouleslice.liberty import (DISABLE, ENABLE, HOLD, SETUP, LibertyError, figure, library_name, pc_transition_ns,
-                                 read_library)
-from jouleslice.pipe import FREQUENCIES
+from jouleslice.liberty import DISABLE, ENABLE, HOLD, SETUP, LibertyError, figure, library_name, read_library
+from jouleslice.pipe import FREQUENCIES, transition_ns
 from jouleslice.verilog import EDGES, Arc, SetupHold
 
 COMMAND = "python3 -m jouleslice.specify"
@@ -27,7 +26,7 @@ LOAD_FF = 5.0
 
 # The setup and hold limits are those of the same power-clock, whose transition is a point of the constraint
 # index.
-CONSTRAINT_TRANSITION_NS = float(figure(pc_transition_ns(dict(FREQUENCIES)["100m"])))
+CONSTRAINT_TRANSITION_NS = float(figure(transition_ns(dict(FREQUENCIES)["100m"])))
 LIMIT_TABLES = {SETUP: "rise_constraint", HOLD: "fall_constraint"}
 
 

@@ -5,16 +5,14 @@ from pathlib import Path
 
 import pytest
 
-from jouleslice import crosscheck, wells
-from jouleslice.crosscheck import (AC_POINTS, DC_STEPS, DELAY_CELLS, DEVICE_CAPACITANCES, LEGAL_STATES, RISE_SHARE,
-                                   PC_CELLS, SLICE_CELLS, SWEEP_STEPS, TOLERANCES, CrosscheckError, DcTable, Hand, PcLoad,
-                                   SweepPoint, compare, compare_delays, compare_pc, cycle_energy, delay_report,
-                                   delay_times, device_charge, equation_one, external_capacitances, fixture_copy,
-                                   fixture_wells, hand_calculation, mean_capacitance, moving_nodes, net_capacitance,
-                                   output_net, parse_delays, parse_pins, pin_check, pin_deck, pin_ramps, compare_pins, parse_log, parse_netlist, parse_sweep, pc_report,
-                                   raised_cosine_loss, read_characterised, read_delays, read_fixture,
-                                   read_pc_capacitance, run_simulation, slice_check, slice_deck, slope, spice_number,
-                                   stored_energy, sweep_vectors, well_charge, well_resistance, wiring_charge)
+from jouleslice import crosscheck
+from jouleslice.crosscheck import (AC_POINTS, DC_STEPS, DELAY_CELLS, DEVICE_CAPACITANCES, LEGAL_STATES, TOLERANCES,
+                                   CrosscheckError, DcTable, Hand, compare, compare_delays, cycle_energy, delay_check,
+                                   delay_deck, delay_report, delay_times, equation_one, external_capacitances,
+                                   fixture_copy, hand_calculation, mean_capacitance, net_capacitance, output_net,
+                                   parse_delays, parse_log, parse_netlist, raised_cosine_loss, read_characterised,
+                                   read_delays, read_fixture, run_simulation, slope, spice_number, stored_energy,
+                                   well_resistance)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "crosscheck"
@@ -187,6 +185,27 @@ def test_nodes_that_follow_the_output(n1, follows):
     netlist = parse_netlist(NETLIST)
     voltages = {"Y": 0.6, "n1": n1, "PC": 0.6, "Y_N": 0.0, "A": 1.2, "VSS": 0.0}
     assert output_net(netlist, voltages, 1.2) == ({"Y", "n1"} if follows else {"Y"})
+
+
+NMOS = parse_netlist(NETLIST).devices[1]
+PMOS = parse_netlist(NETLIST).devices[0]
+REPORTED = dict({name: 0.0 for name in DEVICE_CAPACITANCES}, cdd=1.0, css=3.0, cds=0.5, csd=0.7, cdg=0.2,
+                csg=0.4, cjd=5.0, cjs=6.0, cgdol=7.0, cgsol=8.0)
+
+
+@pytest.mark.parametrize("device, drain, source, swapped", [
+    (NMOS, 0.6, 0.5, False), (NMOS, 0.5, 0.6, True), (NMOS, 0.6, 0.6, False),
+    (PMOS, 0.5, 0.6, False), (PMOS, 0.6, 0.5, True), (PMOS, 0.6, 0.6, False),
+])
+def test_device_frame(device, drain, source, swapped):
+    # the PMOS has its bulk on its drain node, so the terminals are set last
+    voltages = {device.gate: 0.0, device.bulk: 0.0, device.drain: drain, device.source: source}
+    found = external_capacitances(device, REPORTED, voltages)
+    if swapped:
+        assert (found["cdd"], found["css"], found["cds"], found["csd"]) == (3.0, 1.0, 0.7, 0.5)
+        assert (found["cdg"], found["csg"], found["cjd"], found["cjs"], found["cgdol"]) == (0.4, 0.2, 6.0, 5.0, 8.0)
+    else:
+        assert found == REPORTED
 
 
 # the RC circuit and equation 1
@@ -505,31 +524,16 @@ def fake_energy(monkeypatch, hand=HAND):
     monkeypatch.setattr(crosscheck, "hand_calculation", lambda netlist, run, corner: hand)
 
 
-def fake_hand(monkeypatch, hand=HAND):
-    """The energy check on a made-up hand calculation, and slice checks that pass."""
+def fake_hand(monkeypatch, hand=HAND, enable=None):
+    """The energy check on a made-up hand calculation, and delay checks that pass, or whose characterised
+    enable delay of js_pfal_xor2 is the one given."""
     fake_energy(monkeypatch, hand)
-    fake_slices(monkeypatch)
 
-
-def fake_slices(monkeypatch, pc_mean=None, pin_mean=None):
-    """Slice and pin checks whose figures equal their references, or with a characterised mean PC or A
-    capacitance."""
     def check(cell, arguments):
-        rows = compare_delays(cell, DELAYS, DELAYS) if cell in DELAY_CELLS else []
-        if cell not in PC_CELLS:
-            return {}, {}, rows
-        loads = {state: PcLoad(7.7, 0.9, 1.9, 1.4, ("PC", "Y")) for state in LEGAL_STATES}
-        total = loads[(0, 0)].total_ff
-        characterised = {"min": total, "max": total, "mean": total if pc_mean is None else pc_mean}
-        return loads, characterised, rows
+        characterised = dict(DELAYS) if enable is None or cell != "js_pfal_xor2" else dict(DELAYS, enable=enable)
+        return compare_delays(cell, DELAYS, characterised)
 
-    def pins(cell, arguments):
-        simulated = {pin: 2.0 for pin in ("A", "A_N", "B", "B_N")}
-        characterised = {pin: {"mean": 2.0 if pin_mean is None or pin != "A" else pin_mean} for pin in simulated}
-        return compare_pins(cell, simulated, characterised)
-
-    monkeypatch.setattr(crosscheck, "slice_check", check)
-    monkeypatch.setattr(crosscheck, "pin_check", pins)
+    monkeypatch.setattr(crosscheck, "delay_check", check)
 
 
 def case_folders(tmp_path, change=None, text=None):
@@ -558,7 +562,7 @@ def test_command_fails_on_a_figure(tmp_path, monkeypatch, capsys):
     assert crosscheck.main(arguments) == 1
     error = capsys.readouterr().err
     assert "output capacitance of Y, PC low is 178071 fF" in error
-    assert "1 of 24 figures outside their tolerance" in error
+    assert "1 of 14 figures outside their tolerance" in error
 
 
 def test_command_without_a_data_file(tmp_path, monkeypatch, capsys):
@@ -591,46 +595,33 @@ def test_command_without_a_netlist(tmp_path, monkeypatch, capsys):
     assert "no extracted netlist" in capsys.readouterr().err
 
 
-def test_command_fails_on_the_pc_capacitance(tmp_path, monkeypatch, capsys):
-    fake_hand(monkeypatch, case_hand())
-    fake_slices(monkeypatch, pc_mean=9.3)
+def test_command_fails_on_a_delay(tmp_path, monkeypatch, capsys):
+    fake_hand(monkeypatch, case_hand(), enable=1.28)
     assert crosscheck.main(case_folders(tmp_path)) == 1
     error = capsys.readouterr().err
-    assert "js_pfal_xor2 PC capacitance, mean of the states is 9.3 fF against 11.900 fF" in error
-    assert "2 of 24 figures outside their tolerance" in error
-
-
-def test_command_fails_on_a_data_pin_capacitance(tmp_path, monkeypatch, capsys):
-    fake_hand(monkeypatch, case_hand())
-    fake_slices(monkeypatch, pin_mean=4.0)
-    assert crosscheck.main(case_folders(tmp_path)) == 1
-    error = capsys.readouterr().err
-    assert "js_pfal_xor2 A capacitance, mean of the states is 4 fF against 2.000 fF" in error
-    assert "2 of 24 figures outside their tolerance" in error
+    assert "js_pfal_xor2 enable delay, A=1 B=0 is 1.28 ns against 0.6400 ns" in error
+    assert "1 of 14 figures outside their tolerance" in error
 
 
 def test_command_prints_every_check(tmp_path, monkeypatch, capsys):
     fake_hand(monkeypatch, case_hand())
     assert crosscheck.main(case_folders(tmp_path)) == 0
     said = capsys.readouterr().out
-    for cell in SLICE_CELLS:
-        assert (f"{cell} PC capacitance, mean of the states" in said) == (cell in PC_CELLS)
-    assert PC_CELLS == ("js_pfal_xor2", "js_pfal_xor2_iso")
-    for cell in PC_CELLS:
-        assert f"{cell} B_N capacitance, mean of the states" in said
+    assert "energy, cycle, 25 ns" in said and "output capacitance of Y, PC low" in said
+    assert DELAY_CELLS == ("js_ecrl_xor2", "js_pfal_xor2")
     for cell in DELAY_CELLS:
         assert f"{cell} enable delay, A=1 B=0" in said and f"{cell} disable delay, A=1 B=0" in said
+    assert "capacitance, mean of the states" not in said
 
 
-def test_command_without_the_slice_files(tmp_path, monkeypatch, capsys):
+def test_command_without_the_delay_files(tmp_path, monkeypatch, capsys):
     fake_energy(monkeypatch, case_hand())
     assert crosscheck.main(case_folders(tmp_path)) == 1
     error = capsys.readouterr().err
     # the energy case holds 10 ns and 25 ns only
     assert "js_ecrl_xor2: " in error and "transition_ns holds 2.5 ns 0 times" in error
-    # the PC and the data-pin checks of both PFAL slices
-    assert error.count("no characterisation data file") == 4
-    assert "5 checks could not run" in error
+    assert "js_pfal_xor2: no characterisation data file" in error
+    assert "2 checks could not run" in error
 
 
 # one ngspice run, on the written netlist
@@ -685,30 +676,18 @@ POINT_JSON = CASE_POINT / "tt" / "js_ecrl_xor2.json"
 
 
 def test_delay_deck():
-    text = slice_deck(parse_netlist(NETLIST), "js_ecrl_xor2", "tt", "js_ecrl_xor2.spice", delay=True)
+    text = delay_deck(parse_netlist(NETLIST), "js_ecrl_xor2", "tt", "js_ecrl_xor2.spice")
     edge, hold, _, period = delay_times("tt")
     assert edge == pytest.approx(2.5e-9 / 0.5903)
     assert ".options method=gear reltol=1e-5" in text
-    assert "Bpc pc_edge 0 v = v(edges) * vdd * (" in text and "Vpc_dc pc pc_edge dc 0" in text
+    assert "Bpc pc 0 v = vdd * (" in text
     # the inputs go from A=1 B=1 to A=1 B=0, and the output of A=1 B=0 is Y
-    assert "Vb b 0 dc 0 pwl(0 1.2 " in text and text.split("Vb b 0 dc 0 pwl(")[1].split(")")[0].endswith(" 0")
+    assert "Vb b 0 pwl(0 1.2 " in text and text.split("Vb b 0 pwl(")[1].split(")")[0].endswith(" 0")
     assert ".meas tran pc_rise when v(pc)=0.6 rise=2" in text
     assert f".meas tran out_rise when v(y)=0.6 rise=1 td={period:.6e}" in text
     assert f".meas tran out_fall when v(y)=0.6 fall=1 td={period + edge + hold:.6e}" in text
-    assert text.index("tran ") < text.index("alter vedges dc=0") < text.index("save ")
-    assert text.count("dc vpc_dc 0 1.2 0.05") == len(LEGAL_STATES)
-
-
-def test_deck_without_delays():
-    text = slice_deck(parse_netlist(NETLIST), "js_ecrl_xor2", "ss", "js_ecrl_xor2.spice", delay=False)
-    assert ".meas" not in text and "\ntran " not in text
-    assert text.count("dc vpc_dc 0 1.08 0.045") == len(LEGAL_STATES)
-
-
-def test_slice_deck_without_the_sweep():
-    text = slice_deck(parse_netlist(NETLIST), "js_ecrl_xor2", "tt", "js_ecrl_xor2.spice", delay=True, sweep=False)
-    assert "dc vpc_dc" not in text and "wrdata" not in text
-    assert "tran " in text
+    assert text.count("\ntran ") == 1 and f" {2 * period:.6e} 0 " in text
+    assert "\ndc " not in text and "\nac " not in text
 
 
 DELAY_LOG = """crosscheck: delay
@@ -789,8 +768,13 @@ def test_delays_off_by_a_factor_of_two_fail(factor):
     assert not any(item.passed for item in rows)
 
 
-# the figures of js_ecrl_xor2 and js_pfal_xor2 at tt, in both orders
-@pytest.mark.parametrize("enable, disable", [(0.6463, 0.2732), (0.2942, 0.1752), (0.2732, 0.6463)])
+# The second deck's figures of js_ecrl_xor2 at tt and ss and of the ten-device js_pfal_xor2 at tt, in both
+# orders. The clamped js_pfal_xor2 at tt (0.2026 and 0.1846 ns) lies within 10%, so a swap there is missed.
+@pytest.mark.parametrize("enable, disable", [
+    (0.6901, 0.3354), (1.0437, 0.7199), (0.3354, 0.6901), (0.6463, 0.2732), (0.2942, 0.1752), (0.2732, 0.6463),
+    pytest.param(0.2026, 0.1846, marks=pytest.mark.xfail(strict=True, reason="listed miss: the enable and "
+                                                          "disable delays of js_pfal_xor2 at tt are 10% apart")),
+])
 def test_swapped_delays_fail(enable, disable):
     simulated = dict(DELAYS, enable=enable, disable=disable)
     swapped = dict(simulated, enable=disable, disable=enable)
@@ -812,327 +796,24 @@ def test_delay_report():
     assert "Second run" in text and "js_pfal_xor2 rise transition, A=1 B=0" in text
 
 
-# the PC load from a hand calculation
-
-ISO_FIXTURE = """
-Rwell1_pc PC well1_n 1488.4
-Xwell1 well1_p well1_n VSS isolbox aw=23.9008p pw=20.62u ab=56.093p pb=31.56u
-Rwell1_vbn VBN well1_p 2126.6
-"""
+def delay_arguments(tmp_path, char=CASE_POINT, extracted=CASES):
+    return argparse.Namespace(corner="tt", char=char, extracted=extracted, config=CASE_CONFIG, out=tmp_path / "out")
 
 
-def test_wells_of_the_fixtures():
-    (plain,) = fixture_wells(read_fixture(CASE_CONFIG))
-    assert (plain.area_um2, plain.perimeter_um, plain.pc_ohm) == pytest.approx((2.7, 7.8, 2000))
-    assert not plain.isolated
-    (isolated,) = fixture_wells(ISO_FIXTURE)
-    assert (isolated.area_um2, isolated.perimeter_um, isolated.iso_area_um2, isolated.iso_perimeter_um) == \
-        pytest.approx((56.093, 31.56, 23.9008, 20.62))
-    assert isolated.isolated and fixture_wells("") == []
-
-
-@pytest.mark.parametrize("fixture, message", [
-    (FIXTURE.replace("ddnwpsub", "nokit_diode"), "no well junction: Xwell1 of nokit_diode"),
-    (FIXTURE.replace(" pb=7.76u", ""), "has not the nodes and sizes of ddnwpsub"),
-    (ISO_FIXTURE.replace("well1_p well1_n VSS", "well1_n VSS"), "has not the nodes and sizes of isolbox"),
-    (FIXTURE.replace("Rwell1_pc PC well1_n", "Rwell1_pc VSS well1_n"), "well1_n of Xwell1 hangs on no resistor"),
-    (FIXTURE.replace("ab=2.7232p", "ab=2..7p"), "not a number"),
-    (FIXTURE + "Cextra PC VSS 1f\n", "does not count: Cextra"),
-])
-def test_bad_wells(fixture, message):
-    with pytest.raises(CrosscheckError, match=message):
-        fixture_wells(fixture)
-
-
-def test_well_charge_lies_between_the_end_capacitances():
-    found = fixture_wells(FIXTURE)
-    mean = well_charge(found, 1.2) / 1.2
-    # the junctions are reverse-biased further as PC rises
-    assert wells.pc_load_farads(found, 1.2) < mean < wells.pc_load_farads(found, 0.0)
-    assert well_charge(found + found, 1.2) == pytest.approx(2 * well_charge(found, 1.2))
-
-
-def sweep_point(pc, y, n1, capacitances=None, supply=1.2):
-    voltages = {"A": supply, "A_N": 0.0, "B": 0.0, "B_N": supply, "Y": y, "Y_N": 0.0, "PC": pc, "VBN": 0.0,
-                "VSS": 0.0, "n1": n1}
-    zero = {name: 0.0 for name in DEVICE_CAPACITANCES}
-    return SweepPoint(pc, voltages, {"X4": dict(zero), "X5": dict(zero, **(capacitances or {}))})
-
-
-def ramp(n1_end, capacitances=None, steps=4, supply=1.2):
-    return [sweep_point(supply * k / steps, supply * k / steps, n1_end * k / steps, capacitances) for k in
-            range(steps + 1)]
-
-
-@pytest.mark.parametrize("share, moves", [(RISE_SHARE * 1.01, True), (RISE_SHARE * 0.99, False)])
-def test_nodes_that_rise_with_the_power_clock(share, moves):
-    moving = moving_nodes(parse_netlist(NETLIST), ramp(1.2 * share), 1.2)
-    assert moving == ({"PC", "Y", "n1"} if moves else {"PC", "Y"})
-
-
-def test_wiring_charge():
-    netlist = parse_netlist(NETLIST)
-    # PC-VSS from PC; Y-VSS and n1-VSS from the slice; PC-Y and Y-n1 move together
-    assert wiring_charge(netlist, ramp(0.6), {"PC", "Y", "n1"}) == pytest.approx((0.6e-15, 1.32e-15))
-    # with n1 held, Y-n1 takes its share from Y and n1-VSS nothing
-    assert wiring_charge(netlist, ramp(0.06), {"PC", "Y"}) == pytest.approx((0.6e-15, 1.2e-15 + 0.3e-15 * 1.14))
-
-
-def test_device_charge_of_the_extrinsic_parts():
-    netlist = parse_netlist(NETLIST)
-    # X5 (Y A n1 VSS): Y against the fixed gate, and n1 against the bulk
-    found = device_charge(netlist, ramp(0.6, {"cgdol": 1e-15, "cjs": 2e-15}), {"PC", "Y", "n1"})
-    assert found == pytest.approx(1e-15 * 1.2 + 2e-15 * 0.6)
-
-
-def test_device_charge_of_the_intrinsic_parts():
-    netlist = parse_netlist(NETLIST)
-    # with Y and n1 moving: dQd = cdd dVd - cds dVs, dQs = css dVs - csd dVd
-    values = {"cdd": 2e-15, "cds": 0.5e-15, "css": 3e-15, "csd": 0.25e-15, "cdg": 1e-15}
-    found = device_charge(netlist, ramp(0.6, values), {"PC", "Y", "n1"})
-    assert found == pytest.approx(2e-15 * 1.2 - 0.5e-15 * 0.6 + 3e-15 * 0.6 - 0.25e-15 * 1.2)
-
-
-def test_device_charge_in_the_netlist_frame():
-    """With n1 above Y the NMOS X5 is reported the other way round, so its cjd is the junction of n1."""
-    netlist = parse_netlist(NETLIST)
-    points = [sweep_point(0.3 * k, 0.1 * k, 0.3 * k, {"cjd": 2e-15, "cjs": 1e-15}) for k in range(5)]
-    # Y rises 0.4 V and n1 1.2 V; the 2 fF junction is on n1
-    assert device_charge(netlist, points, {"PC", "Y", "n1"}) == pytest.approx(2e-15 * 1.2 + 1e-15 * 0.4)
-
-
-NMOS = parse_netlist(NETLIST).devices[1]
-PMOS = parse_netlist(NETLIST).devices[0]
-REPORTED = dict({name: 0.0 for name in DEVICE_CAPACITANCES}, cdd=1.0, css=3.0, cds=0.5, csd=0.7, cdg=0.2,
-                csg=0.4, cjd=5.0, cjs=6.0, cgdol=7.0, cgsol=8.0)
-
-
-@pytest.mark.parametrize("device, drain, source, swapped", [
-    (NMOS, 0.6, 0.5, False), (NMOS, 0.5, 0.6, True), (NMOS, 0.6, 0.6, False),
-    (PMOS, 0.5, 0.6, False), (PMOS, 0.6, 0.5, True), (PMOS, 0.6, 0.6, False),
-])
-def test_device_frame(device, drain, source, swapped):
-    # the PMOS has its bulk on its drain node, so the terminals are set last
-    voltages = {device.gate: 0.0, device.bulk: 0.0, device.drain: drain, device.source: source}
-    found = external_capacitances(device, REPORTED, voltages)
-    if swapped:
-        assert (found["cdd"], found["css"], found["cds"], found["csd"]) == (3.0, 1.0, 0.7, 0.5)
-        assert (found["cdg"], found["csg"], found["cjd"], found["cjs"], found["cgdol"]) == (0.4, 0.2, 6.0, 5.0, 8.0)
-    else:
-        assert found == REPORTED
-
-
-def sweep_text(netlist, state, supply=1.2, steps=SWEEP_STEPS):
-    names = sweep_vectors(netlist)
-    lines = [" v-sweep " + " ".join(names)]
-    inputs = crosscheck.levels(state)
-    for k in range(steps + 1):
-        bias = supply * k / steps
-        levels = {**{pin: inputs[pin] * supply for pin in inputs}, "Y": bias, "Y_N": 0.0, "PC": bias, "VBN": 0.0,
-                  "VSS": 0.0, "n1": bias / 2}
-        values = [levels[node] for node in crosscheck.slice_nodes(netlist)]
-        values += [1e-18] * (len(names) - len(values))
-        lines.append(" " + " ".join(f"{value:.8e}" for value in [bias] + values))
-    return "\n".join(lines) + "\n"
-
-
-def test_sweep_file():
-    netlist = parse_netlist(NETLIST)
-    points = parse_sweep(sweep_text(netlist, (1, 0)), netlist, (1, 0), 1.2)
-    assert len(points) == SWEEP_STEPS + 1
-    assert points[-1].voltages["n1"] == pytest.approx(0.6) and points[-1].voltages["A"] == 1.2
-    assert points[3].capacitances["X4"]["cgsol"] == 1e-18
-
-
-@pytest.mark.parametrize("change, message", [
-    (lambda text: text.replace("v(x1.n1)", "v(x1.n2)"), "does not name the vectors"),
-    (lambda text: "", "does not name the vectors"),
-    (lambda text: text.replace(" 5.00000000e-02 ", " 5.0000000Oe-02 ", 1), "garbled line"),
-    (lambda text: "\n".join(text.splitlines()[:-1]), f"{SWEEP_STEPS} points, not {SWEEP_STEPS + 1}"),
-    (lambda text: text.rstrip("\n").rsplit(" ", 1)[0] + "\n", "a line of .* values, not"),
-])
-def test_bad_sweep_file(change, message):
-    netlist = parse_netlist(NETLIST)
-    with pytest.raises(CrosscheckError, match=message):
-        parse_sweep(change(sweep_text(netlist, (1, 0))), netlist, (1, 0), 1.2)
-
-
-def test_sweep_whose_power_clock_is_not_the_swept_level():
-    netlist = parse_netlist(NETLIST)
-    lines = sweep_text(netlist, (1, 0)).splitlines()
-    place = crosscheck.slice_nodes(netlist).index("PC") + 1
-    words = lines[5].split()
-    words[place] = f"{float(words[place]) + 1.2:.8e}"
-    lines[5] = " ".join(words)
-    with pytest.raises(CrosscheckError, match="PC is at 1.4 V where the sweep sets 0.2 V"):
-        parse_sweep("\n".join(lines), netlist, (1, 0), 1.2)
-
-
-def test_pc_capacitance_of_the_data_file():
-    assert read_pc_capacitance(POINT_JSON, "js_ecrl_xor2", "tt") == {"min": 11.5117, "max": 11.8636,
-                                                                    "mean": 11.6868}
-
-
-@pytest.mark.parametrize("change, message", [
-    (lambda data: data["input_capacitance_ff"].pop("PC"), "no input_capacitance_ff of PC"),
-    (lambda data: data["input_capacitance_ff"]["PC"].pop("mean"), "no mean of the input_capacitance_ff of PC"),
-    (lambda data: set_in(data, ["input_capacitance_ff", "PC", "mean"], "11.7"), "mean .* is not a number"),
-    (lambda data: set_in(data, ["input_capacitance_ff", "PC", "min"], 11.7), "not 0 < min <= mean <= max"),
-    (lambda data: set_in(data, ["input_capacitance_ff", "PC", "min"], 0), "not 0 < min <= mean <= max"),
-    (lambda data: set_in(data, ["corner"], "ss"), "the corner is ss"),
-])
-def test_bad_pc_capacitance(tmp_path, change, message):
-    with pytest.raises(CrosscheckError, match=message):
-        read_pc_capacitance(point_file(tmp_path, change), "js_ecrl_xor2", "tt")
-
-
-def test_missing_pc_capacitance_file(tmp_path):
-    with pytest.raises(CrosscheckError, match="no characterisation data file"):
-        read_pc_capacitance(tmp_path / "js_pfal_xor2.json", "js_pfal_xor2", "tt")
-
-
-# hand figures of js_pfal_xor2 at tt, by state
-PFAL_LOADS = {(0, 0): PcLoad(7.642, 1.538, 2.346, 2.808, ()), (0, 1): PcLoad(7.642, 1.695, 2.079, 2.701, ()),
-              (1, 1): PcLoad(7.642, 1.543, 2.362, 2.808, ()), (1, 0): PcLoad(7.642, 1.690, 2.044, 2.701, ())}
-PFAL_MEAN = sum(load.total_ff for load in PFAL_LOADS.values()) / 4
-
-
-def pc_figures(mean):
-    return {"min": mean, "max": mean, "mean": mean}
-
-
-@pytest.mark.parametrize("past, passed", [(0.005, False), (-0.005, True)])
-@pytest.mark.parametrize("side", [1, -1])
-def test_pc_capacitance_just_past_its_tolerance(past, passed, side):
-    value = PFAL_MEAN * (1 + side * (TOLERANCES["pc_capacitance"] + past))
-    (found,) = compare_pc("js_pfal_xor2", PFAL_LOADS, pc_figures(value))
-    assert found.passed is passed
-
-
-def test_pc_capacitance_takes_the_mean_of_the_states():
-    reversed_loads = dict(reversed(list(PFAL_LOADS.items())))
-    for loads in (PFAL_LOADS, reversed_loads):
-        (found,) = compare_pc("js_pfal_xor2", loads, pc_figures(14.0909))
-        assert found.hand == "14.221" and found.passed
-
-
-@pytest.mark.parametrize("value", [2 * PFAL_MEAN, PFAL_MEAN / 2, PFAL_MEAN - 7.642,
-                                   # what signoff's arcs check measures with its 85 ps edge
-                                   8.6, 9.3])
-def test_pc_capacitance_far_off_fails(value):
-    (found,) = compare_pc("js_pfal_xor2", PFAL_LOADS, pc_figures(value))
-    assert not found.passed
-
-
-def test_pc_report():
-    rows = compare_pc("js_pfal_xor2", PFAL_LOADS, pc_figures(14.0909))
-    text = pc_report(rows, {"js_pfal_xor2": PFAL_LOADS}, {"js_pfal_xor2": pc_figures(14.0909)}, "tt")
-    assert "js_pfal_xor2  A=0 B=0        7.642  1.538      2.346         2.808    14.334" in text
-    assert "js_pfal_xor2  characterised" in text and "14.221  14.0909" in text
-
-
-def slice_arguments(tmp_path, char=CASE_POINT, extracted=CASES, config=CASE_CONFIG):
-    return argparse.Namespace(corner="tt", char=char, extracted=extracted, config=config, out=tmp_path / "out")
-
-
-def test_slice_check_without_a_netlist(tmp_path):
+def test_delay_check_without_a_netlist(tmp_path):
     with pytest.raises(CrosscheckError, match="no extracted netlist"):
-        slice_check("js_ecrl_xor2", slice_arguments(tmp_path, extracted=tmp_path))
+        delay_check("js_ecrl_xor2", delay_arguments(tmp_path, extracted=tmp_path))
 
 
-def test_slice_check_with_a_fixture_it_cannot_size(tmp_path):
-    path = config(tmp_path, '[library]\ncells = ["js_ecrl_xor2"]\nfixture = "Rw PC w 10\\nXw w VSS nokit_well"\n')
-    with pytest.raises(CrosscheckError, match="no well junction: Xw of nokit_well"):
-        slice_check("js_ecrl_xor2", slice_arguments(tmp_path, config=path))
+def test_delay_check_without_a_data_file(tmp_path):
+    with pytest.raises(CrosscheckError, match="no characterisation data file"):
+        delay_check("js_pfal_xor2", delay_arguments(tmp_path))
 
 
-# one ngspice run of the delay and sweep deck, on the written netlist
+# one ngspice run of the delay deck, on the written netlist
 
-@pytest.fixture(scope="module")
-def sliced(tmp_path_factory):
-    return slice_check("js_ecrl_xor2", slice_arguments(tmp_path_factory.mktemp("slice")), pc=True)
-
-
-def test_simulated_delays(sliced):
-    _, _, rows = sliced
+def test_simulated_delays(tmp_path):
+    rows = delay_check("js_ecrl_xor2", delay_arguments(tmp_path))
     assert [item.figure for item in rows if not item.passed] == []
     enable, transition, disable = (float(item.hand) for item in rows)
     assert 0 < disable < enable < transition < 2.5
-
-
-def test_simulated_pc_load(sliced):
-    loads, characterised, _ = sliced
-    assert {state: load.moving for state, load in loads.items()} == {
-        (0, 0): ("PC", "Y_N", "n1"), (0, 1): ("PC", "Y", "n2"), (1, 1): ("PC", "Y_N", "n2"), (1, 0): ("PC", "Y", "n1")}
-    for state, load in loads.items():
-        # the case fixture's junction; PC-VSS, and PC-Y where Y stays low
-        assert 7.0 < load.wells_ff < 8.5
-        assert load.pc_wiring_ff == pytest.approx(0.5 if crosscheck.true_output(state) == "Y" else 0.75, abs=1e-6)
-        assert 1.0 < load.slice_wiring_ff < 2.0 and 0.5 < load.devices_ff < 3.0
-    assert compare_pc("js_ecrl_xor2", loads, characterised)[0].passed
-
-
-# data-pin capacitance
-
-def pin_log(values=None, skip=None, extra=""):
-    """Log lines of the pin sweeps, each pin at a constant capacitance in fF."""
-    values = values or {"A": 1.0, "A_N": 1.5, "B": 0.5, "B_N": 0.75}
-    lines = []
-    for pin, state in pin_ramps():
-        for k in range(AC_POINTS):
-            if (pin, state, k) == skip:
-                continue
-            bias = 1.2 * k / (AC_POINTS - 1)
-            lines.append(f"crosscheck: cin pin={pin} A={state[0]} B={state[1]} v={bias:.6g} c={values[pin] * 1e-15:g}")
-    return "\n".join(lines) + extra
-
-
-def test_pins_are_swept_where_the_characteriser_ramps_them():
-    assert pin_ramps() == [("A", (1, 1)), ("A", (1, 0)), ("A_N", (0, 0)), ("A_N", (0, 1)),
-                           ("B", (0, 1)), ("B", (1, 1)), ("B_N", (0, 0)), ("B_N", (1, 0))]
-
-
-def test_pin_deck_drives_one_pin_at_a_time():
-    netlist = parse_netlist(CASE_NETLIST.read_text())
-    text = pin_deck(netlist, "js_ecrl_xor2", "tt", "js_ecrl_xor2.spice", FIXTURE)
-    assert text.count("alter @va[acmag]=1") == 2 and text.count("alter @va[acmag]=0") == 2
-    assert text.count('echo "crosscheck: cin pin=B_N') == 2 * AC_POINTS
-    assert "Vpc pc 0 dc 0 ac 0" in text and "Vy " not in text and "Rwell1_pc PC well1_n 1794.6" in text
-
-
-def test_pin_capacitances_from_a_log():
-    assert parse_pins(pin_log(), 1.2) == pytest.approx({"A": 1.0, "A_N": 1.5, "B": 0.5, "B_N": 0.75})
-
-
-@pytest.mark.parametrize("log, message", [
-    (pin_log(skip=("B", (1, 1), 3)), "12 capacitances of B at A=1 B=1, not 13 numbers"),
-    (pin_log(extra="\ncrosscheck: cin pin=A A=1 B=0 v=0.1 c=abc"), "a garbled capacitance line"),
-    (pin_log(extra="\ncrosscheck: cin pin=VBN A=1 B=0 v=0.1 c=1e-15"), "that no sweep asked for"),
-    ("", "0 capacitances of A at A=1 B=1"),
-])
-def test_bad_pin_log_fails(log, message):
-    with pytest.raises(CrosscheckError, match=message):
-        parse_pins(log, 1.2)
-
-
-@pytest.mark.parametrize("value, passed", [(2.19, True), (2.21, False), (1.81, True), (1.79, False), (4.0, False)])
-def test_pin_capacitance_tolerance(value, passed):
-    rows = compare_pins("js_pfal_xor2", {"A": 2.0}, {"A": {"mean": value}})
-    assert [row.passed for row in rows] == [passed]
-
-
-def test_swapped_pins_fail():
-    simulated = {"A": 1.0, "A_N": 1.5}
-    rows = compare_pins("js_pfal_xor2", simulated, {"A": {"mean": 1.5}, "A_N": {"mean": 1.0}})
-    assert [row.passed for row in rows] == [False, False]
-
-
-def test_simulated_pin_capacitances(tmp_path):
-    rows = pin_check("js_ecrl_xor2", slice_arguments(tmp_path))
-    assert [row.figure for row in rows if not row.passed] == []
-    assert [row.figure.split()[1] for row in rows] == ["A", "A_N", "B", "B_N"]
-
-
-def test_pin_check_without_a_data_file(tmp_path):
-    with pytest.raises(CrosscheckError, match="no characterisation data file"):
-        pin_check("js_pfal_xor2", slice_arguments(tmp_path))

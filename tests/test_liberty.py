@@ -231,8 +231,6 @@ def test_setup_and_hold(written):
 
 def test_constraint_index():
     assert CONSTRAINT_TRANSITIONS_NS == (0.3, 2.9515, 21.766, 25.0)
-    assert liberty.pc_transition_ns(100e6) == pytest.approx(2.9515)
-    assert liberty.pc_transition_ns(13.56e6) == pytest.approx(21.76622, abs=1e-5)
 
 
 def test_constraint_template_and_energy_note(written):

@@ -17,17 +17,25 @@ and ss (1.08 V, 125 C) into lib/.
 
 The pipe benches (doc/benches.rst) run each XOR2 slice in a four-phase chain on its extracted netlist at
 both corners, at -40, 27 and 125 C, at 13.56 and 100 MHz, and for the _iso slices at VBN -0.60, 0 and +0.30 V,
-beside four sg13g2_xor2_1 in the same chain. js_ecrl_xor2 meets every spec row at every point. The other three
-still fail at slow or cold points, and signoff/pending gives each row with its measured values. Energy per
-cycle at tt and 27 C, from the run named in doc/pipe_results.rst:
+beside four sg13g2_xor2_1 in the same chain. js_ecrl_xor2 and js_pfal_xor2 meet every spec row at every point,
+and the two _iso slices at every point but 125 C with VBN +0.30 V, where the kit's isolbox junction model
+stops ngspice (signoff/pending). Energy per cycle at tt and 27 C (VBN 0), from the run named in
+doc/pipe_results.rst:
 
 | Cell | 13.56 MHz (fJ) | 100 MHz (fJ) |
 |---|---|---|
 | js_ecrl_xor2 | 2.13 | 3.04 |
-| js_ecrl_xor2_iso | 2.28 | 5.77 |
-| js_pfal_xor2 | 1.07 | 1.92 |
-| js_pfal_xor2_iso | 1.55 | 5.18 |
+| js_ecrl_xor2_iso | 2.47 | 6.11 |
+| js_pfal_xor2 | 0.84 | 1.32 |
+| js_pfal_xor2_iso | 1.32 | 4.57 |
 | sg13g2_xor2_1 (aligned inputs, leakage included) | 5.74 | 5.82 |
+
+The Liberty describes each slice as the clocked, three-state cell it is: a flip-flop clocked by PC rising,
+whose outputs are driven only while PC is high (three_state "!PC"), with an enable arc from PC rising and a
+disable arc from PC falling for every legal state. Each input rail has a setup and a hold to PC rising at the
+ends of the PC transition index and at the transitions of a 13.56 MHz and a 100 MHz sinusoidal PC. The
+energy per PC cycle is characterised with the inputs timed as in the pipeline, arriving with the phase
+before and withdrawn during the slice's hold (doc/crosscheck.rst).
 
 The ECRL and PFAL INV and AND2 slices, the end and fill slices, the 8-stage demonstrator array and the study
 are planned and not built yet. signoff/pending lists each of them, every bench and fault that is not built,
@@ -64,9 +72,9 @@ list after each run.
 | netlists | xschem netlists of every schematic into build/netlist, with the ports of the cell table |
 | lef | LEF of every slice into build/lef (layout/lef.py) |
 | extract | `signoff extract` for every cell and for sg13g2_xor2_1, into build/extracted |
-| lib | characterisation of the extracted slices at tt and ss (jouleslice.characterise), its cross-checks (jouleslice.crosscheck), and Liberty into build/lib (jouleslice.liberty) |
+| lib | characterisation of the extracted slices at tt and ss (jouleslice.characterise), setup and hold of their input pairs (jouleslice.constraints), the cross-checks (jouleslice.crosscheck, jouleslice.constraints --check), and Liberty into build/lib (jouleslice.liberty) |
 | benches | writes the pipe and kit_xor2 decks into benches/ (jouleslice.pipe) |
-| views | copies the rebuilt LEF and Liberty to lef/ and lib/, and writes the Verilog models with the delays of the typical library (jouleslice.specify) |
+| views | copies the rebuilt LEF and Liberty to lef/ and lib/, and writes the Verilog models with the delays, setups and holds of the typical library (jouleslice.specify) |
 | signoff | every figure of pipe_ecrl_xor2 and kit_xor2 at one point against a second simulation (`python3 -m jouleslice.pipe check`), then `signoff run signoff/jouleslice.toml`, whole |
 | test | the unit tests, then the build and sign-off above |
 
