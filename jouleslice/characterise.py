@@ -188,17 +188,22 @@ def power_clock_lines(cycles, segments=WAVEFORM_SEGMENTS):
     return pwl_lines("Vpc", "pc", "0", points)
 
 
-def arc_netlist(cell, corner, fixture=""):
-    """The arc bench: the power-clock runs five cycles while the inputs step through the states."""
+def cycle_bench_lines(title, cell, corner, fixture, cycles, params="", segments=WAVEFORM_SEGMENTS):
+    """The head of a bench of power-clock cycles: the cell, VBN, a load on each output and PC."""
     edge, hold, wait, _ = cycle_times(TRANSITIONS_NS[0])
-    params = f"vbn={VBN_V} te={edge:.6e} th={hold:.6e} tw={wait:.6e} cl=0.5f per={{2*te+th+tw}}"
-    lines = bench_header("arcs and energy", cell, corner, params, fixture)
+    params = f"vbn={VBN_V} te={edge:.6e} th={hold:.6e} tw={wait:.6e} cl=0.5f per={{2*te+th+tw}} {params}".rstrip()
+    lines = bench_header(title, cell, corner, params, fixture)
     lines += ["Vvbn vbn 0 {vbn}",
               "Cy y 0 {cl}",
               "Cy_n y_n 0 {cl}",
               ""]
+    return lines + power_clock_lines(cycles, segments) + [""]
+
+
+def arc_netlist(cell, corner, fixture=""):
+    """The arc bench: the power-clock runs five cycles while the inputs step through the states."""
     states = sequence(cell)
-    lines += power_clock_lines(len(states)) + [""]
+    lines = cycle_bench_lines("arcs and energy", cell, corner, fixture, len(states))
 
     # inputs, changed in the middle of each wait
     for pin in entry(cell).rails:
@@ -241,16 +246,10 @@ def pipeline_netlist(cell, corner, fixture="", states=None, segments=WAVEFORM_SE
     It falls during the first edge of the hold, as the phase before recovers. arrive_X delays the rise of
     pair X and withdraw_X advances its fall; the warm-up cycle keeps both."""
     states = pipeline_sequence(cell) if states is None else states
-    edge, hold, wait, _ = cycle_times(TRANSITIONS_NS[0])
     described = entry(cell)
     shifts = " ".join(f"{shift_name(kind, rail)}=0" for rail in described.inputs for kind in ("arrive", "withdraw"))
-    params = f"vbn={VBN_V} te={edge:.6e} th={hold:.6e} tw={wait:.6e} cl=0.5f per={{2*te+th+tw}} {shifts}"
-    lines = bench_header("energy and constraints with pipeline inputs", cell, corner, params, fixture)
-    lines += ["Vvbn vbn 0 {vbn}",
-              "Cy y 0 {cl}",
-              "Cy_n y_n 0 {cl}",
-              ""]
-    lines += power_clock_lines(len(states), segments) + [""]
+    lines = cycle_bench_lines("energy and constraints with pipeline inputs", cell, corner, fixture, len(states),
+                              shifts, segments)
 
     # inputs, one pulse of the phase before for each true rail of a cycle
     for pin in described.rails:
@@ -269,6 +268,17 @@ def pipeline_netlist(cell, corner, fixture="", states=None, segments=WAVEFORM_SE
     return "\n".join(lines)
 
 
+def point_lines(transition, load, cycles):
+    """Control lines that set one grid point, run the transient over the cycles and form the PC power."""
+    edge, hold, wait, period = cycle_times(transition)
+    step = edge / STEPS_PER_EDGE
+    return [f"* T = {transition:g} ns, C = {load:g} fF",
+            f"alterparam te={edge:.6e}", f"alterparam th={hold:.6e}", f"alterparam tw={wait:.6e}",
+            f"alterparam cl={load * 1e-15:.6e}", "reset",
+            f"tran {step:.4e} {cycles * period:.6e} 0 {step:.4e}",
+            "let ppc = -v(pc) * i(vpc)"]
+
+
 def arc_control(cell, corner, transitions_ns, loads_ff):
     """Control lines that run every grid point of the arc bench and write one 'arc' line per state.
 
@@ -281,14 +291,8 @@ def arc_control(cell, corner, transitions_ns, loads_ff):
     lines = [f"source {ARC_BENCH}"]
     for i, transition in enumerate(transitions_ns):
         edge, hold, wait, period = cycle_times(transition)
-        step = edge / STEPS_PER_EDGE
-        stop = len(states) * period
         for j, load in enumerate(loads_ff):
-            lines += [f"* T = {transition:g} ns, C = {load:g} fF",
-                      f"alterparam te={edge:.6e}", f"alterparam th={hold:.6e}", f"alterparam tw={wait:.6e}",
-                      f"alterparam cl={load * 1e-15:.6e}", "reset",
-                      f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
-                      "let ppc = -v(pc) * i(vpc)"]
+            lines += point_lines(transition, load, len(states))
             for cycle, state in enumerate(states[1:], start=1):
                 start = cycle * period
                 fall = start + edge + hold
@@ -329,14 +333,8 @@ def energy_control(cell, corner, transitions_ns, loads_ff):
     lines = [f"source {PIPELINE_BENCH}"]
     for i, transition in enumerate(transitions_ns):
         edge, hold, wait, period = cycle_times(transition)
-        step = edge / STEPS_PER_EDGE
-        stop = len(states) * period
         for j, load in enumerate(loads_ff):
-            lines += [f"* T = {transition:g} ns, C = {load:g} fF",
-                      f"alterparam te={edge:.6e}", f"alterparam th={hold:.6e}", f"alterparam tw={wait:.6e}",
-                      f"alterparam cl={load * 1e-15:.6e}", "reset",
-                      f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
-                      "let ppc = -v(pc) * i(vpc)"]
+            lines += point_lines(transition, load, len(states))
             for first in range(1, len(states), 2):
                 state = states[first]
                 output = state.output.lower()
@@ -809,6 +807,22 @@ def pipeline_energy_point(cell, corner, transition_ns, load_ff, folder, extracte
     return sum(energies.values()) / len(energies)
 
 
+def run_jobs(task, jobs, workers, *arguments):
+    """task(cell, corner, *arguments) for each (cell, corner) of jobs on a pool of workers; the summaries of
+    the runs that ended and the messages of those that failed."""
+    summaries, failures = [], []
+    with ProcessPoolExecutor(max_workers=max(1, workers)) as pool:
+        futures = [pool.submit(task, cell, corner, *arguments) for cell, corner in jobs]
+        for (cell, corner), future in zip(jobs, futures):
+            try:
+                summaries.append(future.result())
+            except CharacteriseError as error:
+                failures.append(str(error))
+            except Exception as error:
+                failures.append(f"{cell} {corner}: {type(error).__name__}: {error}")
+    return summaries, failures
+
+
 def numbers(text):
     try:
         return [float(word) for word in text.split(",")]
@@ -846,19 +860,9 @@ def main(argv=None):
 
     jobs = [(cell, corner) for corner in dict.fromkeys(arguments.corner) for cell in dict.fromkeys(arguments.cells)]
     workers = min(arguments.workers, len(jobs))
-    summaries, failures = [], []
     start = time.monotonic()
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(characterise, cell, corner, arguments.out, arguments.transitions_ns,
-                               arguments.loads_ff, arguments.extracted, arguments.config)
-                   for cell, corner in jobs]
-        for (cell, corner), future in zip(jobs, futures):
-            try:
-                summaries.append(future.result())
-            except CharacteriseError as error:
-                failures.append(str(error))
-            except Exception as error:
-                failures.append(f"{cell} {corner}: {type(error).__name__}: {error}")
+    summaries, failures = run_jobs(characterise, jobs, workers, arguments.out, arguments.transitions_ns,
+                                   arguments.loads_ff, arguments.extracted, arguments.config)
 
     for summary in summaries:
         print(f"{summary.cell:<18} {summary.corner:<3} {summary.points:>3} points  wall {summary.wall_s:7.1f} s"

@@ -13,7 +13,6 @@ import math
 import os
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -398,18 +397,9 @@ def main(argv=None):
         return 1
 
     jobs = [(cell, corner) for corner in dict.fromkeys(arguments.corner) for cell in cells]
-    summaries, failures = [], []
     start = time.monotonic()
-    with ProcessPoolExecutor(max_workers=max(1, min(arguments.workers, len(jobs)))) as pool:
-        futures = [pool.submit(constrain, cell, corner, arguments.out, arguments.extracted, arguments.config)
-                   for cell, corner in jobs]
-        for (cell, corner), future in zip(jobs, futures):
-            try:
-                summaries.append(future.result())
-            except CharacteriseError as error:
-                failures.append(str(error))
-            except Exception as error:
-                failures.append(f"{cell} {corner}: {type(error).__name__}: {error}")
+    summaries, failures = bench.run_jobs(constrain, jobs, min(arguments.workers, len(jobs)), arguments.out,
+                                         arguments.extracted, arguments.config)
     for summary in summaries:
         print(f"{summary.cell:<18} {summary.corner:<3} {summary.points:>3} runs  wall {summary.wall_s:7.1f} s"
               f"  CPU {summary.cpu_s:7.1f} s")

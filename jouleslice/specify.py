@@ -55,20 +55,27 @@ def _rounded(value, table, where):
         raise SpecifyError(f"{where}: {error}") from None
 
 
+def _table(cell, pin, kind, name, when=None):
+    """The one table name of the one arc of kind between PC and a pin, in a state when one is given."""
+    found = [timing for timing in pin.timings if timing.related_pin == SOURCE and timing.timing_type == kind
+             and (when is None or timing.when == when)]
+    where = f"{cell}: {pin.name}"
+    condition = f" when {when}" if when else ""
+    if len(found) != 1:
+        raise SpecifyError(f"{where} has {len(found)} {kind} arcs {'from' if when else 'to'} {SOURCE}{condition}, "
+                           "not one")
+    if name not in found[0].tables:
+        raise SpecifyError(f"{where}: the {kind} arc{condition} has no {name} table")
+    return found[0].tables[name]
+
+
 def _delay(cell, pin, state, edge):
     kind, name = EDGE_ARCS[edge]
-    found = [timing for timing in pin.timings
-             if timing.related_pin == SOURCE and timing.timing_type == kind and timing.when == state.when()]
-    where = f"{cell}: {pin.name}"
-    if len(found) != 1:
-        raise SpecifyError(f"{where} has {len(found)} {kind} arcs from {SOURCE} when {state.when()}, not one")
-    if name not in found[0].tables:
-        raise SpecifyError(f"{where}: the {kind} arc when {state.when()} has no {name} table")
-    table = found[0].tables[name]
+    table = _table(cell, pin, kind, name, state.when())
     try:
         return table.at(TRANSITION_NS, LOAD_FF), table
     except LibertyError as error:
-        raise SpecifyError(f"{where}: {name} when {state.when()}: {error}") from None
+        raise SpecifyError(f"{cell}: {pin.name}: {name} when {state.when()}: {error}") from None
 
 
 def cell_arcs(library, cell):
@@ -102,13 +109,8 @@ def cell_arcs(library, cell):
 
 def _limit(cell, pin, kind):
     name = LIMIT_TABLES[kind]
-    found = [timing for timing in pin.timings if timing.related_pin == SOURCE and timing.timing_type == kind]
+    table = _table(cell, pin, kind, name)
     where = f"{cell}: {pin.name}"
-    if len(found) != 1:
-        raise SpecifyError(f"{where} has {len(found)} {kind} arcs to {SOURCE}, not one")
-    if name not in found[0].tables:
-        raise SpecifyError(f"{where}: the {kind} arc has no {name} table")
-    table = found[0].tables[name]
     try:
         value = table.at(CONSTRAINT_TRANSITION_NS)
     except LibertyError as error:
