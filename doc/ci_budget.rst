@@ -105,3 +105,45 @@ changes documents). On two cores CI ends in about 31 minutes, inside its 60. Sho
 the cut by count that eases no row is the kit_xor2 stretch rows to 27 C alone (four runs fewer, about two
 CPU-minutes) and then a limit of 8,000 time points (the stalled _iso points would stop about a fifth
 sooner). Neither is needed now.
+
+Pipeline-input energy and setup and hold
+----------------------------------------
+
+The characterisation now runs a second bench at every grid point (the pipeline bench, nine cycles where the
+arc bench has five), and jouleslice.constraints then searches the setup and hold of every input pair: 16
+searches for each logic cell and corner, in at most eight ngspice runs of up to 32 transients each. The
+clamp NMOS of the PFAL slices made the spec check shorter, because no PFAL bench now spends its time in a
+latch that resolves late. Two clean-clone runs of ``.ci/run`` with an empty HOME, each held to some of the
+cores of this 8-core machine with taskset, gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 15 15 15 15 15
+
+   * - Run
+     - Cores
+     - Wall (min)
+     - characterise (s)
+     - constraints (s)
+     - spec check (s)
+     - faults check (s)
+   * - commit fe23a01
+     - 2
+     - 33.7
+     - 387
+     - 484
+     - 714
+     - 162
+   * - commit 7c682c3
+     - 6
+     - 18.3
+     - 201
+     - 237
+     - 300
+     - 89
+
+The characterisation took 732 CPU-seconds and the constraint search 879 on two cores (762 and 942 on six),
+against 261 CPU-seconds for the arc bench alone before. Of the 33.7 minutes on two cores, 14.5 go to the
+characterisation and the search, and CI ends well inside its 60. The search is cut by count to the four PC
+transitions of its index, 16 pieces an edge and seven bisections. Should CI head past its limit, the cuts
+named above for the pipe benches still come first.
