@@ -1,5 +1,6 @@
 """Fixtures that several test files share."""
 
+import os
 import subprocess
 from pathlib import Path
 
@@ -25,3 +26,14 @@ def built_slices(tmp_path_factory):
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     return folder
+
+
+def fake_ngspice_on_path(folder, monkeypatch, script):
+    """A shell script as ngspice in folder/bin, put first on the PATH, with PDK_ROOT set for the run folders."""
+    bin_folder = Path(folder) / "bin"
+    bin_folder.mkdir()
+    path = bin_folder / "ngspice"
+    path.write_text(script)
+    path.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_folder}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setenv("PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import fake_ngspice_on_path
 from jouleslice import cells as cell_table
 from jouleslice import characterise
 from jouleslice.characterise import (LOADS_FF, TRANSITIONS_NS, CharacteriseError, cap_ramps, check_grid,
@@ -318,13 +319,7 @@ exit "${FAKE_NGSPICE_STATUS:-0}"
 @pytest.fixture
 def fake_ngspice(tmp_path, monkeypatch):
     """PATH with a shell script for ngspice that copies $FAKE_MEASUREMENTS and ends with $FAKE_NGSPICE_STATUS."""
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    script = folder / "ngspice"
-    script.write_text(FAKE_NGSPICE)
-    script.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
-    monkeypatch.setenv("PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
+    fake_ngspice_on_path(tmp_path, monkeypatch, FAKE_NGSPICE)
     return tmp_path
 
 

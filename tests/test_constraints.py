@@ -1,9 +1,9 @@
 import json
-import os
 from pathlib import Path
 
 import pytest
 
+from conftest import fake_ngspice_on_path
 from jouleslice import characterise, constraints
 from jouleslice.characterise import CharacteriseError
 from jouleslice.constraints import Search, check_reference, figures, parse, shift, works
@@ -135,13 +135,7 @@ exit "${FAKE_NGSPICE_STATUS:-0}"
 
 @pytest.fixture
 def char_folder(tmp_path, monkeypatch):
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    script = folder / "ngspice"
-    script.write_text(FAKE_NGSPICE)
-    script.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
-    monkeypatch.setenv("PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
+    fake_ngspice_on_path(tmp_path, monkeypatch, FAKE_NGSPICE)
     out = tmp_path / "char"
     (out / "tt").mkdir(parents=True)
     (out / "tt" / "js_ecrl_xor2.json").write_text(json.dumps({"cell": "js_ecrl_xor2", "corner": "tt"}))
