@@ -21,10 +21,15 @@ CELLS := $(shell $(PYTHON311) -m jouleslice.cells names --table $(CELL_TABLE))
 ifneq ($(.SHELLSTATUS),0)
 $(error the cell table $(CELL_TABLE) cannot be read)
 endif
+# the arrays, from their descriptions, which need the kit's rule values through the template
+ARRAYS := $(shell $(PYTHON311) -m jouleslice.array names)
+ifneq ($(.SHELLSTATUS),0)
+$(error the array descriptions in jouleslice/array.py cannot be read)
+endif
 PYTHON312 ?= $(firstword $(shell for v in $$(pyenv versions --bare 2>/dev/null | grep '^3\.12'); do PYENV_VERSION=$$v pyenv which python3.12 && break; done; command -v python3.12 2>/dev/null || true))
 UV := $(PYTHON311) -m uv
 
-.PHONY: all setup gds netlists lef views benches extract lib signoff test unit clean
+.PHONY: all setup gds netlists lef views benches extract lib signoff picture array-fault-views test unit clean
 
 all: extract lib signoff
 
@@ -49,26 +54,40 @@ build/venv/.done:
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LEFS := $(CELLS:%=build/lef/%.lef)
-LAYOUT_SOURCES := $(CELL_TABLE) jouleslice/cells.py $(filter-out layout/lef.py,$(wildcard layout/*.py)) layout/slices/__init__.py
+ARRAY_GDS := $(ARRAYS:%=build/gds/%.gds)
+ARRAY_NETLISTS := $(ARRAYS:%=build/netlist/%.spice)
+ARRAY_LEFS := $(ARRAYS:%=build/lef/%.lef)
+ARRAY_SOURCES := jouleslice/array.py jouleslice/sequence.py
+LAYOUT_SOURCES := $(CELL_TABLE) jouleslice/cells.py $(ARRAY_SOURCES) $(filter-out layout/lef.py,$(wildcard layout/*.py)) layout/slices/__init__.py
 
-gds: $(GDS)
-netlists: $(NETLISTS)
-lef: $(LEFS)
+gds: $(GDS) $(ARRAY_GDS)
+netlists: $(NETLISTS) $(ARRAY_NETLISTS)
+lef: $(LEFS) $(ARRAY_LEFS)
 
-# one run draws every slice, because loading gdsfactory takes most of its time
-$(GDS) &: $(CELLS:%=layout/slices/%.py) $(LAYOUT_SOURCES) | build/venv/.done
-	$(VENV_PY) layout/build.py --out build/gds $(CELLS)
+# one run draws every slice and array, because loading gdsfactory takes most of its time
+$(GDS) $(ARRAY_GDS) &: $(CELLS:%=layout/slices/%.py) $(LAYOUT_SOURCES) | build/venv/.done
+	$(VENV_PY) layout/build.py --out build/gds $(CELLS) $(ARRAYS)
 
 .SECONDEXPANSION:
 build/netlist/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym $(CELL_TABLE) jouleslice/netlist.py | build/py311/.done
 	$(PY) -m jouleslice.netlist --table $(CELL_TABLE) --out build/netlist $*
 
-build/lef/%.lef: build/gds/%.gds layout/lef.py layout/rules.py | build/venv/.done
+# an array's netlist comes from its description and the slices' schematics, never from its layout
+$(ARRAY_NETLISTS): build/netlist/%.spice: $(NETLISTS) $(ARRAY_SOURCES) $(CELL_TABLE) | build/py311/.done
+	$(PY) -m jouleslice.array netlist $* --netlists build/netlist --out $@
+
+$(LEFS): build/lef/%.lef: build/gds/%.gds layout/lef.py layout/rules.py | build/venv/.done
 	mkdir -p build/lef
 	$(VENV_PY) layout/lef.py --gds $< --cell $* --out $@
 
+$(ARRAY_LEFS): build/lef/%.lef: build/gds/%.gds layout/lef.py layout/rules.py $(ARRAY_SOURCES) | build/venv/.done build/py311/.done
+	mkdir -p build/lef
+	$(VENV_PY) layout/lef.py --gds $< --cell $* --out $@ --ports "$$($(PY) -m jouleslice.array ports $*)" \
+		--directions "$$($(PY) -m jouleslice.array directions $*)"
+
 # extraction, characterisation and Liberty
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+ARRAY_EXTRACTED := $(ARRAYS:%=build/extracted/%.spice)
 CORNERS := tt ss
 CHARACTERISED := $(foreach corner,$(CORNERS),$(CELLS:%=build/char/$(corner)/%.json))
 LIB_tt := jouleslice_tt_1p20V_27C
@@ -76,10 +95,13 @@ LIB_ss := jouleslice_ss_1p08V_125C
 LIBS := build/lib/$(LIB_tt).lib build/lib/$(LIB_ss).lib
 WORKERS ?= $(shell nproc)
 
-extract: $(EXTRACTED)
+extract: $(EXTRACTED) $(ARRAY_EXTRACTED)
 
 $(EXTRACTED) &: $(GDS) $(NETLISTS)
 	signoff extract $(CONFIG) $(CELLS) $(KIT_CELLS)
+
+$(ARRAY_EXTRACTED) &: $(ARRAY_GDS) $(ARRAY_NETLISTS)
+	signoff extract $(CONFIG) $(ARRAYS)
 
 # the benches take each slice's well fixture from the configuration; setup and hold join each data file
 $(CHARACTERISED) &: $(EXTRACTED) $(CONFIG) $(CELL_TABLE) jouleslice/cells.py jouleslice/characterise.py jouleslice/constraints.py jouleslice/spice.py jouleslice/crosscheck.py jouleslice/pipe.py | build/py311/.done
@@ -102,20 +124,32 @@ PIPE_CHECK := build/pipe/check.txt
 
 benches: | build/py311/.done
 	$(PY) -m jouleslice.pipe write
+	$(PY) -m jouleslice.arraybench write
 
 $(PIPE_CHECK): $(EXTRACTED) $(CHARACTERISED) $(BENCH_DECKS) $(CONFIG) jouleslice/pipe.py jouleslice/characterise.py jouleslice/spice.py | build/py311/.done
 	mkdir -p build/pipe
 	$(PY) -m jouleslice.pipe check --out build/pipe | tee $@.part
 	mv $@.part $@
 
-# copies the rebuilt views over the committed ones, which [[rebuilt]] then holds equal, and writes the
-# Verilog models with the delays of the committed typical library
+# the picture of the demonstrator in doc/array.rst, drawn from its GDS with the kit's layer colours
+picture: build/gds/array_demo.gds | build/venv/.done
+	$(VENV_PY) layout/picture.py --gds build/gds/array_demo.gds --cell array_demo --out doc/array_demo.png
+
+# what a planted fault of the array description rebuilds in signoff's copy of the project
+array-fault-views: | build/venv/.done build/py311/.done
+	$(VENV_PY) layout/build.py --out build/gds array_demo
+	$(PY) -m jouleslice.array netlist array_demo --netlists build/netlist --out build/netlist/array_demo.spice
+	$(PY) -m jouleslice.arraybench write
+
+# copies the rebuilt views over the committed ones, which [[rebuilt]] then holds equal, writes the Verilog
+# models with the delays of the committed typical library, and the arrays' structural Verilog
 views: $(LEFS) $(LIBS)
 	cp $(LEFS) lef/
 	cp $(LIBS) lib/
 	$(PY) -m jouleslice.specify --lib lib/$(LIB_tt).lib
+	for array in $(ARRAYS); do $(PY) -m jouleslice.array verilog $$array --out cells/$$array/$$array.v; done
 
-signoff: $(GDS) $(NETLISTS) $(LEFS) $(LIBS) $(PIPE_CHECK)
+signoff: $(GDS) $(NETLISTS) $(LEFS) $(ARRAY_GDS) $(ARRAY_NETLISTS) $(ARRAY_LEFS) $(LIBS) $(PIPE_CHECK)
 	signoff run $(CONFIG)
 
 # tests

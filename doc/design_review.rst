@@ -68,7 +68,8 @@ for the wrong reason, and low where only the budget or the report is affected.
      - medium
      - The swapped_rails fault swaps B and B_N of one inner slice, whose operand drops cross on Metal4 and
        Metal5.
-     - ``unbuilt:fault:swapped_rails``.
+     - The [[fault]] swapped_rails crosses bit 2 of stage 4 of array_demo in the array description, and
+       signoff's faults check sees array_errors_typical fail (doc/array.rst).
    * - R6
      - Four arrays at twelve corner points and thousands of single-point characterisation runs would take
        CI past 60 minutes.
@@ -92,10 +93,9 @@ for the wrong reason, and low where only the budget or the report is affected.
      - nBuLay that reaches a side edge is 0.30 um from a neighbour's N+Activ where NBL.e needs 1.00 um.
      - medium
      - nBuLay stays 0.75 um and N+Activ 0.25 um inside the left and right edges of every slice.
-     - tests/test_template.py checks both margins, with a case just past each limit, until the abutment
-       array is signed off. signoff's drc, which runs the kit's nmosi rules, passes on every central slice
-       alone. DRC of the abutment array, which puts
-       an isolated slice beside each other slice, stands as ``unbuilt:cell:array_abut``.
+     - signoff's drc of array_abut, which puts every cell beside every other in both orders and above every
+       other, the isolated slices among them. The template's own rule checker went when that array was
+       signed off.
    * - R9
      - signoff's arcs check counts energy from the supplies, while a slice draws its energy through PC, an
        input.
@@ -110,7 +110,10 @@ for the wrong reason, and low where only the budget or the report is affected.
        final checksum alone misses wrong_phase.
      - medium
      - The array bench judges the outputs of every stage at that stage's own PC crest.
-     - ``unbuilt:fault:wrong_phase``.
+     - The [[fault]] wrong_phase puts stage 5 of array_demo on PC0, and signoff's faults check sees
+       array_errors_typical fail. The moved stage rises through its designed wait quarter; at its judging
+       crest its true rail sits within millivolts of half the supply, so the crest check alone would not
+       decide it (doc/array.rst).
    * - S1
      - A model of the form ``Y = PC ? A^B : z`` goes to z when its own PC falls, while the next stage is
        still evaluating on the phase after. The next stage then reads z and gives x, and the x runs down the
@@ -120,8 +123,9 @@ for the wrong reason, and low where only the budget or the report is affected.
        to (0, 0) and through any later change, and gives z when PC falls. An illegal pair at the rising edge
        gives x until PC falls.
      - tests/test_verilog.py runs a four-phase pipeline of the model and checks every stage at its own PC
-       crest, and shows that the plain model fails the same check. The generated array Verilog against the
-       checksum stands as ``unbuilt:cell:array_demo``.
+       crest, and shows that the plain model fails the same check. tests/test_array.py simulates the
+       generated Verilog of array_demo with Icarus on four phases against the checksum of sixteen words, and
+       shows that a crossed bit and a stage on the phase before its own fail it.
    * - S2
      - The characteriser runs on the extracted netlist, which carries no well junction. Liberty's PC
        capacitance and energy per PC cycle then leave out the wells that PC charges, and signoff's
@@ -172,8 +176,8 @@ for the wrong reason, and low where only the budget or the report is affected.
      - high
      - The specification adds the row array_errors_typical (tt, 27 C, VBN 0), the one point where every
        slice kind works, and both faults name it.
-     - The locked limits hold the row. It stands as ``jouleslice:spec:array_errors_typical`` with the
-       array, and the faults as ``unbuilt:fault:wrong_phase`` and ``unbuilt:fault:swapped_rails``.
+     - The locked limits hold the row, the array bench measures it on the extracted array_demo, and the
+       [[fault]] entries wrong_phase and swapped_rails name it.
    * - F2
      - Forward VBN was named as a PFAL remedy. All NMOS of an isolated slice share one PWell, and at +0.30 V
        the latch NMOS (source at VSS) gains about 8 times its current at 27 C while the pass NMOS (source on
@@ -195,7 +199,9 @@ for the wrong reason, and low where only the budget or the report is affected.
      - medium
      - Stage k is judged at the crest of PC(k mod 4) from its index, never from the description, and must
        stay low through its designed wait quarter.
-     - ``unbuilt:bench:array`` and ``unbuilt:fault:wrong_phase``.
+     - jouleslice.arraybench takes each judging instant from the stage's index, and tests/test_arraybench.py
+       shows that a description with one stage moved gives the same instants. The [[fault]] wrong_phase
+       is caught.
    * - F5
      - In the kit_xor2 chain the middle cell's A arrives about 140 ps after its B, so the four transitions
        where both inputs change glitch, about 10.5 fJ a cycle against about 5.3 fJ with aligned inputs. The
@@ -214,7 +220,7 @@ for the wrong reason, and low where only the budget or the report is affected.
      - The locked file is copied in unchanged, and each corner's Liberty moves to a [[corner]] entry of the
        same name in signoff/jouleslice.toml.
      - signoff's lock items pass (``make signoff`` on commit b3cc3d4, beside the specification's lock). The
-       new row stands as ``jouleslice:spec:array_errors_typical``.
+       new row array_errors_typical is measured by the array bench since the arrays landed.
    * - L2
      - Our tests checked again what signoff judges. tests/test_isolation.py checked nmosi.b, nmosi.c and
        nmosi.d, which the kit's DRC deck runs inside signoff's drc. tests/test_library_views.py read the

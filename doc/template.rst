@@ -7,9 +7,10 @@ flipping, so each slice carries a VSS half-rail along its top edge and another a
 enters on Metal2 at the bottom edge and leaves on Metal2 at the top edge, so an output lands on the input of
 the slice above. The power-clock PC and the bias VBN run through a row as Metal3 bars across every slice.
 
-The numbers below live in ``layout/template.py``, which also checks them against the SG13G2 Layout Rules,
-whose values it reads by rule name from the kit's technology file (sg13g2_tech.json), as the kit's PCells do.
-Each margin names the rule it keeps. A margin counts from the slice's outline inwards, and where a rule
+The numbers below live in ``layout/template.py``, and the rule values that the layout needs are read by rule
+name from the kit's technology file (sg13g2_tech.json), as the kit's PCells do. Each margin names the rule it
+keeps, and signoff's drc judges every margin on array_abut, where each cell stands beside and above every
+other (doc/array.rst). A margin counts from the slice's outline inwards, and where a rule
 sets a space between two neighbours each of them keeps half of it. The values were fixed from the floorplan
 of js_pfal_xor2_iso, the largest slice, which is given in a section of its own below.
 
@@ -387,8 +388,7 @@ Every isolated row lies inside the active window. The PMOS and the NWell tie lie
 by NW.c and NW.e, the ring ties lie inside the ring's top side by NW.e, and the one VBN tie serves 23.9 um2,
 less than 50 um2. The ring and the NWell of the PMOS form one NWell of 32.1 um2 on PC, over 44.3 um2 of
 nBuLay. Magic's extraction leaves out the junctions of both, so the pipe benches add them (see Well load on
-PC). ``PFAL_XOR2_ISO_ROWS`` in ``layout/template.py`` holds these rows, and the tests of the template check
-them with the same functions that check the template.
+PC).
 
 js_tap on the template
 ----------------------

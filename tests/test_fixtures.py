@@ -33,10 +33,10 @@ def written_lines(gds_folder, cell):
 
 
 @pytest.mark.parametrize("cell", LOGIC_SLICES)
-def test_fixture_is_the_generators(built_slices, cell):
+def test_fixture_is_the_generators(built_layouts, cell):
     fixture = configured_fixtures()[cell]
     assert fixture, f"{cell} has no well fixture in {CONFIG.name}"
-    assert element_lines(fixture) == written_lines(built_slices, cell), (
+    assert element_lines(fixture) == written_lines(built_layouts, cell), (
         f"the fixture of {cell} differs from python3 -m jouleslice.wells on its GDS; write it again")
 
 
@@ -44,8 +44,8 @@ def test_tap_has_no_well():
     assert configured_fixtures().get("js_tap") is None
 
 
-def test_a_changed_value_is_seen(built_slices):
-    lines = written_lines(built_slices, "js_ecrl_xor2")
+def test_a_changed_value_is_seen(built_layouts):
+    lines = written_lines(built_layouts, "js_ecrl_xor2")
     changed = [line.replace(line.split()[-1], f"{float(line.split()[-1]) + 0.1:.1f}") if line.startswith("R")
                else line for line in lines]
     assert changed != lines

@@ -58,8 +58,8 @@ def joined(found):
 # the built slices
 
 @pytest.fixture(scope="module")
-def built(built_slices):
-    return built_slices
+def built(built_layouts):
+    return built_layouts
 
 
 @pytest.mark.parametrize("cell", ISO_CELLS)

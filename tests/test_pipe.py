@@ -4,11 +4,11 @@ import itertools
 import json
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from conftest import apply_fault
 from jouleslice import cells as cell_table
 from jouleslice import pipe
 
@@ -514,15 +514,9 @@ def test_no_data_file_gives_no_load(tmp_path):
 
 @pytest.mark.parametrize("patch", ["r4_late_source", "r4_wait_source", "swapped_probes"])
 def test_each_bench_fault_applies_to_the_committed_deck(tmp_path, patch):
-    if shutil.which("patch") is None:
-        pytest.fail("patch is not installed")
     (tmp_path / "benches").mkdir()
     shutil.copy(ROOT / "benches" / "pipe_ecrl_xor2.sp", tmp_path / "benches")
-    path = ROOT / "tests" / "faults" / f"{patch}.patch"
-    assert "deliberate test bug" in "".join(path.read_text().splitlines()[:3])
-    done = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(path)], cwd=tmp_path,
-                          capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
+    apply_fault(tmp_path, patch)
     text = (tmp_path / "benches" / "pipe_ecrl_xor2.sp").read_text()
     if patch.startswith("r4_"):
         phase = {"r4_late_source": 1, "r4_wait_source": 2}[patch]

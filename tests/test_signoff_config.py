@@ -1,10 +1,12 @@
-"""signoff/jouleslice.toml against the cell table: the same cells, ports, legal states and vectors."""
+"""signoff/jouleslice.toml against the cell table and the array descriptions: the same cells, ports, legal
+states and vectors."""
 
 import tomllib
 from pathlib import Path
 
 import pytest
 
+from jouleslice import array
 from jouleslice import cells as cell_table
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -23,9 +25,17 @@ def configured(path=CONFIG):
 def differences(found):
     """What the configuration says otherwise than the cell table; empty when the two agree."""
     problems = []
-    if list(found) != cell_table.names():
-        problems.append(f"the configuration lists {' '.join(found)}, the table {' '.join(cell_table.names())}")
+    wanted = cell_table.names() + list(array.NAMES)
+    if list(found) != wanted:
+        problems.append(f"the configuration lists {' '.join(found)}, the table and the arrays {' '.join(wanted)}")
     for name, entry in found.items():
+        if name in array.NAMES:
+            ports = " ".join(port.name for port in array.get(name).ports)
+            if entry.get("ports") != ports:
+                problems.append(f"{name}: ports {entry.get('ports')!r}, the description {ports!r}")
+            if "bench" not in entry:
+                problems.append(f"{name} has no bench to stand in for its logic")
+            continue
         if name not in cell_table.names():
             continue
         cell = cell_table.entry(name)
@@ -54,7 +64,11 @@ def test_shared_values_are_written_once():
 
 
 @pytest.mark.parametrize("edit, message", [
-    (lambda text: text.replace('"js_pfal_xor2_iso", "js_tap"]', '"js_tap"]'), "the configuration lists"),
+    (lambda text: text.replace('"js_pfal_xor2_iso", "js_tap",', '"js_tap",'), "the configuration lists"),
+    (lambda text: text.replace('"array_demo", "array_abut"]', '"array_demo"]'), "the configuration lists"),
+    (lambda text: text.replace('ports = "PC0 PC1 PC2 PC3 VBN VSS"', 'ports = "PC0 PC1 PC2 PC3 VSS VBN"'),
+     "array_abut: ports"),
+    (lambda text: text.replace('bench = "abut_isolation"\n', ""), "array_abut has no bench"),
     (lambda text: text.replace('ports = "A A_N B B_N Y Y_N PC VBN VSS"', 'ports = "A A_N B B_N Y_N Y PC VBN VSS"', 1),
      "js_ecrl_xor2: ports"),
     (lambda text: text.replace('legal = "(A ^ A_N) & (B ^ B_N)"', 'legal = "(A ^ A_N)"'), "js_ecrl_xor2: legal"),

@@ -58,9 +58,9 @@ def cases(tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def built(built_slices):
+def built(built_layouts):
     """The library's own slices, built from source, since tests run before the flow builds them."""
-    return built_slices
+    return built_layouts
 
 
 def run(*arguments):
