@@ -135,6 +135,14 @@ $(PIPE_CHECK): $(EXTRACTED) $(CHARACTERISED) $(BENCH_DECKS) $(CONFIG) jouleslice
 picture: build/gds/array_demo.gds | build/venv/.done
 	$(VENV_PY) layout/picture.py --gds build/gds/array_demo.gds --cell array_demo --out doc/array_demo.png
 
+# every figure of the array bench at one point against a second simulation
+ARRAY_CHECK := build/arraybench/check.txt
+
+$(ARRAY_CHECK): $(ARRAY_EXTRACTED) benches/array.sp $(CONFIG) jouleslice/arraybench.py jouleslice/pipe.py | build/py311/.done
+	mkdir -p build/arraybench
+	$(PY) -m jouleslice.arraybench check --out build/arraybench/check | tee $@.part
+	mv $@.part $@
+
 # what a planted fault of the array description rebuilds in signoff's copy of the project
 array-fault-views: | build/venv/.done build/py311/.done
 	$(VENV_PY) layout/build.py --out build/gds array_demo
@@ -149,7 +157,7 @@ views: $(LEFS) $(LIBS)
 	$(PY) -m jouleslice.specify --lib lib/$(LIB_tt).lib
 	for array in $(ARRAYS); do $(PY) -m jouleslice.array verilog $$array --out cells/$$array/$$array.v; done
 
-signoff: $(GDS) $(NETLISTS) $(LEFS) $(ARRAY_GDS) $(ARRAY_NETLISTS) $(ARRAY_LEFS) $(LIBS) $(PIPE_CHECK)
+signoff: $(GDS) $(NETLISTS) $(LEFS) $(ARRAY_GDS) $(ARRAY_NETLISTS) $(ARRAY_LEFS) $(LIBS) $(PIPE_CHECK) $(ARRAY_CHECK)
 	signoff run $(CONFIG)
 
 # tests

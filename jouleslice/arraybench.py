@@ -1,10 +1,9 @@
 """The array bench of the 8-stage demonstrator, and the figures it prints.
 
-The deck runs array_demo on its four phases at 13.56 MHz through a warm-up word and WORDS judged words. The
-input word and every operand word are shaped as slice outputs on the phase before the stage they feed.
-Every stage's outputs are judged at the crest of its own phase and through its wait quarter, both taken
-from the stage's index and never from the array description, against the checksum of the applied words.
-signoff runs the deck on the extracted array and then `figures` as its post.
+The deck runs array_demo on its four phases at 13.56 MHz through a warm-up word and WORDS judged words, each
+input and operand word shaped as a slice output on the phase before the stage it feeds. Every stage is judged
+at the crest of its own phase and through its wait quarter, both taken from the stage's index and never from
+the array description, against the checksum of the applied words.
 """
 
 import argparse
@@ -12,6 +11,7 @@ import os
 import random
 import sys
 import time
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -31,15 +31,15 @@ SCHEMATIC = Path("build/netlist") / f"{ARRAY}.spice"
 FREQUENCY = 13.56e6
 BITS = arrays.BITS
 
-# judged words after the warm-up word, and the seed they are drawn from
+# judged words and their seed
 WORDS = 8
 SEED = 1356
-# every bit of a stage's A word must be 0 and 1 in at least this many judged words, so that the stage's
-# operand can meet both; draws of one word give up after DRAWS tries
+# Every bit of a stage's A word is drawn at 0 and at 1 in at least EACH_LEVEL judged words, so that the
+# stage's operand can meet both levels. A word that no draw of DRAWS fits stops the generator.
 EACH_LEVEL = 2
 DRAWS = 1000
 
-# the schematic js_tap ties the substrate through the kit's ptap1, a resistor model
+# The schematic js_tap ties the substrate through the kit's ptap1, which needs the resistor models.
 RESISTORS = {"tt": "res_typ", "ss": "res_wcs"}
 TIMEOUT_S = 1800
 
@@ -388,6 +388,75 @@ def figures(text, words=None):
     return judge(read_values(text), expected(words or draw_words()))
 
 
+# Every figure of the array bench at one point against a second simulation of the same circuit with a
+# quarter of the time step, whose waveforms are written out and reduced here rather than by ngspice's
+# measures.
+
+CHECK_CORNER = "tt"
+CHECK_TEMP = 27
+TOLERANCES = {"errors": pipe.Tolerance(0), "crest_errors": pipe.Tolerance(0), "wait_errors": pipe.Tolerance(0),
+              "true_rail_pct": pipe.Tolerance(2.0), "false_rail_pct": pipe.Tolerance(2.0),
+              "wait_pct": pipe.Tolerance(2.0)}
+
+
+def columns(stages):
+    """The wrdata columns of the second simulation: time, then both rails of every slice."""
+    return ("time", *(f"v({probe(stage, bit, negated, stages)})"
+                      for stage in range(stages) for bit in range(BITS) for negated in (False, True)))
+
+
+def second_deck(array=None, config=CONFIG, words=None):
+    """The bench's circuit, run with a quarter of its largest step and written out as waveforms."""
+    array = array or arrays.get(ARRAY)
+    words = words or draw_words(len(array.rows))
+    text = deck(array, config, words)
+    circuit = text[:text.index(".control")]
+    step = number(1 / FREQUENCY / (4 * pipe.MAX_STEPS))
+    stop = seconds(stop_cycles(len(array.rows), len(words.inputs) - 1), FREQUENCY)
+    return circuit + "\n".join([".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
+                                 f"tran {step} {stop} 0 {step}",
+                                 f"wrdata {pipe.WAVEFORMS} {' '.join(columns(len(array.rows))[1:])}",
+                                 ".endc", ".end", ""])
+
+
+def waveform_values(waves, stages, words, volts):
+    """The bench's measures, by the bench's names, taken from the written waveforms."""
+    times = waves["time"]
+    values = {"supply_v": volts}
+    for stage in range(stages):
+        for bit in range(BITS):
+            for negated in (False, True):
+                rail = waves[f"v({probe(stage, bit, negated, stages)})"]
+                for word in words.judged:
+                    start, end = (at / FREQUENCY for at in wait(stage, word))
+                    values[measure(stage, bit, negated, "crest", word)] = pipe.interpolate(
+                        times, rail, crest(stage, word) / FREQUENCY)
+                    values[measure(stage, bit, negated, "wait", word)] = max(
+                        value for _, value in pipe.window(times, rail, start, end))
+    return values
+
+
+def check(out, netlist=Path("build/extracted") / f"{ARRAY}.spice", config=CONFIG):
+    """The bench and its second simulation at the check's point, as compared rows."""
+    out = Path(out)
+    array = arrays.get(ARRAY)
+    words = draw_words(len(array.rows))
+    # the two runs, one thread each, side by side
+    with ProcessPoolExecutor(max_workers=2) as pool:
+        first = pool.submit(run_own, DECK.read_text(), CHECK_CORNER, out / "bench", netlist, CHECK_TEMP)
+        second = pool.submit(run_own, second_deck(array, config, words), CHECK_CORNER, out / "second", netlist,
+                             CHECK_TEMP)
+        bench = figures(first.result().log, words)
+        second.result()
+    path = out / "second" / pipe.WAVEFORMS
+    if not path.is_file():
+        raise ArrayBenchError(f"the second simulation wrote no {path}")
+    waves = pipe.read_waveforms(path.read_text(), columns(len(array.rows)))
+    volts = CORNERS[CHECK_CORNER][1]
+    found = judge(waveform_values(waves, len(array.rows), words, volts), expected(words))
+    return pipe.compare_check(bench, found, TOLERANCES)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m jouleslice.arraybench", description=__doc__.split("\n")[0])
     commands = parser.add_subparsers(dest="command", required=True)
@@ -403,12 +472,20 @@ def main(argv=None):
     own.add_argument("--deck", type=Path, default=DECK)
     own.add_argument("--out", type=Path, default=Path("build/arraybench/run"))
     own.add_argument("--wrong", action="store_true", help="also list every wrong (stage, bit, word)")
+    second = commands.add_parser("check", help="compare the bench at one point with a second simulation")
+    second.add_argument("--netlist", type=Path, default=Path("build/extracted") / f"{ARRAY}.spice")
+    second.add_argument("--out", type=Path, default=Path("build/arraybench/check"))
     args = parser.parse_args(argv)
     try:
         if args.command == "write":
             args.out.parent.mkdir(parents=True, exist_ok=True)
             args.out.write_text(deck(config=args.config))
             return 0
+        if args.command == "check":
+            rows = check(args.out, args.netlist)
+            title = f"array at {CHECK_CORNER}, {CHECK_TEMP} C: bench against a second simulation"
+            print(pipe.check_report({title: rows}))
+            return 0 if all(row[-1] for row in rows) else 1
         if args.command == "run":
             if not args.deck.is_file():
                 raise ArrayBenchError(f"no deck {args.deck}")

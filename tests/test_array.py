@@ -441,7 +441,7 @@ def test_stacked_slice_takes_a_from_y_below():
     assert (high.nets["PC"], low.nets["PC"]) == ("PC1", "PC0")
 
 
-# what the description lets through
+# what the description refuses
 
 @pytest.mark.parametrize("crossed", [(1.5,), (True,)])
 def test_crossed_bit_is_a_whole_number(crossed):

@@ -277,3 +277,67 @@ def test_our_own_deck_carries_the_point_and_the_netlist(tmp_path):
 def test_our_own_deck_needs_its_netlist(tmp_path):
     with pytest.raises(arraybench.ArrayBenchError, match="no netlist"):
         arraybench.own_deck((ROOT / arraybench.DECK).read_text(), "tt", tmp_path / "array_demo.spice")
+
+
+# the second simulation
+
+def test_the_second_deck_runs_the_bench_circuit():
+    bench = (ROOT / arraybench.DECK).read_text()
+    second = arraybench.second_deck()
+    assert second[:second.index(".control")] == bench[:bench.index(".control")]
+    assert f"wrdata {pipe.WAVEFORMS} v(xarray.s0_y0) v(xarray.s0_y0_n)" in second
+    assert second.count("meas tran") == 0 and len(arraybench.columns(STAGES)) == 1 + 2 * STAGES * arraybench.BITS
+
+
+def clean_waves(wrong=None):
+    """Waveforms of every rail: at the level of its checksum bit at each crest and at 0 V through each wait,
+    with the Y rail of the (stage, bit, word) named in wrong held at the false level at its crest."""
+    wanted = arraybench.expected(WORDS)
+    times = sorted({at / arraybench.FREQUENCY for stage in range(STAGES) for word in WORDS.judged
+                    for at in (*arraybench.wait(stage, word), arraybench.crest(stage, word))} | {0.0, 1e-5})
+    waves = {"time": times}
+    for stage in range(STAGES):
+        for bit in range(arraybench.BITS):
+            for negated in (False, True):
+                levels = {}
+                for word in WORDS.judged:
+                    start, end = arraybench.wait(stage, word)
+                    high = wanted[stage, bit, word] != negated
+                    if (stage, bit, word) == wrong and not negated:
+                        high = not high
+                    levels[arraybench.crest(stage, word) / arraybench.FREQUENCY] = VDD if high else 0.0
+                    levels[start / arraybench.FREQUENCY] = levels[end / arraybench.FREQUENCY] = 0.0
+                waves[f"v({arraybench.probe(stage, bit, negated, STAGES)})"] = [levels.get(time, 0.0) for time in times]
+    return waves
+
+
+def test_the_waveforms_give_the_bench_figures():
+    values = arraybench.waveform_values(clean_waves(), STAGES, WORDS, VDD)
+    found = arraybench.judge(values, arraybench.expected(WORDS))
+    assert found["errors"] == 0 and found["true_rail_pct"] == pytest.approx(100.0)
+    assert found["wait_pct"] == pytest.approx(0.0)
+
+
+def test_one_wrong_crest_in_the_waveforms_is_one_error():
+    values = arraybench.waveform_values(clean_waves(wrong=(6, 1, 3)), STAGES, WORDS, VDD)
+    found = arraybench.judge(values, arraybench.expected(WORDS))
+    assert found["errors"] == found["crest_errors"] == 1 and found["wait_errors"] == 0
+
+
+def test_a_missing_rail_in_the_waveforms_fails():
+    waves = clean_waves()
+    del waves["v(y3_n)"]
+    with pytest.raises(KeyError):
+        arraybench.waveform_values(waves, STAGES, WORDS, VDD)
+
+
+@pytest.mark.parametrize("bench, second, within", [(2.0, 4.0, True), (2.0, 4.01, False), (4.01, 2.0, False)])
+def test_the_check_tolerance_of_a_rail(bench, second, within):
+    rows = pipe.compare_check({**dict.fromkeys(arraybench.TOLERANCES, 0), "wait_pct": bench},
+                              {**dict.fromkeys(arraybench.TOLERANCES, 0), "wait_pct": second}, arraybench.TOLERANCES)
+    assert dict((row[0], row[-1]) for row in rows)["wait_pct"] is within
+
+
+def test_the_check_needs_every_figure():
+    with pytest.raises(pipe.PipeError, match="no crest_errors from the second simulation"):
+        pipe.compare_check(dict.fromkeys(arraybench.TOLERANCES, 0), {"errors": 0}, arraybench.TOLERANCES)

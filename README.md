@@ -81,7 +81,7 @@ list after each run.
 | benches | writes the pipe and kit_xor2 decks (jouleslice.pipe) and the array bench (jouleslice.arraybench) into benches/ |
 | views | copies the rebuilt LEF and Liberty of the slices to lef/ and lib/, writes the Verilog models with the delays, setups and holds of the typical library (jouleslice.specify), and the arrays' structural Verilog (jouleslice.array) |
 | picture | draws build/gds/array_demo.gds into doc/array_demo.png (layout/picture.py) |
-| signoff | every figure of pipe_ecrl_xor2 and kit_xor2 at one point against a second simulation (`python3 -m jouleslice.pipe check`), then `signoff run signoff/jouleslice.toml`, whole |
+| signoff | every figure of pipe_ecrl_xor2, kit_xor2 and the array bench at one point against a second simulation (`python3 -m jouleslice.pipe check`, `python3 -m jouleslice.arraybench check`), then `signoff run signoff/jouleslice.toml`, whole |
 | test | the unit tests, then the build and sign-off above |
 
 ## Repository
