@@ -56,7 +56,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LEFS := $(CELLS:%=build/lef/%.lef)
 ARRAY_GDS := $(ARRAYS:%=build/gds/%.gds)
 ARRAY_NETLISTS := $(ARRAYS:%=build/netlist/%.spice)
-ARRAY_LEFS := $(ARRAYS:%=build/lef/%.lef)
+ARRAY_LEFS := $(ARRAYS:%=build/lef/arrays/%.lef)
 ARRAY_SOURCES := jouleslice/array.py jouleslice/sequence.py
 LAYOUT_SOURCES := $(CELL_TABLE) jouleslice/cells.py $(ARRAY_SOURCES) $(filter-out layout/lef.py,$(wildcard layout/*.py)) layout/slices/__init__.py
 
@@ -80,8 +80,8 @@ $(LEFS): build/lef/%.lef: build/gds/%.gds layout/lef.py layout/rules.py | build/
 	mkdir -p build/lef
 	$(VENV_PY) layout/lef.py --gds $< --cell $* --out $@
 
-$(ARRAY_LEFS): build/lef/%.lef: build/gds/%.gds layout/lef.py layout/rules.py $(ARRAY_SOURCES) | build/venv/.done build/py311/.done
-	mkdir -p build/lef
+$(ARRAY_LEFS): build/lef/arrays/%.lef: build/gds/%.gds layout/lef.py layout/rules.py $(ARRAY_SOURCES) | build/venv/.done build/py311/.done
+	mkdir -p build/lef/arrays
 	$(VENV_PY) layout/lef.py --gds $< --cell $* --out $@ --ports "$$($(PY) -m jouleslice.array ports $*)" \
 		--directions "$$($(PY) -m jouleslice.array directions $*)"
 

@@ -166,6 +166,68 @@ supply or its false rail at or above it at the crest, or when either rail reache
 wait quarter, and ``errors`` is their count. The post also prints crest_errors, wait_errors, the lowest
 true rail and highest false rail at a crest, and the highest rail in a wait quarter, in % of vdd.
 
+``python3 -m jouleslice.arraybench check``, which ``make signoff`` runs before the sign-off, runs the bench at
+tt and 27 C and beside it a second simulation of the same circuit with half of the time step, whose
+waveforms are written out and judged in Python rather than by ngspice's measures. The error counts must
+agree exactly and the three levels within 2% of vdd.
+
+Results
+-------
+
+The array bench gave no error at any point of array_errors and array_errors_typical in the sign-off run of a
+clean clone of commit 4a96823 (the later commits change no circuit, layout or bench). Levels are in % of vdd.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 14 20 20 18
+
+   * - Corner
+     - T (C)
+     - errors
+     - lowest true rail at a crest
+     - highest false rail at a crest
+     - highest rail in a wait
+   * - tt
+     - -40
+     - 0
+     - 99.99
+     - 0.29
+     - 31.7
+   * - tt
+     - 27
+     - 0
+     - 99.99
+     - 0.28
+     - 29.0
+   * - tt
+     - 125
+     - 0
+     - 99.99
+     - 0.05
+     - 22.1
+   * - ss
+     - -40
+     - 0
+     - 99.98
+     - 0.00
+     - 38.6
+   * - ss
+     - 27
+     - 0
+     - 99.99
+     - 0.00
+     - 34.2
+   * - ss
+     - 125
+     - 0
+     - 99.99
+     - 0.12
+     - 30.5
+
+The highest wait levels belong to the ECRL stages, whose outputs stall near abs(Vtp) as their phase falls
+(doc/benches.rst). In the same run signoff's drc, lvs, pex and lef passed on both arrays: array_demo has 320
+devices and 86 ports and 500.4 fF of extracted wiring, and array_abut 416 devices and 750.2 fF.
+
 Faults
 ------
 
@@ -182,9 +244,11 @@ Both faults patch the array description, so the layout, the netlist and the benc
      - What the bench sees
    * - wrong_phase
      - stage 5 on PC0 instead of PC1
-     - stage 5 rises through its designed wait quarter. At its judging crest PC0 falls through half the
-       supply, so its true rail sits within millivolts of the crest bound, and the wait check is what
-       decides.
+     - 32 errors, all of them stage 5 rising through its designed wait quarter (84.9% of vdd). At its
+       judging crest PC0 falls through half the supply, and its lowest true rail there was 50.6%, so the
+       crest check alone would have passed it.
    * - swapped_rails
      - B and B_N of bit 2 of stage 4 crossed
-     - bit 2 of stages 4 to 7 is the complement of the checksum in every word
+     - 32 errors, bit 2 of stages 4 to 7 in each of the eight words, the complement of the checksum
+
+Both were caught by signoff's faults check in the run named above.

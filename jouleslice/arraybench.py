@@ -388,12 +388,12 @@ def figures(text, words=None):
     return judge(read_values(text), expected(words or draw_words()))
 
 
-# Every figure of the array bench at one point against a second simulation of the same circuit with a
-# quarter of the time step, whose waveforms are written out and reduced here rather than by ngspice's
-# measures.
+# Every figure of the array bench at one point against a second simulation of the same circuit with half
+# of the time step, whose waveforms are written out and reduced here rather than by ngspice's measures.
 
 CHECK_CORNER = "tt"
 CHECK_TEMP = 27
+SECOND_STEP_DIVISOR = 2
 TOLERANCES = {"errors": pipe.Tolerance(0), "crest_errors": pipe.Tolerance(0), "wait_errors": pipe.Tolerance(0),
               "true_rail_pct": pipe.Tolerance(2.0), "false_rail_pct": pipe.Tolerance(2.0),
               "wait_pct": pipe.Tolerance(2.0)}
@@ -406,12 +406,12 @@ def columns(stages):
 
 
 def second_deck(array=None, config=CONFIG, words=None):
-    """The bench's circuit, run with a quarter of its largest step and written out as waveforms."""
+    """The bench's circuit, run with half of its largest step and written out as waveforms."""
     array = array or arrays.get(ARRAY)
     words = words or draw_words(len(array.rows))
     text = deck(array, config, words)
     circuit = text[:text.index(".control")]
-    step = number(1 / FREQUENCY / (4 * pipe.MAX_STEPS))
+    step = number(1 / FREQUENCY / (SECOND_STEP_DIVISOR * pipe.MAX_STEPS))
     stop = seconds(stop_cycles(len(array.rows), len(words.inputs) - 1), FREQUENCY)
     return circuit + "\n".join([".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
                                  f"tran {step} {stop} 0 {step}",

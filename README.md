@@ -75,7 +75,7 @@ list after each run.
 | setup | the two virtual environments in build/ |
 | gds | every slice and array layout into build/gds (layout/build.py) |
 | netlists | xschem netlists of every schematic into build/netlist, with the ports of the cell table, and the arrays' netlists from their descriptions (jouleslice.array) |
-| lef | LEF of every slice and array into build/lef (layout/lef.py) |
+| lef | LEF of every slice into build/lef, and of every array into build/lef/arrays (layout/lef.py) |
 | extract | `signoff extract` for every cell and array and for sg13g2_xor2_1, into build/extracted |
 | lib | characterisation of the extracted slices at tt and ss (jouleslice.characterise), setup and hold of their input pairs (jouleslice.constraints), the cross-checks (jouleslice.crosscheck, jouleslice.constraints --check), and Liberty into build/lib (jouleslice.liberty) |
 | benches | writes the pipe and kit_xor2 decks (jouleslice.pipe) and the array bench (jouleslice.arraybench) into benches/ |
