@@ -1,7 +1,7 @@
 Arrays
 ======
 
-Slices tile by abutment, and jouleslice proves it on two generated arrays. array_demo is the demonstrator:
+Slices tile by abutment, and jouleslice proves it on two generated arrays. array_demo is the demonstrator,
 an 8-stage, 4-bit datapath that folds an input word and eight operand words into their longitudinal
 checksum. array_abut places every cell beside every other in both orders and above every other, so that
 the kit's DRC and LVS see each junction that a user's array can make. Both are cells of the sign-off, with
@@ -70,10 +70,10 @@ array_demo
      - PC0 to PC3
      - K4 to K7
 
-A stage is one row: js_tap and four slices of one kind, 31.68 um wide and 12.60 um high, so the array is
+A stage is one row of js_tap and four slices of one kind, 31.68 um wide and 12.60 um high, so the array is
 31.68 um by 100.80 um (3193.3 um2). Stage k puts out the running word XORed with K(k), so the top row
 delivers the checksum of the input word and the eight operand words. Each operand word arrives on eight
-Metal5 buses over its row, one for each rail of each bit. Every B and B_N pin is reached by a drop: a
+Metal5 buses over its row, one for each rail of each bit. Every B and B_N pin is reached by a drop, which is a
 Via2 and Via3 stack on the pin inside its pin shape, a Metal4 stub up to the bus, and a Via4 on the bus of
 the pin's rail. The Metal4 stubs of a row cross its buses, so a crossed bit only moves its two Via4 to the
 other rail's bus, and the slices' own Metal2 is never touched.
@@ -131,10 +131,10 @@ other rail's bus, and the slices' own Metal2 is never touched.
      - 9.24, 10.08
      - as above
 
-Stage 0's inner nets are named S0_Y0 to S0_Y3 and S0_Y0_N to S0_Y3_N, and likewise for stages 1 to 6; the
-bench probes them there. The picture below is drawn from build/gds/array_demo.gds by ``make picture``
+The outputs of stage 0 are the nets S0_Y0 to S0_Y3 and S0_Y0_N to S0_Y3_N, and likewise for stages 1 to 6,
+and the bench probes them there. The picture below is drawn from build/gds/array_demo.gds by ``make picture``
 (layout/picture.py, with the kit's layer colours), stage 0 at the bottom. The isolated PWell rings mark the
-_iso stages, and the yellow lines are the Metal5 buses.
+_iso stages, and the horizontal lines that run to the right edge over each row are the Metal5 buses.
 
 .. image:: array_demo.png
    :alt: layout of array_demo
@@ -148,8 +148,9 @@ pair stands once one above the other, and a last row on top holds the same seque
 is on phase k mod 4, which puts rows of different phases against each other as the demonstrator does.
 With the five cells of today it is 27 rows and 169.92 um by 340.20 um, with 416 devices. Its bench,
 abut_isolation, holds every phase trunk at 0 V and VBN at -0.60 V, so every isolated PWell is
-reverse-biased, and its row bounds the current that flows to 500 pA: a short from VBN to VSS or to a phase
-anywhere in the array draws microamperes or more, while the junctions leak about 80 pA at ss and 125 C.
+reverse-biased, and its row bounds the current that flows to 500 pA. A short from VBN to VSS or to a phase
+anywhere in the array draws microamperes or more, while ``signoff sim`` of the bench on commit 244cec3 gave
+0.14 pA at tt and 27 C and 78.9 pA at ss and 125 C.
 
 The array bench
 ---------------
@@ -157,8 +158,10 @@ The array bench
 benches/array.sp is written by ``python3 -m jouleslice.arraybench write``. It runs the extracted array_demo
 on four sinusoidal phases at 13.56 MHz with the well junctions of every slice placed on its row's phase, as
 the pipe benches place them. The input word comes from sources shaped as slice outputs on PC3, and each
-operand word from the phase before its stage's own. A warm-up word is followed by eight judged words, drawn
-from a fixed seed so that every slice sees each of its four input states. Stage k is judged for word c at
+operand word from the phase before its stage's own. A warm-up word is followed by four judged words, drawn
+from a fixed seed so that every slice sees each of its four input states, and the transient takes at most a
+two-hundredth of a cycle a step. Both counts are cut below those of the pipe benches (sixteen cycles, a
+four-hundredth of a cycle) to keep CI inside its hour on two cores (doc/ci_budget.rst). Stage k is judged for word c at
 the crest of PC(k mod 4), c + k/4 + 1/2 cycles from the start, and must be low (both rails below half the
 supply) through its designed wait quarter around c + k/4. Both instants come from the stage's index and
 never from the description. A (stage, bit, word) is one error when its true rail is at or below half the
@@ -225,8 +228,8 @@ clean clone of commit 4a96823 (the later commits change no circuit, layout or be
      - 30.5
 
 The highest wait levels belong to the ECRL stages, whose outputs stall near abs(Vtp) as their phase falls
-(doc/benches.rst). In the same run signoff's drc, lvs, pex and lef passed on both arrays: array_demo has 320
-devices and 86 ports and 500.4 fF of extracted wiring, and array_abut 416 devices and 750.2 fF.
+(doc/benches.rst). In the same run signoff's drc, lvs, pex and lef passed on both arrays. array_demo has 320
+devices, 86 ports and 500.4 fF of extracted wiring, and array_abut 416 devices and 750.2 fF.
 
 Faults
 ------

@@ -10,6 +10,9 @@ rows judge the figures that the benches print.
 ``python3 -m jouleslice.pipe write`` writes the five decks in benches/ from the cell table and from each
 slice's fixture in signoff/jouleslice.toml. tests/test_pipe.py holds the committed decks equal to its output.
 
+The array bench, which runs the whole 8-stage demonstrator in the same way, is described with the arrays in
+doc/array.rst.
+
 The pipe circuit
 ----------------
 
@@ -374,8 +377,10 @@ dincaparea_mod, the junction capacitance, fails, and with its sidewall capacitan
 completes. The same happens at 100 C. Gear integration (``.options method=gear``, also with maxord=2) let
 the 13.56 MHz transient of pipe_pfal_xor2_iso finish but not its 100 MHz one, and not the 13.56 MHz one of
 pipe_ecrl_xor2_iso; a 1e12 ohm shunt on every node changed nothing. Each transient of the benches stops after
-10,000 time points (a normal run takes 6,908), so these points fail in about four minutes with "stopped at
-its limit" and not after signoff's 30-minute time-out. They stay in signoff/pending.
+8,000 time points, so these points fail in a few minutes with "stopped at its limit" and not after signoff's
+30-minute time-out. They stay in signoff/pending. A normal run takes 6,908 points at tt and 27 C, and at most
+7,050 at any point that prints figures in the sign-off run of commit 244cec3. The limit was 10,000 before
+the arrays landed, and it was cut to 8,000 to hold CI inside its hour on two cores (doc/ci_budget.rst).
 
 Results
 -------

@@ -31,9 +31,12 @@ SCHEMATIC = Path("build/netlist") / f"{ARRAY}.spice"
 FREQUENCY = 13.56e6
 BITS = arrays.BITS
 
-# judged words and their seed
-WORDS = 8
+# Judged words, their seed and the largest step of the transient, in steps per cycle. Both are cut from
+# the pipe benches' 16 cycles and 400 steps to hold CI inside its hour on two cores, and the second
+# simulation at half the step agrees with them.
+WORDS = 4
 SEED = 1356
+STEPS = 200
 # Every bit of a stage's A word is drawn at 0 and at 1 in at least EACH_LEVEL judged words, so that the
 # stage's operand can meet both levels. A word that no draw of DRAWS fits stops the generator.
 EACH_LEVEL = 2
@@ -240,7 +243,7 @@ def measures(stages, words):
 
 def control(stages, words):
     """One transient that stops after POINT_LIMIT time points, as the pipe benches do."""
-    step = number(1 / FREQUENCY / pipe.MAX_STEPS)
+    step = number(1 / FREQUENCY / STEPS)
     return [".control", "set noaskquit", f"stop after {POINT_LIMIT}",
             f"tran {step} {seconds(stop_cycles(stages, len(words.inputs) - 1), FREQUENCY)} 0 {step}",
             "let points = length(time)", "print points", "meas tran supply_v find v(supply) at=0",
@@ -411,7 +414,7 @@ def second_deck(array=None, config=CONFIG, words=None):
     words = words or draw_words(len(array.rows))
     text = deck(array, config, words)
     circuit = text[:text.index(".control")]
-    step = number(1 / FREQUENCY / (SECOND_STEP_DIVISOR * pipe.MAX_STEPS))
+    step = number(1 / FREQUENCY / (SECOND_STEP_DIVISOR * STEPS))
     stop = seconds(stop_cycles(len(array.rows), len(words.inputs) - 1), FREQUENCY)
     return circuit + "\n".join([".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
                                  f"tran {step} {stop} 0 {step}",

@@ -15,6 +15,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -45,7 +46,7 @@ CYCLES = JUDGED + 1
 
 # the largest step of the transient, per cycle, and the most time points a transient may take
 MAX_STEPS = 400
-POINT_LIMIT = 10000
+POINT_LIMIT = 8000
 # a bit of an operand source changes over this share of a cycle, centred on its phase's trough
 BIT_RAMP = 1 / 32
 # the kit chain's data sources change at this share of each cycle, with a ramp of this many seconds
@@ -707,30 +708,39 @@ def check(out, netlists=Path("build/extracted"), config=CONFIG, char=Path("build
     characteriser's pipeline bench at the pipe's transition and load; {title: compared rows}."""
     out, frequency, volts = Path(out), dict(FREQUENCIES)[CHECK_SUFFIX], CORNERS[CHECK_CORNER][1]
     pipe_bench = f"pipe_{CHECK_CELL[3:]}"
-    found = figures(pipe_bench, run_own((BENCHES / f"{pipe_bench}.sp").read_text(), CHECK_CORNER, out / "pipe",
-                                        temp=CHECK_TEMP, netlists=netlists))
-    bench = {name: found[checked_name(name)] for name in PIPE_TOLERANCES}
-    waves = second_run(second_pipe_deck(CHECK_CELL, configuration.fixture(config, CHECK_CELL)), out / "pipe_second",
-                       PIPE_WAVEFORMS, netlists)
-    rows = {check_title(pipe_bench): compare_check(bench, pipe_waveform_figures(waves, frequency, volts),
-                                                   PIPE_TOLERANCES)}
-
     transition, load = transition_ns(frequency), characterised_load(char)
-    try:
-        characterised = characterise.pipeline_energy_point(CHECK_CELL, CHECK_CORNER, transition, load,
-                                                           out / "characterised", netlists, config)
-    except characterise.CharacteriseError as error:
-        raise PipeError(str(error)) from None
+    fixture = configuration.fixture(config, CHECK_CELL)
+
+    # the five runs, one thread each, two at a time
+    with ProcessPoolExecutor(max_workers=2) as pool:
+        runs = {
+            "pipe": pool.submit(run_own, (BENCHES / f"{pipe_bench}.sp").read_text(), CHECK_CORNER, out / "pipe",
+                                temp=CHECK_TEMP, netlists=netlists),
+            "pipe_second": pool.submit(second_run, second_pipe_deck(CHECK_CELL, fixture), out / "pipe_second",
+                                       PIPE_WAVEFORMS, netlists),
+            "characterised": pool.submit(characterise.pipeline_energy_point, CHECK_CELL, CHECK_CORNER, transition, load,
+                                         out / "characterised", netlists, config),
+            "kit": pool.submit(run_own, (BENCHES / f"{KIT_BENCH}.sp").read_text(), CHECK_CORNER, out / "kit",
+                               temp=CHECK_TEMP, netlists=netlists),
+            "kit_second": pool.submit(second_run, second_kit_deck(), out / "kit_second", KIT_WAVEFORMS, netlists),
+        }
+        try:
+            done = {name: run.result() for name, run in runs.items()}
+        except characterise.CharacteriseError as error:
+            raise PipeError(str(error)) from None
+
+    found = figures(pipe_bench, done["pipe"])
+    bench = {name: found[checked_name(name)] for name in PIPE_TOLERANCES}
+    second = pipe_waveform_figures(done["pipe_second"], frequency, volts)
+    rows = {check_title(pipe_bench): compare_check(bench, second, PIPE_TOLERANCES)}
     title = (f"{pipe_bench} at {CHECK_CORNER}, {CHECK_TEMP} C, {CHECK_SUFFIX}: bench against the characteriser's "
              f"pipeline bench at {transition:g} ns and {load:.3g} fF")
-    rows[title] = compare_check({"energy_fj": bench["energy_fj"]}, {"energy_fj": characterised},
+    rows[title] = compare_check({"energy_fj": bench["energy_fj"]}, {"energy_fj": done["characterised"]},
                                 {"energy_fj": LIBERTY_TOLERANCE})
 
-    found = figures(KIT_BENCH, run_own((BENCHES / f"{KIT_BENCH}.sp").read_text(), CHECK_CORNER, out / "kit",
-                                       temp=CHECK_TEMP, netlists=netlists))
+    found = figures(KIT_BENCH, done["kit"])
     bench = {name: found[checked_name(name)] for name in KIT_TOLERANCES}
-    waves = second_run(second_kit_deck(), out / "kit_second", KIT_WAVEFORMS, netlists)
-    rows[check_title(KIT_BENCH)] = compare_check(bench, kit_waveform_figures(waves, frequency, volts),
+    rows[check_title(KIT_BENCH)] = compare_check(bench, kit_waveform_figures(done["kit_second"], frequency, volts),
                                                  KIT_TOLERANCES)
     return rows
 

@@ -122,7 +122,7 @@ def test_the_judging_times_come_from_the_stage_index_and_not_from_the_descriptio
 def test_the_probes_are_inner_nets_and_the_last_stage_ports():
     text = (ROOT / arraybench.DECK).read_text()
     assert "meas tran s0_y1_n_crest_04 find v(xarray.s0_y1_n) at=" in text
-    assert "meas tran s6_y3_wait_08 max v(xarray.s6_y3) from=" in text
+    assert f"meas tran s6_y3_wait_{arraybench.WORDS:02d} max v(xarray.s6_y3) from=" in text
     assert "meas tran s7_y2_crest_01 find v(y2) at=" in text
     assert "xarray.s7_" not in text
 
@@ -137,7 +137,7 @@ def test_words_for_another_number_of_stages_fail():
 def test_the_transient_ends_after_the_last_judged_instant():
     text = (ROOT / arraybench.DECK).read_text()
     step, stop = (float(word) for word in re.search(r"(?m)^tran (\S+) (\S+) 0 \S+$", text).groups())
-    assert step == pytest.approx(1 / arraybench.FREQUENCY / 400, rel=1e-6)
+    assert step == pytest.approx(1 / arraybench.FREQUENCY / arraybench.STEPS, rel=1e-6)
     assert f"stop after {pipe.POINT_LIMIT}\n" in text
     times = [float(value) for value in re.findall(r"(?:at|to)=(\S+)", text)]
     assert max(times) <= stop
@@ -157,10 +157,10 @@ def test_the_words_cover_the_four_states_of_every_slice():
 def test_the_checksum_at_stage_3_by_hand():
     word = 3
     assert (WORDS.inputs[word], *(WORDS.operands[stage][word] for stage in range(4))) == \
-        (0b1011, 0b0110, 0b1000, 0b1010, 0b0111)
-    # 1011 ^ 0110 = 1101, ^ 1000 = 0101, ^ 1010 = 1111, ^ 0111 = 1000
+        (0b0000, 0b1100, 0b0110, 0b0101, 0b0011)
+    # 0000 ^ 1100 = 1100, ^ 0110 = 1010, ^ 0101 = 1111, ^ 0011 = 1100
     wanted = arraybench.expected(WORDS)
-    assert [wanted[(3, bit, word)] for bit in range(4)] == [0, 0, 0, 1]
+    assert [wanted[(3, bit, word)] for bit in range(4)] == [0, 0, 1, 1]
 
 
 def test_a_generator_that_cannot_cover_a_stage_fails():
@@ -246,7 +246,7 @@ def test_one_stage_with_reversed_rails_is_wrong_in_every_bit_and_word():
 
 
 def test_the_post_command_reads_the_run_folder(tmp_path, monkeypatch, capsys):
-    (tmp_path / "run.log").write_text(whole_log(**{"s7_y3_n_wait_08": 0.9}))
+    (tmp_path / "run.log").write_text(whole_log(**{"s7_y3_n_wait_04": 0.9}))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert arraybench.main(["figures"]) == 0
     printed = capsys.readouterr().out
@@ -257,9 +257,9 @@ def test_the_post_command_fails_without_a_whole_log(tmp_path, monkeypatch, capsy
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert arraybench.main(["figures"]) == 1
     assert arraybench.main(["figures", "--log", str(tmp_path / "run.log")]) == 1
-    (tmp_path / "run.log").write_text(whole_log().replace("s4_y1_crest_06 ", "s4_y1_crest_6 "))
+    (tmp_path / "run.log").write_text(whole_log().replace("s4_y1_crest_03 ", "s4_y1_crest_3 "))
     assert arraybench.main(["figures", "--log", str(tmp_path / "run.log")]) == 1
-    assert "no s4_y1_crest_06" in capsys.readouterr().err
+    assert "no s4_y1_crest_03" in capsys.readouterr().err
 
 
 # our own runs
