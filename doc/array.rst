@@ -149,8 +149,7 @@ is on phase k mod 4, which puts rows of different phases against each other as t
 With the five cells of today it is 27 rows and 169.92 um by 340.20 um, with 416 devices. Its bench,
 abut_isolation, holds every phase trunk at 0 V and VBN at -0.60 V, so every isolated PWell is
 reverse-biased, and its row bounds the current that flows to 500 pA. A short from VBN to VSS or to a phase
-anywhere in the array draws microamperes or more, while ``signoff sim`` of the bench on commit 244cec3 gave
-0.14 pA at tt and 27 C and 78.9 pA at ss and 125 C.
+anywhere in the array draws microamperes or more, while the junctions leak less than 100 pA (Results, below).
 
 The array bench
 ---------------
@@ -178,7 +177,8 @@ Results
 -------
 
 The array bench gave no error at any point of array_errors and array_errors_typical in the sign-off run of a
-clean clone of commit 4a96823 (the later commits change no circuit, layout or bench). Levels are in % of vdd.
+clean clone of commit bc56eaa (the later commits change no circuit, layout or array bench). Levels are in %
+of vdd.
 
 .. list-table::
    :header-rows: 1
@@ -194,42 +194,45 @@ clean clone of commit 4a96823 (the later commits change no circuit, layout or be
      - -40
      - 0
      - 99.99
-     - 0.29
-     - 31.7
+     - 0.28
+     - 28.8
    * - tt
      - 27
      - 0
      - 99.99
      - 0.28
-     - 29.0
+     - 26.8
    * - tt
      - 125
      - 0
      - 99.99
      - 0.05
-     - 22.1
+     - 21.3
    * - ss
      - -40
      - 0
      - 99.98
      - 0.00
-     - 38.6
+     - 38.4
    * - ss
      - 27
      - 0
-     - 99.99
+     - 99.98
      - 0.00
-     - 34.2
+     - 33.9
    * - ss
      - 125
      - 0
-     - 99.99
+     - 99.98
      - 0.12
-     - 30.5
+     - 28.0
 
 The highest wait levels belong to the ECRL stages, whose outputs stall near abs(Vtp) as their phase falls
 (doc/benches.rst). In the same run signoff's drc, lvs, pex and lef passed on both arrays. array_demo has 320
-devices, 86 ports and 500.4 fF of extracted wiring, and array_abut 416 devices and 750.2 fF.
+devices, 86 ports and 500.4 fF of extracted wiring, and array_abut 416 devices and 750.2 fF. The abutment
+bench gave 0.14 pA at tt and 27 C and 78.9 pA at ss and 125 C. The check before the sign-off gave no error
+in either simulation, a lowest true rail of 99.99% in both, a highest false rail of 0.28% in both and a
+highest wait level of 26.8% against 27.0%.
 
 Faults
 ------
@@ -247,11 +250,11 @@ Both faults patch the array description, so the layout, the netlist and the benc
      - What the bench sees
    * - wrong_phase
      - stage 5 on PC0 instead of PC1
-     - 32 errors, all of them stage 5 rising through its designed wait quarter (84.9% of vdd). At its
+     - 16 errors, all of them stage 5 rising through its designed wait quarter (84.4% of vdd). At its
        judging crest PC0 falls through half the supply, and its lowest true rail there was 50.6%, so the
        crest check alone would have passed it.
    * - swapped_rails
      - B and B_N of bit 2 of stage 4 crossed
-     - 32 errors, bit 2 of stages 4 to 7 in each of the eight words, the complement of the checksum
+     - 16 errors, bit 2 of stages 4 to 7 in each of the four words, the complement of the checksum
 
 Both were caught by signoff's faults check in the run named above.

@@ -378,7 +378,8 @@ completes. The same happens at 100 C. Gear integration (``.options method=gear``
 the 13.56 MHz transient of pipe_pfal_xor2_iso finish but not its 100 MHz one, and not the 13.56 MHz one of
 pipe_ecrl_xor2_iso; a 1e12 ohm shunt on every node changed nothing. Each transient of the benches stops after
 8,000 time points, so these points fail in a few minutes with "stopped at its limit" and not after signoff's
-30-minute time-out. They stay in signoff/pending. A normal run takes 6,908 points at tt and 27 C, and at most
+30-minute time-out, and a run whose 13.56 MHz transient stopped there quits before the 100 MHz one. They stay
+in signoff/pending. A normal run takes 6,908 points at tt and 27 C, and at most
 7,050 at any point that prints figures in the sign-off run of commit 244cec3. The limit was 10,000 before
 the arrays landed, and it was cut to 8,000 to hold CI inside its hour on two cores (doc/ci_budget.rst).
 

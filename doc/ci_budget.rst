@@ -147,3 +147,71 @@ against 261 CPU-seconds for the arc bench alone before. Of the 33.7 minutes on t
 characterisation and the search, and CI ends well inside its 60. The search is cut by count to the four PC
 transitions of its index, 16 pieces an edge and seven bisections. Should CI head past its limit, the cuts
 named above for the pipe benches still come first.
+
+The arrays
+----------
+
+The arrays add two cells to signoff's drc, lvs, pex and lef, the array bench at its six points (signoff's
+logic check runs it for array_demo and its spec check takes the same runs), the abutment bench at two
+points, and the two array faults, each of which rebuilds the demonstrator's layout, netlist and deck in
+signoff's copy of the project, extracts it again and runs array_errors_typical at one point. Before the
+sign-off, ``python3 -m jouleslice.arraybench check`` runs the bench and its second simulation side by side.
+The unit tests draw both arrays with the slices and simulate the array's Verilog.
+
+Three clean-clone runs of ``.ci/run`` with an empty HOME, each held to two cores of this 8-core machine
+with ``taskset -c 0,1``, gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 12 12 12 12 12 14
+
+   * - Run
+     - Wall (min)
+     - characterise (s)
+     - constraints (s)
+     - pipe check (s)
+     - array check (s)
+     - spec check (s)
+     - faults check (s)
+   * - commit 4a96823
+     - 52.6
+     - 589
+     - 690
+     - not read
+     - none
+     - 1142
+     - 382
+   * - commit 244cec3
+     - 64.1
+     - 657
+     - 765
+     - 163
+     - 153
+     - 1436
+     - 404
+   * - commit bc56eaa
+     - 55.4
+     - 718
+     - 842
+     - 95
+     - 40
+     - 1045
+     - 285
+
+Other runs shared the machine during the first, whose abutment bench also stopped at a configuration error
+before it ran. The second ran alone and went four minutes past the hour. There the array bench judged eight
+words at 400 steps a cycle, about 62 s of one thread a point, and its check ran the second simulation at a
+quarter of the step. The characterisation and the constraint search alone took 1422 s there, against 871 s
+at commit fe23a01.
+
+bc56eaa cuts by count, easing no row. The array bench judges four words, each slice still seeing its four
+input states, at 200 steps a cycle (about 29 s a point), and its check runs the second simulation at 400
+steps a cycle. The pipe check runs its five simulations two at a time. The pipe benches stop a transient
+after 8,000 time points instead of 10,000, which only the four points at 125 C with VBN +0.30 V reach. On
+that commit the arrays cost about five minutes of the 55.4 (their drc, lvs and pex, the six bench points,
+the two faults and the check), and the characterisation and the constraint search 26 minutes. A pipe run
+whose 13.56 MHz transient stopped at its limit now quits before its 100 MHz one, which takes the second
+stalled transient of the two pipe_ecrl_xor2_iso points out of the spec check.
+
+Should CI head past its limit again, the kit_xor2 stretch rows can drop to 27 C alone (four runs fewer),
+and beyond that the characterisation and the constraint search are where the time is.

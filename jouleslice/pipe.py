@@ -210,13 +210,16 @@ def control(measures):
 
     Each transient stops after POINT_LIMIT time points. Where the kit's models drive the time step down (the
     isolbox sidewall junction forward-biased at high temperature), ngspice otherwise ran past signoff's
-    30-minute limit; the stop leaves the later measures failed and the figures unprinted."""
+    30-minute limit; the stop leaves the later measures failed and the figures unprinted. A run whose first
+    transient stopped there can print no figure, so it quits rather than stall through the second."""
     lines = [".control", "set noaskquit"]
     for index, (suffix, frequency) in enumerate(FREQUENCIES):
         if index:
             lines += [f"alterparam freq={frequency:.6g}", "reset"]
         lines += ["delete all", f"stop after {POINT_LIMIT}", transient(frequency),
                   f"let points_{suffix} = length(time)", f"print points_{suffix}"]
+        if index < len(FREQUENCIES) - 1:
+            lines += [f"if points_{suffix} >= {POINT_LIMIT}", "quit", "end"]
         if not index:
             lines.append("meas tran supply_v find v(supply) at=0")
         lines += measures(suffix, frequency)

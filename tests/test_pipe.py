@@ -593,3 +593,10 @@ def test_the_error_lines_of_a_log():
     log = "errors_13m56 = 0\nError: no such vector\n  ERROR, library file not found\nfatal error in ngspice\nerror_free\n"
     assert spice.error_lines(log) == ["Error: no such vector", "ERROR, library file not found", "fatal error in ngspice"]
     assert spice.error_lines("errors_100m = 3\n") == []
+
+
+def test_a_run_whose_first_transient_stopped_quits():
+    text = (ROOT / "benches" / "pipe_ecrl_xor2_iso.sp").read_text()
+    first, second = (f"print points_{suffix}\n" for suffix, _ in pipe.FREQUENCIES)
+    assert f"{first}if points_13m56 >= {pipe.POINT_LIMIT}\nquit\nend\n" in text
+    assert f"{second}if" not in text and text.count("\nquit\n") == 1
