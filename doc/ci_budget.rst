@@ -158,7 +158,7 @@ signoff's copy of the project, extracts it again and runs array_errors_typical a
 sign-off, ``python3 -m jouleslice.arraybench check`` runs the bench and its second simulation side by side.
 The unit tests draw both arrays with the slices and simulate the array's Verilog.
 
-Three clean-clone runs of ``.ci/run`` with an empty HOME, each held to two cores of this 8-core machine
+Four clean-clone runs of ``.ci/run`` with an empty HOME, each held to two cores of this 8-core machine
 with ``taskset -c 0,1``, gave:
 
 .. list-table::
@@ -197,6 +197,14 @@ with ``taskset -c 0,1``, gave:
      - 40
      - 1045
      - 285
+   * - commit 04a9139
+     - 51.1
+     - 616
+     - 704
+     - 95
+     - 33
+     - 1019
+     - 328
 
 Other runs shared the machine during the first, whose abutment bench also stopped at a configuration error
 before it ran. The second ran alone and went four minutes past the hour. There the array bench judged eight
@@ -209,9 +217,11 @@ input states, at 200 steps a cycle (about 29 s a point), and its check runs the 
 steps a cycle. The pipe check runs its five simulations two at a time. The pipe benches stop a transient
 after 8,000 time points instead of 10,000, which only the four points at 125 C with VBN +0.30 V reach. On
 that commit the arrays cost about five minutes of the 55.4 (their drc, lvs and pex, the six bench points,
-the two faults and the check), and the characterisation and the constraint search 26 minutes. A pipe run
-whose 13.56 MHz transient stopped at its limit now quits before its 100 MHz one, which takes the second
-stalled transient of the two pipe_ecrl_xor2_iso points out of the spec check.
+the two faults and the check), and the characterisation and the constraint search 26 minutes. From
+04a9139 a pipe run whose 13.56 MHz transient stopped at its limit quits before its 100 MHz one, which takes
+the second stalled transient of the two pipe_ecrl_xor2_iso points out of the spec check. That run ended in
+51.1 minutes, and the same work took from 616 to 718 s of characterisation and from 704 to 842 s of
+constraint search in the last three runs, so the margin to the hour is a few minutes.
 
 Should CI head past its limit again, the kit_xor2 stretch rows can drop to 27 C alone (four runs fewer),
 and beyond that the characterisation and the constraint search are where the time is.
