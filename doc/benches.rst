@@ -371,8 +371,8 @@ energy (1.41 against 1.32 fJ at tt, 27 C and 13.56 MHz).
 
 At 125 C with VBN at +0.30 V no _iso bench prints a figure. When PC falls below about 0.03 V, the isolated
 PWell is forward-biased by about 0.27 V over nBuLay, and ngspice's time step collapses (about 4e-18 s per
-point at 4.73 ns into the 13.56 MHz run of the ECRL slice, and 'timestep too small' at the PWell node of the
-PFAL slice). The kit's isolbox model alone, driven the same way, shows it. Of its junctions only
+point at 4.73 ns into the 13.56 MHz run of the ECRL slice, while the PFAL slice stalls through its 13.56 MHz
+run and stopped with 'timestep too small' at its PWell node in the 100 MHz one). The kit's isolbox model alone, driven the same way, shows it. Of its junctions only
 dincaparea_mod, the junction capacitance, fails, and with its sidewall capacitance set to zero the run
 completes. The same happens at 100 C. Gear integration (``.options method=gear``, also with maxord=2) let
 the 13.56 MHz transient of pipe_pfal_xor2_iso finish but not its 100 MHz one, and not the 13.56 MHz one of
