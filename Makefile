@@ -104,10 +104,11 @@ $(ARRAY_EXTRACTED) &: $(ARRAY_GDS) $(ARRAY_NETLISTS)
 	signoff extract $(CONFIG) $(ARRAYS)
 
 # the benches take each slice's well fixture from the configuration; setup and hold join each data file
-$(CHARACTERISED) &: $(EXTRACTED) $(CONFIG) $(CELL_TABLE) jouleslice/cells.py jouleslice/characterise.py jouleslice/constraints.py jouleslice/spice.py jouleslice/crosscheck.py jouleslice/pipe.py | build/py311/.done
+$(CHARACTERISED) &: $(EXTRACTED) $(CONFIG) $(CELL_TABLE) jouleslice/cells.py jouleslice/characterise.py jouleslice/constraints.py jouleslice/spice.py jouleslice/crosscheck.py jouleslice/outputcap.py jouleslice/pipe.py | build/py311/.done
 	$(PY) -m jouleslice.characterise $(CORNERS:%=--corner %) --out build/char --workers $(WORKERS) $(CELLS)
 	$(PY) -m jouleslice.constraints $(CORNERS:%=--corner %) --out build/char --workers $(WORKERS) $(CELLS)
-	$(PY) -m jouleslice.constraints --check --out build/char
+	$(PY) -m jouleslice.constraints --check --out build/char --workers $(WORKERS)
+	$(PY) -m jouleslice.outputcap --char build/char
 	$(PY) -m jouleslice.crosscheck --corner tt
 	$(PY) -m jouleslice.crosscheck --corner ss
 

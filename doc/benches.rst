@@ -185,9 +185,11 @@ the four transitions in which both inputs change.
      - the mean delay at 13.56 MHz of the aligned middle cell from the vdd/2 crossing of the input that
        changes to the vdd/2 crossing of its output, over the eight transitions that change one input only
 
-The goals of the locked file name these figures, and signoff's goals check reads only the figures that its
-checks report (a spec row's worst value), so our config adds rows without bounds (``stretch = true``) that
-make signoff run the kit chain at -40, 27 and 125 C.
+signoff reports a bench figure only as the value of a spec row. The locked limits therefore give each kind's
+energies and PC load, and the kit cell's energies and delay, a row without bounds (``stretch = true``) at
+tt, 27 C and VBN 0, and form each kind's saving against sg13g2_xor2_1 as a goal, the kit cell's energy over
+the slice's at the same frequency. Our config adds rows without bounds that run the kit chain at -40 and
+125 C as well, for doc/pipe_results.rst.
 
 Checks of the benches
 ---------------------

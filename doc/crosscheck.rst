@@ -464,12 +464,20 @@ pipeline.
 ``python3 -m jouleslice.constraints`` searches the setup and hold of every input pair of every logic slice
 on the pipeline bench, at tt and ss and at four PC transitions: 0.3 and 25 ns (the ends of the grid), and
 2.9515 and 21.7662 ns (the PC transitions at 100 and 13.56 MHz). It runs the states in the order of the
-cell table after a warm-up cycle, so every judged cycle flips the true output, with 2 fF on each output.
+cell table after a warm-up cycle, so every cycle flips the true output, with 2 fF on each output.
 Setup is the time from the arrival's 50% crossing to PC's, and hold the time from PC's 50% crossing to the
-withdrawal's. With the nominal timing they are half an edge and one edge. A setup run delays the arrival
-of the searched pair and keeps its withdrawal two edges late, so that the pulse stays whole. A hold run
-advances the withdrawal and brings the arrival one and a half edges early. The other pair keeps the
-nominal timing.
+withdrawal's. A run moves the searched pair only in the cycles where it takes a new value (for pair B of an
+XOR2, two of the four), and only those cycles are judged. The cycle after a moved one inherits the residue
+that an early withdrawal leaves on the outputs, and its inputs arrive and leave on time.
+
+The search starts from the pipeline's own timing. In a sinusoidal four-phase supply the phase before
+crosses 50% a quarter period before PC on its way up and a quarter period after PC on its way down, and a
+quarter period is half an edge. The nominal setup and hold are therefore both half an edge (18.44 ns at
+13.56 MHz and 2.50 ns at 100 MHz). The bench's pulse itself falls over the first edge of PC's hold, half an
+edge later than that, so a hold run withdraws the searched pair half an edge early before it shifts it
+further. A setup run delays the arrival of the searched pair and keeps its withdrawal two edges late, so
+that the pulse stays whole. A hold run advances the withdrawal and brings the arrival one and a half edges
+early. The other pair keeps the bench's timing.
 
 A run passes when every judged cycle evaluates:
 
@@ -479,7 +487,9 @@ A run passes when every judged cycle evaluates:
 - The enable delay is no more than 10% over that of the same cycle with the nominal timing.
 
 The nominal timing must pass and the far end of the range (a shift of two edges for setup, one and a half for
-hold) must fail, or the search stops with an error. The shifts lie on a grid of 1/64 edge, offset by half a
+hold) must fail, or the search stops with an error. A figure can therefore never exceed the quarter period,
+and tests/test_constraints.py holds every setup and hold of the committed libraries at the two operating
+transitions to it. The shifts lie on a grid of 1/64 edge, offset by half a
 step, so a shift is (k + 1/2)/64 of an edge. The bench draws its edges in 16 straight pieces (the largest
 departure from the raised cosine is 0.25% of the swing). A shift of a whole number of pieces would put an
 input's breakpoints a rounding error away from PC's, where ngspice stops with 'timestep too small', and the

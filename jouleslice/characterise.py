@@ -41,6 +41,11 @@ RELTOL = 1e-6
 CAP_TRANSITION_NS = 1.2
 SMALL_SWING = 0.1
 
+# An output is measured small-signal instead, at OUTPUT_BIAS_POINTS levels over its small swing. Every PFAL
+# output sits on a DC path through its clamp NMOS, so a charge integrated over a ramp would be conduction.
+OUTPUT_AC_HZ = 10e6
+OUTPUT_BIAS_POINTS = 3
+
 # the library's slew thresholds, as shares of the supply
 SLEW_LOW = 0.1
 
@@ -240,11 +245,18 @@ def pulse_points(cycle, offset, shift, low, high, segments):
             for k, (_, share) in enumerate(shares)]
 
 
+def moved_cycles(states, rail):
+    """The cycles in which the pair of rail takes a new value; the constraint runs move its edges there only."""
+    pair = rail.removesuffix("_N")
+    levels = [when(state)[pair] for state in states]
+    return [cycle for cycle in range(1, len(states)) if levels[cycle] != levels[cycle - 1]]
+
+
 def pipeline_netlist(cell, corner, fixture="", states=None, segments=WAVEFORM_SEGMENTS):
     """The pipeline bench: the inputs of a cycle arrive from the phase before, 90 degrees ahead of PC in a
     sinusoidal four-phase supply, so each true rail rises during the edge centred on the start of PC's rise.
     It falls during the first edge of the hold, as the phase before recovers. arrive_X delays the rise of
-    pair X and withdraw_X advances its fall; the warm-up cycle keeps both."""
+    pair X and withdraw_X advances its fall, in the cycles where the pair takes a new value."""
     states = pipeline_sequence(cell) if states is None else states
     described = entry(cell)
     shifts = " ".join(f"{shift_name(kind, rail)}=0" for rail in described.inputs for kind in ("arrive", "withdraw"))
@@ -256,13 +268,15 @@ def pipeline_netlist(cell, corner, fixture="", states=None, segments=WAVEFORM_SE
         node = pin.lower()
         arrive, withdraw = shift_name("arrive", pin), shift_name("withdraw", pin)
         levels = [when(state)[pin] for state in states]
+        moved = moved_cycles(states, pin)
         points = [("0", f"{{{levels[0]}*vdd}}")]
         if levels[0]:
             points += pulse_points("0", 1.0, "", "vdd", 0, segments)
         for cycle in range(1, len(states)):
             if levels[cycle]:
-                points += pulse_points(cycle, -0.5, f"+{arrive}", 0, "vdd", segments)
-                points += pulse_points(cycle, 1.0, f"-{withdraw}", "vdd", 0, segments)
+                late, early = (f"+{arrive}", f"-{withdraw}") if cycle in moved else ("", "")
+                points += pulse_points(cycle, -0.5, late, 0, "vdd", segments)
+                points += pulse_points(cycle, 1.0, early, "vdd", 0, segments)
         lines += pwl_lines(f"V{node}", node, "0", points)
     lines += ["", ".save v(pc) v(y) v(y_n) i(vpc)", ".end", ""]
     return "\n".join(lines)
@@ -374,7 +388,8 @@ def cap_ramps(cell):
 
     VBN and the outputs ramp over a tenth of the supply only. Over the whole supply VBN forward-biases
     the NMOS junctions of an isolated slice, and an output with PC low turns on its PMOS into PC and the
-    drain junction to the NWell, so the charge would be conduction and not capacitance.
+    drain junction to the NWell, so the charge would be conduction and not capacitance. An output's
+    "ramp" is a set of small-signal runs over that swing (output_lines).
     """
     described = entry(cell)
     if not described.logic:
@@ -418,6 +433,8 @@ def cap_netlist(cell, corner, fixture=""):
         node = pin.lower() if pin in driven else f"{pin.lower()}_source"
         low, high = f"{param_name(pin, 'lo')}*vdd", f"{param_name(pin, 'hi')}*vdd"
         lines += pwl_lines(f"V{pin.lower()}", node, "0", [("0", f"{{{low}}}")] + edge_points("te", low, high))
+        if pin in outputs:
+            lines[-1] += " ac 1"
 
     # an output is left free behind 1e18 ohm, and driven through 1 milliohm when it is measured
     for pin in outputs:
@@ -443,11 +460,35 @@ def cap_control(cell, corner):
             lines.append(f"alterparam {param_name(pin, 'hi')}={ramp.swing if pin == ramp.pin else level}")
         for pin in described.outputs:
             lines.append(f"alterparam r_{pin.lower()}={'1e-3' if pin == ramp.pin else '1e18'}")
+        if ramp.pin in described.outputs:
+            lines += output_lines(ramp)
+            continue
         lines += ["reset",
                   f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
                   f"meas tran q integ i(v{ramp.pin.lower()}) from=0 to={stop:.6e}",
                   f"let c = -q / {ramp.swing * supply:.6g} * 1e15",
                   f'echo "cap pin={ramp.pin}{ramp.label()} ff=$&c" >> {MEASUREMENTS}']
+    return lines
+
+
+def output_lines(ramp):
+    """The mean small-signal capacitance of an output over its swing, with PC low and the output held at
+    each of OUTPUT_BIAS_POINTS levels by its source: the imaginary part of the admittance over 2 pi f. The
+    real part is the conduction of the clamp and of the trees, and is left out."""
+    pin = ramp.pin.lower()
+    lines = []
+    for k in range(OUTPUT_BIAS_POINTS):
+        level = ramp.swing * k / (OUTPUT_BIAS_POINTS - 1)
+        lines += [f"alterparam {param_name(ramp.pin, 'lo')}={level:.6g}",
+                  f"alterparam {param_name(ramp.pin, 'hi')}={level:.6g}",
+                  "reset",
+                  f"ac lin 1 {OUTPUT_AC_HZ:g} {OUTPUT_AC_HZ:g}",
+                  f"let c = -imag(i(v{pin})) / (2 * pi * {OUTPUT_AC_HZ:g}) * 1e15",
+                  f"set c{k} = $&c"]
+    # trapezoids over equal steps; each ac run makes a plot of its own, so the points wait in variables
+    inner = " + ".join(f"$c{k}" for k in range(1, OUTPUT_BIAS_POINTS - 1)) or "0"
+    lines += [f"let c = ($c0 / 2 + {inner} + $c{OUTPUT_BIAS_POINTS - 1} / 2) / {OUTPUT_BIAS_POINTS - 1}",
+              f'echo "cap pin={ramp.pin}{ramp.label()} ff=$&c" >> {MEASUREMENTS}']
     return lines
 
 

@@ -2,9 +2,9 @@
 
 A pair's operand arrives as a pulse of the phase before. For every corner, input pair and PC transition of
 the constraint index, a bisection with a fixed count of runs finds the latest arrival and the earliest
-withdrawal at which every judged cycle still evaluates: the true output high and the false output low through
-the hold, and the enable delay no more than 10% over that of the nominal timing. The figures go into the
-cell's data file under "constraints", for the Liberty writer.
+withdrawal at which every cycle whose input moved still evaluates: the true output high and the false output
+low through the hold, and the enable delay no more than 10% over that of the pipeline's own timing. The
+figures go into the cell's data file under "constraints", for the Liberty writer.
 """
 
 import argparse
@@ -13,6 +13,7 @@ import math
 import os
 import sys
 import time
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -34,6 +35,12 @@ HIGH, LOW = 0.9, 0.1
 SETUP_RANGE = 2.0
 HOLD_RANGE = 1.5
 
+# The bench's pulse falls over the first edge of PC's hold, but in a sinusoidal four-phase pipeline the phase
+# before falls through 50% a quarter period (half an edge) after PC, so a hold run starts from there. Where
+# a slice fails at that timing, as the ECRL slices do at ss at the 0.3 ns end of the grid, the search starts
+# from the bench's own withdrawal instead and the data file names it under "late_holds".
+HOLD_START = 0.5
+
 # The edges are drawn in 16 straight pieces, whose largest departure from the raised cosine is 0.25% of the
 # swing. The searched shifts lie half a step off a grid of 1/64 edge: a shift of a whole number of pieces
 # puts an input's breakpoints a rounding error away from PC's, where ngspice stops with 'timestep too small'.
@@ -51,10 +58,12 @@ TIMEOUT_PER_RUN_S = 30
 
 @dataclass(frozen=True)
 class Search:
-    """One bisection: kind is setup or hold, pair the true rail of the pair (A), transition in ns."""
+    """One bisection: kind is setup or hold, pair the true rail of the pair (A), transition in ns. A late hold
+    search starts from the bench's withdrawal and not from the pipeline's."""
     kind: str
     pair: str
     transition_ns: float
+    late: bool = False
 
     @property
     def steps(self):
@@ -64,13 +73,25 @@ class Search:
     def shifts(self, shift_edges):
         """The arrive and withdraw parameters of the searched pair for a shift, in edges."""
         return {"arrive": shift_edges if self.kind == "setup" else -HOLD_RANGE,
-                "withdraw": -SETUP_RANGE if self.kind == "setup" else shift_edges}
+                "withdraw": -SETUP_RANGE if self.kind == "setup" else self.start + shift_edges}
+
+    @property
+    def start(self):
+        return 0.0 if self.late else HOLD_START
 
     def figure_ns(self, shift_edges):
         """Setup: PC at 50% less the arrival at 50%; hold: the withdrawal at 50% less PC at 50%. At no shift
-        the arrival is half an edge and the withdrawal one edge from PC's 50%."""
-        nominal = 0.5 if self.kind == "setup" else 1.0
-        return (nominal - shift_edges) * bench.edge_ns(self.transition_ns)
+        both are half an edge, a quarter of the period of a sinusoidal power clock, and a late hold one edge."""
+        return (nominal_edges(self) - shift_edges) * bench.edge_ns(self.transition_ns)
+
+    def later(self):
+        return Search(self.kind, self.pair, self.transition_ns, late=True)
+
+
+def nominal_edges(search):
+    """A setup or hold at no shift, in edges: the arrival half an edge before PC's 50%, and the withdrawal
+    the search's start before the bench's, one edge after it."""
+    return 0.5 if search.kind == "setup" else 1.0 - search.start
 
 
 def shift(step):
@@ -160,10 +181,17 @@ def parse(text, runs, cycles):
     return found
 
 
-def works(cycles, reference, supply):
+def judged_cycles(cell, search):
+    """The cycles whose input the search moves; the cycle after one inherits its residue and is not judged."""
+    return bench.moved_cycles(bench.sequence(cell), search.pair)
+
+
+def works(cycles, reference, supply, judged=None):
     """Whether every judged cycle evaluates: levels through the hold, and its delay within the pushout of the
-    reference's, which is the same search at its nominal shift."""
+    reference's, which is the same search at its nominal shift. judged is every cycle when None."""
     for cycle, (delay, true_min, false_max) in cycles.items():
+        if judged is not None and cycle not in judged:
+            continue
         if delay is None or true_min < HIGH * supply or false_max > LOW * supply:
             return False
         if delay > (1 + PUSHOUT) * reference[cycle][0]:
@@ -229,17 +257,33 @@ def constrain(cell, corner, out, extracted=Path("build/extracted"), config=bench
         start = time.monotonic()
         cpu = 0.0
 
-        # the nominal timing and the far end of each range
+        # the nominal timing and the far end of each range, and again from the bench's withdrawal for a hold
+        # that fails at the pipeline's
         wanted = searches(cell)
-        runs = [(search, shift(-1)) for search in wanted] + [(search, shift(search.steps - 1)) for search in wanted]
-        measured, used = run_batch(cell, corner, folder, runs, cycles)
-        cpu += used
-        runs_made = len(runs)
-        references = {search: measured[index] for index, search in enumerate(wanted)}
+        references, ends, runs_made = {}, {}, 0
+        for attempt in range(2):
+            runs = [(search, shift(-1)) for search in wanted] + [(search, shift(search.steps - 1))
+                                                                 for search in wanted]
+            measured, used = run_batch(cell, corner, folder, runs, cycles)
+            cpu += used
+            runs_made += len(runs)
+            failed = []
+            for index, search in enumerate(wanted):
+                try:
+                    check_reference(search, measured[index], supply)
+                except CharacteriseError:
+                    if search.kind == "setup" or search.late:
+                        raise
+                    failed.append(search)
+                    continue
+                references[search], ends[search] = measured[index], measured[len(wanted) + index]
+            if not failed:
+                break
+            wanted = [search.later() for search in failed]
+        wanted = list(references)
         brackets = {}
-        for index, search in enumerate(wanted):
-            check_reference(search, references[search], supply)
-            if works(measured[len(wanted) + index], references[search], supply):
+        for search in wanted:
+            if works(ends[search], references[search], supply, judged_cycles(cell, search)):
                 raise CharacteriseError(f"{search.kind} of {search.pair} at {search.transition_ns:g} ns: the slice "
                                         f"still works {shift(search.steps - 1):g} edges off its nominal timing, "
                                         "the end of the search range")
@@ -256,7 +300,7 @@ def constrain(cell, corner, out, extracted=Path("build/extracted"), config=bench
             cpu += used
             runs_made += len(runs)
             for index, (search, step) in enumerate(runs):
-                if works(measured[index], references[search], supply):
+                if works(measured[index], references[search], supply, judged_cycles(cell, search)):
                     brackets[search].low = step
                 else:
                     brackets[search].high = step
@@ -280,20 +324,55 @@ def constrain(cell, corner, out, extracted=Path("build/extracted"), config=bench
 def figures(cell, brackets):
     """The data file's constraints: each pair's figures on both its rails, from the last shift that worked."""
     described = bench.entry(cell)
-    result = {"transition_ns": list(TRANSITIONS_NS), "load_ff": LOAD_FF, "setup_ns": {}, "hold_ns": {}}
+    result = {"transition_ns": list(TRANSITIONS_NS), "load_ff": LOAD_FF, "setup_ns": {}, "hold_ns": {},
+              "late_holds": []}
     for true, false in described.input_pairs:
         for kind in ("setup", "hold"):
-            values = [bench.significant(search.figure_ns(shift(brackets[search].low)))
-                      for transition in TRANSITIONS_NS
-                      for search in [Search(kind, true, transition)]]
+            values = []
+            for transition in TRANSITIONS_NS:
+                search = Search(kind, true, transition)
+                if search not in brackets:
+                    search = search.later()
+                    result["late_holds"].append(f"{true} at {transition:g} ns")
+                values.append(bench.significant(search.figure_ns(shift(brackets[search].low))))
             result[f"{kind}_ns"][true] = values
             result[f"{kind}_ns"][false] = list(values)
     return result
 
 
-# One setup and one hold of the data files against a second simulation: the bench drawn in 32 pieces an edge,
-# at the characterisation's tolerance and a quarter of its step. The slice must work MARGIN edges inside
-# each figure and fail MARGIN edges past it.
+def quarter_period_problems(library):
+    """Each setup and hold of a library's logic cells at the PC transition of an operating frequency that
+    exceeds a quarter of its period, where the phase before has already moved on."""
+    # the Liberty writer reads this module
+    from jouleslice.liberty import LibertyError, figure
+
+    problems = []
+    for cell in library.cells.values():
+        if cell.name not in bench.cell_table.names() or not bench.entry(cell.name).logic:
+            continue
+        for rail in bench.entry(cell.name).rails:
+            timings = {timing.timing_type: timing for timing in cell.pins[rail].timings} if rail in cell.pins else {}
+            for kind in ("setup_rising", "hold_rising"):
+                if kind not in timings or len(timings[kind].tables) != 1:
+                    problems.append(f"{cell.name} {rail} has no {kind} table")
+                    continue
+                table, = timings[kind].tables.values()
+                for name, frequency in FREQUENCIES:
+                    quarter = 1e9 / frequency / 4
+                    try:
+                        value = table.at(float(figure(transition_ns(frequency))))
+                    except LibertyError as error:
+                        problems.append(f"{cell.name} {rail} {kind}: {error}")
+                        continue
+                    if value > quarter:
+                        problems.append(f"{cell.name} {rail} {kind} at {name} is {value:g} ns, over the quarter "
+                                        f"period of {quarter:.4g} ns")
+    return problems
+
+
+# One setup and one hold of the data files, and each kind's largest constraint, against a second simulation:
+# the bench drawn in 32 pieces an edge, at the characterisation's tolerance and a quarter of its step. The
+# slice must work MARGIN edges inside each figure and fail MARGIN edges past it.
 CHECK_CELL = "js_pfal_xor2"
 CHECK_CORNER = "tt"
 CHECK_PAIR = "B"
@@ -302,61 +381,138 @@ MARGIN = 3 / GRID
 SECOND_STEPS_PER_EDGE = 4 * bench.STEPS_PER_EDGE
 
 
-def checked_figures(path):
-    """{kind: figure in ns} of the check's pair and transition in a data file."""
+@dataclass(frozen=True)
+class Point:
+    """A figure of a data file to simulate again."""
+    cell: str
+    corner: str
+    search: Search
+    figure_ns: float
+
+
+def read_constraints(path):
     try:
-        found = json.loads(Path(path).read_text())["constraints"]
-        column = found["transition_ns"].index(CHECK_TRANSITION_NS)
-        return {kind: float(found[f"{kind}_ns"][CHECK_PAIR][column]) for kind in ("setup", "hold")}
+        return json.loads(Path(path).read_text())["constraints"]
     except FileNotFoundError:
         raise CharacteriseError(f"no data file {path}") from None
-    except (json.JSONDecodeError, KeyError, IndexError, TypeError, ValueError) as error:
-        raise CharacteriseError(f"{path} gives no setup and hold of {CHECK_PAIR} at {CHECK_TRANSITION_NS:g} ns "
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise CharacteriseError(f"{path} gives no constraints ({type(error).__name__}: {error})") from None
+
+
+def figure_of(found, path, kind, pair, transition):
+    try:
+        column = found["transition_ns"].index(transition)
+        value = found[f"{kind}_ns"][pair][column]
+    except (KeyError, IndexError, TypeError, ValueError) as error:
+        raise CharacteriseError(f"{path} gives no {kind} of {pair} at {transition:g} ns "
                                 f"({type(error).__name__}: {error})") from None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise CharacteriseError(f"{path}: the {kind} of {pair} at {transition:g} ns is {value!r}")
+    return float(value)
+
+
+def search_of(found, kind, pair, transition):
+    """The search of a figure, late where the data file names it a late hold."""
+    search = Search(kind, pair, transition)
+    return search.later() if kind == "hold" and f"{pair} at {transition:g} ns" in found.get("late_holds", []) \
+        else search
+
+
+def checked_figures(path):
+    """{kind: figure in ns} of the check's pair and transition in a data file."""
+    found = read_constraints(path)
+    return {kind: figure_of(found, path, kind, CHECK_PAIR, CHECK_TRANSITION_NS) for kind in ("setup", "hold")}
+
+
+def largest(cell, paths):
+    """The largest setup or hold of a cell over {corner: data file}, every true rail and every transition
+    of the index; the first found wins a tie."""
+    best = None
+    for corner, path in paths.items():
+        found = read_constraints(path)
+        for kind in ("setup", "hold"):
+            for pair in bench.entry(cell).inputs:
+                for transition in TRANSITIONS_NS:
+                    value = figure_of(found, path, kind, pair, transition)
+                    if best is None or value > best.figure_ns:
+                        best = Point(cell, corner, search_of(found, kind, pair, transition), value)
+    if best is None:
+        raise CharacteriseError(f"{cell} has no data file to take its largest constraint from")
+    return best
+
+
+def check_points(char=Path("build/char"), cells=None):
+    """The present point's setup and hold, then the largest constraint of each logic cell."""
+    char = Path(char)
+    path = char / CHECK_CORNER / f"{CHECK_CELL}.json"
+    figures_ns = checked_figures(path)
+    found = read_constraints(path)
+    points = [Point(CHECK_CELL, CHECK_CORNER, search_of(found, kind, CHECK_PAIR, CHECK_TRANSITION_NS),
+                    figures_ns[kind]) for kind in ("setup", "hold")]
+    cells = [name for name in bench.cell_table.names() if bench.entry(name).logic] if cells is None else cells
+    for cell in cells:
+        points.append(largest(cell, {corner: char / corner / f"{cell}.json" for corner in CORNERS}))
+    return points
 
 
 def shift_of(search, figure_ns):
     """The shift in edges at which a search's figure lies."""
-    nominal = 0.5 if search.kind == "setup" else 1.0
-    return nominal - figure_ns / bench.edge_ns(search.transition_ns)
+    return nominal_edges(search) - figure_ns / bench.edge_ns(search.transition_ns)
 
 
-def second_check(char=Path("build/char"), out=Path("build/char/check"), extracted=Path("build/extracted"),
-                 config=bench.CONFIG):
-    """Rows (kind, figure ns, works inside, fails past) of the check's setup and hold."""
-    figures_ns = checked_figures(Path(char) / CHECK_CORNER / f"{CHECK_CELL}.json")
-    text = bench.check_netlist(Path(extracted) / f"{CHECK_CELL}.spice", CHECK_CELL)
-    fixture = bench.read_fixture(Path(config), CHECK_CELL)
-    folder = spice.run_folder(Path(out))
-    (folder / f"{CHECK_CELL}.spice").write_text(text)
-    (folder / bench.PIPELINE_BENCH).write_text(bench.pipeline_netlist(CHECK_CELL, CHECK_CORNER, fixture,
-                                                                      bench.sequence(CHECK_CELL)))
-    searched = {kind: Search(kind, CHECK_PAIR, CHECK_TRANSITION_NS) for kind in ("setup", "hold")}
+def check_batch(cell, corner, points, out, extracted, config):
+    """Rows (point, works inside, fails past) of the points of one cell and corner, in one ngspice run."""
+    text = bench.check_netlist(Path(extracted) / f"{cell}.spice", cell)
+    fixture = bench.read_fixture(Path(config), cell)
+    folder = spice.run_folder(Path(out) / f"{cell}_{corner}")
+    (folder / f"{cell}.spice").write_text(text)
+    (folder / bench.PIPELINE_BENCH).write_text(bench.pipeline_netlist(cell, corner, fixture, bench.sequence(cell)))
     runs = []
-    for kind, search in searched.items():
-        at = shift_of(search, figures_ns[kind])
-        runs += [(search, 0.0), (search, at - MARGIN), (search, at + MARGIN)]
-    cycles = len(bench.sequence(CHECK_CELL)) - 1
+    for point in points:
+        at = shift_of(point.search, point.figure_ns)
+        runs += [(point.search, 0.0), (point.search, at - MARGIN), (point.search, at + MARGIN)]
+    cycles = len(bench.sequence(cell)) - 1
     try:
-        measured, _ = run_batch(CHECK_CELL, CHECK_CORNER, folder, runs, cycles, reltol=bench.RELTOL,
+        measured, _ = run_batch(cell, corner, folder, runs, cycles, reltol=bench.RELTOL,
                                 steps_per_edge=SECOND_STEPS_PER_EDGE)
     except spice.SpiceError as error:
-        raise CharacteriseError(str(error)) from None
-    supply = CORNERS[CHECK_CORNER][1]
+        raise CharacteriseError(f"{cell} {corner}: {error}") from None
+    supply = CORNERS[corner][1]
     rows = []
-    for index, (kind, search) in enumerate(searched.items()):
+    for index, point in enumerate(points):
         reference, inside, past = (measured[3 * index + offset] for offset in range(3))
-        check_reference(search, reference, supply)
-        rows.append((kind, figures_ns[kind], works(inside, reference, supply), not works(past, reference, supply)))
+        check_reference(point.search, reference, supply)
+        judged = judged_cycles(cell, point.search)
+        rows.append((point, works(inside, reference, supply, judged), not works(past, reference, supply, judged)))
     return rows
 
 
+def second_check(char=Path("build/char"), out=Path("build/char/check"), extracted=Path("build/extracted"),
+                 config=bench.CONFIG, workers=1):
+    """Rows (point, works inside, fails past) of every point of check_points, one batch a cell and corner."""
+    points = check_points(char)
+    batches = {}
+    for point in points:
+        batches.setdefault((point.cell, point.corner), []).append(point)
+    found = {}
+    with ProcessPoolExecutor(max_workers=max(1, min(workers, len(batches)))) as pool:
+        futures = {key: pool.submit(check_batch, *key, batch, out, extracted, config)
+                   for key, batch in batches.items()}
+        for future in futures.values():
+            found.update({point: (inside, past) for point, inside, past in future.result()})
+    return [(point, *found[point]) for point in points]
+
+
 def check_report(rows):
-    lines = [f"{CHECK_CELL} at {CHECK_CORNER}, pair {CHECK_PAIR}, PC transition {CHECK_TRANSITION_NS:g} ns: "
-             f"a second simulation {MARGIN * GRID:g}/{GRID} edge inside and past each figure"]
-    for kind, figure, inside, past in rows:
-        lines.append(f"{kind:6} {figure:9.4g} ns  works inside: {'yes' if inside else 'NO'}  "
-                     f"fails past: {'yes' if past else 'NO'}")
+    lines = [f"setup and hold against a second simulation {MARGIN * GRID:g}/{GRID} edge inside and past each "
+             f"figure, {SECOND_STEPS_PER_EDGE} steps an edge",
+             f"{'cell':<18} {'corner':<6} {'kind':<6} {'pair':<4} {'PC ns':>8} {'figure ns':>10}  works inside  "
+             "fails past"]
+    for point, inside, past in rows:
+        search = point.search
+        lines.append(f"{point.cell:<18} {point.corner:<6} {search.kind:<6} {search.pair:<4} "
+                     f"{search.transition_ns:>8g} {point.figure_ns:>10.4g}  {'yes' if inside else 'NO':<12}  "
+                     f"{'yes' if past else 'NO'}")
     return "\n".join(lines) + "\n"
 
 
@@ -376,12 +532,13 @@ def main(argv=None):
 
     if arguments.check:
         try:
-            rows = second_check(arguments.out, arguments.out / "check", arguments.extracted, arguments.config)
+            rows = second_check(arguments.out, arguments.out / "check", arguments.extracted, arguments.config,
+                                arguments.workers)
         except CharacteriseError as error:
             print(f"constraints: {error}", file=sys.stderr)
             return 1
         print(check_report(rows), end="")
-        return 0 if all(inside and past for _, _, inside, past in rows) else 1
+        return 0 if all(inside and past for _, inside, past in rows) else 1
     if not arguments.cells or not arguments.corner:
         parser.error("give the cells and at least one --corner, or --check")
 

@@ -152,8 +152,9 @@ def parse_netlist(text, cell=CELL):
             raise CrosscheckError(f"an element the cross-check does not model: {line.strip()}")
     if ports is None:
         raise CrosscheckError(f"the netlist holds no .subckt {cell}")
-    if ports != PORTS:
-        raise CrosscheckError(f"the ports of {cell} are '{' '.join(ports)}', expected '{' '.join(PORTS)}'")
+    expected = cell_table.entry(cell).ports if cell in cell_table.names() else PORTS
+    if ports != expected:
+        raise CrosscheckError(f"the ports of {cell} are '{' '.join(ports)}', expected '{' '.join(expected)}'")
     if not devices:
         raise CrosscheckError(f"the .subckt {cell} holds no device")
     return Netlist(ports, devices, capacitors)

@@ -278,6 +278,20 @@ def test_a_pipeline_pulse_rises_about_the_start_of_pc_on_its_breakpoints():
     assert "arrive_b=0" in text and "withdraw_b=0" in text
 
 
+def test_an_output_is_measured_small_signal_and_every_other_pin_by_its_charge():
+    lines = characterise.cap_control("js_ecrl_xor2", "tt")
+    bench = characterise.cap_netlist("js_ecrl_xor2", "tt")
+    outputs = [line for line in lines if line.startswith('echo "cap pin=Y')]
+    assert len(outputs) == 8 and sum(line.startswith("ac lin 1 1e+07 1e+07") for line in lines) == 8 * 3
+    assert sum(line.startswith("tran ") for line in lines) == len(characterise.cap_ramps("js_ecrl_xor2")) - 8
+    # the three levels of Y over its small swing, then their mean by trapezoids
+    assert "alterparam lo_y=0.05" in lines and "alterparam hi_y=0.1" in lines
+    assert "let c = ($c0 / 2 + $c1 + $c2 / 2) / 2" in lines
+    sources = [line for line in bench.splitlines() if line.endswith(") ac 1")]
+    assert len(sources) == 2 and all(line.startswith("+ ") for line in sources)
+    assert "Vy y_source 0 PWL(" in bench and "Vy_n y_n_source 0 PWL(" in bench
+
+
 # data file
 
 @pytest.mark.parametrize("order", [(2417.0, 3.6, 2417.0, 3.5), (3.5, 2417.0, 3.6, 2417.0)])

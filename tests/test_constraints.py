@@ -7,10 +7,13 @@ from conftest import fake_ngspice_on_path
 from jouleslice import characterise, constraints
 from jouleslice.characterise import CharacteriseError
 from jouleslice.constraints import Search, check_reference, figures, parse, shift, works
+from jouleslice.liberty import read_library
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "characterise"
 CONFIG = ROOT / "signoff" / "jouleslice.toml"
+LIBRARIES = (ROOT / "lib" / "jouleslice_tt_1p20V_27C.lib", ROOT / "lib" / "jouleslice_ss_1p08V_125C.lib")
+LIBRARY = LIBRARIES[0]
 SUPPLY = 1.2
 
 # a cycle: (enable delay in ns or None, true output at the end of the hold, highest false output in the hold)
@@ -45,8 +48,10 @@ def test_figures_from_the_shift():
     edge = characterise.edge_ns(2.9515)
     assert Search("setup", "A", 2.9515).figure_ns(0.0) == pytest.approx(0.5 * edge)
     assert Search("setup", "A", 2.9515).figure_ns(1.0) == pytest.approx(-0.5 * edge)
-    assert Search("hold", "A", 2.9515).figure_ns(0.0) == pytest.approx(edge)
-    assert Search("hold", "A", 2.9515).figure_ns(1.5) == pytest.approx(-0.5 * edge)
+    # a hold run starts from the pipeline's withdrawal, a quarter period (half an edge) after PC's 50%
+    assert Search("hold", "A", 2.9515).figure_ns(0.0) == pytest.approx(0.5 * edge)
+    assert Search("hold", "A", 2.9515).figure_ns(1.5) == pytest.approx(-1.0 * edge)
+    assert Search("hold", "A", 2.9515).shifts(0.25) == {"arrive": -constraints.HOLD_RANGE, "withdraw": 0.75}
 
 
 def test_each_pair_gives_both_its_rails_the_same_figures():
@@ -92,6 +97,46 @@ def test_each_cycle_is_held_to_its_own_nominal_delay(order):
 def test_a_slice_failing_at_its_nominal_timing_stops_the_search():
     with pytest.raises(CharacteriseError, match="setup of A at 2.9515 ns: cycle 2 fails at the nominal pipeline"):
         check_reference(Search("setup", "A", 2.9515), {1: GOOD_CYCLE, 2: (0.5, 0.4, 0.0)}, SUPPLY)
+
+
+# the cycles judged
+
+def test_a_search_judges_the_cycles_where_its_pair_takes_a_new_value():
+    states = characterise.sequence("js_ecrl_xor2")
+    for pair in ("A", "B"):
+        judged = constraints.judged_cycles("js_ecrl_xor2", Search("hold", pair, 2.9515))
+        assert judged
+        for cycle in range(1, len(states)):
+            moved = states[cycle].level(pair) != states[cycle - 1].level(pair)
+            assert (cycle in judged) is moved, (pair, cycle)
+
+
+@pytest.mark.parametrize("order", [(GOOD_CYCLE, (0.5, 0.3, 0.0)), ((0.5, 0.3, 0.0), GOOD_CYCLE)])
+def test_only_a_judged_cycle_can_fail_a_run(order):
+    cycles = dict(enumerate(order, 1))
+    failing = 1 if order[0] != GOOD_CYCLE else 2
+    reference = {1: GOOD_CYCLE, 2: GOOD_CYCLE}
+    assert works(cycles, reference, SUPPLY, judged=[3 - failing])
+    assert not works(cycles, reference, SUPPLY, judged=[failing])
+    assert not works(cycles, reference, SUPPLY)
+
+
+def test_the_bench_moves_a_pair_only_in_its_judged_cycles():
+    states = characterise.sequence("js_ecrl_xor2")
+    text = characterise.pipeline_netlist("js_ecrl_xor2", "tt", states=states, segments=constraints.SEGMENTS)
+    sources = {}
+    for line in text.splitlines():
+        if line.startswith("V"):
+            name = line.split()[0].lower()
+        elif line.startswith("+"):
+            sources[name] = sources.get(name, "") + line
+    for pair, moved in (("b", characterise.moved_cycles(states, "B")), ("a", characterise.moved_cycles(states, "A"))):
+        pulses = sources[f"v{pair}"] + sources[f"v{pair}_n"]
+        # one edge of SEGMENTS + 1 points each way in each moved cycle, on whichever rail pulses there
+        assert pulses.count(f"+arrive_{pair}") == (constraints.SEGMENTS + 1) * len(moved)
+        assert pulses.count(f"-withdraw_{pair}") == (constraints.SEGMENTS + 1) * len(moved)
+        for cycle in moved:
+            assert f"{{{cycle}*per-0.500000*te+arrive_{pair}}}" in pulses
 
 
 # the measurement file
@@ -194,10 +239,11 @@ def test_the_check_reads_its_pair_and_transition(tmp_path, setup, hold):
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda data: data.pop("constraints"), "gives no setup and hold of B at 21.7662 ns"),
+    (lambda data: data.pop("constraints"), "gives no constraints"),
     (lambda data: data["constraints"].update(transition_ns=[0.3, 2.9515, 21.766, 25.0]), "21.7662 is not in list"),
-    (lambda data: data["constraints"]["hold_ns"].pop("B"), "gives no setup and hold"),
+    (lambda data: data["constraints"]["hold_ns"].pop("B"), "gives no hold of B at 21.7662 ns"),
     (lambda data: data["constraints"]["setup_ns"].update(B=[0.1, 1.0]), "IndexError"),
+    (lambda data: data["constraints"]["setup_ns"].update(B=[0.1, 1.0, "14.7", 9.0]), "setup of B .* is '14.7'"),
 ])
 def test_a_bad_data_file_fails_the_check(tmp_path, change, message):
     path = constrained(tmp_path, 14.7, 13.2)
@@ -219,3 +265,87 @@ def test_the_shift_of_a_figure_undoes_the_figure():
         for step in (-1, 0, 40, 95):
             assert constraints.shift_of(search, search.figure_ns(shift(step))) == pytest.approx(shift(step))
 
+
+
+# each kind's largest constraint
+
+def data_with(folder, corner, setup_b=1.0, hold_a=1.0):
+    values = {"transition_ns": list(constraints.TRANSITIONS_NS),
+              "setup_ns": {rail: [0.1, 0.5, 1.0, 1.0] for rail in ("A", "A_N", "B", "B_N")},
+              "hold_ns": {rail: [0.1, 0.5, 1.0, 1.0] for rail in ("A", "A_N", "B", "B_N")}}
+    values["setup_ns"]["B"][2] = setup_b
+    values["hold_ns"]["A"][3] = hold_a
+    path = folder / corner / "js_ecrl_xor2.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({"constraints": values}))
+    return path
+
+
+@pytest.mark.parametrize("setup_b, hold_a, kind, pair, transition", [
+    (9.0, 8.0, "setup", "B", 21.7662), (8.0, 9.0, "hold", "A", 25.0)])
+def test_the_largest_constraint_in_either_order(tmp_path, setup_b, hold_a, kind, pair, transition):
+    paths = {"tt": data_with(tmp_path, "tt", setup_b, hold_a)}
+    point = constraints.largest("js_ecrl_xor2", paths)
+    assert (point.corner, point.search, point.figure_ns) == ("tt", Search(kind, pair, transition), 9.0)
+
+
+@pytest.mark.parametrize("larger", ["tt", "ss"])
+def test_the_largest_constraint_over_the_corners(tmp_path, larger):
+    paths = {corner: data_with(tmp_path, corner, 9.5 if corner == larger else 9.0) for corner in ("tt", "ss")}
+    assert constraints.largest("js_ecrl_xor2", paths).corner == larger
+
+
+def test_the_largest_of_a_missing_data_file_fails(tmp_path):
+    with pytest.raises(CharacteriseError, match="no data file"):
+        constraints.largest("js_ecrl_xor2", {"tt": tmp_path / "tt" / "js_ecrl_xor2.json"})
+
+
+# the quarter period
+
+def library_with(change=None):
+    text = LIBRARY.read_text()
+    if change:
+        text = change(text)
+    return read_library_text(text)
+
+
+def read_library_text(text, folder=None):
+    import tempfile
+    with tempfile.TemporaryDirectory() as name:
+        path = Path(name) / "edited.lib"
+        path.write_text(text)
+        return read_library(path)
+
+
+def hold_edited(value):
+    def change(text):
+        start = text.index("cell (js_ecrl_xor2)")
+        at = text.index("timing_type : hold_rising;", start)
+        row = text.index("values (", at)
+        end = text.index(")", row)
+        numbers = text[row + len('values ("'):end - 1].split(", ")
+        numbers[2] = value
+        return text[:row] + 'values ("' + ", ".join(numbers) + '")' + text[end + 1:]
+    return change
+
+
+def test_the_committed_libraries_fit_the_quarter_period():
+    for path in LIBRARIES:
+        assert constraints.quarter_period_problems(read_library(path)) == []
+
+
+# a quarter of the period at 13.56 MHz is 18.4366 ns
+@pytest.mark.parametrize("value, good", [("18.4365", True), ("18.4367", False)])
+def test_a_hold_just_past_the_quarter_period_fails(value, good):
+    problems = constraints.quarter_period_problems(library_with(hold_edited(value)))
+    assert (problems == []) is good, problems
+    if not good:
+        assert problems == ["js_ecrl_xor2 A hold_rising at 13m56 is 18.4367 ns, over the quarter period of 18.44 ns"]
+
+
+def test_a_missing_constraint_table_fails():
+    def change(text):
+        start = text.index("cell (js_pfal_xor2)")
+        return text[:start] + text[start:].replace("timing_type : setup_rising;", "timing_type : setup_falling;", 1)
+    problems = constraints.quarter_period_problems(library_with(change))
+    assert problems == ["js_pfal_xor2 A has no setup_rising table"]

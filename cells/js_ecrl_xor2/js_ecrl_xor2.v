@@ -45,8 +45,8 @@ module js_ecrl_xor2 (A, A_N, B, B_N, Y, Y_N, PC, VBN, VSS);
 			(PC => Y) = (0.670,0.670,0.333,0.670,0.333,0.670);
 		ifnone
 			(PC => Y_N) = (0.666,0.666,0.347,0.666,0.347,0.666);
-		$setuphold (posedge PC, A, 0.195, 0.273);
-		$setuphold (posedge PC, A_N, 0.195, 0.273);
+		$setuphold (posedge PC, A, 0.039, 0.273);
+		$setuphold (posedge PC, A_N, 0.039, 0.273);
 		$setuphold (posedge PC, B, 0.195, 0.273);
 		$setuphold (posedge PC, B_N, 0.195, 0.273);
 	endspecify

@@ -45,8 +45,8 @@ module js_ecrl_xor2_iso (A, A_N, B, B_N, Y, Y_N, PC, VBN, VSS);
 			(PC => Y) = (0.648,0.648,0.315,0.648,0.315,0.648);
 		ifnone
 			(PC => Y_N) = (0.644,0.644,0.326,0.644,0.326,0.644);
-		$setuphold (posedge PC, A, 0.195, 0.273);
-		$setuphold (posedge PC, A_N, 0.195, 0.273);
+		$setuphold (posedge PC, A, 0.039, 0.273);
+		$setuphold (posedge PC, A_N, 0.039, 0.273);
 		$setuphold (posedge PC, B, 0.195, 0.195);
 		$setuphold (posedge PC, B_N, 0.195, 0.195);
 	endspecify

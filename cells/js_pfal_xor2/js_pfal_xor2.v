@@ -45,8 +45,8 @@ module js_pfal_xor2 (A, A_N, B, B_N, Y, Y_N, PC, VBN, VSS);
 			(PC => Y) = (0.203,0.203,0.186,0.203,0.186,0.203);
 		ifnone
 			(PC => Y_N) = (0.211,0.211,0.192,0.211,0.192,0.211);
-		$setuphold (posedge PC, A, 1.836, 1.914);
-		$setuphold (posedge PC, A_N, 1.836, 1.914);
+		$setuphold (posedge PC, A, 1.836, 1.836);
+		$setuphold (posedge PC, A_N, 1.836, 1.836);
 		$setuphold (posedge PC, B, 2.070, 1.992);
 		$setuphold (posedge PC, B_N, 2.070, 1.992);
 	endspecify

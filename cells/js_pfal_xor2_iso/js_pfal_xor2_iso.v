@@ -45,8 +45,8 @@ module js_pfal_xor2_iso (A, A_N, B, B_N, Y, Y_N, PC, VBN, VSS);
 			(PC => Y) = (0.200,0.200,0.182,0.200,0.182,0.200);
 		ifnone
 			(PC => Y_N) = (0.208,0.208,0.189,0.208,0.189,0.208);
-		$setuphold (posedge PC, A, 1.836, 1.914);
-		$setuphold (posedge PC, A_N, 1.836, 1.914);
+		$setuphold (posedge PC, A, 1.836, 1.836);
+		$setuphold (posedge PC, A_N, 1.836, 1.836);
 		$setuphold (posedge PC, B, 2.070, 1.992);
 		$setuphold (posedge PC, B_N, 2.070, 1.992);
 	endspecify
