@@ -149,6 +149,18 @@ array-fault-views: | build/venv/.done build/py311/.done
 	$(PY) -m jouleslice.array netlist array_demo --netlists build/netlist --out build/netlist/array_demo.spice
 	$(PY) -m jouleslice.arraybench write
 
+# every transistor of the slices against the cell table's sizing, and the substrate-tie contacts under the
+# VSS rails against the template; both run before either stops the flow
+LAYOUT_CHECK := build/checks/layout.txt
+
+$(LAYOUT_CHECK): $(GDS) $(NETLISTS) $(CELL_TABLE) jouleslice/sizes.py jouleslice/ties.py layout/template.py | build/py311/.done
+	mkdir -p build/checks
+	status=0; \
+	$(PY) -m jouleslice.sizes --netlists build/netlist --gds build/gds $(CELLS) > $@.part || status=1; \
+	$(PY) -m jouleslice.ties --gds build/gds $(CELLS) >> $@.part || status=1; \
+	cat $@.part; test $$status = 0
+	mv $@.part $@
+
 # copies the rebuilt views over the committed ones, which [[rebuilt]] then holds equal, writes the Verilog
 # models with the delays of the committed typical library, and the arrays' structural Verilog
 views: $(LEFS) $(LIBS)
@@ -157,7 +169,7 @@ views: $(LEFS) $(LIBS)
 	$(PY) -m jouleslice.specify --lib lib/$(LIB_tt).lib
 	for array in $(ARRAYS); do $(PY) -m jouleslice.array verilog $$array --out cells/$$array/$$array.v; done
 
-signoff: $(GDS) $(NETLISTS) $(LEFS) $(ARRAY_GDS) $(ARRAY_NETLISTS) $(ARRAY_LEFS) $(LIBS) $(PIPE_CHECK) $(ARRAY_CHECK)
+signoff: $(GDS) $(NETLISTS) $(LEFS) $(ARRAY_GDS) $(ARRAY_NETLISTS) $(ARRAY_LEFS) $(LIBS) $(PIPE_CHECK) $(ARRAY_CHECK) $(LAYOUT_CHECK)
 	signoff run $(CONFIG)
 
 # tests

@@ -318,3 +318,17 @@ near threshold. A remedy is a change of circuit, not of widths. The clamp NMOS M
 change: with them both outputs start the evaluation at 0 V, and the extracted slices pass ss at -40 C and
 100 MHz in the pipe benches (doc/benches.rst, which also gives the widths that the probe of the ten-device
 slice tried and the forward bias on VBN).
+
+Where the sizes are held
+========================
+
+The widths chosen above and the channel length are written once, in the sizing of the cell table, as a width
+for each role of each kind: the PMOS pair, a tree device (gated by an input rail), a latch device (gated by an
+output) and a PFAL clamp (gated by an input rail, with VSS on its source or drain). LVS only compares the
+schematic with the layout, so a device drawn at another width in both views passes it, and js_ecrl_xor2_iso
+with one tree device at 0.30 um still passes every pipe row. jouleslice.sizes therefore takes the role of
+every schematic device from what it connects and holds its width, length, gates and multiplier to the table.
+It then measures every drawn gate of the built layout (the channel runs between the two sides of the gate that
+touch source and drain, and a gate under pSD is a PMOS) and requires the layout to hold exactly the sizes that
+the schematic's roles ask for. The Makefile runs it on the built views before sign-off, and the unit tests run
+it on every cell and on the narrow_tree fault, which draws MN2 of js_ecrl_xor2_iso at 0.30 um in both views.

@@ -260,7 +260,10 @@ Ties
 
 Every slice ties its own wells, because LEF CLASS BLOCK cells are judged alone.
 
-* The substrate is tied to VSS under both half-rails, with a contact every 0.48 um.
+* The substrate is tied to VSS under both half-rails, with a contact on every point of the 0.48 um grid
+  where one fits on the tie with its Activ enclosure (Cnt.c) and its spacing (Cnt.b). A missing contact
+  changes neither the extracted netlist nor the kit's drc result, so jouleslice.ties counts the contacts
+  under both rails of every built cell against the template before sign-off.
 * The NWell of the PMOS is tied to PC by an N+ tie beside the PMOS, under the PC bar. In js_ecrl_xor2 it
   is 0.66 um long with two contacts.
 * The isolated PWell is tied to VBN with at least one P+ tie for every 50 um2 (SG13G2 Layout Rules,

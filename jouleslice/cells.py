@@ -1,8 +1,9 @@
 """The cell table, cells/cells.toml, as the flow, the layout environment, the tests and make read it.
 
 Each cell has one entry: its kind, ports, dual-rail pairs, legal input states, function and layout function.
-Every list of cells, rails or legal states elsewhere is derived here, and a missing or garbled entry stops
-the reader with a message that names the entry and the key. Only the standard library is used, so that the
+The sizing gives every device's channel length and each logic kind's widths by role. Every list of cells,
+rails or legal states elsewhere is derived here, and a missing or garbled entry stops the reader with a
+message that names the entry and the key. Only the standard library is used, so that the
 flow's Python 3.11, the layout environment's Python 3.12 and the Makefile can all load it.
 """
 
@@ -22,6 +23,7 @@ KINDS = (*LOGIC_KINDS, "tap")
 CELL_KEYS = {"name", "kind", "isolated", "ports", "pairs", "outputs", "legal", "function", "layout"}
 LOGIC_KEYS = {"pairs", "outputs", "legal", "function"}
 CHARACTERISATION_KEYS = {"transitions_ns", "loads_ff", "edge_share", "hold_edges", "settle_ns"}
+ROLES = ("pmos", "tree", "latch", "clamp")
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 EXPRESSION = re.compile(r"[A-Za-z0-9_\s^&|~()]+")
 LAYOUT = re.compile(r"[A-Za-z_][\w.]*:[A-Za-z_]\w*")
@@ -151,9 +153,26 @@ class Characterisation:
 
 
 @dataclass(frozen=True)
+class Sizing:
+    """Channel length of every device, and the width of each role in each logic kind, in um."""
+
+    length_um: float
+    widths_um: dict
+
+    def width(self, kind, role):
+        roles = self.widths_um.get(kind)
+        if roles is None:
+            raise CellTableError(f"the sizing gives no widths for kind {kind}")
+        if role not in roles:
+            raise CellTableError(f"the sizing of kind {kind} has no {role} (it gives {', '.join(roles)})")
+        return roles[role]
+
+
+@dataclass(frozen=True)
 class Table:
     cells: dict
     characterisation: Characterisation
+    sizing: Sizing
 
     def names(self, kind=None):
         """Cell names in table order; kind is one kind, or 'logic' for every logic slice."""
@@ -269,6 +288,39 @@ def _characterisation(data, path):
                             positive(data["settle_ns"], "settle_ns"))
 
 
+def _sizing(data, path, kinds):
+    where = f"{path} [sizing]"
+    if not isinstance(data, dict):
+        raise CellTableError(f"{path} has no [sizing] table")
+
+    def width(value, key):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise CellTableError(f"{where}: {key} holds {value!r}, which is no positive number")
+        return float(value)
+
+    unknown = sorted(key for key in data if key != "length_um" and key not in LOGIC_KINDS)
+    if unknown:
+        raise CellTableError(f"{where}: unknown key {', '.join(unknown)}")
+    if "length_um" not in data:
+        raise CellTableError(f"{where}: length_um is missing")
+    widths = {}
+    for kind in LOGIC_KINDS:
+        if kind not in data:
+            continue
+        roles = data[kind]
+        if not isinstance(roles, dict) or not roles:
+            raise CellTableError(f"{where}: {kind} is not a table of widths by role")
+        unknown = sorted(set(roles) - set(ROLES))
+        if unknown:
+            raise CellTableError(f"{where}: {kind} has an unknown role {', '.join(unknown)}; the roles are "
+                                 f"{', '.join(ROLES)}")
+        widths[kind] = {role: width(value, f"{kind}.{role}") for role, value in roles.items()}
+    missing = sorted(set(kinds) - set(widths))
+    if missing:
+        raise CellTableError(f"{where}: no widths for kind {', '.join(missing)}, which a cell has")
+    return Sizing(width(data["length_um"], "length_um"), widths)
+
+
 def read(path=TABLE):
     """The table at path; a missing file, a garbled entry or a repeated name is an error."""
     path = Path(path)
@@ -278,7 +330,7 @@ def read(path=TABLE):
         raise CellTableError(f"no cell table {path}") from None
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise CellTableError(f"cannot read the cell table {path}: {error}") from None
-    unknown = sorted(set(data) - {"cell", "characterisation"})
+    unknown = sorted(set(data) - {"cell", "characterisation", "sizing"})
     if unknown:
         raise CellTableError(f"{path}: unknown table {', '.join(unknown)}")
     entries = data.get("cell")
@@ -290,7 +342,9 @@ def read(path=TABLE):
         if cell.name in cells:
             raise CellTableError(f"{path}: {cell.name} has two entries")
         cells[cell.name] = cell
-    return Table(cells, _characterisation(data.get("characterisation"), path))
+    kinds = {cell.kind for cell in cells.values() if cell.logic}
+    return Table(cells, _characterisation(data.get("characterisation"), path),
+                 _sizing(data.get("sizing"), path, kinds))
 
 
 @cache
@@ -311,6 +365,10 @@ def names(kind=None):
 
 def characterisation():
     return table().characterisation
+
+
+def sizing():
+    return table().sizing
 
 
 def vectors(cell):

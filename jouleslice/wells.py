@@ -37,6 +37,10 @@ ISO_PWELL_SHEET_OHM = 3000.0
 # figure. nBuLay lowers the real value, so the well resistance and its loss come out high rather than low.
 NWELL_SHEET_OHM = 3000.0
 
+# Magic's extraction rules in the kit, whose typical variant gives the PWell's figure in milliohms per square
+MAGIC_EXTRACTION = Path("libs.tech") / "magic" / "ihp-sg13g2-extract.tech"
+TYPICAL_VARIANT = "(),(lvs)"
+
 # the kit's ntap1 and ptap1 symbols: R = 1 / (A / 9.8e-10 ohm m2 + P / 9.8e-4 ohm m)
 TIE_AREA_OHM_UM2 = 980.0
 TIE_PERIMETER_OHM_UM = 980.0
@@ -205,6 +209,71 @@ def read_models(library=None):
 @cache
 def kit_models():
     return read_models()
+
+
+def magic_extraction():
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise WellError("PDK_ROOT is not set")
+    return Path(pdk_root) / KIT / MAGIC_EXTRACTION
+
+
+def kit_sheet_ohm(path=None):
+    """Sheet resistance in ohm of each well type that the typical variant of the kit's Magic extraction
+    rules gives ({'pwell': 3000.0} today); a missing file, variant or figure, or a garbled one, is an error."""
+    path = Path(path) if path else magic_extraction()
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise WellError(f"no Magic extraction rules {path}") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise WellError(f"cannot read the Magic extraction rules {path}: {error}") from None
+
+    variant, figures, seen = None, {}, False
+    for number, raw in enumerate(text.splitlines(), 1):
+        words = raw.split("#", 1)[0].split()
+        if not words:
+            continue
+        if words[0] == "variants":
+            variant = "".join(words[1:])
+            seen = seen or variant == TYPICAL_VARIANT
+        elif words[0] == "end":
+            variant = None
+        elif words[0] == "resist" and variant == TYPICAL_VARIANT and re.search(r"/d?well", raw):
+            if len(words) < 3 or not re.fullmatch(r"\(?[\w,]+\)?/d?well", words[1]):
+                raise WellError(f"{path}, line {number}: garbled well resistance {raw.strip()!r}")
+            try:
+                milliohm = float(words[2])
+            except ValueError:
+                raise WellError(f"{path}, line {number}: {words[2]!r} is no resistance") from None
+            if not math.isfinite(milliohm) or milliohm <= 0:
+                raise WellError(f"{path}, line {number}: {words[2]!r} is no resistance")
+            for well in words[1].split("/")[0].strip("()").split(","):
+                if well in figures:
+                    raise WellError(f"{path}, line {number}: a second resistance for {well}")
+                figures[well] = milliohm / 1000
+    if not seen:
+        raise WellError(f"{path} has no variant {TYPICAL_VARIANT}")
+    if "pwell" not in figures:
+        raise WellError(f"{path} gives no pwell resistance in the variant {TYPICAL_VARIANT}")
+    return figures
+
+
+def sheet_errors(kit=None, iso_pwell_ohm=ISO_PWELL_SHEET_OHM, nwell_ohm=NWELL_SHEET_OHM):
+    """Messages for each sheet resistance of this module that differs from the kit's figure for it.
+
+    The NWell takes the kit's NWell figure where the kit gives one, and the PWell's until then.
+    """
+    kit = kit_sheet_ohm() if kit is None else kit
+    if "pwell" not in kit:
+        raise WellError("the kit's figures hold no pwell resistance")
+    found = []
+    if iso_pwell_ohm != kit["pwell"]:
+        found.append(f"the isolated PWell is {iso_pwell_ohm:g} ohm per square, the kit gives {kit['pwell']:g}")
+    well = "nwell" if "nwell" in kit else "pwell"
+    if nwell_ohm != kit[well]:
+        found.append(f"the NWell is {nwell_ohm:g} ohm per square, the kit's {well} figure is {kit[well]:g}")
+    return found
 
 
 def pc_load_farads(wells, pc_volts=0.0, vbn_volts=0.0, vss_volts=0.0, models=None):

@@ -23,6 +23,13 @@ loads_ff = [0.5, 20.0]
 edge_share = 0.5903
 hold_edges = 5
 settle_ns = 2.0
+
+[sizing]
+length_um = 0.13
+
+[sizing.ecrl]
+pmos = 0.15
+tree = 0.60
 """
 XOR2 = """
 [[cell]]
@@ -180,6 +187,15 @@ def test_a_good_small_table(tmp_path):
     (HEAD.replace("[0.5, 20.0]", "[0.5, -20.0]") + XOR2, "loads_ff holds -20.0, which is no positive number"),
     (HEAD.replace("hold_edges = 5\n", "") + XOR2, "missing hold_edges"),
     (HEAD + "[extra]\n" + XOR2, "unknown table extra"),
+    (HEAD.replace("[sizing]\nlength_um = 0.13\n\n[sizing.ecrl]\npmos = 0.15\ntree = 0.60\n", "") + XOR2,
+     "has no \\[sizing\\] table"),
+    (HEAD.replace("length_um = 0.13\n", "") + XOR2, "length_um is missing"),
+    (HEAD.replace("length_um = 0.13", "length_um = 0") + XOR2, "length_um holds 0, which is no positive number"),
+    (HEAD.replace("tree = 0.60", "tree = -0.60") + XOR2, "ecrl.tree holds -0.6, which is no positive number"),
+    (HEAD.replace("tree = 0.60", 'tree = "0.60u"') + XOR2, "ecrl.tree holds '0.60u', which is no positive number"),
+    (HEAD.replace("tree = 0.60", "tree = 0.60\nbody = 0.30") + XOR2, "ecrl has an unknown role body"),
+    (HEAD.replace("[sizing.ecrl]", "[sizing.pfal]") + XOR2, "no widths for kind ecrl, which a cell has"),
+    (HEAD.replace("[sizing.ecrl]", "[sizing.nokit]") + XOR2, "unknown key nokit"),
 ])
 def test_garbled_table_fails(tmp_path, text, message):
     with pytest.raises(CellTableError, match=message):

@@ -1,3 +1,4 @@
+import importlib.util
 import os
 import re
 import shutil
@@ -8,6 +9,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from conftest import apply_fault
 from jouleslice import wells
 from jouleslice.wells import WellError, pc_load_farads, read_models, read_wells, spreading_ohm, tie_ohm
 from layout.template import TEMPLATE, iso_boxes
@@ -302,3 +304,94 @@ def test_kit_not_set(monkeypatch):
     monkeypatch.delenv("PDK_ROOT")
     with pytest.raises(WellError, match="PDK_ROOT is not set"):
         read_models()
+
+
+# sheet resistances against the kit's Magic extraction rules
+
+EXTRACTION = """extract
+ style ngspice variants (),(lvs),(hrhc)
+variants (),(lvs)
+ # TBD values for nwell, dnwell
+ resist (pwell,digisub)/well  3000000
+ resist (allm1)/metal1           110
+variants (hrhc)
+ resist (pwell,digisub)/well  3600000
+variants *
+end
+"""
+
+
+def extraction(tmp_path, text):
+    path = tmp_path / "extract.tech"
+    path.write_text(text)
+    return path
+
+
+def test_kit_gives_the_pwell_figure_only():
+    figures = wells.kit_sheet_ohm()
+    assert figures["pwell"] == 3000.0
+    assert not {"nwell", "dnwell"} & set(figures)
+
+
+def test_sheet_resistances_are_the_kits():
+    assert wells.sheet_errors() == []
+
+
+def test_typical_variant_is_read(tmp_path):
+    assert wells.kit_sheet_ohm(extraction(tmp_path, EXTRACTION)) == {"pwell": 3000.0, "digisub": 3000.0}
+
+
+def test_deep_nwell_figure_is_read(tmp_path):
+    text = EXTRACTION.replace(" resist (allm1)", " resist dnwell/dwell  1500000\n resist (allm1)")
+    assert wells.kit_sheet_ohm(extraction(tmp_path, text)) == {"pwell": 3000.0, "digisub": 3000.0, "dnwell": 1500.0}
+
+
+@pytest.mark.parametrize("kit, iso, nwell, found", [
+    ({"pwell": 3000.001}, 3000.0, 3000.0, 2),
+    ({"pwell": 3000.0}, 2999.999, 3000.0, 1),
+    ({"pwell": 3000.0}, 3000.0, 3000.001, 1),
+    ({"pwell": 3000.0, "nwell": 1000.0}, 3000.0, 3000.0, 1),
+    ({"pwell": 3000.0, "nwell": 1000.0}, 3000.0, 1000.0, 0),
+])
+def test_sheet_resistance_just_off_the_kit(kit, iso, nwell, found):
+    assert len(wells.sheet_errors(kit, iso, nwell)) == found
+
+
+def test_nwell_against_the_kits_own_figure():
+    assert wells.sheet_errors({"pwell": 3000.0, "nwell": 1000.0}) == [
+        "the NWell is 3000 ohm per square, the kit's nwell figure is 1000"]
+
+
+@pytest.mark.parametrize("change, message", [
+    (("\nvariants (),(lvs)\n", "\nvariants (lvs)\n"), "has no variant \\(\\),\\(lvs\\)"),
+    (("(pwell,digisub)/well  3000000", "(digisub)/well  3000000"), "gives no pwell resistance"),
+    (("3000000", "3e6x"), "'3e6x' is no resistance"),
+    (("3000000", "0"), "'0' is no resistance"),
+    (("(pwell,digisub)/well  3000000", "(pwell,digisub)/wells 3000000"), "garbled well resistance"),
+    (("(pwell,digisub)/well  3000000", "(pwell,digisub)/well"), "garbled well resistance"),
+    ((" resist (allm1)", " resist pwell/well 3000000\n resist (allm1)"), "a second resistance for pwell"),
+])
+def test_garbled_extraction_rules_fail(tmp_path, change, message):
+    assert change[0] in EXTRACTION
+    with pytest.raises(WellError, match=message):
+        wells.kit_sheet_ohm(extraction(tmp_path, EXTRACTION.replace(*change, 1)))
+
+
+def test_missing_extraction_rules_fail(tmp_path, monkeypatch):
+    with pytest.raises(WellError, match="no Magic extraction rules"):
+        wells.kit_sheet_ohm(tmp_path / "none.tech")
+    with pytest.raises(WellError, match="hold no pwell resistance"):
+        wells.sheet_errors({"nwell": 3000.0})
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(WellError, match="PDK_ROOT is not set"):
+        wells.sheet_errors()
+
+
+def test_halved_nwell_is_caught(tmp_path):
+    (tmp_path / "jouleslice").mkdir()
+    shutil.copy(ROOT / "jouleslice" / "wells.py", tmp_path / "jouleslice")
+    apply_fault(tmp_path, "halved_nwell")
+    spec = importlib.util.spec_from_file_location("wells_halved_nwell", tmp_path / "jouleslice" / "wells.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    assert module.sheet_errors() == ["the NWell is 1500 ohm per square, the kit's pwell figure is 3000"]

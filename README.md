@@ -47,7 +47,7 @@ The ECRL and PFAL INV and AND2 slices, the end and fill slices and the study are
 and every check that signoff cannot serve for a slice powered by its clock.
 
 Each cell has one entry in cells/cells.toml (its kind, ports, dual-rail pairs, legal input states, function
-and layout function). The layout, the views, the characteriser, the tests and the Makefile read the cells
+and layout function), and the table's sizing gives every device's width by kind and role. The layout, the views, the characteriser, the tests and the Makefile read the cells
 from there through jouleslice/cells.py, and signoff/jouleslice.toml is held equal to it by a test.
 
 ## Set-up on a fresh machine
@@ -81,7 +81,7 @@ list after each run.
 | benches | writes the pipe and kit_xor2 decks (jouleslice.pipe) and the array bench (jouleslice.arraybench) into benches/ |
 | views | copies the rebuilt LEF and Liberty of the slices to lef/ and lib/, writes the Verilog models with the delays, setups and holds of the typical library (jouleslice.specify), and the arrays' structural Verilog (jouleslice.array) |
 | picture | draws build/gds/array_demo.gds into doc/array_demo.png (layout/picture.py) |
-| signoff | every figure of pipe_ecrl_xor2, kit_xor2 and the array bench at one point against a second simulation (`python3 -m jouleslice.pipe check`, `python3 -m jouleslice.arraybench check`), then `signoff run signoff/jouleslice.toml`, whole |
+| signoff | every figure of pipe_ecrl_xor2, kit_xor2 and the array bench at one point against a second simulation (`python3 -m jouleslice.pipe check`, `python3 -m jouleslice.arraybench check`), every transistor of the cells against the cell table's sizing (`python3 -m jouleslice.sizes`) and their substrate-tie contacts against the template (`python3 -m jouleslice.ties`), then `signoff run signoff/jouleslice.toml`, whole |
 | test | the unit tests, then the build and sign-off above |
 
 ## Repository
