@@ -22,8 +22,9 @@ capacitance that signoff judges.
      - js_ecrl_xor2
      - the RC circuit of Energy-Efficient Adiabatic Circuits (Section II), with R from a DC table
    * - Three-state output capacitance
-     - js_ecrl_xor2
-     - the small-signal capacitance of Y with PC low
+     - js_ecrl_xor2; every logic slice; js_pfal_xor2
+     - the small-signal capacitance of Y with PC low over the whole swing; the extracted output net; a
+       transient of our own
    * - Enable delay, rise transition and disable delay
      - js_ecrl_xor2, js_pfal_xor2
      - a second transient deck
@@ -40,7 +41,10 @@ The numbers below come from one run of ``python3 -m jouleslice.crosscheck --corn
 0.60 um tree NMOS and the PFAL slices have their clamp NMOS. The runs read the full-grid data files that
 ``python3 -m jouleslice.characterise`` wrote in build/char and the extracted netlists in build/extracted,
 with ngspice-45 and the kit's PSP103 models. The tt run took 7.2 s and the ss run 7.5 s, each on one
-thread. Every ``make`` still runs the cross-check and stops when a figure leaves its tolerance.
+thread. Every ``make`` still runs the cross-check and stops when a figure leaves its tolerance. Commit
+8bf9b68 changed only the characteriser's output capacitance, and the cross-check run on its
+characterisation passed at both corners with the same energies and delays. The characterised output
+capacitance in the table under "Output capacitance" comes from that run.
 
 The committed libraries themselves are checked by tests/test_library_views.py, which is described at the end.
 
@@ -231,14 +235,20 @@ tests keep both cases.
 Output capacitance
 ------------------
 
-With PC low and the inputs at a legal state, Y is set to 13 DC levels from 0 V to the supply, and the
-capacitance is the imaginary part of the admittance of Y at 10 MHz divided by 2 pi f. The mean over the
-swing is the charge over swing. The real part is left out. When Y is false its tree holds it to VSS. When Y
-is true the PMOS on Y conducts into PC above about 0.5 V, and above about 0.9 V its drain junction is
-forward-biased into the NWell on PC. A small-signal run of the same tt deck that prints the real part gives
-0.09 S at 1.20 V in state A=1 B=0. A charge measured with a full-swing ramp would therefore be mostly
-conduction. The characteriser ramps Y over the first tenth of the supply only, and the library keeps the
-least value over the four states.
+The characteriser measures each output small-signal with PC low, every other input at a legal state and
+the other output free. The output's source holds it at three levels over the first tenth of the supply
+(0, 0.06 and 0.12 V at tt), and at each the capacitance is the imaginary part of the admittance at 10 MHz
+divided by 2 pi f. The mean over the three levels (by trapezoids) is the state's figure, and the library
+keeps the least over the four states. The real part is left out. It is the conduction of the trees and, in
+the PFAL slices, of the clamp NMOS. Every PFAL output sits on a DC path of two conducting NMOS in every
+legal state, so the charge that the characteriser once integrated over a ramp and its hold was mostly
+conduction, and the libraries gave Y and Y_N of both PFAL slices 2418.7 fF at tt and 1489 fF at ss.
+
+The cross-check sets Y of js_ecrl_xor2 to 13 DC levels from 0 V to the supply in the same way. The mean
+over the swing is the charge over swing. When Y is false its tree holds it to VSS. When Y is true the PMOS
+on Y conducts into PC above about 0.5 V, and above about 0.9 V its drain junction is forward-biased into
+the NWell on PC. A small-signal run of the same tt deck that prints the real part gives 0.09 S at 1.20 V in
+state A=1 B=0, which is why the characteriser stays in the first tenth of the supply.
 
 .. list-table::
    :header-rows: 1
@@ -260,15 +270,73 @@ least value over the four states.
      - 3.171
      - 3.107
    * - Characterised
-     - 5.117
-     - 5.218
+     - 3.532
+     - 3.573
 
 The states in which Y is true carry the tree node behind the device that A or B holds on. The data file
 holds one value and does not say for which state, so the figure must lie between 0.8 times the least and
 1.2 times the greatest of the four. A factor of two falls outside from every state. The characterised
-figure is 1.18 times the greatest at tt and 1.19 times at ss, close to the edge of the band. It is the
-capacitance near 0 V, where the small-signal value at tt is 5.14 fF in the states with Y true, and the
-capacitance falls to 2.92 fF at the supply.
+figure is the least state near 0 V, where Y is false (3.53 fF at tt), and the capacitance of the states
+with Y true is about 5.1 fF there and falls to 2.92 fF at the supply.
+
+``python3 -m jouleslice.outputcap --char build/char``, which ``make`` runs after the characterisation,
+holds every output of every logic slice at tt and ss to its extracted net. The net's capacitance is the sum
+of the extracted capacitors on it and of the capacitances of the device terminals on it, taken by ngspice at
+the operating point with every pin at 0 V (PC low and every rail low, as between two evaluations). The
+characterised figure must lie between 0.5 and 2 times that sum. The same command measures Y of
+js_pfal_xor2 at tt again with a transient of its own. PC is low and the inputs are at a legal state, and
+the output's source drives a triangle from 0 V to a tenth of the supply and back, each half in 0.2 ns.
+Conduction draws the same charge in both halves, while the capacitance takes charge in the rising half and
+gives it back in the falling one, so C is half the difference of the two charges over the swing. The least
+over the four states must lie within 10% of the characterised figure.
+
+The run on the characterisation of commit 8bf9b68 gave these figures (fF).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slice
+     - Y at tt
+     - Net of Y at tt
+     - Y_N at tt
+     - Net of Y_N at tt
+     - Y at ss
+     - Y_N at ss
+   * - js_ecrl_xor2
+     - 3.532
+     - 3.075
+     - 4.229
+     - 3.811
+     - 3.573
+     - 4.309
+   * - js_ecrl_xor2_iso
+     - 3.331
+     - 2.847
+     - 3.976
+     - 3.519
+     - 3.370
+     - 4.055
+   * - js_pfal_xor2
+     - 4.060
+     - 3.682
+     - 4.640
+     - 4.265
+     - 4.091
+     - 4.693
+   * - js_pfal_xor2_iso
+     - 4.119
+     - 3.739
+     - 4.646
+     - 4.269
+     - 4.150
+     - 4.699
+
+Every figure lies between 1.08 and 1.17 times its net at both corners. The characterised figure is larger
+because in the least state a tree node behind a conducting device follows the output too. The triangle
+gives 4.00 fF in the states A=0 B=0 and A=0 B=1 and 3.98 fF in the other two, and its least is 1.9%
+below the characterised 4.06 fF. tests/test_outputcap.py holds the bound with a value just inside and just
+past each end, the tolerance on either side, garbled and missing data files and triangle lines, and runs
+the net and the triangle once on the characteriser's test netlist of js_ecrl_xor2.
 
 Delays from a second simulation
 -------------------------------
@@ -501,28 +569,143 @@ picosecond, with at most half an edge per step. The figure is taken at the last 
 pessimistic by less than 1/64 edge (0.58 ns at 21.7662 ns). Both rails of a pair get the figures of the pair.
 The Liberty holds them as setup_rising and hold_rising groups on every rail, related to PC.
 
-``python3 -m jouleslice.constraints --check --out build/char``, which ``make`` runs after the search, takes
-the setup and hold of js_pfal_xor2, pair B, at tt and 21.7662 ns from the data file and simulates the bench
-again with 32 pieces an edge, reltol 1e-6 and a quarter of the step. For each figure it runs the nominal
-timing, a shift 3/64 edge inside the figure (1.73 ns at this transition) and one 3/64 edge past it. The
-slice must work inside and fail past. We ran it on the characterisation of commit fe23a01, and it took 7.3 s
-on one thread.
+``python3 -m jouleslice.constraints --check --out build/char``, which ``make`` runs after the search,
+simulates the bench again with 32 pieces an edge, reltol 1e-6 and a quarter of the step. It takes the
+setup and hold of js_pfal_xor2, pair B, at tt and 21.7662 ns, and the largest constraint of each logic
+slice over both corners, both pairs and the four PC transitions. For each figure it runs the nominal
+timing, a shift 3/64 edge inside the figure and one 3/64 edge past it, and judges them as the search does.
+The slice must work inside and fail past. One batch runs for each slice and corner, and on the
+characterisation of commit 8bf9b68 the whole check took 14.5 s on two threads.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Slice, corner
+     - Figure
+     - PC transition (ns)
      - Value (ns)
      - Works 3/64 edge inside
      - Fails 3/64 edge past
-   * - Setup of B
+   * - js_pfal_xor2, tt
+     - Setup of B
+     - 21.7662
      - 14.69
      - yes
      - yes
-   * - Hold of B
+   * - js_pfal_xor2, tt
+     - Hold of B
+     - 21.7662
      - 14.69
      - yes
      - yes
+   * - js_ecrl_xor2, tt
+     - Setup of B (largest)
+     - 25
+     - 2.316
+     - yes
+     - yes
+   * - js_ecrl_xor2_iso, tt
+     - Setup of B (largest)
+     - 25
+     - 2.316
+     - yes
+     - yes
+   * - js_pfal_xor2, tt
+     - Setup of B (largest)
+     - 25
+     - 16.87
+     - yes
+     - yes
+   * - js_pfal_xor2_iso, tt
+     - Setup of B (largest)
+     - 25
+     - 16.87
+     - yes
+     - yes
+
+At the two operating transitions every setup and hold now fits the quarter period. The hold of B of
+js_ecrl_xor2 at 13.56 MHz was 26.2 ns at tt (27.4 ns in js_ecrl_xor2_iso) when the search judged every
+cycle against a withdrawal one edge after PC's 50%. It fell on the enable delay of the cycle after the
+moved one, pushed past 10% by the residue it inherited, and is now -2.02 ns (-1.44 ns). The largest figures
+at the operating transitions are those of the PFAL slices, 14.69 ns of 18.44 ns at 13.56 MHz and 2.07 ns of
+2.50 ns at 100 MHz. At ss the ECRL slices fail at the pipeline's own withdrawal at the 0.3 ns end of the
+grid (the false output reaches 0.195 V), so their holds at 0.3 ns start from the bench's withdrawal and the
+data files name them under "late_holds".
+
+Two stages in OpenSTA
+---------------------
+
+``python3 -m jouleslice.stapath`` times a small netlist of each logic slice with OpenSTA and each committed
+library, at 13.56 and 100 MHz. Two first stages on PC0 drive the pairs A and B of a second stage on PC1.
+PC0 and PC1 are clocks of the same period whose edges are PC's 50% points, PC1 a quarter period after PC0,
+with the transition of the sinusoid at that frequency. A setup path runs from PC0 rising through an enable
+arc to the second stage's setup on PC1 rising. A hold path runs from PC0 falling through a disable arc, as
+the first stage's output leaves, to the hold on the same edge of PC1. tests/test_stapath.py requires a
+slack of at least zero on every path, on every slice at both corners and both frequencies, and fails on any
+OpenSTA warning other than the known "missing fall_transition" of the disable arcs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slice
+     - Corner
+     - Setup slack at 13.56 MHz (ns)
+     - Hold slack at 13.56 MHz (ns)
+     - Setup slack at 100 MHz (ns)
+     - Hold slack at 100 MHz (ns)
+   * - js_ecrl_xor2
+     - tt
+     - 16.25
+     - 20.60
+     - 2.139
+     - 2.377
+   * - js_ecrl_xor2
+     - ss
+     - 17.28
+     - 19.66
+     - 2.168
+     - 2.113
+   * - js_ecrl_xor2_iso
+     - tt
+     - 16.26
+     - 20.03
+     - 2.144
+     - 2.397
+   * - js_ecrl_xor2_iso
+     - ss
+     - 17.29
+     - 19.70
+     - 2.181
+     - 2.189
+   * - js_pfal_xor2
+     - tt
+     - 3.642
+     - 3.828
+     - 0.327
+     - 0.592
+   * - js_pfal_xor2
+     - ss
+     - 3.600
+     - 3.853
+     - 0.364
+     - 0.694
+   * - js_pfal_xor2_iso
+     - tt
+     - 3.643
+     - 3.827
+     - 0.328
+     - 0.591
+   * - js_pfal_xor2_iso
+     - ss
+     - 3.602
+     - 3.851
+     - 0.287
+     - 0.692
+
+With the libraries of commit 02f8f5e the same netlists showed a hold violation of 7.59 ns on js_ecrl_xor2
+at tt and 13.56 MHz (8.75 ns on js_ecrl_xor2_iso), from the hold of B, and setup violations of 8.9 to 20.6
+ns on every PFAL path, from the output capacitance of 2418.7 fF on the first stage. The pipe benches work at
+every point of these two corners with VBN at 0 V.
 
 Library views
 -------------

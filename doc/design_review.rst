@@ -4,8 +4,9 @@ Design review
 This table follows each finding of the design review of the first plan (R1 to R10), each case of the
 second review of the plan (S1 to S3), each weakness that our own probes found (P1 and P2), each finding of the
 review of the plan's changes after the first landing (F1 to F5), each finding of the review of the first
-landing itself (L1 to L7) and each failure that the pipe benches and an independent four-phase bench found
-(B1 and B2) into the project. For every one it gives the failing case, its
+landing itself (L1 to L7), each failure that the pipe benches and an independent four-phase bench found
+(B1 and B2), each finding of the review of the changes after the second landing (G1 to G5) and each
+survivor of the random fault draw at the third review (D1 to D3) into the project. For every one it gives the failing case, its
 severity, the fix or the reason there is none, and the test or run that covers it. Where that test or run
 does not exist yet, the row of signoff/pending that stands for it is named instead.
 
@@ -304,3 +305,78 @@ for the wrong reason, and low where only the budget or the report is affected.
      - ``python3 -m jouleslice.pipe check``: pipe_ecrl_xor2 at tt, 27 C, 13.56 MHz draws 2.125 fJ, and the
        pipeline bench at the same PC transition and load 2.249 fJ, inside the 10% tolerance. For
        js_pfal_xor2 the same point gives 0.84 fJ against 1.56 fJ.
+   * - G1
+     - Since the clamp NMOS every PFAL output sits on a DC path of two conducting NMOS in every legal state,
+       so the characteriser's charge over a ramp and its hold read conduction. The libraries gave Y and Y_N
+       of both PFAL slices 2418.7 fF at tt and 1489 fF at ss, and two PFAL stages timed by OpenSTA with those
+       libraries showed setup violations of 8.9 to 20.6 ns.
+     - high
+     - The characteriser measures each output small-signal with PC low, the imaginary part of its
+       admittance at 10 MHz at three levels over the first tenth of the supply. Every output is held
+       between 0.5 and 2 times its extracted net, and Y of js_pfal_xor2 at tt is measured again by a
+       triangle transient whose two halves cancel the conduction.
+     - ``python3 -m jouleslice.outputcap`` in ``make`` on the characterisation of commit 8bf9b68: every
+       output lies 1.08 to 1.17 times its net, and the triangle gives 3.98 fF against 4.06 fF
+       (doc/crosscheck.rst, "Output capacitance"). tests/test_outputcap.py.
+   * - G2
+     - The B and B_N hold of js_ecrl_xor2 at the 13.56 MHz transition was 26.2 ns at tt (27.4 ns in the _iso
+       slice), while the pipeline withdraws B 18.44 ns after PC's 50% point. A hold run failed on the next
+       cycle's enable delay, pushed by the residue it inherited, against a reference withdrawn half an edge
+       later than the pipeline does. OpenSTA showed a hold violation of 7.59 ns on two ECRL stages.
+     - high
+     - A search moves its pair only in the cycles where the pair takes a new value and judges only those.
+       A hold search starts from the pipeline's withdrawal, a quarter period after PC's 50%, and from the
+       bench's own one edge after it only where the slice fails at the pipeline's (the ECRL slices at ss,
+       0.3 ns). The second simulation runs on each kind's largest constraint as well.
+     - ``python3 -m jouleslice.constraints --check`` in ``make`` on commit 8bf9b68. tests/test_constraints.py
+       holds every setup and hold of the committed libraries at both operating transitions inside the
+       quarter period, and tests/test_stapath.py times two stages of every kind in OpenSTA at both corners
+       and frequencies with no violation (doc/crosscheck.rst, "Two stages in OpenSTA").
+   * - G3
+     - In a PFAL INV and in the AND2's parallel pair every device of the new false output is off, so its
+       residue floats on the output. Schematic chains at ss, -40 C, 100 MHz gave 6 of 10 wrong outputs for
+       the INV. The plan also gave the ECRL INV the PFAL orientation.
+     - high
+     - The PFAL INV and AND2 clamp their outputs to VSS through the inputs that make each false, and the
+       INV's orientation is given for each kind.
+     - The INV and AND2 slices are not built: ``jouleslice:spec:pfal_inv_*``, ``jouleslice:spec:pfal_and2_*``
+       and ``unbuilt:cell:js_pfal_inv``, ``unbuilt:cell:js_pfal_and2`` in signoff/pending.
+   * - G4
+     - E = E0 + 2 R C^2 V^2 / t_r fixes only R C^2, so C, R and 1/(16 RC) had no defined value (297, 440 or
+       938 MHz for js_ecrl_xor2 by the choice of C), and two thirds of the _iso kinds' extra slope comes from
+       the well branch.
+     - high
+     - C is the measured charge per volt on the output net, R = a / (2 C^2 V^2), the well branch is a term
+       of its own, and a break-even above 100 MHz is confirmed by a pipe run there.
+     - The study is not written: ``unbuilt:study:rc_fit`` and ``unbuilt:study:breakeven`` in
+       signoff/pending.
+   * - G5
+     - Retention as a share of the schematic saving goes negative at real points (js_ecrl_xor2_iso at ss,
+       -40 C, 100 MHz saves 21% as a schematic and loses 30% extracted) and has no bound near break-even.
+     - medium
+     - The study reports both savings, E_schematic / E_extracted and the energy that extraction adds, split
+       into wiring and wells.
+     - The study is not written: ``unbuilt:study:energy`` in signoff/pending.
+   * - D1
+     - MN2 or MN5 of js_ecrl_xor2_iso drawn at 0.30 um in schematic and layout alike. LVS matches and every
+       pipe row holds, and no check of ours simulates the characterisation of js_ecrl_xor2_iso.
+     - medium
+     - The cell table's sizing gives each role's width for each kind, and jouleslice.sizes holds every
+       schematic device and every drawn gate of the built GDS to it before sign-off.
+     - tests/test_sizes.py applies the narrow_tree fault (MN2 at 0.30 um in both views), which is caught in
+       both. ``make`` runs the check into build/checks/layout.txt.
+   * - D2
+     - One substrate-tie contact of js_pfal_xor2's VSS rail left out. The extracted netlists are unchanged
+       and the kit's DRC passes.
+     - low
+     - jouleslice.ties counts the contacts under both rails of every built cell against the grid points
+       where the template's tie holds one.
+     - tests/test_ties.py applies the missing_tie fault, which is caught. ``make`` runs the check into
+       build/checks/layout.txt.
+   * - D3
+     - The NWell sheet resistance of jouleslice.wells halved. Only energies move, and no row bounds energy.
+     - low
+     - The PWell figure is read from the kit's Magic extraction rules, and both figures of jouleslice.wells
+       are held to it (the NWell to the kit's NWell figure once the kit gives one).
+     - tests/test_wells.py applies the halved_nwell fault, which is caught. The value itself has no source
+       for the NWell: ``unbuilt:check:well_sheet_resistance`` in signoff/pending.

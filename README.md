@@ -33,7 +33,9 @@ doc/pipe_results.rst:
 The Liberty describes each slice as the clocked, three-state cell it is: a flip-flop clocked by PC rising,
 whose outputs are driven only while PC is high (three_state "!PC"), with an enable arc from PC rising and a
 disable arc from PC falling for every legal state. Each input rail has a setup and a hold to PC rising at the
-ends of the PC transition index and at the transitions of a 13.56 MHz and a 100 MHz sinusoidal PC. The
+ends of the PC transition index and at the transitions of a 13.56 MHz and a 100 MHz sinusoidal PC, searched
+from the pipeline's own timing, so that two stages on neighbouring phases time cleanly in OpenSTA at both
+frequencies (tests/test_stapath.py, jouleslice.stapath). The
 energy per PC cycle is characterised with the inputs timed as in the pipeline, arriving with the phase
 before and withdrawn during the slice's hold (doc/crosscheck.rst).
 
@@ -77,7 +79,7 @@ list after each run.
 | netlists | xschem netlists of every schematic into build/netlist, with the ports of the cell table, and the arrays' netlists from their descriptions (jouleslice.array) |
 | lef | LEF of every slice into build/lef, and of every array into build/lef/arrays (layout/lef.py) |
 | extract | `signoff extract` for every cell and array and for sg13g2_xor2_1, into build/extracted |
-| lib | characterisation of the extracted slices at tt and ss (jouleslice.characterise), setup and hold of their input pairs (jouleslice.constraints), the cross-checks (jouleslice.crosscheck, jouleslice.constraints --check), and Liberty into build/lib (jouleslice.liberty) |
+| lib | characterisation of the extracted slices at tt and ss (jouleslice.characterise), setup and hold of their input pairs (jouleslice.constraints), the cross-checks (jouleslice.crosscheck, jouleslice.constraints --check, and jouleslice.outputcap for the output capacitances against the extracted nets), and Liberty into build/lib (jouleslice.liberty) |
 | benches | writes the pipe and kit_xor2 decks (jouleslice.pipe) and the array bench (jouleslice.arraybench) into benches/ |
 | views | copies the rebuilt LEF and Liberty of the slices to lef/ and lib/, writes the Verilog models with the delays, setups and holds of the typical library (jouleslice.specify), and the arrays' structural Verilog (jouleslice.array) |
 | picture | draws build/gds/array_demo.gds into doc/array_demo.png (layout/picture.py) |
