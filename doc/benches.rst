@@ -288,6 +288,116 @@ doc/crosscheck.rst says why the PFAL slices are not compared there. The kit's de
 points. A factor of two in any figure, or a rail judged
 at the wrong instant, falls outside its tolerance.
 
+js_ecrl_xor2_iso against a four-phase deck of its own
+-----------------------------------------------------
+
+A four-phase bench written apart from jouleslice.pipe, on the same extracted slices with the same fixtures and
+no added load, agreed with the pipe benches within 2.5% at tt, 27 C and 13.56 MHz for js_ecrl_xor2,
+js_pfal_xor2 and js_pfal_xor2_iso. For js_ecrl_xor2_iso it drew 2.72 fJ per cycle against the 2.47 fJ of
+pipe_ecrl_xor2_iso. The pipe bench is the right one for the pipeline. The difference comes from the B pair
+of the next slice, which the middle slice loads through the large coupling of the _iso slice's input pins.
+
+To find the cause we wrote two decks of our own, tests/cases/four_phase/ecrl_xor2_iso.sp and, as the
+control, tests/cases/four_phase/ecrl_xor2.sp. Each places copies of the middle slice side by side, each on a
+PC1 source of its own. Copy p is built as the pipe bench is, and each other copy changes one thing against
+it. The power-clocks, the data and the energy window are those of the pipe benches (the energy drawn from the
+copy's PC1 source from the trough at 1.25 periods to the one at 17.25 periods, divided by 16). Each slice
+carries the fixture of signoff/jouleslice.toml, and tests/test_four_phase.py holds the decks equal to it. A
+deck runs on one thread in a folder of its own that holds the kit's .spiceinit:
+
+.. code-block:: console
+
+   mkdir -p build/four_phase/ecrl_xor2_iso
+   cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/four_phase/ecrl_xor2_iso/
+   cd build/four_phase/ecrl_xor2_iso
+   PDK=ihp-sg13g2 ngspice -b ../../../tests/cases/four_phase/ecrl_xor2_iso.sp
+
+The control runs the same way with ecrl_xor2. For each copy the deck prints its energy per cycle and the
+lowest margin of the true rail over the false one around the PC1 crests. The margin was 1.17 V in each copy
+of both decks, which means that every copy evaluated every cycle correctly. The pipe figures in the first row
+come from the committed decks benches/pipe_ecrl_xor2.sp and benches/pipe_ecrl_xor2_iso.sp, run at tt and
+27 C by ``jouleslice.pipe.run_own`` and read by ``jouleslice.pipe.figures``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 56 18 18
+
+   * - Copy
+     - Change against the pipe bench
+     - js_ecrl_xor2 (fJ)
+     - js_ecrl_xor2_iso (fJ)
+   * - pipe
+     - none (the committed bench)
+     - 2.125
+     - 2.467
+   * - p
+     - none
+     - 2.135
+     - 2.478
+   * - s
+     - B of the middle slice from a second slice on PC0 instead of a source
+     - 2.128
+     - 2.457
+   * - a
+     - A of the middle slice from a source instead of the slice on PC0
+     - 2.344
+     - 2.755
+   * - l
+     - no load (the slices on PC2 and PC3 left out)
+     - 1.654
+     - 2.106
+   * - r
+     - A from a source and no load
+     - 1.707
+     - 2.148
+   * - q
+     - B of the next slice at 0 in every cycle (B_N on PC1, B at 0 V)
+     - 2.140
+     - 2.623
+   * - z
+     - B pair of the next slice held at DC levels (B at 0 V, B_N at vdd)
+     - 2.191
+     - 2.697
+   * - pb
+     - the middle slice without its well junctions
+     - 2.125
+     - 2.050
+   * - pw
+     - the NMOS bodies of the middle slice on the PWell node of its fixture, behind the 2.13 kOhm to VBN
+     - none
+     - 2.483
+
+Copy p agrees with the pipe bench within 0.5% for both slices, so the deck and the bench hold the same
+circuit.
+
+The wells do not explain the difference. Their junctions cost js_ecrl_xor2_iso 0.43 fJ per cycle (p against
+pb). They connect only to PC, VBN and VSS, and neither the operands nor the load can change that share.
+Taking the NMOS bodies through the PWell resistance (pw) adds 0.2%.
+
+The operands move both slices alike. A from a source instead of a live slice adds 10% to js_ecrl_xor2 and
+11% to js_ecrl_xor2_iso (a). With that source made a trapezoid with the same quarters, or a sixteenth or an
+eighth of a period late (points 1 to 3 of the decks), copy a reads 2.337, 2.465 and 2.623 fJ for
+js_ecrl_xor2 and 2.764, 2.859 and 2.961 fJ for js_ecrl_xor2_iso. B from a live slice instead of the pipe
+bench's source changes the energy by less than 1% (s), which shows that the source stands in well for a slice.
+
+Without the next slice both slices draw less, by 23% and 15% (l). At none of the four points does an unloaded
+copy come near the pipe figure of js_ecrl_xor2 (copy r reads 1.71 to 1.83 fJ).
+
+Only the B pair of the next slice moves the _iso slice alone. With B at 0 in every cycle the middle slice
+draws 5.9% more, and with the pair held at DC levels 8.9% more (2.70 fJ), while js_ecrl_xor2 moves by 0.2%
+and 2.6%. The second case comes close to what the other bench showed. The extraction of js_ecrl_xor2_iso
+couples its A and A_N pins to B and B_N by 601 aF (A to B), 381 aF (A_N to B) and 638 aF (A_N to B_N),
+against 145, 157 and 154 aF in js_ecrl_xor2. Where a rail of the middle slice rises together with the B rail
+it couples to, no charge flows through that coupling. Where the B rail stays still, the middle slice charges
+it.
+
+In the pipeline each operand of the next slice is a slice output on PC1. One rail of its B pair rises with
+the middle slice's outputs in every cycle, as the pipe bench drives it, and no operand sits at a DC level.
+The 2.47 fJ of pipe_ecrl_xor2_iso therefore stands, and jouleslice.pipe needs no change. Note that the
+figure holds for the bench's data. With the next slice's B at 0 in every cycle the same slice draws 2.62 fJ,
+so in a pipeline its energy per cycle depends on the neighbour's data by about 6%, where that of
+js_ecrl_xor2 moves by 0.2%. The PFAL slices were not run in these decks.
+
 Failures and the attempts made
 ------------------------------
 
