@@ -296,8 +296,10 @@ js_ecrl_xor2_iso against a four-phase deck of its own
 A four-phase bench written apart from jouleslice.pipe, on the same extracted slices with the same fixtures and
 no added load, agreed with the pipe benches within 2.5% at tt, 27 C and 13.56 MHz for js_ecrl_xor2,
 js_pfal_xor2 and js_pfal_xor2_iso. For js_ecrl_xor2_iso it drew 2.72 fJ per cycle against the 2.47 fJ of
-pipe_ecrl_xor2_iso. The pipe bench is the right one for the pipeline. The difference comes from the B pair
-of the next slice, which the middle slice loads through the large coupling of the _iso slice's input pins.
+pipe_ecrl_xor2_iso. The pipe bench is the right one for the pipeline. Of the changes we tried, only the B
+pair of the next slice moves the _iso slice alone, through the large coupling of its input pins, and with
+that pair held at DC levels our deck draws 2.70 fJ. We did not have the other bench's deck, so this is the
+closest of our cases and not a reading of that bench.
 
 To find the cause we wrote two decks of our own, tests/cases/four_phase/ecrl_xor2_iso.sp and, as the
 control, tests/cases/four_phase/ecrl_xor2.sp. Each places copies of the middle slice side by side, each on a
