@@ -225,3 +225,35 @@ constraint search in the last three runs, so the margin to the hour is a few min
 
 Should CI head past its limit again, the kit_xor2 stretch rows can drop to 27 C alone (four runs fewer),
 and beyond that the characterisation and the constraint search are where the time is.
+
+Review repairs after the second landing
+---------------------------------------
+
+The repairs add little to CI. The characteriser measures each output at three small-signal points in place
+of one transient ramp. ``python3 -m jouleslice.constraints --check`` simulates the largest constraint of each
+logic slice besides its one point, 18 runs in five batches (14.5 s on two threads). ``python3 -m
+jouleslice.outputcap`` runs one operating point for each logic slice and corner and four triangle transients
+(7 s of one thread). The layout check of the device sizes and tie contacts, the OpenSTA paths and the tests
+of the new checks take about a minute together. One clean-clone run of ``.ci/run`` with an empty HOME, held to
+two cores of this 8-core machine with ``taskset -c 0,1``, gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 12 12 12 12
+
+   * - Run
+     - Wall (min)
+     - characterise (s)
+     - constraints (s)
+     - spec check (s)
+     - faults check (s)
+   * - commit 44b0fd2
+     - 47.4
+     - 618
+     - 577
+     - 888
+     - 254
+
+Other runs shared the rest of the machine for its first quarter of an hour. The locked limits now run the
+kit chain at tt and 27 C for their study rows, beside our own rows at -40, 27 and 125 C, and signoff runs the
+chain once for each point. Should CI head past its hour, our kit rows can still drop to -40 and 125 C.
