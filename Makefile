@@ -58,7 +58,7 @@ ARRAY_GDS := $(ARRAYS:%=build/gds/%.gds)
 ARRAY_NETLISTS := $(ARRAYS:%=build/netlist/%.spice)
 ARRAY_LEFS := $(ARRAYS:%=build/lef/arrays/%.lef)
 ARRAY_SOURCES := jouleslice/array.py jouleslice/sequence.py
-LAYOUT_SOURCES := $(CELL_TABLE) jouleslice/cells.py $(ARRAY_SOURCES) $(filter-out layout/lef.py,$(wildcard layout/*.py)) layout/slices/__init__.py
+LAYOUT_SOURCES := $(CELL_TABLE) jouleslice/cells.py jouleslice/numeric.py $(ARRAY_SOURCES) $(filter-out layout/lef.py,$(wildcard layout/*.py)) layout/slices/__init__.py
 
 gds: $(GDS) $(ARRAY_GDS)
 netlists: $(NETLISTS) $(ARRAY_NETLISTS)
@@ -90,6 +90,8 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 ARRAY_EXTRACTED := $(ARRAYS:%=build/extracted/%.spice)
 CORNERS := tt ss
 CHARACTERISED := $(foreach corner,$(CORNERS),$(CELLS:%=build/char/$(corner)/%.json))
+CHARACTERISER := jouleslice/cells.py jouleslice/numeric.py jouleslice/spice.py jouleslice/benchnetlist.py \
+	jouleslice/measurement.py jouleslice/characterise.py jouleslice/datafile.py
 LIB_tt := jouleslice_tt_1p20V_27C
 LIB_ss := jouleslice_ss_1p08V_125C
 LIBS := build/lib/$(LIB_tt).lib build/lib/$(LIB_ss).lib
@@ -104,7 +106,7 @@ $(ARRAY_EXTRACTED) &: $(ARRAY_GDS) $(ARRAY_NETLISTS)
 	signoff extract $(CONFIG) $(ARRAYS)
 
 # the benches take each slice's well fixture from the configuration; setup and hold join each data file
-$(CHARACTERISED) &: $(EXTRACTED) $(CONFIG) $(CELL_TABLE) jouleslice/cells.py jouleslice/characterise.py jouleslice/constraints.py jouleslice/spice.py jouleslice/crosscheck.py jouleslice/outputcap.py jouleslice/pipe.py | build/py311/.done
+$(CHARACTERISED) &: $(EXTRACTED) $(CONFIG) $(CELL_TABLE) $(CHARACTERISER) jouleslice/constraints.py jouleslice/crosscheck.py jouleslice/outputcap.py | build/py311/.done
 	$(PY) -m jouleslice.characterise $(CORNERS:%=--corner %) --out build/char --workers $(WORKERS) $(CELLS)
 	$(PY) -m jouleslice.constraints $(CORNERS:%=--corner %) --out build/char --workers $(WORKERS) $(CELLS)
 	$(PY) -m jouleslice.constraints --check --out build/char --workers $(WORKERS)
@@ -112,7 +114,7 @@ $(CHARACTERISED) &: $(EXTRACTED) $(CONFIG) $(CELL_TABLE) jouleslice/cells.py jou
 	$(PY) -m jouleslice.crosscheck --corner tt
 	$(PY) -m jouleslice.crosscheck --corner ss
 
-build/lib/jouleslice_%.lib: $(CHARACTERISED) $(CELLS:%=lef/%.lef) $(CELL_TABLE) jouleslice/liberty.py jouleslice/constraints.py jouleslice/pipe.py
+build/lib/jouleslice_%.lib: $(CHARACTERISED) $(CELLS:%=lef/%.lef) $(CELL_TABLE) jouleslice/liberty.py jouleslice/constraints.py jouleslice/datafile.py jouleslice/measurement.py jouleslice/numeric.py
 	mkdir -p build/lib
 	$(PY) -m jouleslice.liberty --corner $(firstword $(subst _, ,$*)) --char build/char --lef lef --out $@ $(CELLS)
 
@@ -122,12 +124,13 @@ lib: $(LIBS)
 # and the energy of pipe_ecrl_xor2 against the characteriser's pipeline bench at its transition and load
 BENCH_DECKS := $(wildcard benches/pipe_*.sp) benches/kit_xor2.sp
 PIPE_CHECK := build/pipe/check.txt
+PIPE_SOURCES := jouleslice/pipe.py jouleslice/pipedeck.py jouleslice/pipefigures.py jouleslice/pipecheck.py
 
 benches: | build/py311/.done
 	$(PY) -m jouleslice.pipe write
 	$(PY) -m jouleslice.arraybench write
 
-$(PIPE_CHECK): $(EXTRACTED) $(CHARACTERISED) $(BENCH_DECKS) $(CONFIG) jouleslice/pipe.py jouleslice/characterise.py jouleslice/spice.py | build/py311/.done
+$(PIPE_CHECK): $(EXTRACTED) $(CHARACTERISED) $(BENCH_DECKS) $(CONFIG) $(PIPE_SOURCES) $(CHARACTERISER) | build/py311/.done
 	mkdir -p build/pipe
 	$(PY) -m jouleslice.pipe check --out build/pipe | tee $@.part
 	mv $@.part $@
@@ -139,7 +142,7 @@ picture: build/gds/array_demo.gds | build/venv/.done
 # every figure of the array bench at one point against a second simulation
 ARRAY_CHECK := build/arraybench/check.txt
 
-$(ARRAY_CHECK): $(ARRAY_EXTRACTED) benches/array.sp $(CONFIG) jouleslice/arraybench.py jouleslice/pipe.py | build/py311/.done
+$(ARRAY_CHECK): $(ARRAY_EXTRACTED) benches/array.sp $(CONFIG) jouleslice/arraybench.py $(PIPE_SOURCES) | build/py311/.done
 	mkdir -p build/arraybench
 	$(PY) -m jouleslice.arraybench check --out build/arraybench/check | tee $@.part
 	mv $@.part $@

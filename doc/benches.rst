@@ -320,7 +320,7 @@ The control runs the same way with ecrl_xor2. For each copy the deck prints its 
 lowest margin of the true rail over the false one around the PC1 crests. The margin was 1.17 V in each copy
 of both decks, which means that every copy evaluated every cycle correctly. The pipe figures in the first row
 come from the committed decks benches/pipe_ecrl_xor2.sp and benches/pipe_ecrl_xor2_iso.sp, run at tt and
-27 C by ``jouleslice.pipe.run_own`` and read by ``jouleslice.pipe.figures``.
+27 C by ``jouleslice.pipecheck.run_own`` and read by ``jouleslice.pipefigures.figures``.
 
 .. list-table::
    :header-rows: 1

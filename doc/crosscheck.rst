@@ -715,8 +715,8 @@ fall_transition" on every disable arc, because an ECRL output stalls near abs(Vt
 transition. With each slice modelled as an ff clocked by PC, its completeness item asks only for 'PC rise to
 Y fall, PC rise to Y_N fall', arcs from PC to the output that stays low, which has no edge to time.
 tests/test_library_views.py stands in for both on the committed libraries of tt and ss
-(lib/jouleslice_tt_1p20V_27C.lib and lib/jouleslice_ss_1p08V_125C.lib), read with jouleslice.liberty's
-reader. The cell list, the legal states and the grid come from the cell table (cells/cells.toml, read by
+(lib/jouleslice_tt_1p20V_27C.lib and lib/jouleslice_ss_1p08V_125C.lib), read with the Liberty reader
+(jouleslice.libertyreader). The cell list, the legal states and the grid come from the cell table (cells/cells.toml, read by
 jouleslice.cells). The reading with Yosys is left to signoff's liberty check, and the pin capacitances to its
 arcs check.
 

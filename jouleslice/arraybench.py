@@ -18,15 +18,17 @@ from pathlib import Path
 from jouleslice import array as arrays
 from jouleslice import cells as cell_table
 from jouleslice import config as configuration
-from jouleslice import pipe
+from jouleslice import pipecheck, pipedeck, pipefigures
 from jouleslice import spice
-from jouleslice.pipe import PHASES, POINT_LIMIT, need, number, seconds, supply
+from jouleslice.pipecheck import Tolerance
+from jouleslice.pipedeck import PHASES, POINT_LIMIT, number, seconds
+from jouleslice.pipefigures import need, supply
 from jouleslice.spice import CORNERS
 
 COMMAND = "python3 -m jouleslice.arraybench write"
 ARRAY = "array_demo"
 DECK = Path("benches/array.sp")
-CONFIG = pipe.CONFIG
+CONFIG = pipedeck.CONFIG
 SCHEMATIC = Path("build/netlist") / f"{ARRAY}.spice"
 FREQUENCY = 13.56e6
 BITS = arrays.BITS
@@ -47,7 +49,7 @@ RESISTORS = {"tt": "res_typ", "ss": "res_wcs"}
 TIMEOUT_S = 1800
 
 
-class ArrayBenchError(pipe.PipeError):
+class ArrayBenchError(pipedeck.PipeError):
     pass
 
 
@@ -135,18 +137,18 @@ def expected(words):
 def crest(stage, word):
     """The crest at which a stage holds its output for a word: stage k evaluates word c in the cycle of
     PC(k mod 4) whose trough is at c + k/4."""
-    return pipe.crest(stage, word)
+    return pipedeck.crest(stage, word)
 
 
 def wait(stage, word):
     """The wait quarter before a stage evaluates a word: a quarter of a period centred on that trough."""
-    middle = pipe.trough(stage, word)
+    middle = pipedeck.trough(stage, word)
     return middle - 1 / (2 * PHASES), middle + 1 / (2 * PHASES)
 
 
 def stop_cycles(stages, judged=WORDS):
     """The end of the last stage's hold quarter for the last word."""
-    return pipe.hold(stages - 1, judged)[1]
+    return pipedeck.hold(stages - 1, judged)[1]
 
 
 # deck text
@@ -197,17 +199,17 @@ def check_description(array, words):
 
 def sources(array, words):
     """The input word from PC3, and each stage's operand word from the phase before the stage's own."""
-    last = max(len(words.inputs) - 1 + (len(array.rows) - 2) / PHASES + pipe.BIT_RAMP / 2,
+    last = max(len(words.inputs) - 1 + (len(array.rows) - 2) / PHASES + pipedeck.BIT_RAMP / 2,
                stop_cycles(len(array.rows), len(words.inputs) - 1))
-    if last >= pipe.CYCLES + 1:
+    if last >= pipedeck.CYCLES + 1:
         raise ArrayBenchError(f"{len(words.inputs)} words run past the end of pipe's bit waveform")
     lines = []
     for bit in range(BITS):
-        lines += pipe.operand_sources(f"a{bit}", bit_levels(words.inputs, bit), -1)
+        lines += pipedeck.operand_sources(f"a{bit}", bit_levels(words.inputs, bit), -1)
     for stage, row in enumerate(array.rows):
         for bit in range(BITS):
-            lines += pipe.operand_sources(f"{row.operand.lower()}_{bit}", bit_levels(words.operands[stage], bit),
-                                          stage - 1)
+            lines += pipedeck.operand_sources(f"{row.operand.lower()}_{bit}",
+                                              bit_levels(words.operands[stage], bit), stage - 1)
     return lines
 
 
@@ -257,7 +259,7 @@ def deck(array=None, config=CONFIG, words=None):
     check_description(array, words)
     stages = len(array.rows)
     title = f"array: {array.name}, {stages} stages of {BITS} bits, each judged at the crest of its own phase"
-    lines = pipe.header(title, "the array description and the fixtures of signoff/jouleslice.toml", COMMAND)
+    lines = pipedeck.header(title, "the array description and the fixtures of signoff/jouleslice.toml", COMMAND)
     lines += ["", f".param freq={FREQUENCY:.6g} vbn=0", ""]
     lines += ["* well junctions on PC of each slice kind, as jouleslice.wells writes them, which the extracted",
               "* array leaves out"]
@@ -321,7 +323,7 @@ def run_own(text, corner, folder, netlist=SCHEMATIC, temp=None, vbn=0.0, timeout
 
 def read_values(text):
     """The values of a log whose transient ran to its end and whose measures all succeeded."""
-    values, failed = pipe.read_log(text)
+    values, failed = pipefigures.read_log(text)
     if need(values, "points") >= POINT_LIMIT:
         raise ArrayBenchError(f"the transient stopped at its limit of {POINT_LIMIT} time points")
     if failed:
@@ -397,9 +399,8 @@ def figures(text, words=None):
 CHECK_CORNER = "tt"
 CHECK_TEMP = 27
 SECOND_STEP_DIVISOR = 2
-TOLERANCES = {"errors": pipe.Tolerance(0), "crest_errors": pipe.Tolerance(0), "wait_errors": pipe.Tolerance(0),
-              "true_rail_pct": pipe.Tolerance(2.0), "false_rail_pct": pipe.Tolerance(2.0),
-              "wait_pct": pipe.Tolerance(2.0)}
+TOLERANCES = {"errors": Tolerance(0), "crest_errors": Tolerance(0), "wait_errors": Tolerance(0),
+              "true_rail_pct": Tolerance(2.0), "false_rail_pct": Tolerance(2.0), "wait_pct": Tolerance(2.0)}
 
 
 def columns(stages):
@@ -418,7 +419,7 @@ def second_deck(array=None, config=CONFIG, words=None):
     stop = seconds(stop_cycles(len(array.rows), len(words.inputs) - 1), FREQUENCY)
     return circuit + "\n".join([".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
                                  f"tran {step} {stop} 0 {step}",
-                                 f"wrdata {pipe.WAVEFORMS} {' '.join(columns(len(array.rows))[1:])}",
+                                 f"wrdata {pipecheck.WAVEFORMS} {' '.join(columns(len(array.rows))[1:])}",
                                  ".endc", ".end", ""])
 
 
@@ -432,10 +433,10 @@ def waveform_values(waves, stages, words, volts):
                 rail = waves[f"v({probe(stage, bit, negated, stages)})"]
                 for word in words.judged:
                     start, end = (at / FREQUENCY for at in wait(stage, word))
-                    values[measure(stage, bit, negated, "crest", word)] = pipe.interpolate(
+                    values[measure(stage, bit, negated, "crest", word)] = pipecheck.interpolate(
                         times, rail, crest(stage, word) / FREQUENCY)
                     values[measure(stage, bit, negated, "wait", word)] = max(
-                        value for _, value in pipe.window(times, rail, start, end))
+                        value for _, value in pipecheck.window(times, rail, start, end))
     return values
 
 
@@ -451,13 +452,13 @@ def check(out, netlist=Path("build/extracted") / f"{ARRAY}.spice", config=CONFIG
                              CHECK_TEMP)
         bench = figures(first.result().log, words)
         second.result()
-    path = out / "second" / pipe.WAVEFORMS
+    path = out / "second" / pipecheck.WAVEFORMS
     if not path.is_file():
         raise ArrayBenchError(f"the second simulation wrote no {path}")
-    waves = pipe.read_waveforms(path.read_text(), columns(len(array.rows)))
+    waves = pipecheck.read_waveforms(path.read_text(), columns(len(array.rows)))
     volts = CORNERS[CHECK_CORNER][1]
     found = judge(waveform_values(waves, len(array.rows), words, volts), expected(words))
-    return pipe.compare_check(bench, found, TOLERANCES)
+    return pipecheck.compare_check(bench, found, TOLERANCES)
 
 
 def main(argv=None):
@@ -487,13 +488,13 @@ def main(argv=None):
         if args.command == "check":
             rows = check(args.out, args.netlist)
             title = f"array at {CHECK_CORNER}, {CHECK_TEMP} C: bench against a second simulation"
-            print(pipe.check_report({title: rows}))
+            print(pipecheck.check_report({title: rows}))
             return 0 if all(row[-1] for row in rows) else 1
         if args.command == "run":
             if not args.deck.is_file():
                 raise ArrayBenchError(f"no deck {args.deck}")
             run = run_own(args.deck.read_text(), args.corner, args.out, args.netlist, args.temp)
-            pipe.print_figures(figures(run.log))
+            pipefigures.print_figures(figures(run.log))
             if args.wrong:
                 for reading in readings(read_values(run.log), expected(draw_words())):
                     if reading.crest_wrong or reading.wait_wrong:
@@ -509,9 +510,9 @@ def main(argv=None):
             log = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
         if not log.is_file():
             raise ArrayBenchError(f"no log {log}")
-        pipe.print_figures(figures(log.read_text(errors="replace")))
+        pipefigures.print_figures(figures(log.read_text(errors="replace")))
         return 0
-    except (pipe.PipeError, configuration.ConfigError, arrays.ArrayError, cell_table.CellTableError) as error:
+    except (pipedeck.PipeError, configuration.ConfigError, arrays.ArrayError, cell_table.CellTableError) as error:
         print(f"jouleslice.arraybench: {error}", file=sys.stderr)
         return 1
 

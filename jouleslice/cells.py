@@ -8,7 +8,6 @@ flow's Python 3.11, the layout environment's Python 3.12 and the Makefile can al
 """
 
 import argparse
-import math
 import re
 import sys
 import tomllib
@@ -16,13 +15,15 @@ from dataclasses import dataclass
 from functools import cache
 from pathlib import Path
 
+from jouleslice.numeric import finite
+
 TABLE = Path(__file__).resolve().parents[1] / "cells" / "cells.toml"
 
 LOGIC_KINDS = ("ecrl", "pfal")
 KINDS = (*LOGIC_KINDS, "tap")
 CELL_KEYS = {"name", "kind", "isolated", "ports", "pairs", "outputs", "legal", "function", "layout"}
 LOGIC_KEYS = {"pairs", "outputs", "legal", "function"}
-CHARACTERISATION_KEYS = {"transitions_ns", "loads_ff", "edge_share", "hold_edges", "settle_ns"}
+CHARACTERISATION_KEYS = {"transitions_ns", "loads_ff", "edge_share", "hold_edges", "settle_ns", "frequencies_hz"}
 ROLES = ("pmos", "tree", "latch", "clamp")
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 EXPRESSION = re.compile(r"[A-Za-z0-9_\s^&|~()]+")
@@ -143,13 +144,19 @@ def _states(cell):
 
 @dataclass(frozen=True)
 class Characterisation:
-    """The power-clock edge and hold of the characterisation, and the grid of its tables."""
+    """The power-clock edge and hold of the characterisation, the grid of its tables, and the operating
+    frequencies as (figure suffix, Hz) in the order the pipe benches run them."""
 
     transitions_ns: tuple[float, ...]
     loads_ff: tuple[float, ...]
     edge_share: float
     hold_edges: int
     settle_ns: float
+    frequencies_hz: tuple[tuple[str, float], ...]
+
+    def transition_ns(self, frequency):
+        """The 10-90 transition of a sinusoidal PC, whose half period is the raised-cosine edge of the library."""
+        return round(self.edge_share / (2 * frequency) * 1e9, 4)
 
 
 @dataclass(frozen=True)
@@ -266,7 +273,7 @@ def _characterisation(data, path):
             if text))
 
     def positive(value, key):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        if not finite(value) or value <= 0:
             raise CellTableError(f"{where}: {key} holds {value!r}, which is no positive number")
         return float(value)
 
@@ -284,8 +291,16 @@ def _characterisation(data, path):
     edges = data["hold_edges"]
     if isinstance(edges, bool) or not isinstance(edges, int) or edges < 1:
         raise CellTableError(f"{where}: hold_edges {edges!r} is not a whole number of at least 1")
+    frequencies = data["frequencies_hz"]
+    if not isinstance(frequencies, dict) or not frequencies:
+        raise CellTableError(f"{where}: frequencies_hz is not a table of figure suffixes and frequencies")
+    for name in frequencies:
+        if not NAME.fullmatch(f"_{name}"):
+            raise CellTableError(f"{where}: frequencies_hz names {name!r}, which is no figure suffix")
     return Characterisation(grids["transitions_ns"], grids["loads_ff"], share, edges,
-                            positive(data["settle_ns"], "settle_ns"))
+                            positive(data["settle_ns"], "settle_ns"),
+                            tuple((name, positive(value, f"frequencies_hz.{name}"))
+                                  for name, value in frequencies.items()))
 
 
 def _sizing(data, path, kinds):
@@ -294,7 +309,7 @@ def _sizing(data, path, kinds):
         raise CellTableError(f"{path} has no [sizing] table")
 
     def width(value, key):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        if not finite(value) or value <= 0:
             raise CellTableError(f"{where}: {key} holds {value!r}, which is no positive number")
         return float(value)
 
@@ -369,6 +384,15 @@ def characterisation():
 
 def sizing():
     return table().sizing
+
+
+def frequencies():
+    """The operating frequencies as (figure suffix, Hz), in the order of the cell table."""
+    return characterisation().frequencies_hz
+
+
+def transition_ns(frequency):
+    return characterisation().transition_ns(frequency)
 
 
 def vectors(cell):

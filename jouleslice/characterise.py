@@ -2,7 +2,8 @@
 
 Each cell and corner is one ngspice run in its own folder. At every point of the grid the power-clock runs
 a cycle for each legal state of the cell table, with the well fixture of the sign-off configuration around the
-slice, and a data file is written only when every measurement is there and possible.
+slice, and a data file is written only when every measurement is there and possible. The benches come from
+jouleslice.benchnetlist, and jouleslice.measurement reads what the run measured.
 """
 
 import argparse
@@ -16,38 +17,19 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from jouleslice import cells as cell_table
 from jouleslice import config as configuration
 from jouleslice import spice
+from jouleslice.benchnetlist import (CAP_TRANSITION_NS, GROUND, HOLD_EDGES, LOADS_FF, SETTLE_NS, STEPS_PER_EDGE,
+                                     TRANSITIONS_NS, CharacteriseError, arc_netlist, cap_netlist, cap_ramps,
+                                     cycle_times, edge_ns, entry, param_name, pipeline_netlist, pipeline_sequence,
+                                     sequence, waveform, when)
+from jouleslice.measurement import DELAY_THRESHOLD, SLEW_HIGH, SLEW_LOW, energy_point, parse_measurements
 from jouleslice.spice import CORNERS
-
-GRID = cell_table.characterisation()
-TRANSITIONS_NS = GRID.transitions_ns
-LOADS_FF = GRID.loads_ff
-EDGE_SHARE = GRID.edge_share
-WAVEFORM_SEGMENTS = 32
-VBN_V = 0.0
-GROUND = "VSS"
-
-# The arc bench holds PC high for hold_edges edges and settle_ns. Within an edge the time step is set by the
-# breakpoints of its PWL points and by reltol. At a 25-ns transition an enable delay is about 0.15 ns,
-# which ngspice's default tolerances put 20% short.
-HOLD_EDGES = GRID.hold_edges
-SETTLE_NS = GRID.settle_ns
-STEPS_PER_EDGE = 2
-RELTOL = 1e-6
-
-# the capacitance bench ramps one pin with this 10-90 time and integrates until the end of the hold
-CAP_TRANSITION_NS = 1.2
-SMALL_SWING = 0.1
 
 # An output is measured small-signal instead, at OUTPUT_BIAS_POINTS levels over its small swing. Every PFAL
 # output sits on a DC path through its clamp NMOS, so a charge integrated over a ramp would be conduction.
 OUTPUT_AC_HZ = 10e6
 OUTPUT_BIAS_POINTS = 3
-
-# the library's slew thresholds, as shares of the supply
-SLEW_LOW = 0.1
 
 # a full grid takes under a minute
 TIMEOUT_BASE_S = 120
@@ -59,42 +41,6 @@ ARC_BENCH = "arcs.sp"
 PIPELINE_BENCH = "pipeline.sp"
 CAP_BENCH = "caps.sp"
 MEASUREMENTS = "measurements.txt"
-
-
-class CharacteriseError(Exception):
-    pass
-
-
-def waveform(segments=WAVEFORM_SEGMENTS):
-    """The power-clock edge as [time, share of swing] pairs, time in units of the 10-90 transition time."""
-    return [[round(k / segments / EDGE_SHARE, 6), round(0.5 * (1 - math.cos(math.pi * k / segments)), 6)]
-            for k in range(segments + 1)]
-
-
-def edge_ns(transition_ns):
-    return transition_ns / EDGE_SHARE
-
-
-def entry(cell):
-    """The table's entry of a cell, or an error that names the cells there are."""
-    if cell not in cell_table.names():
-        raise CharacteriseError(f"no cell {cell} to characterise ({', '.join(cell_table.names())})")
-    return cell_table.entry(cell)
-
-
-def sequence(cell):
-    """The warm-up state, then every legal state of the cell.
-
-    In the Gray order of the table every state flips the true output of the one before it, as in a pipeline:
-    each evaluation starts with the charge that the cycle before left, which the tree of the new false output
-    takes to VSS when the inputs change. The first cycle only warms up.
-    """
-    states = entry(cell).states()
-    return [states[-1], *states]
-
-
-def when(state):
-    return dict(state.levels)
 
 
 def check_grid(transitions_ns, loads_ff):
@@ -140,148 +86,6 @@ def read_fixture(config, cell):
         raise CharacteriseError(str(error)) from None
 
 
-def pwl_lines(name, plus, minus, points, per_line=6):
-    words = [f"{t} {v}" for t, v in points]
-    lines = [f"{name} {plus} {minus} PWL("]
-    for start in range(0, len(words), per_line):
-        lines.append("+ " + " ".join(words[start:start + per_line]))
-    lines[-1] += ")"
-    return lines
-
-
-def edge_points(start, low, high, segments=WAVEFORM_SEGMENTS):
-    """A raised-cosine edge from low to high that starts at the time expression start, in units of {te}."""
-    shares = waveform(segments)
-    return [(f"{{{start}+{k / segments:.6f}*te}}", f"{{{low}+({high}-{low})*{share:.6f}}}")
-            for k, (_, share) in enumerate(shares)]
-
-
-def cycle_times(transition_ns):
-    """Edge, hold, wait and period of one power-clock cycle, in s."""
-    edge = edge_ns(transition_ns) * 1e-9
-    hold = HOLD_EDGES * edge + SETTLE_NS * 1e-9
-    wait = 2 * edge + SETTLE_NS * 1e-9
-    return edge, hold, wait, 2 * edge + hold + wait
-
-
-def bench_header(title, cell, corner, params, fixture):
-    """Models, options, the cell on nodes named as its ports, VSS at 0 V and the cell's fixture."""
-    section, supply, temperature = CORNERS[corner]
-    ports = entry(cell).ports
-    lines = [f"* {cell} {title} at {corner} ({supply:.2f} V, {temperature} C)",
-             "",
-             f".lib cornerMOSlv.lib {section}",
-             f".lib cornerDIO.lib dio_{corner}",
-             f".temp {temperature}",
-             f".options reltol={RELTOL:g}",
-             f".param vdd={supply} " + params,
-             f".include {cell}.spice",
-             "",
-             f"X1 {' '.join(port.lower() for port in ports)} {cell}",
-             "Vvss vss 0 0"]
-    if fixture.strip():
-        lines += ["", "* fixture of the sign-off configuration"] + fixture.strip().splitlines()
-    return lines + [""]
-
-
-def power_clock_lines(cycles, segments=WAVEFORM_SEGMENTS):
-    """The power-clock source over the given number of cycles."""
-    points = []
-    for cycle in range(cycles):
-        points += edge_points(f"{cycle}*per", 0, "vdd", segments)
-        points += edge_points(f"{cycle}*per+te+th", "vdd", 0, segments)
-    return pwl_lines("Vpc", "pc", "0", points)
-
-
-def cycle_bench_lines(title, cell, corner, fixture, cycles, params="", segments=WAVEFORM_SEGMENTS):
-    """The head of a bench of power-clock cycles: the cell, VBN, a load on each output and PC."""
-    edge, hold, wait, _ = cycle_times(TRANSITIONS_NS[0])
-    params = f"vbn={VBN_V} te={edge:.6e} th={hold:.6e} tw={wait:.6e} cl=0.5f per={{2*te+th+tw}} {params}".rstrip()
-    lines = bench_header(title, cell, corner, params, fixture)
-    lines += ["Vvbn vbn 0 {vbn}",
-              "Cy y 0 {cl}",
-              "Cy_n y_n 0 {cl}",
-              ""]
-    return lines + power_clock_lines(cycles, segments) + [""]
-
-
-def arc_netlist(cell, corner, fixture=""):
-    """The arc bench: the power-clock runs five cycles while the inputs step through the states."""
-    states = sequence(cell)
-    lines = cycle_bench_lines("arcs and energy", cell, corner, fixture, len(states))
-
-    # inputs, changed in the middle of each wait
-    for pin in entry(cell).rails:
-        node = pin.lower()
-        levels = [when(state)[pin] for state in states]
-        points = [("0", f"{{{levels[0]}*vdd}}")]
-        for cycle in range(len(states) - 1):
-            if levels[cycle + 1] != levels[cycle]:
-                low, high = (f"{levels[cycle]}*vdd", f"{levels[cycle + 1]}*vdd")
-                points += edge_points(f"{cycle}*per+2.5*te+th", low, high)
-        lines += pwl_lines(f"V{node}", node, "0", points)
-    lines += ["", ".save v(pc) v(y) v(y_n) i(vpc)", ".end", ""]
-    return "\n".join(lines)
-
-
-def shift_name(kind, rail):
-    """The parameter that moves the arrival or the withdrawal of a rail's pair, arrive_a for A and A_N."""
-    return f"{kind}_{rail.removesuffix('_N').lower()}"
-
-
-def pipeline_sequence(cell):
-    """The warm-up state, then every legal state twice: entered from the state before it, which flips the
-    true output, and entered again from itself, which keeps it. Random operands do each half the time."""
-    states = entry(cell).states()
-    return [states[-1], *(state for state in states for _ in range(2))]
-
-
-def pulse_points(cycle, offset, shift, low, high, segments):
-    """A raised-cosine edge of an input that starts offset edges after the start of the cycle, moved by the
-    time parameter shift. Where it overlaps an edge of PC at no shift, its breakpoints are written as PC's,
-    so ngspice sees the same times and not two a rounding error apart."""
-    shares = waveform(segments)
-    return [(f"{{{cycle}*per{offset + k / segments:+.6f}*te{shift}}}", f"{{{low}+({high}-{low})*{share:.6f}}}")
-            for k, (_, share) in enumerate(shares)]
-
-
-def moved_cycles(states, rail):
-    """The cycles in which the pair of rail takes a new value; the constraint runs move its edges there only."""
-    pair = rail.removesuffix("_N")
-    levels = [when(state)[pair] for state in states]
-    return [cycle for cycle in range(1, len(states)) if levels[cycle] != levels[cycle - 1]]
-
-
-def pipeline_netlist(cell, corner, fixture="", states=None, segments=WAVEFORM_SEGMENTS):
-    """The pipeline bench: the inputs of a cycle arrive from the phase before, 90 degrees ahead of PC in a
-    sinusoidal four-phase supply, so each true rail rises during the edge centred on the start of PC's rise.
-    It falls during the first edge of the hold, as the phase before recovers. arrive_X delays the rise of
-    pair X and withdraw_X advances its fall, in the cycles where the pair takes a new value."""
-    states = pipeline_sequence(cell) if states is None else states
-    described = entry(cell)
-    shifts = " ".join(f"{shift_name(kind, rail)}=0" for rail in described.inputs for kind in ("arrive", "withdraw"))
-    lines = cycle_bench_lines("energy and constraints with pipeline inputs", cell, corner, fixture, len(states),
-                              shifts, segments)
-
-    # inputs, one pulse of the phase before for each true rail of a cycle
-    for pin in described.rails:
-        node = pin.lower()
-        arrive, withdraw = shift_name("arrive", pin), shift_name("withdraw", pin)
-        levels = [when(state)[pin] for state in states]
-        moved = moved_cycles(states, pin)
-        points = [("0", f"{{{levels[0]}*vdd}}")]
-        if levels[0]:
-            points += pulse_points("0", 1.0, "", "vdd", 0, segments)
-        for cycle in range(1, len(states)):
-            if levels[cycle]:
-                late, early = (f"+{arrive}", f"-{withdraw}") if cycle in moved else ("", "")
-                points += pulse_points(cycle, -0.5, late, 0, "vdd", segments)
-                points += pulse_points(cycle, 1.0, early, "vdd", 0, segments)
-        lines += pwl_lines(f"V{node}", node, "0", points)
-    lines += ["", ".save v(pc) v(y) v(y_n) i(vpc)", ".end", ""]
-    return "\n".join(lines)
-
-
 def point_lines(transition, load, cycles):
     """Control lines that set one grid point, run the transient over the cycles and form the PC power."""
     edge, hold, wait, period = cycle_times(transition)
@@ -300,7 +104,7 @@ def arc_control(cell, corner, transitions_ns, loads_ff):
     two microseconds is a picosecond. The parser rejects a crossing that falls outside its own cycle.
     """
     _, supply, _ = CORNERS[corner]
-    half, low, high = 0.5 * supply, SLEW_LOW * supply, (1 - SLEW_LOW) * supply
+    half, low, high = DELAY_THRESHOLD * supply, SLEW_LOW * supply, SLEW_HIGH * supply
     states = sequence(cell)
     lines = [f"source {ARC_BENCH}"]
     for i, transition in enumerate(transitions_ns):
@@ -371,78 +175,6 @@ def energy_control(cell, corner, transitions_ns, loads_ff):
     return lines
 
 
-@dataclass(frozen=True)
-class Ramp:
-    """One run of the capacitance bench: pin ramps from 0 to swing * vdd, every other pin holds its level."""
-    pin: str
-    levels: dict
-    state: cell_table.State | None = None
-    swing: float = 1.0
-
-    def label(self):
-        return f" {self.state.label()}" if self.state else ""
-
-
-def cap_ramps(cell):
-    """The capacitance runs of a cell, each with the pin it measures and the state it keeps.
-
-    VBN and the outputs ramp over a tenth of the supply only. Over the whole supply VBN forward-biases
-    the NMOS junctions of an isolated slice, and an output with PC low turns on its PMOS into PC and the
-    drain junction to the NWell, so the charge would be conduction and not capacitance. An output's
-    "ramp" is a set of small-signal runs over that swing (output_lines).
-    """
-    described = entry(cell)
-    if not described.logic:
-        pins = [port for port in described.ports if port != GROUND]
-        return [Ramp(pin, {other: 0 for other in pins if other != pin}, swing=SMALL_SWING if pin == "VBN" else 1.0)
-                for pin in pins]
-
-    states = described.states()
-    ramps = []
-    for pin in described.rails:
-        # the ramp ends in a legal state, with the other rails at it and PC low
-        for state in states:
-            if when(state)[pin] == 1:
-                levels = {other: level for other, level in when(state).items() if other != pin}
-                ramps.append(Ramp(pin, dict(levels, PC=0, VBN=0), state))
-    for state in states:
-        ramps.append(Ramp("VBN", dict(when(state), PC=0), state, SMALL_SWING))
-    for state in states:
-        ramps.append(Ramp("PC", dict(when(state), VBN=0), state))
-    for pin in described.outputs:
-        for state in states:
-            ramps.append(Ramp(pin, dict(when(state), PC=0, VBN=0), state, SMALL_SWING))
-    return ramps
-
-
-def param_name(pin, end):
-    return f"{end}_{pin.lower()}"
-
-
-def cap_netlist(cell, corner, fixture=""):
-    """The capacitance bench: a raised-cosine source on every pin, outputs behind a switch resistor."""
-    edge = edge_ns(CAP_TRANSITION_NS) * 1e-9
-    described = entry(cell)
-    outputs = list(described.outputs)
-    driven = [port for port in described.ports if port not in outputs and port != GROUND]
-    params = f"te={edge:.6e} " + " ".join(f"{param_name(pin, end)}=0" for pin in driven + outputs
-                                          for end in ("lo", "hi"))
-    params += "".join(f" r_{pin.lower()}=1e18" for pin in outputs)
-    lines = bench_header("pin capacitances", cell, corner, params, fixture)
-    for pin in driven + outputs:
-        node = pin.lower() if pin in driven else f"{pin.lower()}_source"
-        low, high = f"{param_name(pin, 'lo')}*vdd", f"{param_name(pin, 'hi')}*vdd"
-        lines += pwl_lines(f"V{pin.lower()}", node, "0", [("0", f"{{{low}}}")] + edge_points("te", low, high))
-        if pin in outputs:
-            lines[-1] += " ac 1"
-
-    # an output is left free behind 1e18 ohm, and driven through 1 milliohm when it is measured
-    for pin in outputs:
-        lines.append(f"R{pin.lower()} {pin.lower()}_source {pin.lower()} {{r_{pin.lower()}}}")
-    lines += ["", ".end", ""]
-    return "\n".join(lines)
-
-
 def cap_control(cell, corner):
     """Control lines that run every ramp of the capacitance bench and write one 'cap' line each."""
     _, supply, _ = CORNERS[corner]
@@ -505,169 +237,6 @@ def deck(cell, corner, transitions_ns, loads_ff):
         lines += energy_control(cell, corner, transitions_ns, loads_ff)
     lines += [".endc", "", ".end", ""]
     return "\n".join(lines)
-
-
-ARC_KEYS = ("enable_ns", "transition_ns", "upper_ns", "start_v", "disable_ns", "rise_fj", "fall_fj", "false_v")
-ENERGY_KEYS = ("rise_fj", "fall_fj", "true_v", "false_v", "rise_kept_fj", "fall_kept_fj", "true_kept_v",
-               "false_kept_v")
-
-
-def number(text):
-    """The value of a measurement, or None when ngspice printed no finite number."""
-    try:
-        value = float(text)
-    except ValueError:
-        return None
-    return value if math.isfinite(value) else None
-
-
-def arc_problems(values, state, other, transition_ns, supply):
-    """What is impossible about the figures of one arc point: the output must rise and fall in its cycle.
-
-    other is the output that must stay low in the state.
-    """
-    edge, hold, wait, _ = (time * 1e9 for time in cycle_times(transition_ns))
-    output = state.output
-    problems = []
-    for name, latest, crossing in (("enable_ns", edge / 2 + hold, f"{output} rose through 50% after PC"),
-                                   ("transition_ns", edge + hold, f"{output} rose from 10% to 90%"),
-                                   ("disable_ns", edge / 2 + wait, f"{output} fell through 50% after PC")):
-        if values[name] <= 0:
-            problems.append(f"{name} is {values[name]:g}, which cannot be")
-        elif values[name] > latest:
-            problems.append(f"{name} is {values[name]:g}, so {crossing} only in a later cycle, if at all")
-    if values["false_v"] >= 0.5 * supply:
-        problems.append(f"the false output {other} is at {values['false_v']:.3g} V at the end of the hold, "
-                        "so the slice did not evaluate")
-    return problems
-
-
-def energy_problems(values, state, other, supply):
-    """What is impossible about an energy point of the pipeline bench: the slice must have evaluated in both
-    cycles of the state."""
-    problems = []
-    for name, cycle in (("", "flipped"), ("_kept", "kept")):
-        if values[f"true{name}_v"] <= 0.5 * supply:
-            problems.append(f"the true output {state.output} is at {values[f'true{name}_v']:.3g} V at the end of "
-                            f"the hold in the cycle that {cycle} it")
-        if values[f"false{name}_v"] >= 0.5 * supply:
-            problems.append(f"the false output {other} is at {values[f'false{name}_v']:.3g} V at the end of the "
-                            f"hold in the cycle that {cycle} the true output")
-    if problems:
-        problems[-1] += ", so the slice did not evaluate with pipeline inputs"
-    return problems
-
-
-def read_line(line):
-    """The key and fields of one measurement line, or None for a line that is no measurement.
-
-    The state is the label of the legal state, the fields named as input rails (A=0 B=1), or "" for none.
-    """
-    words = line.split()
-    fields = dict(word.partition("=")[::2] for word in words[1:])
-    try:
-        state = " ".join(f"{rail}={fields.pop(rail)}" for rail in [key for key in fields if key[:1].isupper()])
-        if words[0] in ("arc", "energy"):
-            return (words[0], int(fields.pop("i")), int(fields.pop("j")), state), fields
-        if words[0] == "cap":
-            return ("cap", fields.pop("pin"), state), fields
-    except (KeyError, ValueError):
-        pass
-    return None, fields
-
-
-def parse_measurements(text, cell, corner, transitions_ns, loads_ff):
-    """Arc and capacitance figures of one run; a missing, garbled or impossible figure is an error.
-
-    Returns arcs keyed (i, j, state) and capacitances keyed (pin, state). The error names every point that
-    failed, and how.
-    """
-    supply = CORNERS[corner][1]
-    described = entry(cell)
-    states = {state.label(): state for state in described.states()}
-    wanted = {}
-    for i, transition in enumerate(transitions_ns):
-        for j, load in enumerate(loads_ff):
-            for label in states:
-                wanted["arc", i, j, label] = f"T={transition:g} ns C={load:g} fF {label}"
-                wanted["energy", i, j, label] = f"T={transition:g} ns C={load:g} fF {label} with pipeline inputs"
-    for ramp in cap_ramps(cell):
-        wanted["cap", ramp.pin, ramp.label().strip()] = f"capacitance of {ramp.pin}{ramp.label()}"
-
-    found, problems, stray = {}, {}, []
-    lines = text.splitlines()
-    if text and not text.endswith("\n"):
-        stray.append(f"line {len(lines)} is cut short, so the file is truncated: {lines[-1].strip()!r}")
-        lines.pop()
-    for number_of_line, line in enumerate(lines, 1):
-        if not line.strip():
-            continue
-        key, fields = read_line(line)
-        if key not in wanted:
-            stray.append(f"line {number_of_line} is no measurement of this run: {line.strip()!r}")
-            continue
-        if key in found or key in problems:
-            problems.setdefault(key, []).append(f"measured twice (line {number_of_line})")
-            found.pop(key, None)
-            continue
-
-        names = {"arc": ARC_KEYS, "energy": ENERGY_KEYS}.get(key[0], ("ff",))
-        # An output that a coupled input has lifted above the lower slew threshold before PC rises never
-        # rises through it, so its transition is taken as twice the time from 50% to 90%, as for a
-        # raised-cosine edge. A real output departs from that shape either way.
-        lifted = key[0] == "arc" and number(fields.get("start_v", "")) is not None \
-            and number(fields["start_v"]) >= SLEW_LOW * supply
-        if lifted:
-            names = tuple(name for name in names if name != "transition_ns")
-        values, bad = {}, []
-        for name in names:
-            if name not in fields:
-                bad.append(f"no {name}")
-            elif fields[name] == "":
-                bad.append(f"{name} has no value, because its measurement failed")
-            elif number(fields[name]) is None:
-                bad.append(f"{name} is not a number: {fields[name]!r}")
-            else:
-                values[name] = number(fields[name])
-        if key[0] == "arc" and "enable_ns" not in values and "enable_ns" in fields:
-            bad.append(f"the true output {states[key[3]].output} never rose through 50% after PC")
-        if not bad and lifted:
-            values["transition_ns"] = 2 * values["upper_ns"]
-        if not bad and key[0] == "arc":
-            state = states[key[3]]
-            bad = arc_problems(values, state, described.complement(state.output), transitions_ns[key[1]], supply)
-        if not bad and key[0] == "energy":
-            state = states[key[3]]
-            bad = energy_problems(values, state, described.complement(state.output), supply)
-        if not bad and key[0] == "cap" and values["ff"] <= 0:
-            bad = [f"ff is {values['ff']:g}, which cannot be"]
-        if bad:
-            problems[key] = bad
-        else:
-            found[key] = values
-
-    for key in wanted:
-        if key not in found and key not in problems:
-            problems[key] = ["no measurement line"]
-    if problems or stray:
-        counts = []
-        for kind, name in (("arc", "arc points"), ("energy", "pipeline energy points"), ("cap", "capacitance runs")):
-            keys = [key for key in wanted if key[0] == kind]
-            if keys:
-                counts.append(f"{sum(key in problems for key in keys)} of {len(keys)} {name}")
-        report = [f"{cell} {corner}: {', '.join(counts[:-1])} and {counts[-1]} failed" if len(counts) > 1
-                  else f"{cell} {corner}: {counts[0]} failed"]
-        report += [f"{wanted[key]}: {'; '.join(problems[key])}" for key in wanted if key in problems]
-        raise CharacteriseError("\n  ".join(report + stray))
-
-    arcs = {(i, j, states[label]): values for (kind, i, j, label), values in
-            ((key, values) for key, values in found.items() if key[0] == "arc")}
-    for (kind, i, j, label), values in [(key, values) for key, values in found.items() if key[0] == "energy"]:
-        arcs[i, j, states[label]].update(pipeline_rise_fj=(values["rise_fj"] + values["rise_kept_fj"]) / 2,
-                                         pipeline_fall_fj=(values["fall_fj"] + values["fall_kept_fj"]) / 2)
-    caps = {(pin, states.get(label)): values for (kind, pin, label), values in
-            ((key, values) for key, values in found.items() if key[0] == "cap")}
-    return arcs, caps
 
 
 def significant(value):
@@ -824,28 +393,7 @@ def pipeline_energy_point(cell, corner, transition_ns, load_ff, folder, extracte
             raise CharacteriseError(f"ngspice wrote no {measurements}: {ngspice_errors(run.log)}")
     except spice.SpiceError as error:
         raise CharacteriseError(f"{cell} {corner}: {error}") from None
-
-    supply = CORNERS[corner][1]
-    states = {state.label(): state for state in entry(cell).states()}
-    energies = {}
-    for line in measurements.read_text().splitlines():
-        key, fields = read_line(line)
-        if key is None or key[0] != "energy" or key[3] not in states:
-            raise CharacteriseError(f"{cell} {corner}: {line.strip()!r} is no energy measurement")
-        values = {name: number(fields.get(name, "")) for name in ENERGY_KEYS}
-        if any(value is None for value in values.values()):
-            raise CharacteriseError(f"{cell} {corner}: a measurement failed or is garbled in {line.strip()!r}")
-        state = states[key[3]]
-        problems = energy_problems(values, state, entry(cell).complement(state.output), supply)
-        if problems:
-            raise CharacteriseError(f"{cell} {corner} {key[3]}: {'; '.join(problems)}")
-        if key[3] in energies:
-            raise CharacteriseError(f"{cell} {corner}: {key[3]} is measured twice")
-        energies[key[3]] = sum(values[name] for name in ("rise_fj", "fall_fj", "rise_kept_fj", "fall_kept_fj")) / 2
-    if set(energies) != set(states):
-        missing = sorted(set(states) - set(energies))
-        raise CharacteriseError(f"{cell} {corner}: no energy measurement of {missing[0]}")
-    return sum(energies.values()) / len(energies)
+    return energy_point(measurements.read_text(), cell, corner)
 
 
 def run_jobs(task, jobs, workers, *arguments):

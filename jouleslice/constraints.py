@@ -8,7 +8,6 @@ figures go into the cell's data file under "constraints", for the Liberty writer
 """
 
 import argparse
-import json
 import math
 import os
 import sys
@@ -17,15 +16,19 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from jouleslice import characterise as bench
-from jouleslice import spice
-from jouleslice.characterise import CORNERS, CharacteriseError
-from jouleslice.pipe import FREQUENCIES, transition_ns
+from jouleslice import benchnetlist as bench
+from jouleslice import cells as cell_table
+from jouleslice import characterise, datafile, measurement, spice
+from jouleslice.benchnetlist import CharacteriseError
+from jouleslice.cells import frequencies, transition_ns
+from jouleslice.libertyreader import LibertyError
+from jouleslice.numeric import finite
+from jouleslice.spice import CORNERS
 
 # the ends of the characterisation grid and the PC transitions of the two operating frequencies, whose
 # sinusoid has the raised-cosine edge of the characterisation over half a period
 TRANSITIONS_NS = tuple(sorted({bench.TRANSITIONS_NS[0], bench.TRANSITIONS_NS[-1],
-                               *(transition_ns(frequency) for _, frequency in FREQUENCIES)}))
+                               *(transition_ns(frequency) for _, frequency in frequencies())}))
 LOAD_FF = 2.0
 PUSHOUT = 0.10
 HIGH, LOW = 0.9, 0.1
@@ -113,7 +116,7 @@ def control(cell, corner, runs, reltol=None, steps_per_edge=bench.STEPS_PER_EDGE
     described = bench.entry(cell)
     states = bench.sequence(cell)
     lines = [f"* {cell} setup and hold at {corner}", "", ".control", "set num_threads=1",
-             f"source {bench.PIPELINE_BENCH}", f"option reltol={reltol:g}"]
+             f"source {characterise.PIPELINE_BENCH}", f"option reltol={reltol:g}"]
     for index, (search, shift) in enumerate(runs):
         edge, hold, wait, period = bench.cycle_times(search.transition_ns)
         step = edge / steps_per_edge
@@ -168,7 +171,7 @@ def parse(text, runs, cycles):
         if enable == "":
             delay = None
         else:
-            delay = bench.number(enable)
+            delay = measurement.number(enable)
             if delay is None or delay <= 0:
                 raise CharacteriseError(f"line {number_of_line} has an enable delay of {enable!r}")
         if cycle in found.setdefault(run, {}):
@@ -220,38 +223,35 @@ def run_batch(cell, corner, folder, runs, cycles, **options):
     (folder / MEASUREMENTS).unlink(missing_ok=True)
     result = spice.run(DECK, folder, TIMEOUT_PER_RUN_S * len(runs) + 60)
     if result.returncode != 0:
-        raise CharacteriseError(f"ngspice ended with status {result.returncode}: {bench.ngspice_errors(result.log)}")
+        raise CharacteriseError(f"ngspice ended with status {result.returncode}: "
+                                f"{characterise.ngspice_errors(result.log)}")
     path = folder / MEASUREMENTS
     if not path.is_file():
-        raise CharacteriseError(f"ngspice wrote no {path}: {bench.ngspice_errors(result.log)}")
+        raise CharacteriseError(f"ngspice wrote no {path}: {characterise.ngspice_errors(result.log)}")
     return parse(path.read_text(), len(runs), cycles), result.cpu_s
 
 
-def constrain(cell, corner, out, extracted=Path("build/extracted"), config=bench.CONFIG):
+def constrain(cell, corner, out, extracted=Path("build/extracted"), config=characterise.CONFIG):
     """Search setup and hold of every pair of cell at corner and add them to OUT/CORNER/CELL.json."""
     out, extracted = Path(out), Path(extracted)
-    path = out / corner / f"{cell}.json"
+    path = datafile.path_of(out, cell, corner)
     prefix = f"{cell} {corner}: "
     try:
         if corner not in CORNERS:
             raise CharacteriseError(f"no corner {corner} ({', '.join(CORNERS)})")
         if not bench.entry(cell).logic:
             raise CharacteriseError("the cell has no logic, so no setup or hold")
-        if not path.is_file():
-            raise CharacteriseError(f"no data file {path}; characterise the cell first")
         try:
-            data = json.loads(path.read_text())
-        except json.JSONDecodeError as error:
-            raise CharacteriseError(f"{path} is no JSON: {error}") from None
-        if data.get("cell") != cell or data.get("corner") != corner:
-            raise CharacteriseError(f"{path} holds {data.get('cell')} at {data.get('corner')}")
-        text = bench.check_netlist(extracted / f"{cell}.spice", cell)
-        fixture = bench.read_fixture(Path(config), cell)
+            data = datafile.read(path, cell, corner)
+        except datafile.DataFileError as error:
+            raise CharacteriseError(str(error)) from None
+        text = characterise.check_netlist(extracted / f"{cell}.spice", cell)
+        fixture = characterise.read_fixture(Path(config), cell)
         supply = CORNERS[corner][1]
 
         folder = spice.run_folder(out / corner / f"{cell}.constraints")
         (folder / f"{cell}.spice").write_text(text)
-        (folder / bench.PIPELINE_BENCH).write_text(bench.pipeline_netlist(cell, corner, fixture,
+        (folder / characterise.PIPELINE_BENCH).write_text(bench.pipeline_netlist(cell, corner, fixture,
                                                                           bench.sequence(cell), SEGMENTS))
         cycles = len(bench.sequence(cell)) - 1
         start = time.monotonic()
@@ -316,9 +316,9 @@ def constrain(cell, corner, out, extracted=Path("build/extracted"), config=bench
         raise CharacteriseError(message if message.startswith(prefix) else prefix + message) from None
 
     partial = path.with_name(f".{cell}.json.partial")
-    partial.write_text(bench.dump(data))
+    partial.write_text(characterise.dump(data))
     os.replace(partial, path)
-    return bench.Summary(cell, corner, runs_made, time.monotonic() - start, cpu)
+    return characterise.Summary(cell, corner, runs_made, time.monotonic() - start, cpu)
 
 
 def figures(cell, brackets):
@@ -334,7 +334,7 @@ def figures(cell, brackets):
                 if search not in brackets:
                     search = search.later()
                     result["late_holds"].append(f"{true} at {transition:g} ns")
-                values.append(bench.significant(search.figure_ns(shift(brackets[search].low))))
+                values.append(characterise.significant(search.figure_ns(shift(brackets[search].low))))
             result[f"{kind}_ns"][true] = values
             result[f"{kind}_ns"][false] = list(values)
     return result
@@ -344,11 +344,11 @@ def quarter_period_problems(library):
     """Each setup and hold of a library's logic cells at the PC transition of an operating frequency that
     exceeds a quarter of its period, where the phase before has already moved on."""
     # the Liberty writer reads this module
-    from jouleslice.liberty import LibertyError, figure
+    from jouleslice.liberty import figure
 
     problems = []
     for cell in library.cells.values():
-        if cell.name not in bench.cell_table.names() or not bench.entry(cell.name).logic:
+        if cell.name not in cell_table.names() or not bench.entry(cell.name).logic:
             continue
         for rail in bench.entry(cell.name).rails:
             timings = {timing.timing_type: timing for timing in cell.pins[rail].timings} if rail in cell.pins else {}
@@ -357,7 +357,7 @@ def quarter_period_problems(library):
                     problems.append(f"{cell.name} {rail} has no {kind} table")
                     continue
                 table, = timings[kind].tables.values()
-                for name, frequency in FREQUENCIES:
+                for name, frequency in frequencies():
                     quarter = 1e9 / frequency / 4
                     try:
                         value = table.at(float(figure(transition_ns(frequency))))
@@ -390,13 +390,15 @@ class Point:
     figure_ns: float
 
 
-def read_constraints(path):
+def read_constraints(path, cell, corner):
+    """The constraints of the data file of cell at corner."""
     try:
-        return json.loads(Path(path).read_text())["constraints"]
-    except FileNotFoundError:
-        raise CharacteriseError(f"no data file {path}") from None
-    except (json.JSONDecodeError, KeyError, TypeError) as error:
-        raise CharacteriseError(f"{path} gives no constraints ({type(error).__name__}: {error})") from None
+        data = datafile.read(path, cell, corner)
+    except datafile.DataFileError as error:
+        raise CharacteriseError(str(error)) from None
+    if not isinstance(data.get("constraints"), dict):
+        raise CharacteriseError(f"{path} gives no constraints")
+    return data["constraints"]
 
 
 def figure_of(found, path, kind, pair, transition):
@@ -406,7 +408,7 @@ def figure_of(found, path, kind, pair, transition):
     except (KeyError, IndexError, TypeError, ValueError) as error:
         raise CharacteriseError(f"{path} gives no {kind} of {pair} at {transition:g} ns "
                                 f"({type(error).__name__}: {error})") from None
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+    if not finite(value):
         raise CharacteriseError(f"{path}: the {kind} of {pair} at {transition:g} ns is {value!r}")
     return float(value)
 
@@ -418,9 +420,9 @@ def search_of(found, kind, pair, transition):
         else search
 
 
-def checked_figures(path):
+def checked_figures(path, cell=CHECK_CELL, corner=CHECK_CORNER):
     """{kind: figure in ns} of the check's pair and transition in a data file."""
-    found = read_constraints(path)
+    found = read_constraints(path, cell, corner)
     return {kind: figure_of(found, path, kind, CHECK_PAIR, CHECK_TRANSITION_NS) for kind in ("setup", "hold")}
 
 
@@ -429,7 +431,7 @@ def largest(cell, paths):
     of the index; the first found wins a tie."""
     best = None
     for corner, path in paths.items():
-        found = read_constraints(path)
+        found = read_constraints(path, cell, corner)
         for kind in ("setup", "hold"):
             for pair in bench.entry(cell).inputs:
                 for transition in TRANSITIONS_NS:
@@ -444,14 +446,14 @@ def largest(cell, paths):
 def check_points(char=Path("build/char"), cells=None):
     """The present point's setup and hold, then the largest constraint of each logic cell."""
     char = Path(char)
-    path = char / CHECK_CORNER / f"{CHECK_CELL}.json"
+    path = datafile.path_of(char, CHECK_CELL, CHECK_CORNER)
     figures_ns = checked_figures(path)
-    found = read_constraints(path)
+    found = read_constraints(path, CHECK_CELL, CHECK_CORNER)
     points = [Point(CHECK_CELL, CHECK_CORNER, search_of(found, kind, CHECK_PAIR, CHECK_TRANSITION_NS),
                     figures_ns[kind]) for kind in ("setup", "hold")]
-    cells = [name for name in bench.cell_table.names() if bench.entry(name).logic] if cells is None else cells
+    cells = [name for name in cell_table.names() if bench.entry(name).logic] if cells is None else cells
     for cell in cells:
-        points.append(largest(cell, {corner: char / corner / f"{cell}.json" for corner in CORNERS}))
+        points.append(largest(cell, {corner: datafile.path_of(char, cell, corner) for corner in CORNERS}))
     return points
 
 
@@ -462,11 +464,12 @@ def shift_of(search, figure_ns):
 
 def check_batch(cell, corner, points, out, extracted, config):
     """Rows (point, works inside, fails past) of the points of one cell and corner, in one ngspice run."""
-    text = bench.check_netlist(Path(extracted) / f"{cell}.spice", cell)
-    fixture = bench.read_fixture(Path(config), cell)
+    text = characterise.check_netlist(Path(extracted) / f"{cell}.spice", cell)
+    fixture = characterise.read_fixture(Path(config), cell)
     folder = spice.run_folder(Path(out) / f"{cell}_{corner}")
     (folder / f"{cell}.spice").write_text(text)
-    (folder / bench.PIPELINE_BENCH).write_text(bench.pipeline_netlist(cell, corner, fixture, bench.sequence(cell)))
+    (folder / characterise.PIPELINE_BENCH).write_text(bench.pipeline_netlist(cell, corner, fixture,
+                                                                             bench.sequence(cell)))
     runs = []
     for point in points:
         at = shift_of(point.search, point.figure_ns)
@@ -488,7 +491,7 @@ def check_batch(cell, corner, points, out, extracted, config):
 
 
 def second_check(char=Path("build/char"), out=Path("build/char/check"), extracted=Path("build/extracted"),
-                 config=bench.CONFIG, workers=1):
+                 config=characterise.CONFIG, workers=1):
     """Rows (point, works inside, fails past) of every point of check_points, one batch a cell and corner."""
     points = check_points(char)
     batches = {}
@@ -527,7 +530,7 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=Path("build/char"), help="folder of the data files")
     parser.add_argument("--workers", type=int, default=min(4, os.cpu_count() or 1))
     parser.add_argument("--extracted", type=Path, default=Path("build/extracted"))
-    parser.add_argument("--config", type=Path, default=bench.CONFIG)
+    parser.add_argument("--config", type=Path, default=characterise.CONFIG)
     arguments = parser.parse_args(argv)
 
     if arguments.check:
@@ -555,7 +558,7 @@ def main(argv=None):
 
     jobs = [(cell, corner) for corner in dict.fromkeys(arguments.corner) for cell in cells]
     start = time.monotonic()
-    summaries, failures = bench.run_jobs(constrain, jobs, min(arguments.workers, len(jobs)), arguments.out,
+    summaries, failures = characterise.run_jobs(constrain, jobs, min(arguments.workers, len(jobs)), arguments.out,
                                          arguments.extracted, arguments.config)
     for summary in summaries:
         print(f"{summary.cell:<18} {summary.corner:<3} {summary.points:>3} runs  wall {summary.wall_s:7.1f} s"

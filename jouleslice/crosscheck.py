@@ -7,7 +7,6 @@ js_ecrl_xor2 and js_pfal_xor2 at one point come from a second transient deck of 
 """
 
 import argparse
-import json
 import math
 import re
 import sys
@@ -16,7 +15,9 @@ from pathlib import Path
 
 from jouleslice import cells as cell_table
 from jouleslice import config as configuration
+from jouleslice import datafile
 from jouleslice import spice
+from jouleslice.numeric import finite
 from jouleslice.spice import CORNERS
 
 CELL = "js_ecrl_xor2"
@@ -624,28 +625,17 @@ def hand_calculation(netlist, run, corner):
 # characterised figures
 
 class DataFile:
-    """A characterisation data file of one cell and corner, whose cell, corner and supply are checked on reading.
+    """The figures of a characterisation data file of one cell and corner, read by jouleslice.datafile.
 
     item and number take a value out of it or fail with a message that names the file.
     """
 
     def __init__(self, path, cell, corner):
         self.path = path
-        if not path.is_file():
-            raise CrosscheckError(f"no characterisation data file {path}")
         try:
-            self.data = json.loads(path.read_text())
-        except (json.JSONDecodeError, UnicodeDecodeError) as error:
-            raise CrosscheckError(f"{path} is not JSON: {error}") from None
-        if not isinstance(self.data, dict):
-            raise CrosscheckError(f"{path} holds no object")
-        if self.item(self.data, "cell", str, "cell") != cell:
-            raise CrosscheckError(f"{path}: the cell is {self.data['cell']}, not {cell}")
-        if self.item(self.data, "corner", str, "corner") != corner:
-            raise CrosscheckError(f"{path}: the corner is {self.data['corner']}, not {corner}")
-        supply = CORNERS[corner][1]
-        if not math.isclose(self.number(self.data.get("vdd"), "vdd"), supply, rel_tol=1e-6):
-            raise CrosscheckError(f"{path}: vdd is {self.data['vdd']}, not {supply:g} V")
+            self.data = datafile.read(path, cell, corner)
+        except datafile.DataFileError as error:
+            raise CrosscheckError(str(error)) from None
 
     def item(self, container, key, kind, where):
         if not isinstance(container, dict) or key not in container:
@@ -655,7 +645,7 @@ class DataFile:
         return container[key]
 
     def number(self, value, where):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        if not finite(value):
             raise CrosscheckError(f"{self.path}: {where} is not a number: {value!r}")
         return float(value)
 
@@ -929,7 +919,7 @@ def delay_report(rows, corner):
 
 def energy_check(arguments):
     """Rows and report of the energy and output capacitance of CELL."""
-    characterised = read_characterised(arguments.char / arguments.corner / f"{CELL}.json", arguments.corner)
+    characterised = read_characterised(datafile.path_of(arguments.char, CELL, arguments.corner), arguments.corner)
     netlist_path = arguments.extracted / f"{CELL}.spice"
     if not netlist_path.is_file():
         raise CrosscheckError(f"no extracted netlist {netlist_path}")
@@ -944,7 +934,7 @@ def energy_check(arguments):
 def delay_check(cell, arguments):
     """The delay rows of a cell against the second simulation."""
     corner = arguments.corner
-    characterised = read_delays(arguments.char / corner / f"{cell}.json", cell, corner)
+    characterised = read_delays(datafile.path_of(arguments.char, cell, corner), cell, corner)
     netlist_path = arguments.extracted / f"{cell}.spice"
     if not netlist_path.is_file():
         raise CrosscheckError(f"no extracted netlist {netlist_path}")

@@ -8,16 +8,18 @@ falling halves draw the same conduction and opposite charge.
 """
 
 import argparse
-import json
 import math
 import re
 import sys
 from pathlib import Path
 
 from jouleslice import cells as cell_table
-from jouleslice import characterise as bench
+from jouleslice import benchnetlist as bench
+from jouleslice import characterise
 from jouleslice import crosscheck
+from jouleslice import datafile
 from jouleslice import spice
+from jouleslice.numeric import finite
 from jouleslice.spice import CORNERS
 
 LOW_RATIO, HIGH_RATIO = 0.5, 2.0
@@ -99,9 +101,9 @@ def net_ff(netlist, capacitances, pin):
     return (wiring + devices) * 1e15
 
 
-def extracted_nets(cell, corner, folder, extracted=Path("build/extracted"), config=bench.CONFIG):
+def extracted_nets(cell, corner, folder, extracted=Path("build/extracted"), config=characterise.CONFIG):
     """{output: fF} of a cell at a corner, from one operating point."""
-    fixture = bench.read_fixture(Path(config), cell)
+    fixture = characterise.read_fixture(Path(config), cell)
     try:
         netlist, _, log = crosscheck.run_deck(Path(extracted) / f"{cell}.spice", cell, folder, OP_DECK,
                                               lambda netlist, name: op_deck(cell, corner, netlist, name, fixture))
@@ -114,13 +116,9 @@ def extracted_nets(cell, corner, folder, extracted=Path("build/extracted"), conf
 def characterised(path, cell, corner):
     """{output: fF} of a data file, which must be of cell at corner and give every output."""
     try:
-        data = json.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise OutputCapError(f"no data file {path}") from None
-    except json.JSONDecodeError as error:
-        raise OutputCapError(f"{path} is no JSON: {error}") from None
-    if data.get("cell") != cell or data.get("corner") != corner:
-        raise OutputCapError(f"{path} holds {data.get('cell')} at {data.get('corner')}, not {cell} at {corner}")
+        data = datafile.read(path, cell, corner)
+    except datafile.DataFileError as error:
+        raise OutputCapError(str(error)) from None
     found = data.get("output_capacitance_ff")
     outputs = cell_table.entry(cell).outputs
     if not isinstance(found, dict) or set(found) != set(outputs):
@@ -128,7 +126,7 @@ def characterised(path, cell, corner):
     values = {}
     for pin in outputs:
         value = found[pin]
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        if not finite(value) or value <= 0:
             raise OutputCapError(f"{path}: the output capacitance of {pin} is {value!r}")
         values[pin] = float(value)
     return values
@@ -142,12 +140,12 @@ def within_bound(value_ff, net_value_ff):
 
 
 def bound_rows(cells, corners, char=Path("build/char"), out=Path("build/char/outputcap"),
-               extracted=Path("build/extracted"), config=bench.CONFIG):
+               extracted=Path("build/extracted"), config=characterise.CONFIG):
     """Rows (cell, corner, pin, characterised fF, net fF, inside) of every output."""
     rows = []
     for corner in corners:
         for cell in cells:
-            values = characterised(Path(char) / corner / f"{cell}.json", cell, corner)
+            values = characterised(datafile.path_of(char, cell, corner), cell, corner)
             nets = extracted_nets(cell, corner, Path(out) / corner / cell, extracted, config)
             for pin in cell_table.entry(cell).outputs:
                 rows.append((cell, corner, pin, values[pin], nets[pin], within_bound(values[pin], nets[pin])))
@@ -213,10 +211,10 @@ def triangle_capacitances(log, cell, swing):
 
 
 def second_simulation(char=Path("build/char"), out=Path("build/char/outputcap/check"),
-                      extracted=Path("build/extracted"), config=bench.CONFIG):
+                      extracted=Path("build/extracted"), config=characterise.CONFIG):
     """(characterised fF, least fF of the triangle runs, {state: fF}) of the check's output."""
-    value = characterised(Path(char) / CHECK_CORNER / f"{CHECK_CELL}.json", CHECK_CELL, CHECK_CORNER)[CHECK_OUTPUT]
-    fixture = bench.read_fixture(Path(config), CHECK_CELL)
+    value = characterised(datafile.path_of(char, CHECK_CELL, CHECK_CORNER), CHECK_CELL, CHECK_CORNER)[CHECK_OUTPUT]
+    fixture = characterise.read_fixture(Path(config), CHECK_CELL)
     try:
         _, _, log = crosscheck.run_deck(Path(extracted) / f"{CHECK_CELL}.spice", CHECK_CELL, out, TRIANGLE_DECK,
                                         lambda netlist, name: triangle_deck(CHECK_CELL, CHECK_CORNER, CHECK_OUTPUT,
@@ -252,7 +250,7 @@ def main(argv=None):
     parser.add_argument("--corner", action="append", choices=sorted(CORNERS))
     parser.add_argument("--char", type=Path, default=Path("build/char"))
     parser.add_argument("--extracted", type=Path, default=Path("build/extracted"))
-    parser.add_argument("--config", type=Path, default=bench.CONFIG)
+    parser.add_argument("--config", type=Path, default=characterise.CONFIG)
     arguments = parser.parse_args(argv)
     corners = arguments.corner or sorted(CORNERS, reverse=True)
     try:

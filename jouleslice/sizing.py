@@ -12,13 +12,14 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from jouleslice import cells as cell_table
 from jouleslice import spice
 from jouleslice.spice import CORNERS
 
 NETLIST_NAME = "js_ecrl_xor2_sized.spice"
 NGSPICE_TIMEOUT_S = 600
 
-FREQUENCIES_HZ = (13.56e6, 100e6)
+FREQUENCIES_HZ = tuple(frequency for _, frequency in cell_table.frequencies())
 NMOS_WIDTHS_UM = (0.3, 0.5, 0.8)
 PMOS_WIDTHS_UM = (0.15, 0.3, 0.5)
 FIGURES = ("energy_fJ", "true_min_V", "false_max_V", "vpc_V")

@@ -7,8 +7,9 @@ from pathlib import Path
 
 from jouleslice import cells as cell_table
 from jouleslice import verilog
-from jouleslice.liberty import DISABLE, ENABLE, HOLD, SETUP, LibertyError, figure, library_name, read_library
-from jouleslice.pipe import FREQUENCIES, transition_ns
+from jouleslice.cells import frequencies, transition_ns
+from jouleslice.liberty import DISABLE, ENABLE, HOLD, SETUP, figure, library_name
+from jouleslice.libertyreader import LibertyError, read_library
 from jouleslice.verilog import EDGES, Arc, SetupHold
 
 COMMAND = "python3 -m jouleslice.specify"
@@ -26,7 +27,7 @@ LOAD_FF = 5.0
 
 # The setup and hold limits are those of the same power-clock, whose transition is a point of the constraint
 # index.
-CONSTRAINT_TRANSITION_NS = float(figure(transition_ns(dict(FREQUENCIES)["100m"])))
+CONSTRAINT_TRANSITION_NS = float(figure(transition_ns(dict(frequencies())["100m"])))
 LIMIT_TABLES = {SETUP: "rise_constraint", HOLD: "fall_constraint"}
 
 

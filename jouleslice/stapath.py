@@ -16,7 +16,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from jouleslice import cells as cell_table
-from jouleslice.pipe import FREQUENCIES, transition_ns
+from jouleslice.cells import frequencies, transition_ns
 
 LIBRARIES = {"tt": Path("lib/jouleslice_tt_1p20V_27C.lib"), "ss": Path("lib/jouleslice_ss_1p08V_125C.lib")}
 TOP = "two_stages"
@@ -152,7 +152,7 @@ def main(argv=None):
     print(f"{'cell':<18} {'corner':<6} {'frequency':<9} {'setup slack ns':>14} {'hold slack ns':>13}")
     for cell in cell_table.names("logic"):
         for corner in LIBRARIES:
-            for name, frequency in FREQUENCIES:
+            for name, frequency in frequencies():
                 try:
                     slacks = time_path(cell, corner, frequency, arguments.out / f"{cell}_{corner}_{name}")
                 except PathError as error:

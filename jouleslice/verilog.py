@@ -7,12 +7,12 @@ when a cell is given them, become a specify block of the kit's form under a `// 
 """
 
 import argparse
-import math
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from jouleslice import cells as cell_table
+from jouleslice.numeric import finite
 
 COMMAND = "python3 -m jouleslice.verilog"
 CLOCK = "PC"
@@ -113,8 +113,7 @@ def _setuphold(cell, limit, inputs):
     if limit.clock == limit.data:
         raise VerilogError(f"{cell}: {check} checks a pin against itself")
     values = (limit.setup_ns, limit.hold_ns)
-    if any(isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value)
-           for value in values):
+    if not all(finite(value) for value in values):
         raise VerilogError(f"{cell}: {check} has a limit that is no finite number: {values}")
     setup, hold = (f"{value:.3f}".replace("-0.000", "0.000") for value in values)
     return [f"\t\t$setuphold ({limit.edge} {limit.clock}, {limit.data}, {setup}, {hold});"]

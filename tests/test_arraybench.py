@@ -8,7 +8,7 @@ import pytest
 
 from jouleslice import array as arrays
 from jouleslice import arraybench
-from jouleslice import pipe
+from jouleslice import pipecheck, pipedeck
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "arraybench"
@@ -78,7 +78,7 @@ def test_every_operand_comes_from_the_phase_before_its_stage_and_the_input_word_
         # the rail holds its word's bit at the crest of the source's phase, which the stage evaluates on
         for word in range(len(words)):
             level = words[word] >> bit & 1
-            assert pwl_level(expression, pipe.crest(phase, word)) == (1 - level if port.endswith("_N") else level)
+            assert pwl_level(expression, pipedeck.crest(phase, word)) == (1 - level if port.endswith("_N") else level)
 
 
 def test_the_stages_of_the_clean_description_are_on_their_index_phases():
@@ -116,7 +116,7 @@ def test_the_judging_times_come_from_the_stage_index_and_not_from_the_descriptio
         found += 1
     assert found == STAGES * arraybench.BITS * arraybench.WORDS * 4
     # on PC1, where the fault puts stage 2, the crest comes a quarter of a period before the judged one
-    assert pipe.crest(1, 3) == arraybench.crest(2, 3) - 0.25
+    assert pipedeck.crest(1, 3) == arraybench.crest(2, 3) - 0.25
 
 
 def test_the_probes_are_inner_nets_and_the_last_stage_ports():
@@ -138,7 +138,7 @@ def test_the_transient_ends_after_the_last_judged_instant():
     text = (ROOT / arraybench.DECK).read_text()
     step, stop = (float(word) for word in re.search(r"(?m)^tran (\S+) (\S+) 0 \S+$", text).groups())
     assert step == pytest.approx(1 / arraybench.FREQUENCY / arraybench.STEPS, rel=1e-6)
-    assert f"stop after {pipe.POINT_LIMIT}\n" in text
+    assert f"stop after {pipedeck.POINT_LIMIT}\n" in text
     times = [float(value) for value in re.findall(r"(?:at|to)=(\S+)", text)]
     assert max(times) <= stop
 
@@ -209,7 +209,7 @@ def test_the_lowest_true_rail_and_the_highest_false_rail_and_wait_in_either_orde
     ("stopped", "stopped at its limit"),
 ])
 def test_a_bad_log_fails(case, message):
-    with pytest.raises(pipe.PipeError, match=message):
+    with pytest.raises(pipedeck.PipeError, match=message):
         small(case)
 
 
@@ -285,7 +285,7 @@ def test_the_second_deck_runs_the_bench_circuit():
     bench = (ROOT / arraybench.DECK).read_text()
     second = arraybench.second_deck()
     assert second[:second.index(".control")] == bench[:bench.index(".control")]
-    assert f"wrdata {pipe.WAVEFORMS} v(xarray.s0_y0) v(xarray.s0_y0_n)" in second
+    assert f"wrdata {pipecheck.WAVEFORMS} v(xarray.s0_y0) v(xarray.s0_y0_n)" in second
     assert second.count("meas tran") == 0 and len(arraybench.columns(STAGES)) == 1 + 2 * STAGES * arraybench.BITS
 
 
@@ -333,11 +333,11 @@ def test_a_missing_rail_in_the_waveforms_fails():
 
 @pytest.mark.parametrize("bench, second, within", [(2.0, 4.0, True), (2.0, 4.01, False), (4.01, 2.0, False)])
 def test_the_check_tolerance_of_a_rail(bench, second, within):
-    rows = pipe.compare_check({**dict.fromkeys(arraybench.TOLERANCES, 0), "wait_pct": bench},
+    rows = pipecheck.compare_check({**dict.fromkeys(arraybench.TOLERANCES, 0), "wait_pct": bench},
                               {**dict.fromkeys(arraybench.TOLERANCES, 0), "wait_pct": second}, arraybench.TOLERANCES)
     assert dict((row[0], row[-1]) for row in rows)["wait_pct"] is within
 
 
 def test_the_check_needs_every_figure():
-    with pytest.raises(pipe.PipeError, match="no crest_errors from the second simulation"):
-        pipe.compare_check(dict.fromkeys(arraybench.TOLERANCES, 0), {"errors": 0}, arraybench.TOLERANCES)
+    with pytest.raises(pipedeck.PipeError, match="no crest_errors from the second simulation"):
+        pipecheck.compare_check(dict.fromkeys(arraybench.TOLERANCES, 0), {"errors": 0}, arraybench.TOLERANCES)

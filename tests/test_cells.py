@@ -23,6 +23,7 @@ loads_ff = [0.5, 20.0]
 edge_share = 0.5903
 hold_edges = 5
 settle_ns = 2.0
+frequencies_hz = { 13m56 = 13.56e6, 100m = 100e6 }
 
 [sizing]
 length_um = 0.13
@@ -70,6 +71,7 @@ def test_the_library_table():
     assert (xor2.rails, xor2.inputs, xor2.others) == (("A", "A_N", "B", "B_N"), ("A", "B"), ("PC", "VBN", "VSS"))
     assert table.characterisation.transitions_ns == (0.3, 0.6, 1.2, 2.5, 5.0, 10.0, 25.0)
     assert table.characterisation.loads_ff == (0.5, 1.0, 2.0, 5.0, 10.0, 20.0)
+    assert cells.frequencies() == (("13m56", 13.56e6), ("100m", 100e6))
 
 
 def test_xor2_states_in_gray_order():
@@ -186,6 +188,13 @@ def test_a_good_small_table(tmp_path):
     (HEAD.replace("[0.3, 25.0]", "[25.0, 0.3]") + XOR2, "transitions_ns is not strictly rising"),
     (HEAD.replace("[0.5, 20.0]", "[0.5, -20.0]") + XOR2, "loads_ff holds -20.0, which is no positive number"),
     (HEAD.replace("hold_edges = 5\n", "") + XOR2, "missing hold_edges"),
+    (HEAD.replace("frequencies_hz = { 13m56 = 13.56e6, 100m = 100e6 }\n", "") + XOR2, "missing frequencies_hz"),
+    (HEAD.replace("{ 13m56 = 13.56e6, 100m = 100e6 }", "[13.56e6, 100e6]") + XOR2,
+     "frequencies_hz is not a table of figure suffixes and frequencies"),
+    (HEAD.replace("{ 13m56 = 13.56e6, 100m = 100e6 }", "{}") + XOR2, "frequencies_hz is not a table"),
+    (HEAD.replace("100m = 100e6", "100m = 0") + XOR2, "frequencies_hz.100m holds 0, which is no positive number"),
+    (HEAD.replace("100m = 100e6", '100m = "100e6"') + XOR2, "frequencies_hz.100m holds '100e6', which is no positive"),
+    (HEAD.replace("100m = 100e6", '"100 m" = 100e6') + XOR2, "frequencies_hz names '100 m', which is no figure suffix"),
     (HEAD + "[extra]\n" + XOR2, "unknown table extra"),
     (HEAD.replace("[sizing]\nlength_um = 0.13\n\n[sizing.ecrl]\npmos = 0.15\ntree = 0.60\n", "") + XOR2,
      "has no \\[sizing\\] table"),

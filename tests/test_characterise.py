@@ -8,9 +8,10 @@ import pytest
 
 from conftest import fake_ngspice_on_path
 from jouleslice import cells as cell_table
-from jouleslice import characterise
-from jouleslice.characterise import (LOADS_FF, TRANSITIONS_NS, CharacteriseError, cap_ramps, check_grid,
-                                     check_netlist, figures, parse_measurements, read_fixture, sequence, waveform)
+from jouleslice import benchnetlist, characterise
+from jouleslice.benchnetlist import LOADS_FF, TRANSITIONS_NS, CharacteriseError, cap_ramps, sequence, waveform
+from jouleslice.characterise import check_grid, check_netlist, figures, read_fixture
+from jouleslice.measurement import energy_point, parse_measurements
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "characterise"
@@ -265,14 +266,14 @@ def test_pipeline_energy_is_the_mean_of_the_flipping_and_the_keeping_cycle():
 
 
 def test_the_pipeline_sequence_flips_then_keeps_every_state():
-    states = characterise.pipeline_sequence("js_ecrl_xor2")
+    states = benchnetlist.pipeline_sequence("js_ecrl_xor2")
     assert len(states) == 9 and states[0] == states[-1]
     for first in range(1, 9, 2):
         assert states[first] == states[first + 1] and states[first].output != states[first - 1].output
 
 
 def test_a_pipeline_pulse_rises_about_the_start_of_pc_on_its_breakpoints():
-    text = characterise.pipeline_netlist("js_ecrl_xor2", "tt")
+    text = benchnetlist.pipeline_netlist("js_ecrl_xor2", "tt")
     assert "{1*per-0.500000*te+arrive_a}" in text and "{1*per+1.000000*te-withdraw_a}" in text
     assert "{1*per+0.031250*te+arrive_a}" in text and "{1*per+0.031250*te}" in text
     assert "arrive_b=0" in text and "withdraw_b=0" in text
@@ -280,10 +281,10 @@ def test_a_pipeline_pulse_rises_about_the_start_of_pc_on_its_breakpoints():
 
 def test_an_output_is_measured_small_signal_and_every_other_pin_by_its_charge():
     lines = characterise.cap_control("js_ecrl_xor2", "tt")
-    bench = characterise.cap_netlist("js_ecrl_xor2", "tt")
+    bench = benchnetlist.cap_netlist("js_ecrl_xor2", "tt")
     outputs = [line for line in lines if line.startswith('echo "cap pin=Y')]
     assert len(outputs) == 8 and sum(line.startswith("ac lin 1 1e+07 1e+07") for line in lines) == 8 * 3
-    assert sum(line.startswith("tran ") for line in lines) == len(characterise.cap_ramps("js_ecrl_xor2")) - 8
+    assert sum(line.startswith("tran ") for line in lines) == len(benchnetlist.cap_ramps("js_ecrl_xor2")) - 8
     # the three levels of Y over its small swing, then their mean by trapezoids
     assert "alterparam lo_y=0.05" in lines and "alterparam hi_y=0.1" in lines
     assert "let c = ($c0 / 2 + $c1 + $c2 / 2) / 2" in lines
@@ -487,3 +488,17 @@ def test_pipeline_energy_at_a_point_is_the_mean_over_the_states(fake_ngspice, mo
 def test_a_bad_point_fails(fake_ngspice, monkeypatch, text, message):
     with pytest.raises(CharacteriseError, match=message):
         point_with(fake_ngspice, monkeypatch, text)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no energy measurement of A=0 B=0"),
+    (POINT.replace("rise_fj=14.0", "rise_fj=x", 1), "a measurement failed or is garbled"),
+    (POINT.replace("energy i=0 j=0", "energy i=0 j=", 1), "is no energy measurement"),
+])
+def test_a_missing_or_garbled_energy_measurement_fails(text, message):
+    with pytest.raises(CharacteriseError, match=message):
+        energy_point(text, "js_ecrl_xor2", "tt")
+
+
+def test_the_energy_of_the_measurements():
+    assert energy_point(POINT, "js_ecrl_xor2", "tt") == pytest.approx(3.0)

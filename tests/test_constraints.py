@@ -4,10 +4,11 @@ from pathlib import Path
 import pytest
 
 from conftest import fake_ngspice_on_path
-from jouleslice import characterise, constraints
-from jouleslice.characterise import CharacteriseError
+from jouleslice import benchnetlist, constraints
+from jouleslice.benchnetlist import CharacteriseError
 from jouleslice.constraints import Search, check_reference, figures, parse, shift, works
-from jouleslice.liberty import read_library
+from jouleslice.libertyreader import read_library
+from jouleslice.spice import CORNERS
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "characterise"
@@ -45,7 +46,7 @@ def test_no_searched_shift_puts_an_input_breakpoint_on_a_pc_piece():
 
 
 def test_figures_from_the_shift():
-    edge = characterise.edge_ns(2.9515)
+    edge = benchnetlist.edge_ns(2.9515)
     assert Search("setup", "A", 2.9515).figure_ns(0.0) == pytest.approx(0.5 * edge)
     assert Search("setup", "A", 2.9515).figure_ns(1.0) == pytest.approx(-0.5 * edge)
     # a hold run starts from the pipeline's withdrawal, a quarter period (half an edge) after PC's 50%
@@ -61,7 +62,7 @@ def test_each_pair_gives_both_its_rails_the_same_figures():
     for kind in ("setup_ns", "hold_ns"):
         assert set(found[kind]) == {"A", "A_N", "B", "B_N"}
         assert found[kind]["A"] == found[kind]["A_N"] and found[kind]["B"] == found[kind]["B_N"]
-    assert found["setup_ns"]["A"][0] == pytest.approx((0.5 - 10.5 / 64) * characterise.edge_ns(0.3), rel=1e-5)
+    assert found["setup_ns"]["A"][0] == pytest.approx((0.5 - 10.5 / 64) * benchnetlist.edge_ns(0.3), rel=1e-5)
 
 
 # the verdict of a run
@@ -102,7 +103,7 @@ def test_a_slice_failing_at_its_nominal_timing_stops_the_search():
 # the cycles judged
 
 def test_a_search_judges_the_cycles_where_its_pair_takes_a_new_value():
-    states = characterise.sequence("js_ecrl_xor2")
+    states = benchnetlist.sequence("js_ecrl_xor2")
     for pair in ("A", "B"):
         judged = constraints.judged_cycles("js_ecrl_xor2", Search("hold", pair, 2.9515))
         assert judged
@@ -122,15 +123,15 @@ def test_only_a_judged_cycle_can_fail_a_run(order):
 
 
 def test_the_bench_moves_a_pair_only_in_its_judged_cycles():
-    states = characterise.sequence("js_ecrl_xor2")
-    text = characterise.pipeline_netlist("js_ecrl_xor2", "tt", states=states, segments=constraints.SEGMENTS)
+    states = benchnetlist.sequence("js_ecrl_xor2")
+    text = benchnetlist.pipeline_netlist("js_ecrl_xor2", "tt", states=states, segments=constraints.SEGMENTS)
     sources = {}
     for line in text.splitlines():
         if line.startswith("V"):
             name = line.split()[0].lower()
         elif line.startswith("+"):
             sources[name] = sources.get(name, "") + line
-    for pair, moved in (("b", characterise.moved_cycles(states, "B")), ("a", characterise.moved_cycles(states, "A"))):
+    for pair, moved in (("b", benchnetlist.moved_cycles(states, "B")), ("a", benchnetlist.moved_cycles(states, "A"))):
         pulses = sources[f"v{pair}"] + sources[f"v{pair}_n"]
         # one edge of SEGMENTS + 1 points each way in each moved cycle, on whichever rail pulses there
         assert pulses.count(f"+arrive_{pair}") == (constraints.SEGMENTS + 1) * len(moved)
@@ -178,12 +179,17 @@ exit "${FAKE_NGSPICE_STATUS:-0}"
 """
 
 
+def identity(cell, corner="tt"):
+    """What a data file says of its cell and corner, which every reader checks."""
+    return {"cell": cell, "corner": corner, "process": corner, "vdd": CORNERS[corner][1], "temp": CORNERS[corner][2]}
+
+
 @pytest.fixture
 def char_folder(tmp_path, monkeypatch):
     fake_ngspice_on_path(tmp_path, monkeypatch, FAKE_NGSPICE)
     out = tmp_path / "char"
     (out / "tt").mkdir(parents=True)
-    (out / "tt" / "js_ecrl_xor2.json").write_text(json.dumps({"cell": "js_ecrl_xor2", "corner": "tt"}))
+    (out / "tt" / "js_ecrl_xor2.json").write_text(json.dumps(identity("js_ecrl_xor2")))
     return out
 
 
@@ -202,13 +208,20 @@ def test_a_failing_ngspice_fails(char_folder, monkeypatch):
 
 def test_no_data_file_fails(char_folder):
     (char_folder / "tt" / "js_ecrl_xor2.json").unlink()
-    with pytest.raises(CharacteriseError, match="no data file .*; characterise the cell first"):
+    with pytest.raises(CharacteriseError, match="no data file .*; characterise js_ecrl_xor2 at tt first"):
         constraints.constrain("js_ecrl_xor2", "tt", char_folder, extracted=CASES, config=CONFIG)
 
 
 def test_a_data_file_of_another_cell_fails(char_folder):
-    (char_folder / "tt" / "js_ecrl_xor2.json").write_text(json.dumps({"cell": "js_pfal_xor2", "corner": "tt"}))
-    with pytest.raises(CharacteriseError, match="holds js_pfal_xor2 at tt"):
+    (char_folder / "tt" / "js_ecrl_xor2.json").write_text(json.dumps(identity("js_pfal_xor2")))
+    with pytest.raises(CharacteriseError, match="holds cell js_pfal_xor2, not js_ecrl_xor2"):
+        constraints.constrain("js_ecrl_xor2", "tt", char_folder, extracted=CASES, config=CONFIG)
+
+
+def test_a_garbled_data_file_fails(char_folder):
+    path = char_folder / "tt" / "js_ecrl_xor2.json"
+    path.write_text(path.read_text()[:-10])
+    with pytest.raises(CharacteriseError, match="js_ecrl_xor2 tt: .*js_ecrl_xor2.json is not JSON"):
         constraints.constrain("js_ecrl_xor2", "tt", char_folder, extracted=CASES, config=CONFIG)
 
 
@@ -229,7 +242,7 @@ def constrained(tmp_path, setup, hold):
     path = tmp_path / "js_pfal_xor2.json"
     values = {"transition_ns": list(constraints.TRANSITIONS_NS),
               "setup_ns": {"B": [0.1, 1.0, setup, 9.0]}, "hold_ns": {"B": [0.1, 1.0, hold, 9.0]}}
-    path.write_text(json.dumps({"constraints": values}))
+    path.write_text(json.dumps(identity("js_pfal_xor2") | {"constraints": values}))
     return path
 
 
@@ -251,6 +264,23 @@ def test_a_bad_data_file_fails_the_check(tmp_path, change, message):
     change(data)
     path.write_text(json.dumps(data))
     with pytest.raises(CharacteriseError, match=message):
+        constraints.checked_figures(path)
+
+
+@pytest.mark.parametrize("text, message", [
+    ('{"cell": "js_pfal_xor2", "constraints": {', "js_pfal_xor2.json is not JSON"),
+    ("[]", "does not hold a JSON object"),
+])
+def test_a_garbled_data_file_fails_the_check(tmp_path, text, message):
+    (tmp_path / "js_pfal_xor2.json").write_text(text)
+    with pytest.raises(CharacteriseError, match=message):
+        constraints.checked_figures(tmp_path / "js_pfal_xor2.json")
+
+
+def test_a_data_file_of_another_corner_fails_the_check(tmp_path):
+    path = constrained(tmp_path, 14.7, 13.2)
+    path.write_text(json.dumps(json.loads(path.read_text()) | identity("js_pfal_xor2", "ss")))
+    with pytest.raises(CharacteriseError, match="holds corner ss, not tt"):
         constraints.checked_figures(path)
 
 
@@ -277,7 +307,7 @@ def data_with(folder, corner, setup_b=1.0, hold_a=1.0):
     values["hold_ns"]["A"][3] = hold_a
     path = folder / corner / "js_ecrl_xor2.json"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps({"constraints": values}))
+    path.write_text(json.dumps(identity("js_ecrl_xor2", corner) | {"constraints": values}))
     return path
 
 

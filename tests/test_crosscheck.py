@@ -391,10 +391,10 @@ def set_in(data, keys, value):
 
 @pytest.mark.parametrize("change, message", [
     (lambda data: data.pop("energy"), "no energy"),
-    (lambda data: data.pop("vdd"), "vdd is not a number"),
-    (lambda data: set_in(data, ["vdd"], 1.08), "vdd is 1.08"),
-    (lambda data: set_in(data, ["cell"], "js_pfal_xor2"), "the cell is js_pfal_xor2"),
-    (lambda data: set_in(data, ["corner"], "ss"), "the corner is ss"),
+    (lambda data: data.pop("vdd"), "has no 'vdd'"),
+    (lambda data: set_in(data, ["vdd"], 1.08), "vdd 1.08 V is not the 1.2 V of corner tt"),
+    (lambda data: set_in(data, ["cell"], "js_pfal_xor2"), "holds cell js_pfal_xor2, not js_ecrl_xor2"),
+    (lambda data: set_in(data, ["corner"], "ss"), "holds corner ss, not tt"),
     (lambda data: set_in(data, ["transition_ns"], [5.0, 25.0]), "holds 10 ns 0 times"),
     (lambda data: set_in(data, ["load_ff"], [2.0, 10.0]), "holds 5 fF 0 times"),
     (lambda data: set_in(data, ["load_ff"], [5.0, 5.0]), "holds 5 fF 2 times"),
@@ -421,8 +421,8 @@ def test_bad_data_file(tmp_path, change, message):
     (CASE_JSON.read_text()[:-40], "is not JSON"),
     ("", "is not JSON"),
     ('{"energy": NaN', "is not JSON"),
-    ("[1, 2]", "holds no object"),
-    (CASE_JSON.read_text().replace('"vdd": 1.2', '"vdd": NaN'), "vdd is not a number"),
+    ("[1, 2]", "does not hold a JSON object"),
+    (CASE_JSON.read_text().replace('"vdd": 1.2', '"vdd": NaN'), r"NaN is not a number \(at vdd\)"),
 ])
 def test_garbled_data_file(tmp_path, text, message):
     with pytest.raises(CrosscheckError, match=message):
@@ -430,7 +430,7 @@ def test_garbled_data_file(tmp_path, text, message):
 
 
 def test_missing_data_file(tmp_path):
-    with pytest.raises(CrosscheckError, match="no characterisation data file"):
+    with pytest.raises(CrosscheckError, match="no data file"):
         read_characterised(tmp_path / "js_ecrl_xor2.json", "tt")
 
 
@@ -570,7 +570,7 @@ def test_command_without_a_data_file(tmp_path, monkeypatch, capsys):
     arguments = case_folders(tmp_path)
     (tmp_path / "char" / "tt" / "js_ecrl_xor2.json").unlink()
     assert crosscheck.main(arguments) == 1
-    assert "no characterisation data file" in capsys.readouterr().err
+    assert "no data file" in capsys.readouterr().err
 
 
 def test_command_with_a_garbled_data_file(tmp_path, monkeypatch, capsys):
@@ -620,7 +620,7 @@ def test_command_without_the_delay_files(tmp_path, monkeypatch, capsys):
     error = capsys.readouterr().err
     # the energy case holds 10 ns and 25 ns only
     assert "js_ecrl_xor2: " in error and "transition_ns holds 2.5 ns 0 times" in error
-    assert "js_pfal_xor2: no characterisation data file" in error
+    assert "js_pfal_xor2: no data file" in error
     assert "2 checks could not run" in error
 
 
@@ -740,7 +740,7 @@ def state_entry(data, key):
     (lambda data: state_entry(data, "enable").pop("transition_ns"), "no transition_ns in the enable entry"),
     (lambda data: set_in(state_entry(data, "disable"), ["delay_ns"], [["0.28"]]), "is not a number: '0.28'"),
     (lambda data: set_in(state_entry(data, "enable"), ["delay_ns"], [[0.6, 0.7]]), "is not 1 by 1"),
-    (lambda data: set_in(data, ["cell"], "js_pfal_xor2"), "the cell is js_pfal_xor2"),
+    (lambda data: set_in(data, ["cell"], "js_pfal_xor2"), "holds cell js_pfal_xor2, not js_ecrl_xor2"),
 ])
 def test_bad_delays(tmp_path, change, message):
     with pytest.raises(CrosscheckError, match=message):
@@ -806,7 +806,7 @@ def test_delay_check_without_a_netlist(tmp_path):
 
 
 def test_delay_check_without_a_data_file(tmp_path):
-    with pytest.raises(CrosscheckError, match="no characterisation data file"):
+    with pytest.raises(CrosscheckError, match="no data file"):
         delay_check("js_pfal_xor2", delay_arguments(tmp_path))
 
 

@@ -60,7 +60,7 @@ def test_garbled_config_fails(tmp_path):
 
 
 def test_waveform_is_the_characterisers():
-    from jouleslice.characterise import waveform
+    from jouleslice.benchnetlist import waveform
 
     configured = tomllib.loads(CONFIG.read_text())["models"]["waveform"]
     assert configured == [list(point) for point in waveform()], (

@@ -9,8 +9,10 @@ from pathlib import Path
 
 import pytest
 
-from jouleslice import liberty
-from jouleslice.liberty import CONSTRAINT_TRANSITIONS_NS, LOADS_FF, TRANSITIONS_NS, LibertyError, figure, read_library
+from jouleslice import liberty, libertyreader
+from jouleslice.liberty import CONSTRAINT_TRANSITIONS_NS, LOADS_FF, TRANSITIONS_NS, figure
+from jouleslice.libertyreader import LibertyError, read_library
+from jouleslice.measurement import DELAY_THRESHOLD, SLEW_HIGH, SLEW_LOW
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "liberty"
@@ -142,6 +144,18 @@ def test_writes_both_corners(characterised, capsys):
         assert read_library(out).name == name
 
 
+def test_the_thresholds_are_those_of_the_characteriser(written):
+    text = written.read_text()
+    shares = {"input_threshold_pct": DELAY_THRESHOLD, "output_threshold_pct": DELAY_THRESHOLD,
+              "slew_lower_threshold_pct": SLEW_LOW, "slew_upper_threshold_pct": SLEW_HIGH}
+    for name, share in shares.items():
+        for edge in ("rise", "fall"):
+            assert f"\n  {name}_{edge} : {figure(100 * share)};\n" in text, name
+    # every arc, setup and hold on the clock
+    related = re.findall(r'related_pin : "(\w+)";', text)
+    assert related and set(related) == {liberty.CLOCK}
+
+
 def test_same_input_same_bytes(characterised, tmp_path, capsys):
     _, first = write(characterised)
     before = first.read_bytes()
@@ -168,7 +182,8 @@ def test_cell_contents(written):
             "input", data["input_capacitance_ff"][pin]["mean"])
     assert (cell.pins["VSS"].direction, cell.pins["VSS"].capacitance) == ("input", 0)
     assert [name for name, pin in cell.pins.items() if pin.clock] == ["PC"]
-    assert cell.storage == [liberty.Storage("ff", ("IQ", "IQN"), {"clocked_on": "PC", "next_state": "(A&!B)|(!A&B)"})]
+    assert cell.storage == [libertyreader.Storage("ff", ("IQ", "IQN"),
+                                                  {"clocked_on": "PC", "next_state": "(A&!B)|(!A&B)"})]
     assert cell.pins["Y"].function == "IQ"
     assert cell.pins["Y_N"].function == "IQN"
     for pin in ("Y", "Y_N"):
@@ -462,7 +477,7 @@ def test_missing_json(characterised, capsys):
     status, out = write(characterised)
     said = capsys.readouterr().err
     assert status == 1 and not out.exists()
-    assert "js_ecrl_xor2.json does not exist; characterise js_ecrl_xor2 at tt first" in said
+    assert "no data file" in said and "js_ecrl_xor2.json; characterise js_ecrl_xor2 at tt first" in said
 
 
 def test_garbled_json(characterised, capsys):

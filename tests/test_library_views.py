@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from jouleslice import cells as cell_table
-from jouleslice.liberty import LibertyError, read_library
+from jouleslice.libertyreader import LibertyError, read_library
 
 ROOT = Path(__file__).resolve().parents[1]
 LIBRARIES = {"tt": ROOT / "lib" / "jouleslice_tt_1p20V_27C.lib", "ss": ROOT / "lib" / "jouleslice_ss_1p08V_125C.lib"}

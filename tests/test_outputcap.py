@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from jouleslice import crosscheck, outputcap
+from jouleslice import characterise, crosscheck, outputcap
 from jouleslice.crosscheck import Device, Netlist
 from jouleslice.outputcap import OutputCapError, agrees, characterised, triangle_capacitances, within_bound
 
@@ -40,7 +40,8 @@ def test_the_net_takes_its_capacitors_and_its_device_terminals():
 # the data file
 
 def data_file(tmp_path, change=None):
-    data = {"cell": "js_pfal_xor2", "corner": "tt", "output_capacitance_ff": {"Y": 4.1, "Y_N": 4.6}}
+    data = {"cell": "js_pfal_xor2", "corner": "tt", "process": "tt", "vdd": 1.2, "temp": 27,
+            "output_capacitance_ff": {"Y": 4.1, "Y_N": 4.6}}
     if change:
         change(data)
     path = tmp_path / "js_pfal_xor2.json"
@@ -53,12 +54,13 @@ def test_the_data_file_gives_every_output(tmp_path):
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda data: data.update(corner="ss"), "holds js_pfal_xor2 at ss"),
+    (lambda data: data.update(corner="ss"), "holds corner ss, not tt"),
     (lambda data: data["output_capacitance_ff"].pop("Y_N"), "no output capacitance of each"),
     (lambda data: data.pop("output_capacitance_ff"), "no output capacitance of each"),
     (lambda data: data["output_capacitance_ff"].update(Y=0.0), "capacitance of Y is 0.0"),
     (lambda data: data["output_capacitance_ff"].update(Y="4.1"), "capacitance of Y is '4.1'"),
-    (lambda data: data["output_capacitance_ff"].update(Y=float("nan")), "capacitance of Y is nan"),
+    (lambda data: data["output_capacitance_ff"].update(Y=float("nan")),
+     r"NaN is not a number \(at output_capacitance_ff\.Y\)"),
 ])
 def test_a_bad_data_file_fails(tmp_path, change, message):
     with pytest.raises(OutputCapError, match=message):
@@ -70,7 +72,7 @@ def test_a_missing_or_garbled_data_file_fails(tmp_path):
         characterised(tmp_path / "none.json", "js_pfal_xor2", "tt")
     path = tmp_path / "cut.json"
     path.write_text('{"cell": "js_pfal_xor2", ')
-    with pytest.raises(OutputCapError, match="is no JSON"):
+    with pytest.raises(OutputCapError, match="cut.json is not JSON"):
         characterised(path, "js_pfal_xor2", "tt")
 
 
@@ -125,7 +127,7 @@ def test_a_real_net_and_triangle(tmp_path, monkeypatch):
     nets = outputcap.extracted_nets("js_ecrl_xor2", "tt", tmp_path / "net", CASES, CONFIG)
     assert set(nets) == {"Y", "Y_N"} and all(1.0 < value < 20.0 for value in nets.values())
 
-    fixture = outputcap.bench.read_fixture(CONFIG, "js_ecrl_xor2")
+    fixture = characterise.read_fixture(CONFIG, "js_ecrl_xor2")
     _, _, log = crosscheck.run_deck(CASES / "js_ecrl_xor2.spice", "js_ecrl_xor2", tmp_path / "triangle",
                                     outputcap.TRIANGLE_DECK,
                                     lambda netlist, name: outputcap.triangle_deck("js_ecrl_xor2", "tt", "Y", name,

@@ -9,7 +9,8 @@ from pathlib import Path
 import pytest
 
 from jouleslice import liberty, specify, verilog
-from jouleslice.liberty import Table, figure
+from jouleslice.liberty import figure
+from jouleslice.libertyreader import Table
 from jouleslice.specify import SpecifyError, library_arcs, library_limits, picoseconds
 from jouleslice.verilog import Arc, SetupHold
 

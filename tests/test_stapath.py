@@ -2,7 +2,6 @@ import pytest
 
 from jouleslice import cells as cell_table
 from jouleslice import stapath
-from jouleslice.pipe import FREQUENCIES
 from jouleslice.stapath import PathError, Slacks, parse
 
 LOGIC_CELLS = tuple(cell_table.names("logic"))
@@ -70,7 +69,7 @@ def test_missing_opensta_fails(tmp_path, monkeypatch):
 # the pipe benches work at every point of the committed libraries' corners, VBN 0
 @pytest.mark.parametrize("cell", LOGIC_CELLS)
 @pytest.mark.parametrize("corner", sorted(stapath.LIBRARIES))
-@pytest.mark.parametrize("frequency", [frequency for _, frequency in FREQUENCIES])
+@pytest.mark.parametrize("frequency", [frequency for _, frequency in cell_table.frequencies()])
 def test_two_stages_show_no_violation(cell, corner, frequency, tmp_path, monkeypatch):
     monkeypatch.chdir(stapath.Path(__file__).resolve().parents[1])
     slacks = stapath.time_path(cell, corner, frequency, tmp_path)
