@@ -12,7 +12,7 @@ from ihp.tech import LAYER
 
 from jouleslice import array as description
 from layout import slices, template
-from layout.devices import add_box, add_pin
+from layout.devices import add_box, add_pin, snap_up
 from layout.parts import trunk_via
 from layout.rules import rule
 
@@ -20,7 +20,6 @@ T = template.TEMPLATE
 
 # SG13G2 Layout Rules, um
 VN_A = rule("Vn_a")
-VN_C = rule("Vn_c")            # metal enclosure of Via2 to Via4
 VN_C1 = rule("Vn_c1")          # metal endcap enclosure of Via2 to Via4
 MN_A = rule("Mn_a")
 MN_D = rule("Mn_d")            # Metal(n) area
@@ -33,8 +32,8 @@ DROP_Y = 0.26                  # via stack on a B or B_N pin, inside its pin sha
 PIN_HALF = T.pin_width_um / 2
 VIA_HALF = VN_A / 2
 STUB_HALF = MN_A / 2
-PAD_HALF_X = VIA_HALF + max(VN_C, 0.05)
-PAD_HALF_Y = max(VIA_HALF + VN_C1, MN_D / (4 * PAD_HALF_X))
+PAD_HALF_X = VIA_HALF + VN_C1  # Metal3 pad with the endcap enclosure on every side
+PAD_HALF_Y = max(VIA_HALF + VN_C1, snap_up(MN_D / (4 * PAD_HALF_X)))
 LABEL_LENGTH = T.pin_length_um
 
 

@@ -5,6 +5,7 @@ so Magic and the kit's decks see exactly what the kit draws. The PCells' pin and
 because every port of a slice is labelled on its own metal in the slice's top cell.
 """
 
+import math
 import os
 import sys
 from functools import cache
@@ -137,6 +138,12 @@ def snap(value_um: float) -> float:
     """value on the template's 5 nm shape grid."""
     grid = template.TEMPLATE.shape_grid_um
     return round(round(value_um / grid) * grid, 3)
+
+
+def snap_up(value_um: float) -> float:
+    """value rounded up onto the shape grid, for a size that must reach a rule's minimum."""
+    grid = template.TEMPLATE.shape_grid_um
+    return round(math.ceil(round(value_um / grid, 6)) * grid, 3)
 
 
 def add_box(component: gf.Component, layer, x0: float, y0: float, x1: float, y1: float) -> None:

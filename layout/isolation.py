@@ -12,7 +12,7 @@ from ihp.tech import LAYER
 
 from layout import template
 from layout.devices import CNT_B, add_box, add_cut, snap
-from layout.parts import VIA_LANDING_HALF_Y
+from layout.parts import STACK_HALF_HEIGHT, VIA_LANDING_HALF_Y
 from layout.template import CNT_A, CNT_C, NMOSI_TIE_AREA, NW_E, PSD_C1
 
 T = template.TEMPLATE
@@ -22,7 +22,6 @@ WINDOW = tuple(round(value, 3) for value in BOXES["active_window"])
 TIE_HEIGHT = CNT_A + 2 * CNT_C  # Activ of every tie
 RING_TIE_LENGTH = 0.66       # two contacts
 CONT_PITCH = CNT_A + CNT_B
-METAL2_LANDING_HEIGHT = 0.50  # Via1 and Via2 on one Metal2 landing of at least the Metal2 minimum area
 
 
 def _tie_contacts(c, x0, x1, y):
@@ -33,8 +32,8 @@ def _tie_contacts(c, x0, x1, y):
 
 def _landing(x, y_low, y_high):
     """Box of the Metal2 wire that joins a Via1 at y_low to a Via2 at y_high."""
-    bottom = min(y_low - VIA_LANDING_HALF_Y, y_high - METAL2_LANDING_HEIGHT / 2)
-    top = max(y_low + VIA_LANDING_HALF_Y, y_high + METAL2_LANDING_HEIGHT / 2)
+    bottom = min(y_low - VIA_LANDING_HALF_Y, y_high - STACK_HALF_HEIGHT)
+    top = max(y_low + VIA_LANDING_HALF_Y, y_high + STACK_HALF_HEIGHT)
     return (x - VIA_LANDING_HALF_Y, bottom, x + VIA_LANDING_HALF_Y, top)
 
 
@@ -70,7 +69,7 @@ def isolated_pwell(pwell_tie_x0_um: float = WINDOW[0], pwell_tie_x1_um: float = 
     nbulay, ring, hole = BOXES["nbulay"], BOXES["ring_nwell"], BOXES["iso_pwell"]
     window = WINDOW
 
-    # nBuLay and the ring NWell around the isolated PWell
+    # nBuLay and ring NWell
     add_box(c, LAYER.nBuLaydrawing, *nbulay)
     ring_x0, ring_y0, ring_x1, ring_y1 = (snap(value) for value in ring)
     hole_x0, hole_y0, hole_x1, hole_y1 = (snap(value) for value in hole)
@@ -95,12 +94,12 @@ def isolated_pwell(pwell_tie_x0_um: float = WINDOW[0], pwell_tie_x1_um: float = 
     add_box(c, LAYER.Metal1drawing, x0, y0, x1, y1)
     _via_stack(c, pwell_tie_via_x_um, tie_y, tie_y)
 
-    # one tie serves at most NMOSI_TIE_AREA of PWell
+    # PWell area per tie
     pwell_area = (hole[2] - hole[0]) * (hole[3] - hole[1])
     if pwell_area > NMOSI_TIE_AREA:
         raise ValueError(f"{pwell_area:.1f} um2 of isolated PWell needs more than one VBN tie")
 
-    # ring ties to PC, on the ring's top side over nBuLay
+    # ring ties to PC
     ring_tie_y = (hole[3] + nbulay[3]) / 2
     for x in ring_tie_x_um:
         left, right = x - RING_TIE_LENGTH / 2, x + RING_TIE_LENGTH / 2
@@ -112,7 +111,7 @@ def isolated_pwell(pwell_tie_x0_um: float = WINDOW[0], pwell_tie_x1_um: float = 
                 ring_tie_y + TIE_HEIGHT / 2)
         _via_stack(c, x, ring_tie_y, T.pc_bar_y_um)
 
-    # figures that benches and tests read from the drawn construction
+    # figures for benches and tests
     c.info["active_window_um"] = _rounded(window)
     c.info["pwell_tie_um"] = _rounded((x0, y0, x1, y1))
     c.info["pwell_tie_psd_top_um"] = round(y1 + PSD_C1, 3)

@@ -3,7 +3,7 @@
 from ihp.tech import LAYER
 
 from layout import devices, template
-from layout.devices import V1_A, VN_A, add_box, add_cut, add_pin
+from layout.devices import V1_A, VN_A, add_box, add_cut, add_pin, snap_up
 from layout.rules import rule
 from layout.template import CNT_A, CNT_C, CNT_E, GAT_B, M1_B, MN_A, MN_B, NW_C, NW_E
 
@@ -13,6 +13,8 @@ T = template.TEMPLATE
 CNT_D = rule("Cnt_d")       # GatPoly enclosure of Cont
 GAT_A = rule("Gat_a")
 M1_C1 = rule("M1_c1")       # Metal1 endcap enclosure of Cont
+M1_D = rule("M1_d")         # Metal1 area, um2
+MN_D = rule("Mn_d")         # Metal(n) area, um2
 PSD_C = rule("pSD_c")       # pSD enclosure of P+Activ in NWell
 V1_C = rule("V1_c")         # Metal1 enclosure of Via1
 V1_C1 = rule("V1_c1")       # Metal1 endcap enclosure of Via1
@@ -20,15 +22,22 @@ V1_C1 = rule("V1_c1")       # Metal1 endcap enclosure of Via1
 CONT_HALF = CNT_A / 2
 POLY_PAD_HALF = CNT_A / 2 + CNT_D
 POLY_BAR_HALF = GAT_A / 2
-PAD_HALF_X = 0.15           # Metal1 under a contact with a Via1 on it, M1.d
-PAD_HALF_Y = 0.16
-VIA_LANDING_HALF_X = 0.16   # Metal1 holding a Via1 on a source or drain, M1.d
-VIA_LANDING_HALF_Y = V1_A / 2 + V1_C1
 WIRE_HALF = MN_A / 2
+VIA3_HALF = VN_A / 2
+
+# Metal1 pad of a gate contact with a Via1 on it, larger than M1.d asks
+PAD_HALF_X = 0.15
+PAD_HALF_Y = 0.16
+
+# Metal1 landing of a Via1 on a source or drain, and the Metal2 of a Via1 and Via2 stack
+VIA_LANDING_HALF_Y = V1_A / 2 + V1_C1
+VIA_LANDING_HALF_X = snap_up(M1_D / (4 * VIA_LANDING_HALF_Y))
+STACK_HALF_HEIGHT = snap_up(MN_D / (4 * VIA_LANDING_HALF_Y))
+
 LINK_HEIGHT = V1_A + 2 * V1_C  # Metal1 link holding a Via1
 STRAP_WIDTH = 0.30
 OVERLAP = 0.01              # shapes that join overlap by this much
-VIA3_HALF = VN_A / 2
+NWELL_TIE_SPACE = 0.13      # PMOS pSD to the NWell tie's Activ, well beyond pSD.d1
 
 
 def device(component, cell, x, y):
@@ -77,7 +86,7 @@ def pmos_pair(c, p, pi):
     for k in range(2):
         device(c, p, x0 + k * pitch, y3)
 
-    # MP2's gate (Y) below: link from the Y track over P0 to the gate contact
+    # Y to P0 and MP2's gate
     link_top = activ_bottom - M1_B
     below = link_top - LINK_HEIGHT / 2
     add_box(c, LAYER.Metal1drawing, T.pin_y_x_um - VIA_LANDING_HALF_Y, link_top - LINK_HEIGHT,
@@ -87,7 +96,7 @@ def pmos_pair(c, p, pi):
     add_cut(c, "Via1", T.pin_y_x_um, below)
     poly_contact(c, gate[1], below, y3 + pi["poly_y0_um"])
 
-    # MP1's gate (Y_N) above: link from the Y_N track over P0 and P1 to P2
+    # Y_N to P2 and MP1's gate
     link_bottom = activ_top + M1_B
     above = link_bottom + LINK_HEIGHT / 2
     add_box(c, LAYER.Metal1drawing, T.pin_y_n_x_um - VIA_LANDING_HALF_Y, link_bottom,
@@ -97,15 +106,15 @@ def pmos_pair(c, p, pi):
     add_cut(c, "Via1", T.pin_y_n_x_um, above)
     poly_contact(c, gate[0], above, y3 + pi["poly_y1_um"])
 
-    # PC source up to the bar, its Metal1 widened for M1.d
+    # PC source to the bar
     strip_via(c, diffusion[1], T.pc_bar_y_um)
     add_box(c, LAYER.Metal1drawing, diffusion[1] - 0.155, activ_bottom, diffusion[1] + 0.155, activ_top)
-    add_box(c, LAYER.Metal2drawing, diffusion[1] - VIA_LANDING_HALF_Y, T.pc_bar_y_um - 0.25,
-            diffusion[1] + VIA_LANDING_HALF_Y, T.pc_bar_y_um + 0.25)
+    add_box(c, LAYER.Metal2drawing, diffusion[1] - VIA_LANDING_HALF_Y, T.pc_bar_y_um - STACK_HALF_HEIGHT,
+            diffusion[1] + VIA_LANDING_HALF_Y, T.pc_bar_y_um + STACK_HALF_HEIGHT)
     add_cut(c, "Via2", diffusion[1], T.pc_bar_y_um)
 
-    # NWell tie to PC, right of the PMOS drain's pSD with more than pSD.d1 between
-    tie_x0 = diffusion[2] + CONT_HALF + CNT_C + PSD_C + 0.13
+    # NWell tie to PC
+    tie_x0 = diffusion[2] + CONT_HALF + CNT_C + PSD_C + NWELL_TIE_SPACE
     tie_x1 = tie_x0 + 0.66
     tie_x = (tie_x0 + tie_x1) / 2
     y = T.pc_bar_y_um
@@ -114,9 +123,10 @@ def pmos_pair(c, p, pi):
     add_box(c, LAYER.Metal1drawing, tie_x - 0.30, y - 0.15, tie_x + 0.30, y + 0.15)
     add_cut(c, "Via1", tie_x, y)
     add_cut(c, "Via2", tie_x, y)
-    add_box(c, LAYER.Metal2drawing, tie_x - VIA_LANDING_HALF_Y, y - 0.25, tie_x + VIA_LANDING_HALF_Y, y + 0.25)
+    add_box(c, LAYER.Metal2drawing, tie_x - VIA_LANDING_HALF_Y, y - STACK_HALF_HEIGHT, tie_x + VIA_LANDING_HALF_Y,
+            y + STACK_HALF_HEIGHT)
 
-    # one NWell over the PMOS (NW.c) and the tie (NW.e), kept small because PC charges it every cycle
+    # The NWell keeps only NW.c around the PMOS and NW.e around the tie, because PC charges it every cycle.
     add_box(c, LAYER.NWelldrawing, x0 - NW_C, min(activ_bottom - NW_C, y - 0.18 - NW_E),
             tie_x1 + NW_E, max(activ_top + NW_C, y + 0.18 + NW_E))
 
@@ -164,7 +174,7 @@ def frame(c, width_um=T.bit_pitch_um, data_pins=True):
         add_box(c, LAYER.Metal3drawing, 0, y - bar_width / 2, width, y + bar_width / 2)
         add_pin(c, name, "Metal3", 0, y - bar_width / 2, width, y + bar_width / 2)
 
-    # data pins at the bottom and top edges
+    # data pins
     half = T.pin_width_um / 2
     if not data_pins:
         add_box(c, LAYER.prBoundarydrawing, 0, 0, width, height)
@@ -191,13 +201,13 @@ def ecrl_xor2_nmos(c, n, x_um=None, floor_y_um=T.vss_rail_height_um,
     ni = n.info
     height = T.slice_height_um
 
-    # x of the upper NMOS strip: its Y diffusion (D2) under the A_N pin unless placed
+    # strip positions
     pitch = ni["pitch_um"]
     x0 = T.pin_a_n_x_um - 2 * pitch - ni["source_x_um"] if x_um is None else x_um
     d = [x0 + ni["source_x_um"] + k * pitch for k in range(5)]
     g = [(x0 + k * pitch + ni["gate_x0_um"], x0 + k * pitch + ni["gate_x1_um"]) for k in range(4)]
 
-    # y of rows, bridges and links, from the bottom
+    # rows, bridges and links
     pad_y = floor_y_um + M1_B + PAD_HALF_Y
     y1 = max(pad_y + PAD_HALF_Y + M1_B - ni["metal1_y0_um"], pad_y + CONT_HALF + CNT_E - ni["activ_y0_um"],
              activ_floor_um)
@@ -210,7 +220,7 @@ def ecrl_xor2_nmos(c, n, x_um=None, floor_y_um=T.vss_rail_height_um,
     strip_top = ni["metal1_y1_um"]
     strip_middle = (strip_bottom + strip_top) / 2
 
-    # Metal2 jogs: B_N's just above its pin, A_N's above that, both only rightwards
+    # Metal2 jogs of A_N and B_N
     b_n_jog_y = T.pin_length_um
     a_n_jog_y = b_n_jog_y + 2 * WIRE_HALF + MN_B
     if a_n_contact_x_um < T.pin_a_n_x_um or b_n_contact_x_um < T.pin_b_n_x_um:
@@ -234,7 +244,7 @@ def ecrl_xor2_nmos(c, n, x_um=None, floor_y_um=T.vss_rail_height_um,
         gate_contact(c, contact_x, pad_y)
         _pin_wire(c, pin_x, contact_x, b_n_jog_y, pad_y + PAD_HALF_Y)
 
-    # A_N: bridge between the strips from G0 to G2 of the upper strip
+    # A_N bridge between the strips
     add_box(c, LAYER.GatPolydrawing, g[0][0], bridge_an_y - POLY_BAR_HALF, g[2][1], bridge_an_y + POLY_BAR_HALF)
     poly_pad(c, a_n_contact_x_um, bridge_an_y, g)
     for gate in (g[0], g[2]):
@@ -242,7 +252,7 @@ def ecrl_xor2_nmos(c, n, x_um=None, floor_y_um=T.vss_rail_height_um,
     gate_contact(c, a_n_contact_x_um, bridge_an_y)
     _pin_wire(c, T.pin_a_n_x_um, a_n_contact_x_um, a_n_jog_y, bridge_an_y + PAD_HALF_Y)
 
-    # A: bridge above the upper strip from G1 to G3, out to a contact under the pin
+    # A bridge above the strips
     add_box(c, LAYER.GatPolydrawing, min(T.pin_a_x_um - POLY_PAD_HALF, g[1][0]), bridge_a_y - POLY_BAR_HALF,
             g[3][1], bridge_a_y + POLY_BAR_HALF)
     poly_pad(c, T.pin_a_x_um, bridge_a_y, g)
@@ -252,15 +262,15 @@ def ecrl_xor2_nmos(c, n, x_um=None, floor_y_um=T.vss_rail_height_um,
     add_box(c, LAYER.Metal2drawing, T.pin_a_x_um - WIRE_HALF, 0, T.pin_a_x_um + WIRE_HALF,
             bridge_a_y + PAD_HALF_Y)
 
-    # VSS source down to the rail, n1 and n2 up to the upper strip
+    # VSS source, n1 and n2
     add_box(c, LAYER.Metal1drawing, d[2] - CONT_HALF, T.vss_rail_height_um / 2, d[2] + CONT_HALF,
             y1 + strip_bottom + OVERLAP)
     for k in (1, 3):
         add_box(c, LAYER.Metal1drawing, d[k] - CONT_HALF, y1 + strip_top - OVERLAP, d[k] + CONT_HALF,
                 y2 + strip_bottom + OVERLAP)
 
-    # Y_N: both ends of the upper strip up on Metal2, joined above the A contact, then up to the top edge.
-    # The left end rises 0.62 um left of the A track, because A's own Metal2 passes over it.
+    # Y_N to the top edge
+    # Its left end rises 0.62 um left of the A track, because A's own Metal2 passes over that end.
     left_x = T.pin_a_x_um - 0.62
     add_box(c, LAYER.Metal1drawing, left_x - VIA_LANDING_HALF_X, y2 + strip_middle - VIA_LANDING_HALF_Y,
             d[0], y2 + strip_middle + VIA_LANDING_HALF_Y)
@@ -271,7 +281,7 @@ def ecrl_xor2_nmos(c, n, x_um=None, floor_y_um=T.vss_rail_height_um,
     add_box(c, LAYER.Metal2drawing, left_x - WIRE_HALF, link_yn_y, d[4] + WIRE_HALF, link_yn_y + 2 * WIRE_HALF)
     add_box(c, LAYER.Metal2drawing, T.pin_y_n_x_um - WIRE_HALF, link_yn_y, T.pin_y_n_x_um + WIRE_HALF, height)
 
-    # Y: the middle of the upper strip up on Metal1, over to the Y pin's track, then up on Metal2
+    # Y to the top edge
     add_box(c, LAYER.Metal1drawing, d[2] - CONT_HALF, y2 + strip_top - OVERLAP, d[2] + CONT_HALF,
             branch_y_y + LINK_HEIGHT / 2)
     add_box(c, LAYER.Metal1drawing, T.pin_y_x_um - VIA_LANDING_HALF_Y, branch_y_y - LINK_HEIGHT / 2,

@@ -13,8 +13,8 @@ from layout import devices, template
 from layout.devices import add_box, add_cut
 from layout.isolation import TIE_HEIGHT
 from layout.parts import (CONT_HALF, LINK_HEIGHT, M1_C1, OVERLAP, PAD_HALF_X, PAD_HALF_Y, POLY_BAR_HALF,
-                          POLY_PAD_HALF, VIA_LANDING_HALF_Y, WIRE_HALF, device, frame, gate_contact, pmos_pair,
-                          poly_contact, poly_pad, strip_via)
+                          POLY_PAD_HALF, STACK_HALF_HEIGHT, VIA_LANDING_HALF_Y, WIRE_HALF, device, frame,
+                          gate_contact, pmos_pair, poly_contact, poly_pad, strip_via)
 from layout.template import GAT_B, M1_B, PSD_C1, PSD_J
 
 T = template.TEMPLATE
@@ -22,7 +22,6 @@ WINDOW = template.iso_boxes(T)["active_window"]
 
 SPARE = 0.05                # kept beyond a rule where the rows leave room for it
 VSS_DROP_X = 5.90           # Metal1 from the latch's and the right clamp's VSS sources down to the rail
-STACK_HALF_HEIGHT = 0.25    # Metal2 under a Via1 and Via2 stack, for the Metal2 minimum area
 
 
 @gf.cell
@@ -41,7 +40,7 @@ def draw_pfal_xor2(c, nmos_width_um, pmos_width_um, length_um):
     p = devices.pmos(width_um=pmos_width_um, length_um=length_um)
     ni, pi = n.info, p.info
 
-    # x of the input strip: its m1 diffusion (d1) under the A_N pin, Y (d2) under the PMOS PC source
+    # d1 under the A_N pin
     pitch = ni["pitch_um"]
     x0 = T.pin_a_n_x_um - pitch - ni["source_x_um"]
     d = [x0 + ni["source_x_um"] + k * pitch for k in range(5)]
@@ -53,9 +52,7 @@ def draw_pfal_xor2(c, nmos_width_um, pmos_width_um, length_um):
     gate_below = -ni["poly_y0_um"]
     gate_above = ni["poly_y1_um"] - activ_height
 
-    # y of rows, from the bottom: the tree top clears the VBN tie's pSD by pSD.j, with the B_N pad under it
-    # and the B bridge over it, the A bridge passes over the B pad, and each strip above is one bridge row
-    # above the one before
+    # rows and bridges
     y1 = WINDOW[1] + TIE_HEIGHT + PSD_C1 + PSD_J + SPARE - ni["activ_y0_um"]
     pad_bn_y = y1 - gate_below - GAT_B - POLY_PAD_HALF
     bridge = gate_above + GAT_B + POLY_PAD_HALF
@@ -73,7 +70,7 @@ def draw_pfal_xor2(c, nmos_width_um, pmos_width_um, length_um):
     for k in (2, 3):
         device(c, n, x0 + k * pitch, y3)
 
-    # B: bridge above the tree top strip from G1 to G3, out to a contact under the pin left of the strip
+    # B bridge above the tree top
     gate_bn = g[2]
     add_box(c, LAYER.GatPolydrawing, T.pin_b_x_um - POLY_PAD_HALF, bridge_b_y - POLY_BAR_HALF, g[3][1],
             bridge_b_y + POLY_BAR_HALF)
@@ -84,7 +81,7 @@ def draw_pfal_xor2(c, nmos_width_um, pmos_width_um, length_um):
     add_box(c, LAYER.Metal2drawing, T.pin_b_x_um - WIRE_HALF, 0, T.pin_b_x_um + WIRE_HALF,
             bridge_b_y + PAD_HALF_Y)
 
-    # B_N: bridge below the tree top strip from G0 to G2, with its contact under the pin
+    # B_N bridge below the tree top
     add_box(c, LAYER.GatPolydrawing, g[0][0], pad_bn_y - POLY_BAR_HALF, gate_bn[1], pad_bn_y + POLY_BAR_HALF)
     poly_pad(c, T.pin_b_n_x_um, pad_bn_y, [gate_bn])
     for gate in (g[0], gate_bn):
@@ -93,7 +90,7 @@ def draw_pfal_xor2(c, nmos_width_um, pmos_width_um, length_um):
     add_box(c, LAYER.Metal2drawing, T.pin_b_n_x_um - WIRE_HALF, 0, T.pin_b_n_x_um + WIRE_HALF,
             pad_bn_y + PAD_HALF_Y)
 
-    # A: bridge between the tree strips from G0 to G2, out to a contact under the pin left of the strips
+    # A bridge between the strips
     add_box(c, LAYER.GatPolydrawing, T.pin_a_x_um - POLY_PAD_HALF, bridge_a_y - POLY_BAR_HALF, g[2][1],
             bridge_a_y + POLY_BAR_HALF)
     poly_pad(c, T.pin_a_x_um, bridge_a_y, [])
@@ -103,7 +100,7 @@ def draw_pfal_xor2(c, nmos_width_um, pmos_width_um, length_um):
     add_box(c, LAYER.Metal2drawing, T.pin_a_x_um - WIRE_HALF, 0, T.pin_a_x_um + WIRE_HALF,
             bridge_a_y + PAD_HALF_Y)
 
-    # A_N: bridge above the input strip from G1 to G3, with its contact under the pin
+    # A_N bridge above the input strip
     add_box(c, LAYER.GatPolydrawing, T.pin_a_n_x_um - POLY_PAD_HALF, bridge_an_y - POLY_BAR_HALF, g[3][1],
             bridge_an_y + POLY_BAR_HALF)
     poly_pad(c, T.pin_a_n_x_um, bridge_an_y, [g[1]])
@@ -113,18 +110,18 @@ def draw_pfal_xor2(c, nmos_width_um, pmos_width_um, length_um):
     add_box(c, LAYER.Metal2drawing, T.pin_a_n_x_um - WIRE_HALF, 0, T.pin_a_n_x_um + WIRE_HALF,
             bridge_an_y + PAD_HALF_Y)
 
-    # VSS: the left clamp's source down to the rail, the right one's over to the drop, clear of the VBN tie
+    # clamp sources to VSS
     add_box(c, LAYER.Metal1drawing, d[0] - CONT_HALF, T.vss_rail_height_um / 2, d[0] + CONT_HALF,
             y1 + strip_bottom + OVERLAP)
     add_box(c, LAYER.Metal1drawing, d[4] - CONT_HALF, y1 + strip_bottom, VSS_DROP_X + CONT_HALF,
             y1 + strip_top)
 
-    # m1 and m2 up from the tree top strip to the input strip
+    # m1 and m2 up
     for k in (1, 3):
         add_box(c, LAYER.Metal1drawing, d[k] - CONT_HALF, y1 + strip_top - OVERLAP, d[k] + CONT_HALF,
                 y2 + strip_bottom + OVERLAP)
 
-    # PC: the tree top's drain up on Metal1 to a Via1 and Via2 in the bridge row, then on Metal3 to the bar
+    # tree top drain to PC
     add_box(c, LAYER.Metal1drawing, d[2] - CONT_HALF, y1 + strip_top - OVERLAP, d[2] + CONT_HALF, bridge_a_y)
     strip_via(c, d[2], bridge_a_y)
     add_box(c, LAYER.Metal2drawing, d[2] - VIA_LANDING_HALF_Y, bridge_a_y - STACK_HALF_HEIGHT,
@@ -133,12 +130,12 @@ def draw_pfal_xor2(c, nmos_width_um, pmos_width_um, length_um):
     add_box(c, LAYER.Metal3drawing, d[2] - WIRE_HALF, bridge_a_y - VIA_LANDING_HALF_Y, d[2] + WIRE_HALF,
             T.pc_bar_y_um)
 
-    # Y between the input strip's middle and the latch's left end, Y_N between their right ends
+    # Y and Y_N up to the latch
     for k in (2, 4):
         add_box(c, LAYER.Metal1drawing, d[k] - CONT_HALF, y2 + strip_top - OVERLAP, d[k] + CONT_HALF,
                 y3 + strip_bottom + OVERLAP)
 
-    # VSS: the latch's source down to a Via1 in the A_N bridge row, over on Metal2 and down on Metal1 to the rail
+    # latch source to VSS
     add_box(c, LAYER.Metal1drawing, d[3] - CONT_HALF, bridge_an_y, d[3] + CONT_HALF, y3 + strip_bottom + OVERLAP)
     strip_via(c, d[3], bridge_an_y)
     add_box(c, LAYER.Metal2drawing, d[3] - VIA_LANDING_HALF_Y, bridge_an_y - WIRE_HALF,
@@ -147,9 +144,8 @@ def draw_pfal_xor2(c, nmos_width_um, pmos_width_um, length_um):
     add_box(c, LAYER.Metal1drawing, VSS_DROP_X - CONT_HALF, T.vss_rail_height_um / 2, VSS_DROP_X + CONT_HALF,
             bridge_an_y)
 
-    # latch gates above the latch: MN8's (Y) with a Metal1 link left over Y to the Y track, MN7's (Y_N)
-    # higher, with a Metal1 link right to a Y_N column that rises right of the latch's Y_N drain. The Y
-    # link ends only 0.05 um short of that drain's Metal1, so it keeps M1.b above the drain's top.
+    # latch gates
+    # The Y link ends only 0.05 um short of the Y_N drain's Metal1, so it keeps M1.b above the drain's top.
     latch_top = y3 + activ_height
     gate_y, gate_yn = g[3], g[2]
     x = (gate_y[0] + gate_y[1]) / 2
@@ -174,7 +170,7 @@ def draw_pfal_xor2(c, nmos_width_um, pmos_width_um, length_um):
     add_box(c, LAYER.Metal1drawing, column_yn - CONT_HALF, y3 + strip_bottom, column_yn + CONT_HALF, link_yn)
     strip_via(c, column_yn, link_yn)
 
-    # Y_N on Metal2: from the input strip's left end and from the column, joined, then up to the top edge
+    # Y_N to the top edge
     strip_via(c, d[0], y2 + strip_middle)
     add_box(c, LAYER.Metal2drawing, d[0] - WIRE_HALF, y2 + strip_middle - VIA_LANDING_HALF_Y, d[0] + WIRE_HALF,
             link_yn + WIRE_HALF)
