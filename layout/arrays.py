@@ -64,7 +64,7 @@ def array(name: str) -> gf.Component:
     width = found.width_um
     components = {cell: slices.build(cell) for cell in found.cells()}
 
-    # slices, and the phase via of each row over its leading tap
+    # slices and phase vias
     for instance in found.instances:
         reference = c.add_ref(components[instance.cell])
         reference.move((instance.x_um, instance.row * height))
@@ -90,7 +90,7 @@ def array(name: str) -> gf.Component:
             y = y0 + bus_y(bit, rail)
             add_box(c, LAYER.Metal5drawing, x - BUS_WIDTH / 2, y - BUS_WIDTH / 2, width, y + BUS_WIDTH / 2)
 
-    # ports, labelled in the array's own cell
+    # ports in the array's own cell
     for port in found.ports:
         if port.kind == "trunk":
             x = trunks.get(port.name, T.trunk_vbn_x_um)

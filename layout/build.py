@@ -31,7 +31,7 @@ def main(argv=None):
     parser.add_argument("cells", nargs="+", metavar="CELL", help=f"one of {', '.join(NAMES)}")
     arguments = parser.parse_args(argv)
 
-    # names and the folder are checked before gdsfactory loads, which takes most of a minute
+    # The names and the folder are checked first, because loading gdsfactory takes most of a minute.
     unknown = [name for name in arguments.cells if name not in NAMES]
     if unknown:
         fail(f"unknown cell {', '.join(unknown)}; known cells: {', '.join(NAMES)}", code=2)

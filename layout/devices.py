@@ -40,7 +40,7 @@ CUTS = {
     "Via2": (VN_A, VN_B),
 }
 
-# PCell layers that stay out of our layouts: pin purpose and the kit's device text
+# PCell pin purpose and device text, left out
 DROPPED_DATATYPES = {2}
 DROPPED_LAYERS = {tuple(LAYER.TEXTdrawing)}
 
@@ -57,7 +57,7 @@ def kit_library() -> kdb.Library:
         if str(path) not in sys.path:
             sys.path.insert(0, str(path))
 
-    # importing the library registers SG13_dev with KLayout
+    # Importing the library registers SG13_dev with KLayout, so the import must stay.
     import sg13g2_pycell_lib  # noqa: F401
 
     library = kdb.Library.library_by_name(KIT_LIBRARY)
@@ -102,7 +102,7 @@ def _transistor(component: gf.Component, pcell: str, width_um: float, length_um:
     if len(columns) != 2 or len(strips) != 2:
         raise RuntimeError(f"{pcell} of {width_um} um: expected one source and one drain column of contacts")
 
-    # geometry that slices need to abut devices on shared diffusion and to reach their gates
+    # geometry that slices read
     source, drain = columns
     component.info["source_x_um"] = round(source, 3)
     component.info["drain_x_um"] = round(drain, 3)

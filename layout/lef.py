@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from jouleslice.gds import GdsError, read_cell  # noqa: E402
 from layout.rules import rule  # noqa: E402
 
-# LEF name, GDS layer number; drawn metal is datatype 0
+# LEF names and GDS layers of the metals
 METALS = [
     ("Metal1", 8),
     ("Metal2", 10),
@@ -28,7 +28,7 @@ LABEL_DATATYPES = (25, 2)
 BOUNDARY = (189, 0)
 GRID_NM = round(rule("grid") * 1000)
 
-# direction of every port name of the library, in port order
+# port directions, in port order
 DEFAULTS = {
     "A": "INPUT",
     "A_N": "INPUT",
@@ -168,7 +168,7 @@ def abstract(gds, name, ports=None, directions=None):
     if unknown := [port for port in ports if port not in directions and port not in DEFAULTS]:
         raise LefError(f"no direction for {' '.join(unknown)}: give it in --directions")
 
-    # pin shapes: the whole merged metal under each label
+    # A pin takes the whole merged metal under its label.
     owner, pins = {}, {}
     for port in ports:
         shapes = set()
@@ -205,7 +205,7 @@ def abstract(gds, name, ports=None, directions=None):
             lines += ["    PORT", f"      LAYER {METALS[index][0]} ;", *(f"        {line}" for _, line in shapes), "    END"]
         lines.append(f"  END {port}")
 
-    # obstructions: drawn metal under no pin
+    # obstructions
     covered = []
     for index, (layer, _) in enumerate(METALS):
         rest = sorted(piece for polygon in metal[index].each() if (index, polygon) not in owner for piece in pieces(polygon, layer))

@@ -11,7 +11,7 @@ import klayout.lay as lay
 
 KIT = "ihp-sg13g2"
 LAYER_PROPERTIES = Path("libs.tech") / "klayout" / "tech" / "sg13g2.lyp"
-# pin and text purposes, and the outline, which would hide the drawing at this scale
+# Pin and text purposes and the outline are hidden, because they would cover the drawing at this scale.
 HIDDEN_DATATYPES = {2, 25}
 PIXELS_PER_UM = 12
 

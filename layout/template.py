@@ -44,7 +44,7 @@ class Template:
     slice_height_um: float = 12.60
     tap_width_um: float = 4.80
 
-    # VSS half-rails and the substrate ties under them
+    # VSS half-rails and substrate ties
     vss_rail_height_um: float = 0.36
     tie_activ_margin_um: float = 0.105
     tie_activ_height_um: float = 0.30
@@ -74,7 +74,8 @@ class Template:
     pin_y_x_um: float = 1.92
     pin_y_n_x_um: float = 2.88
 
-    # wells; the NWell of the PMOS stays inside the zone and inside the side margin
+    # wells
+    # The PMOS NWell must stay inside the NWell zone and inside the side margin.
     nwell_zone_bottom_um: float = 9.24
     nwell_zone_top_um: float = 11.70
     nwell_edge_margin_um: float = 0.90
@@ -86,7 +87,8 @@ class Template:
     nfet_gate_edge_margin_um: float = 0.735
     psd_side_margin_um: float = 0.155
 
-    # half spaces kept from every edge by shapes that do not continue into the neighbour
+    # half spaces from every edge
+    # Only shapes that stop at the edge keep them. The rails and bars continue into the neighbour.
     activ_margin_um: float = 0.105
     poly_margin_um: float = 0.09
     metal1_margin_um: float = 0.11
@@ -132,7 +134,7 @@ def iso_boxes(values=TEMPLATE):
     hole = (nbulay_x0 + t.iso_ring_width_um, nbulay_y0 + t.iso_ring_width_um,
             width - nbulay_x0 - t.iso_ring_width_um, t.nwell_zone_bottom_um)
 
-    # the active window is bounded by nmosi.b from nBuLay and by nmosi.c from the NWell hole
+    # active window
     window = (max(nbulay_x0 + NMOSI_B, hole[0] + NMOSI_C), max(nbulay_y0 + NMOSI_B, hole[1] + NMOSI_C),
               min(width - nbulay_x0 - NMOSI_B, hole[2] - NMOSI_C), hole[3] - NMOSI_C)
     nbulay = (nbulay_x0, nbulay_y0, width - nbulay_x0, window[3] + NMOSI_B)

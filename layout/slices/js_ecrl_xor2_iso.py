@@ -23,11 +23,11 @@ def js_ecrl_xor2_iso(nmos_width_um: float = 0.6, pmos_width_um: float = 0.15,
     p = devices.pmos(width_um=pmos_width_um, length_um=length_um)
     ni = n.info
 
-    # the upper strip's left end just inside the active window
+    # upper strip just inside the window
     x0 = WINDOW[0] + 0.03
     y_diffusion = x0 + ni["source_x_um"] + 2 * ni["pitch_um"]
 
-    # isolated PWell with its VBN tie right of the VSS drop, the tie's pSD inside the active window
+    # isolated PWell and VBN tie
     isolation = isolated_pwell(pwell_tie_x0_um=round(y_diffusion + PWELL_TIE_OFFSET, 3),
                                pwell_tie_x1_um=round(WINDOW[2] - PSD_C1, 3), pwell_tie_via_x_um=PWELL_TIE_VIA_X)
     c.add_ref(isolation)
@@ -35,8 +35,8 @@ def js_ecrl_xor2_iso(nmos_width_um: float = 0.6, pmos_width_um: float = 0.15,
     if y_diffusion + CONT_HALF + M1_B > tie["pwell_tie_um"][0]:
         raise ValueError("the VSS drop comes too close to the VBN tie")
 
-    # the VSS source still drops to the bottom rail left of the tie, so the B_N contact moves right of that
-    # drop and the A_N contact over the Y diffusion
+    # The VSS source still drops to the bottom rail left of the tie, so the B_N contact moves right of that
+    # drop and the A_N contact over the Y diffusion.
     ecrl_xor2_nmos(c, n, x_um=x0, floor_y_um=tie["pwell_tie_metal1_top_um"],
                    activ_floor_um=tie["pwell_tie_psd_top_um"] + max(PSD_D, PSD_J),
                    a_n_contact_x_um=round(y_diffusion, 3),

@@ -10,7 +10,7 @@ from layout.template import M1_B, MN_B, PSD_C1, PSD_J
 
 GAT_D = rule("Gat_d")     # GatPoly space to Activ
 
-# the tie starts 0.19 um right of the B_N poly, so its Metal1 and its via's Metal2 clear B_N's with room
+# The VBN tie starts 0.19 um right of the B_N poly, so its Metal1 and its via's Metal2 clear B_N's with room.
 PWELL_TIE_X0 = 3.90
 PWELL_TIE_VIA_X = 4.43
 
@@ -22,13 +22,13 @@ def js_pfal_xor2_iso(nmos_width_um: float = 0.3, pmos_width_um: float = 0.3,
     c = gf.Component()
     nmos = draw_pfal_xor2(c, nmos_width_um, pmos_width_um, length_um)
 
-    # the VBN tie right of the B_N contact, its pSD inside the active window
+    # isolated PWell and VBN tie
     isolation = isolated_pwell(pwell_tie_x0_um=PWELL_TIE_X0, pwell_tie_x1_um=round(WINDOW[2] - PSD_C1, 3),
                                pwell_tie_via_x_um=PWELL_TIE_VIA_X)
     c.add_ref(isolation)
     tie = isolation.info
 
-    # the tie against the B_N contact and the tree top strip above it, as draw_pfal_xor2 placed them
+    # VBN tie clearances
     if nmos["b_n_poly_x1_um"] + GAT_D > PWELL_TIE_X0:
         raise ValueError("the B_N poly comes closer than Gat.d to the VBN tie")
     if nmos["b_n_metal1_x1_um"] + M1_B > PWELL_TIE_X0:

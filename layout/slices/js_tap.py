@@ -20,7 +20,7 @@ def js_tap() -> gf.Component:
     height = T.slice_height_um
     half = T.trunk_width_um / 2
 
-    # trunks, edge to edge so that the taps of stacked rows join
+    # trunks from edge to edge
     for name, x in TRUNKS:
         add_box(c, LAYER.Metal4drawing, x - half, 0, x + half, height)
         add_pin(c, name, "Metal4", x - half, 0, x + half, height)
