@@ -257,3 +257,51 @@ two cores of this 8-core machine with ``taskset -c 0,1``, gave:
 Other runs shared the rest of the machine for its first quarter of an hour. The locked limits now run the
 kit chain at tt and 27 C for their study rows, beside our own rows at -40, 27 and 125 C, and signoff runs the
 chain once for each point. Should CI head past its hour, our kit rows can still drop to -40 and 125 C.
+
+Cost per logic slice
+--------------------
+
+On two cores (the run on commit 44b0fd2 above) the characterisation took 1168 CPU-seconds and the setup and
+hold search 1063 for the four logic slices at both corners, about 4.9 and 4.4 CPU-minutes for each logic
+slice. Most of the characterisation is the pipeline bench: a deck of one cell and corner split by bench took
+2.3 s of one thread for the capacitance runs, 38 s for the arc bench and 75 s for the pipeline bench
+(js_ecrl_xor2 at tt, the decks of commit 2e2e1ef run one at a time with ngspice). Each edge is drawn in 32
+straight pieces, and every corner of a piece is a breakpoint that cuts ngspice's step, so the edges, not the
+holds, set the count of time points.
+
+We measured what looser settings would move before changing any. Each trial characterised js_ecrl_xor2 at tt
+on the full grid with one setting changed in the run, and compared every figure of its data file with the
+data file of commit 8bf9b68, whose characterisation is the committed libraries'. Other runs shared the
+machine, so the CPU times are comparable only within a row pair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 52
+
+   * - Setting
+     - CPU (s)
+     - Largest move of a figure of the library
+   * - reltol 1e-6, 32 pieces an edge (as committed)
+     - 107.2
+     - none (the figures came out equal)
+   * - reltol 1e-5
+     - 85.8
+     - enable delay 7.8%, held-input cycle energy 5.7%, pipeline cycle energy 1.3%
+   * - reltol 1e-4
+     - 86.6
+     - enable delay 10.9%, rise transition 2.4%, disable delay 1.4%
+   * - 16 pieces an edge in both benches
+     - 70.8
+     - enable delay 2.3%, disable delay 0.7%, held-input cycle energy 5.2%
+   * - 8 pieces an edge in both benches
+     - 55.2
+     - enable delay 4.1%, rise transition 3.6%, pipeline cycle energy 1.6%
+
+The enable delay of a slow PC edge is a small difference between two late crossings, so every change of the
+time steps moves it by more than the 1% that signoff's rebuilt check allows. The pipeline bench alone at 16
+pieces an edge (the arc bench kept at 32) left the rising and falling energies of every logic slice at both
+corners within 0.16% of the committed ones, and its cycle energy within 2.6%, but took only 8 to 14% off each
+cell and corner's characterisation. The setup and hold search already runs at reltol 1e-4 with 16 pieces an
+edge, and a figure sits on a grid of 1/64 edge (3.9% of the PFAL setup of 14.69 ns at 13.56 MHz), so any
+change to its numerics can move a figure by a whole grid step. None of these settings halves the cost within
+1%, so the characteriser and the search run as before, and halving the cost per logic slice stays open.
