@@ -265,14 +265,15 @@ On two cores (the run on commit 44b0fd2 above) the characterisation took 1168 CP
 hold search 1063 for the four logic slices at both corners, about 4.9 and 4.4 CPU-minutes for each logic
 slice. Most of the characterisation is the pipeline bench: a deck of one cell and corner split by bench took
 2.3 s of one thread for the capacitance runs, 38 s for the arc bench and 75 s for the pipeline bench
-(js_ecrl_xor2 at tt, the decks of commit 2e2e1ef run one at a time with ngspice). Each edge is drawn in 32
+(js_ecrl_xor2 at tt, the three parts of the deck of commit 44b0fd2 run side by side with ngspice). Each edge is drawn in 32
 straight pieces, and every corner of a piece is a breakpoint that cuts ngspice's step, so the edges, not the
 holds, set the count of time points.
 
 We measured what looser settings would move before changing any. Each trial characterised js_ecrl_xor2 at tt
 on the full grid with one setting changed in the run, and compared every figure of its data file with the
 data file of commit 8bf9b68, whose characterisation is the committed libraries'. Other runs shared the
-machine, so the CPU times are comparable only within a row pair.
+machine, so the CPU times compare only among the runs made together, the three reltol rows and the two rows
+of pieces.
 
 .. list-table::
    :header-rows: 1
