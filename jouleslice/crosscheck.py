@@ -301,8 +301,8 @@ class Run:
     well_ohm: float = 0.0
 
 
-def parse_log(log, netlist, supply, fixture=False):
-    """Node voltages, device capacitances, and the small-signal capacitances of Y and of the fixture."""
+def printed_values(log):
+    """Every 'name = number' line of an ngspice log, by lower-case name."""
     values = {}
     for line in log.splitlines():
         match = re.fullmatch(r"\s*(\S+)\s*=\s*(\S+)\s*", line)
@@ -311,9 +311,14 @@ def parse_log(log, netlist, supply, fixture=False):
                 values[match.group(1).lower()] = float(match.group(2))
             except ValueError:
                 pass
+    return values
 
+
+def operating_point(netlist, values, nodes=()):
+    """The voltage of every device node and of nodes, and the op capacitances of every device as PSP reports
+    them, from the printed values of an operating point."""
     voltages = {}
-    for node in {node for device in netlist.devices for node in device.terminals().values()} | set(PORTS):
+    for node in {node for device in netlist.devices for node in device.terminals().values()} | set(nodes):
         key = top_node(node, netlist.ports)
         if key == "0":
             voltages[node] = 0.0
@@ -327,10 +332,16 @@ def parse_log(log, netlist, supply, fixture=False):
         found = {}
         for name in DEVICE_CAPACITANCES:
             key = f"@{instance(device)}[{name}]"
-            if key not in values:
+            if key not in values or not math.isfinite(values[key]):
                 raise CrosscheckError(f"ngspice printed no {name} of {device.name}")
             found[name] = values[key]
         capacitances[device.name] = found
+    return voltages, capacitances
+
+
+def parse_log(log, netlist, supply, fixture=False):
+    """Node voltages, device capacitances, and the small-signal capacitances of Y and of the fixture."""
+    voltages, capacitances = operating_point(netlist, printed_values(log), PORTS)
 
     output, well = {}, []
     for line in log.splitlines():

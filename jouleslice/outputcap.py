@@ -9,7 +9,6 @@ falling halves draw the same conduction and opposite charge.
 
 import argparse
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -60,39 +59,14 @@ def op_deck(cell, corner, netlist, netlist_name, fixture=""):
     return "\n".join(lines + [".endc", "", ".end", ""])
 
 
-def printed_values(log):
-    values = {}
-    for line in log.splitlines():
-        match = re.fullmatch(r"\s*(\S+)\s*=\s*(\S+)\s*", line)
-        if match:
-            try:
-                values[match.group(1).lower()] = float(match.group(2))
-            except ValueError:
-                pass
-    return values
-
-
-def device_capacitances(netlist, values):
-    """The op capacitances of every device, re-oriented to the netlist's terminals, and the node voltages."""
-    voltages = {}
-    for node in {node for device in netlist.devices for node in device.terminals().values()}:
-        key = crosscheck.top_node(node, netlist.ports)
-        if key == "0":
-            voltages[node] = 0.0
-        elif key in values:
-            voltages[node] = values[key]
-        else:
-            raise OutputCapError(f"ngspice printed no operating point of node {node}")
-    found = {}
-    for device in netlist.devices:
-        device_values = {}
-        for name in crosscheck.DEVICE_CAPACITANCES:
-            key = f"@{crosscheck.instance(device)}[{name}]"
-            if key not in values or not math.isfinite(values[key]):
-                raise OutputCapError(f"ngspice printed no {name} of {device.name}")
-            device_values[name] = values[key]
-        found[device.name] = crosscheck.external_capacitances(device, device_values, voltages)
-    return found
+def device_capacitances(netlist, log):
+    """The op capacitances of every device in a log, re-oriented to the netlist's terminals."""
+    try:
+        voltages, found = crosscheck.operating_point(netlist, crosscheck.printed_values(log))
+    except crosscheck.CrosscheckError as error:
+        raise OutputCapError(str(error)) from None
+    return {device.name: crosscheck.external_capacitances(device, found[device.name], voltages)
+            for device in netlist.devices}
 
 
 def net_ff(netlist, capacitances, pin):
@@ -109,7 +83,7 @@ def extracted_nets(cell, corner, folder, extracted=Path("build/extracted"), conf
                                               lambda netlist, name: op_deck(cell, corner, netlist, name, fixture))
     except crosscheck.CrosscheckError as error:
         raise OutputCapError(f"{cell} {corner}: {error}") from None
-    capacitances = device_capacitances(netlist, printed_values(log))
+    capacitances = device_capacitances(netlist, log)
     return {pin: net_ff(netlist, capacitances, pin) for pin in cell_table.entry(cell).outputs}
 
 
