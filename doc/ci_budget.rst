@@ -253,8 +253,17 @@ two cores of this 8-core machine with ``taskset -c 0,1``, gave:
      - 577
      - 888
      - 254
+   * - commit f0abf54
+     - 55.9
+     - 737
+     - 712
+     - 1089
+     - 337
 
-Other runs shared the rest of the machine for its first quarter of an hour. The locked limits now run the
+Other runs shared the rest of the machine for the first quarter of an hour of the first run. The second ran
+alone an hour later, with the module split of the next section and the same simulations, and every step
+took about a fifth longer. The host's speed moves that much between runs, so at the slow end the margin to
+the hour on two cores is about four minutes. The locked limits now run the
 kit chain at tt and 27 C for their study rows, beside our own rows at -40, 27 and 125 C, and signoff runs the
 chain once for each point. Should CI head past its hour, our kit rows can still drop to -40 and 125 C.
 
