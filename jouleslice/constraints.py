@@ -333,7 +333,7 @@ def figures(cell, brackets):
                 search = Search(kind, true, transition)
                 if search not in brackets:
                     search = search.later()
-                    result["late_holds"].append(f"{true} at {transition:g} ns")
+                    result["late_holds"].append(late_label(true, transition))
                 values.append(characterise.significant(search.figure_ns(shift(brackets[search].low))))
             result[f"{kind}_ns"][true] = values
             result[f"{kind}_ns"][false] = list(values)
@@ -348,7 +348,7 @@ def quarter_period_problems(library):
 
     problems = []
     for cell in library.cells.values():
-        if cell.name not in cell_table.names() or not bench.entry(cell.name).logic:
+        if cell.name not in cell_table.names("logic"):
             continue
         for rail in bench.entry(cell.name).rails:
             timings = {timing.timing_type: timing for timing in cell.pins[rail].timings} if rail in cell.pins else {}
@@ -413,11 +413,16 @@ def figure_of(found, path, kind, pair, transition):
     return float(value)
 
 
+def late_label(pair, transition):
+    """How the data file names a late hold under "late_holds"."""
+    return f"{pair} at {transition:g} ns"
+
+
 def search_of(found, kind, pair, transition):
     """The search of a figure, late where the data file names it a late hold."""
     search = Search(kind, pair, transition)
-    return search.later() if kind == "hold" and f"{pair} at {transition:g} ns" in found.get("late_holds", []) \
-        else search
+    late = kind == "hold" and late_label(pair, transition) in found.get("late_holds", [])
+    return search.later() if late else search
 
 
 def checked_figures(path, cell=CHECK_CELL, corner=CHECK_CORNER):
@@ -447,11 +452,10 @@ def check_points(char=Path("build/char"), cells=None):
     """The present point's setup and hold, then the largest constraint of each logic cell."""
     char = Path(char)
     path = datafile.path_of(char, CHECK_CELL, CHECK_CORNER)
-    figures_ns = checked_figures(path)
     found = read_constraints(path, CHECK_CELL, CHECK_CORNER)
     points = [Point(CHECK_CELL, CHECK_CORNER, search_of(found, kind, CHECK_PAIR, CHECK_TRANSITION_NS),
-                    figures_ns[kind]) for kind in ("setup", "hold")]
-    cells = [name for name in cell_table.names() if bench.entry(name).logic] if cells is None else cells
+                    figure_of(found, path, kind, CHECK_PAIR, CHECK_TRANSITION_NS)) for kind in ("setup", "hold")]
+    cells = cell_table.names("logic") if cells is None else cells
     for cell in cells:
         points.append(largest(cell, {corner: datafile.path_of(char, cell, corner) for corner in CORNERS}))
     return points

@@ -269,9 +269,7 @@ def deck(netlist, corner, netlist_name, fixture=""):
     lines += ["", ".control", "set num_threads=1", "",
               "* operating point with PC and Y at mid swing",
               "op",
-              "print all"]
-    for device in netlist.devices:
-        lines.append("print " + " ".join(f"@{instance(device)}[{name}]" for name in DEVICE_CAPACITANCES))
+              "print all"] + device_print_lines(netlist)
 
     lines += ["", "* current of Y and of PC with both forced",
               "set wr_singlescale",
@@ -299,6 +297,12 @@ class Run:
     output_capacitance: dict
     well_capacitance: list = field(default_factory=list)
     well_ohm: float = 0.0
+
+
+def device_print_lines(netlist):
+    """Control lines that print the op capacitances of every device, for operating_point to read."""
+    return ["print " + " ".join(f"@{instance(device)}[{name}]" for name in DEVICE_CAPACITANCES)
+            for device in netlist.devices]
 
 
 def printed_values(log):

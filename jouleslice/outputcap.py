@@ -41,10 +41,6 @@ class OutputCapError(Exception):
     pass
 
 
-def logic_cells():
-    return [name for name in cell_table.names() if cell_table.entry(name).logic]
-
-
 def op_deck(cell, corner, netlist, netlist_name, fixture=""):
     """Every pin at 0 V, and the op capacitances of every device printed."""
     described = cell_table.entry(cell)
@@ -52,10 +48,7 @@ def op_deck(cell, corner, netlist, netlist_name, fixture=""):
     lines += [f"V{port.lower()} {port.lower()} 0 0" for port in described.ports if port != bench.GROUND]
     if fixture.strip():
         lines += ["", "* fixture of the sign-off configuration"] + fixture.strip().splitlines()
-    lines += ["", ".control", "set num_threads=1", "op", "print all"]
-    for device in netlist.devices:
-        lines.append("print " + " ".join(f"@{crosscheck.instance(device)}[{name}]"
-                                         for name in crosscheck.DEVICE_CAPACITANCES))
+    lines += ["", ".control", "set num_threads=1", "op", "print all"] + crosscheck.device_print_lines(netlist)
     return "\n".join(lines + [".endc", "", ".end", ""])
 
 
@@ -228,7 +221,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     corners = arguments.corner or sorted(CORNERS, reverse=True)
     try:
-        rows = bound_rows(logic_cells(), corners, arguments.char, arguments.char / "outputcap", arguments.extracted,
+        rows = bound_rows(cell_table.names("logic"), corners, arguments.char, arguments.char / "outputcap", arguments.extracted,
                           arguments.config)
         check = second_simulation(arguments.char, arguments.char / "outputcap" / "check", arguments.extracted,
                                   arguments.config)

@@ -17,8 +17,10 @@ from pathlib import Path
 
 from jouleslice import cells as cell_table
 from jouleslice.cells import frequencies, transition_ns
+from jouleslice.liberty import library_name
+from jouleslice.spice import CORNERS
 
-LIBRARIES = {"tt": Path("lib/jouleslice_tt_1p20V_27C.lib"), "ss": Path("lib/jouleslice_ss_1p08V_125C.lib")}
+LIBRARIES = {corner: Path("lib") / f"{library_name(corner)}.lib" for corner in CORNERS}
 TOP = "two_stages"
 TIMEOUT_S = 120
 

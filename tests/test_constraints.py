@@ -379,3 +379,11 @@ def test_a_missing_constraint_table_fails():
         return text[:start] + text[start:].replace("timing_type : setup_rising;", "timing_type : setup_falling;", 1)
     problems = constraints.quarter_period_problems(library_with(change))
     assert problems == ["js_pfal_xor2 A has no setup_rising table"]
+
+
+def test_a_late_hold_is_simulated_again_from_the_bench_withdrawal():
+    found = {"late_holds": [constraints.late_label("B", 0.3)]}
+    assert constraints.search_of(found, "hold", "B", 0.3).late
+    assert not constraints.search_of(found, "setup", "B", 0.3).late
+    assert not constraints.search_of(found, "hold", "A", 0.3).late
+    assert not constraints.search_of(found, "hold", "B", 25.0).late
