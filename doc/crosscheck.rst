@@ -366,7 +366,7 @@ each output. The second cycle of the deck is measured.
      - raised-cosine edge as long as a PC edge
      - linear ramp of 0.1 ns in the middle of the wait
    * - Sequence
-     - a warm-up cycle and the four states in turn
+     - a warm-up cycle and the four states in the cell table's Gray order, each flipping the true output
      - two cycles
    * - Measurement
      - meas with TRIG and TARG in the control section

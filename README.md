@@ -32,7 +32,12 @@ doc/pipe_results.rst:
 
 The Liberty describes each slice as the clocked, three-state cell it is: a flip-flop clocked by PC rising,
 whose outputs are driven only while PC is high (three_state "!PC"), with an enable arc from PC rising and a
-disable arc from PC falling for every legal state. Each input rail has a setup and a hold to PC rising at the
+disable arc from PC falling for every legal state. The enable arcs and rise transitions are characterised with
+the inputs held through each cycle and the same load on both outputs, entering each state from the one before it
+in the cell table's Gray order, so the true output flips in every cycle. For the ECRL slices the tables hold for
+that sequence only: a state that repeats the cycle before's starts from its leftover and rises markedly sooner,
+and another preceding state moves the delay and transition too. The PFAL slices and every disable arc do not
+depend on the history. Each input rail has a setup and a hold to PC rising at the
 ends of the PC transition index and at the transitions of a 13.56 MHz and a 100 MHz sinusoidal PC, searched
 from the pipeline's own timing, so that two stages on neighbouring phases time cleanly in OpenSTA at both
 frequencies (tests/test_stapath.py, jouleslice.stapath). The
